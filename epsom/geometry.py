@@ -1,0 +1,165 @@
+from dataclasses import dataclass
+
+from epsom.rules import nm
+
+
+@dataclass(frozen=True)
+class Box:
+    layer: str
+    left: int
+    bottom: int
+    right: int
+    top: int
+
+    @staticmethod
+    def around(layer, x, y, half_width, half_height):
+        return Box(layer, x - half_width, y - half_height, x + half_width, y + half_height)
+
+    def distance(self, other):
+        """Edge-to-edge distance, negative or zero where the boxes overlap or touch."""
+        dx = max(other.left - self.right, self.left - other.right)
+        dy = max(other.bottom - self.top, self.bottom - other.top)
+        if dx <= 0 and dy <= 0:
+            return max(dx, dy)
+        if dx <= 0:
+            return dy
+        if dy <= 0:
+            return dx
+        return (dx * dx + dy * dy) ** 0.5
+
+    @property
+    def area(self):
+        return (self.right - self.left) * (self.top - self.bottom)
+
+
+class Spacing:
+    """Least spacing of each routing layer, from the rule table."""
+
+    def __init__(self, rules):
+        self.values = {"li1": rules.rule_nm("li.3"), "met1": rules.rule_nm("met1.2"),
+                       "mcon": rules.rule_nm("ct.2")}
+
+    def conflict(self, a, b):
+        if a.layer != b.layer or a.layer not in self.values:
+            return False
+        return a.distance(b) < self.values[a.layer]
+
+
+def licon_rows(bottom, top, rules, from_top):
+    """Bottoms of the licons that fit a diffusion from bottom to top."""
+    size = rules.rule_nm("licon.1")
+    pitch = size + rules.rule_nm("licon.2")
+    margin = rules.rule_nm("licon.5c")
+    count = (top - bottom - 2 * margin + rules.rule_nm("licon.2")) // pitch
+    if count < 1:
+        return []
+    if from_top:
+        return [top - margin - size - k * pitch for k in range(count)][::-1]
+    return [bottom + margin + k * pitch for k in range(count)]
+
+
+def row_extent(row, width, rules):
+    t = rules["template"]
+    if row == "lower":
+        bottom = nm(t["lower_diff_bottom"])
+        return bottom, bottom + width
+    top = nm(t["upper_diff_top"])
+    return top - width, top
+
+
+def contact_strip(region, rules):
+    """The licons and the li1 strip of a contacted diffusion region.
+
+    A rail net's licons sit toward its rail and its strip runs into it. Any other
+    net's licons sit toward the middle of the cell, and a licon whose li1 would come
+    closer to the rail than li.3 is left out.
+    """
+    bottom, top = row_extent(region.row, region.width, rules)
+    rail_net = {"lower": "VGND", "upper": "VPWR"}[region.row]
+    on_rail = region.net == rail_net
+    toward_top = (region.row == "upper") == on_rail
+    rows = licon_rows(bottom, top, rules, from_top=toward_top)
+    size = rules.rule_nm("licon.1")
+    half = size // 2
+    extension = rules.rule_nm("li.5")
+    t = rules["template"]
+    height = nm(t["height"])
+    rail_half = nm(t["li1_rail_width"]) // 2
+    space = rules.rule_nm("li.3")
+    if not on_rail:
+        rows = [y for y in rows
+                if y - extension >= rail_half + space
+                and y + size + extension <= height - rail_half - space]
+    if not rows:
+        raise ValueError(f"{region.net}: no licon fits the {region.row} diffusion clear of the rail")
+    licons = [Box("licon", region.contact_x - half, y, region.contact_x + half, y + size)
+              for y in rows]
+    strip_bottom = rows[0] - extension
+    strip_top = rows[-1] + size + extension
+    if on_rail and region.row == "lower":
+        strip_bottom = 0
+    if on_rail and region.row == "upper":
+        strip_top = height
+    strip = Box("li1", region.contact_x - half, strip_bottom, region.contact_x + half, strip_top)
+    return licons, strip
+
+
+def pad_shapes(column, rules):
+    """The poly contact of a column: licon and li1 on the contact row."""
+    y = nm(rules["template"]["poly_contact_y"])
+    half = rules.rule_nm("licon.1") // 2
+    li_half = half + rules.rule_nm("li.5")
+    licon = Box.around("licon", column.pad_x, y, half, half)
+    li1 = Box("li1", column.pad_x - li_half, y - half, column.pad_x + li_half, y + half)
+    return licon, li1
+
+
+def rails(width, rules):
+    t = rules["template"]
+    height = nm(t["height"])
+    met1_half = nm(t["met1_rail_width"]) // 2
+    li1_half = nm(t["li1_rail_width"]) // 2
+    mcon_half = rules.rule_nm("ct.1") // 2
+    pitch = nm(t["rail_mcon_pitch"])
+    offset = nm(t["rail_mcon_offset"])
+    shapes = {"VGND": [], "VPWR": []}
+    for net, y in (("VGND", 0), ("VPWR", height)):
+        shapes[net].append(Box("met1", 0, y - met1_half, width, y + met1_half))
+        shapes[net].append(Box("li1", 0, y - li1_half, width, y + li1_half))
+        for x in range(offset, width, pitch):
+            shapes[net].append(Box.around("mcon", x, y, mcon_half, mcon_half))
+    return shapes
+
+
+def fixed_shapes(placement, rules):
+    """Routing-layer shapes that the placement fixes, by net."""
+    shapes = {}
+    for net, boxes in rails(placement.width, rules).items():
+        shapes.setdefault(net, []).extend(boxes)
+    for region in placement.regions:
+        if region.contacted:
+            _, strip = contact_strip(region, rules)
+            shapes.setdefault(region.net, []).append(strip)
+    for column in placement.columns:
+        _, li1 = pad_shapes(column, rules)
+        shapes.setdefault(column.net, []).append(li1)
+    return shapes
+
+
+def pin_segments(width, rules):
+    """li1 segments on pin tracks that cover two track points the block router reaches."""
+    t = rules["tracks"]
+    pitch = nm(t["li1_y_pitch"])
+    height = nm(rules["template"]["height"])
+    points = set(range(nm(t["li1_y_offset"]), height, pitch))
+    ys = [nm(y) for y in t["route_y"]]
+    half = rules.rule_nm("li.1") // 2
+    edge = rules.rule_nm("li.3") // 2 + half
+    segments = []
+    for x in range(nm(t["li1_x_offset"]), width, nm(t["li1_x_pitch"])):
+        if not edge <= x <= width - edge:
+            continue
+        for y1, y2 in zip(ys, ys[1:]):
+            if y1 in points and y2 in points and y2 - y1 == pitch:
+                segments.append((x, y1, y2, Box("li1", x - half, y1 - half, x + half, y2 + half)))
+    return segments

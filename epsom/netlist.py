@@ -1,0 +1,179 @@
+import math
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from epsom.rules import nm
+
+KIT_PREFIX = "sky130_fd_pr__"
+SCALE = {"": 1.0, "u": 1.0, "um": 1.0, "n": 1e-3, "nm": 1e-3}
+IGNORED_PARAMETERS = {"mult", "sa", "sb", "sd", "topography", "area", "perim", "nf",
+                      "ad", "as", "pd", "ps", "nrd", "nrs"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    row: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: int
+    length: int
+    line: int
+
+    def diffusion_nets(self):
+        return (self.drain, self.source)
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list
+    path: str
+
+
+def _where(path, number):
+    return f"{path}:{number}"
+
+
+def _logical_lines(text):
+    """Join continuation lines; yield (first line number, text)."""
+    current = None
+    start = 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if current is None:
+                raise NetlistError(f"{number}: continuation with nothing to continue")
+            current += " " + line[1:].strip()
+            continue
+        if current is not None:
+            yield start, current
+        current, start = line, number
+    if current is not None:
+        yield start, current
+
+
+def _length(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise NetlistError(f"{where}: cannot read the length {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def _device(fields, number, path, rules):
+    where = _where(path, number)
+    name = fields[0]
+    positional = [f for f in fields[1:] if "=" not in f]
+    parameters = [f for f in fields[1:] if "=" in f]
+    if len(positional) != 5:
+        raise NetlistError(f"{where}: {name} needs drain, gate, source, bulk and a model")
+    drain, gate, source, bulk, model = positional
+    model = model[len(KIT_PREFIX):] if model.startswith(KIT_PREFIX) else model
+    devices = rules["devices"]
+    rows = {devices["lower"]: "lower", devices["upper"]: "upper"}
+    if model not in rows:
+        raise NetlistError(f"{where}: {name} is a {model}, which the synthesiser does not draw "
+                           f"(only {devices['lower']} and {devices['upper']})")
+    values = {}
+    for parameter in parameters:
+        key, _, value = parameter.partition("=")
+        key = key.lower()
+        if key in IGNORED_PARAMETERS:
+            continue
+        if key not in ("w", "l", "m") or not value:
+            raise NetlistError(f"{where}: {name} has a parameter the reader does not know: {parameter}")
+        values[key] = value
+    if "w" not in values or "l" not in values:
+        raise NetlistError(f"{where}: {name} needs w and l")
+    width = nm(_length(values["w"], where))
+    length = nm(_length(values["l"], where))
+    count = values.get("m", "1")
+    if not count.isdigit() or int(count) < 1:
+        raise NetlistError(f"{where}: {name} has m={count}, which is not a whole number of devices")
+    if length != nm(devices["gate_length"]):
+        raise NetlistError(f"{where}: {name} has l={length / 1000:g} um; only "
+                           f"{devices['gate_length']} um gates are drawn")
+    row = rows[model]
+    base = Device(name, row, model, drain, gate, source, bulk, width, length, number)
+    try:
+        fold(base, rules)
+    except NetlistError as error:
+        raise NetlistError(f"{where}: {error}")
+    if int(count) == 1:
+        return [base]
+    return [replace(base, name=f"{name}_m{k}") for k in range(int(count))]
+
+
+def read(path, cell, rules):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: no such netlist")
+    return parse(text, cell, rules, str(path))
+
+
+def parse(text, cell, rules, path="<netlist>"):
+    found = {}
+    current = None
+    for number, line in _logical_lines(text):
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        head = fields[0].lower()
+        where = _where(path, number)
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .SUBCKT inside {current.name}")
+            if len(fields) < 2:
+                raise NetlistError(f"{where}: .SUBCKT without a name")
+            ports = [f for f in fields[2:] if "=" not in f]
+            current = Subcircuit(fields[1], ports, [], path)
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ENDS without .SUBCKT")
+            found[current.name] = current
+            current = None
+        elif head in (".end", ".global"):
+            continue
+        elif head[0] in "mx" and current is not None:
+            current.devices.extend(_device(fields, number, path, rules))
+        else:
+            raise NetlistError(f"{where}: the reader does not understand this line: {line}")
+    if current is not None:
+        raise NetlistError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+    if cell not in found:
+        raise NetlistError(f"{path}: no subcircuit named {cell}")
+    subcircuit = found[cell]
+    if not subcircuit.devices:
+        raise NetlistError(f"{path}: {cell} has no transistors")
+    return subcircuit
+
+
+def fold(device, rules):
+    """Split a device into the fewest equal fingers that fit its row."""
+    devices = rules["devices"]
+    limit = nm(devices[f"{device.row}_max_width"])
+    least = nm(devices["model_min_width"])
+    grid = rules.grid_nm
+    if device.width < least:
+        raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide; "
+                           f"the kit's models start at {least / 1000:g} um")
+    count = math.ceil(device.width / limit)
+    finger = int(round(device.width / count / grid)) * grid
+    if finger < least:
+        raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide: one finger is over "
+                           f"the {limit / 1000:g} um row limit and {count} fingers would be under "
+                           f"{least / 1000:g} um, so no legal fold exists")
+    if count == 1:
+        return [device]
+    return [replace(device, name=f"{device.name}_f{k}", width=finger) for k in range(count)]

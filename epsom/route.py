@@ -1,0 +1,436 @@
+import heapq
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, pin_segments
+from epsom.rules import nm
+
+POWER_NETS = ("VGND", "VPWR")
+DIAGONAL_PENALTY = 5.0
+SIDE_WEIGHT = 2.0
+
+
+class RouteError(Exception):
+    pass
+
+
+class Unroutable(RouteError):
+    pass
+
+
+@dataclass
+class Resource:
+    name: tuple
+    shapes: list
+    cost: float
+    neighbours: list = field(default_factory=list)
+    conflicts: list = field(default_factory=list)
+    blocked: set = field(default_factory=set)
+    diagonal: list = field(default_factory=list)
+    diagonal_fixed: set = field(default_factory=set)
+
+
+@dataclass
+class Routing:
+    layers: dict
+    iterations: int
+    met1_segments: int
+    wire_length: int
+    wires: dict
+
+
+class Grid:
+    """The routing graph of one placement: li1 and met1 nodes, wires and vias."""
+
+    def __init__(self, placement, rules, pin_nets):
+        self.rules = rules
+        self.placement = placement
+        self.spacing = Spacing(rules)
+        self.resources = {}
+        t = rules["tracks"]
+        self.ys = [nm(y) for y in t["route_y"]]
+        self.pin_xs = sorted({x for x, _, _, _ in pin_segments(placement.width, rules)})
+        self.xs = self._tracks()
+        self.fixed = fixed_shapes(placement, rules)
+        self._build()
+        self._conflicts()
+        self._block()
+        self.terminals = self._terminals(pin_nets)
+
+    # TRACKS
+
+    def _tracks(self):
+        """Vertical tracks: contact columns, poly contacts, gates and li1 pin tracks.
+
+        Contact columns, poly contacts and pin tracks are always tracks. A gate
+        track within half an li1 width of another is dropped, since the two could
+        only carry one net.
+        """
+        grid = self.rules.grid_nm
+        near = self.rules.rule_nm("li.1") // 2
+        edge = self.rules.rule_nm("li.3") // 2 + near
+        xs = {r.contact_x for r in self.placement.regions if r.contacted}
+        xs |= {c.pad_x for c in self.placement.columns}
+        xs |= set(self.pin_xs)
+        for x in [c.x for c in self.placement.columns]:
+            if x % grid or not edge <= x <= self.placement.width - edge:
+                continue
+            if all(abs(x - other) >= near for other in xs):
+                xs.add(x)
+        return sorted(xs)
+
+    # RESOURCES
+
+    def _add(self, name, shapes, cost):
+        self.resources[name] = Resource(name, shapes, cost)
+
+    def _link(self, a, b):
+        self.resources[a].neighbours.append(b)
+        self.resources[b].neighbours.append(a)
+
+    def _build(self):
+        router = self.rules["router"]
+        li_half = self.rules.rule_nm("li.1") // 2
+        m1_half = self.rules.rule_nm("met1.1") // 2
+        mcon_half = self.rules.rule_nm("ct.1") // 2
+        pad_long = mcon_half + self.rules.rule_nm("met1.5")
+        pad_short = mcon_half + self.rules.rule_nm("met1.4")
+        met1_cost = router["met1_cost"]
+        for x in self.xs:
+            for y in self.ys:
+                self._add(("li1", x, y), [Box.around("li1", x, y, li_half, li_half)], 0.1)
+                self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
+                self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
+                                          Box.around("met1", x, y, pad_long, pad_short)],
+                          router["via_cost"])
+                self._link(("li1", x, y), ("via", x, y))
+                self._link(("via", x, y), ("met1", x, y))
+            for y1, y2 in zip(self.ys, self.ys[1:]):
+                length = (y2 - y1) / 1000
+                self._add(("li1v", x, y1, y2), [Box("li1", x - li_half, y1, x + li_half, y2)], length)
+                self._link(("li1", x, y1), ("li1v", x, y1, y2))
+                self._link(("li1v", x, y1, y2), ("li1", x, y2))
+                self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
+                          length * met1_cost * 2)
+                self._link(("met1", x, y1), ("met1v", x, y1, y2))
+                self._link(("met1v", x, y1, y2), ("met1", x, y2))
+        for x1, x2 in zip(self.xs, self.xs[1:]):
+            length = (x2 - x1) / 1000
+            for y in self.ys:
+                self._add(("li1h", x1, x2, y), [Box("li1", x1, y - li_half, x2, y + li_half)], length)
+                self._link(("li1", x1, y), ("li1h", x1, x2, y))
+                self._link(("li1h", x1, x2, y), ("li1", x2, y))
+                self._add(("met1h", x1, x2, y), [Box("met1", x1, y - m1_half, x2, y + m1_half)],
+                          length * met1_cost)
+                self._link(("met1", x1, y), ("met1h", x1, x2, y))
+                self._link(("met1h", x1, x2, y), ("met1", x2, y))
+        for x, y1, y2, box in pin_segments(self.placement.width, self.rules):
+            name = ("pin", x, y1, y2)
+            self._add(name, [box], (y2 - y1) / 1000)
+            self._link(("li1", x, y1), name)
+            self._link(name, ("li1", x, y2))
+
+    def _conflicts(self):
+        # Bin shapes by x so that only neighbours are compared.
+        bin_width = 1000
+        bins = {}
+        for resource in self.resources.values():
+            for box in resource.shapes:
+                for k in range(box.left // bin_width - 1, box.right // bin_width + 2):
+                    bins.setdefault(k, set()).add(resource.name)
+        for resource in self.resources.values():
+            candidates = set()
+            for box in resource.shapes:
+                for k in range(box.left // bin_width, box.right // bin_width + 1):
+                    candidates |= bins.get(k, set())
+            for other in candidates:
+                if other == resource.name:
+                    continue
+                if self._shapes_conflict(resource.shapes, self.resources[other].shapes):
+                    resource.conflicts.append(other)
+                    if self._diagonal(resource.shapes, self.resources[other].shapes):
+                        resource.diagonal.append(other)
+
+    def _shapes_conflict(self, first, second):
+        return any(self.spacing.conflict(a, b) for a in first for b in second)
+
+    def _diagonal(self, first, second):
+        """Two shapes of one layer that face corner to corner closer than the spacing rule.
+
+        Within one net such a pair is a spacing error that no straight bridge mends.
+        """
+        for a in first:
+            for b in second:
+                if not self.spacing.conflict(a, b) or a.distance(b) <= 0:
+                    continue
+                if max(a.left, b.left) >= min(a.right, b.right) and \
+                        max(a.bottom, b.bottom) >= min(a.top, b.top):
+                    return True
+        return False
+
+    def _block(self):
+        for resource in self.resources.values():
+            for net, boxes in self.fixed.items():
+                if self._shapes_conflict(resource.shapes, boxes):
+                    resource.blocked.add(net)
+                    if self._diagonal(resource.shapes, boxes):
+                        resource.diagonal_fixed.add(net)
+
+    def usable(self, name, net):
+        blocked = self.resources[name].blocked
+        return not blocked or blocked == {net}
+
+    # TERMINALS
+
+    def _terminals(self, pin_nets):
+        """Groups of resources to join, by net.
+
+        A group is reached through any member. Members of a joined group are already
+        one piece of metal; of the others (pin segments) only the one reached is used.
+        """
+        groups = {}
+        li_half = self.rules.rule_nm("li.1") // 2
+        for region in self.placement.regions:
+            if not region.contacted or region.net in POWER_NETS:
+                continue
+            _, strip = contact_strip(region, self.rules)
+            members = {("li1", region.contact_x, y) for y in self.ys
+                       if y + li_half > strip.bottom and y - li_half < strip.top
+                       and ("li1", region.contact_x, y) in self.resources
+                       and self.usable(("li1", region.contact_x, y), region.net)}
+            if not members:
+                raise RouteError(f"contact of {region.net} at x = {region.contact_x / 1000} um "
+                                 f"reaches no routing node")
+            groups.setdefault(region.net, []).append((members, True))
+        for column in self.placement.columns:
+            y = nm(self.rules["template"]["poly_contact_y"])
+            name = ("li1", column.pad_x, y)
+            if name not in self.resources:
+                raise RouteError(f"poly contact of {column.net} at x = {column.pad_x / 1000} um "
+                                 f"reaches no routing node")
+            groups.setdefault(column.net, []).append(({name}, True))
+        for net in pin_nets:
+            pins = {name for name in self.resources if name[0] == "pin" and self.usable(name, net)}
+            if not pins:
+                raise Unroutable(f"pin {net} has no free li1 pin track")
+            groups.setdefault(net, []).append((pins, False))
+        for net in POWER_NETS:
+            groups.pop(net, None)
+        return groups
+
+
+def route(placement, rules, pin_nets, sides=None):
+    """Negotiated-congestion routing (PathFinder) of every signal net of a placement."""
+    grid = Grid(placement, rules, pin_nets)
+    grid.sides = sides or {}
+    router = rules["router"]
+    history = {name: 0.0 for name in grid.resources}
+    present = router["present_factor"]
+    nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n))
+    for net in nets:
+        for group, _ in grid.terminals[net]:
+            if not any(grid.usable(name, net) for name in group):
+                raise Unroutable(f"every terminal of {net} at {sorted(group)[0][1:]} is blocked")
+    usage = {}
+    paths = {}
+    for iteration in range(1, router["iterations"] + 1):
+        for net in nets:
+            for name in paths.get(net, ()):
+                usage[name].discard(net)
+            paths[net] = _route_net(grid, net, usage, history, present)
+            for name in paths[net]:
+                usage.setdefault(name, set()).add(net)
+        overused = _overused(grid, paths, usage)
+        if not overused:
+            wires = {net: sorted(names) for net, names in paths.items()}
+            return _finish(grid, wires, iteration)
+        for name in overused:
+            history[name] += router["history_factor"]
+        present *= router["present_growth"]
+    raise Unroutable(f"{len(overused)} routing resources still shared after "
+                     f"{router['iterations']} iterations")
+
+
+def _side_cost(grid, net, x):
+    """A pin asked for on one side pays for its distance from that side."""
+    share = x / grid.placement.width
+    return {"left": share, "right": 1 - share, "any": 0.0}[grid.sides[net]] * SIDE_WEIGHT
+
+
+def _others(grid, name, net, usage):
+    nets = set(usage.get(name, ()))
+    for other in grid.resources[name].conflicts:
+        nets |= usage.get(other, set())
+    nets.discard(net)
+    return len(nets)
+
+
+def _route_net(grid, net, usage, history, present):
+    groups = sorted(grid.terminals[net], key=lambda item: not item[1])
+    tree = set(groups[0][0]) if groups[0][1] else {min(groups[0][0])}
+    remaining = groups[1:]
+    while remaining:
+        targets = {}
+        for index, (group, _) in enumerate(remaining):
+            for name in group:
+                targets.setdefault(name, index)
+        reached, path = _search(grid, net, tree, targets, usage, history, present)
+        if reached is None:
+            raise Unroutable(f"{net} cannot reach all its terminals")
+        tree |= path
+        group, joined = remaining.pop(targets[reached])
+        if joined:
+            tree |= group
+    return tree
+
+
+def _search(grid, net, sources, targets, usage, history, present):
+    distance = {}
+    previous = {}
+    queue = []
+    for name in sorted(sources):
+        if grid.usable(name, net):
+            distance[name] = 0.0
+            heapq.heappush(queue, (0.0, name))
+    while queue:
+        cost, name = heapq.heappop(queue)
+        if cost > distance.get(name, float("inf")):
+            continue
+        if name in targets:
+            reached, path = name, set()
+            while name in previous:
+                path.add(name)
+                name = previous[name]
+            path.add(name)
+            return reached, path
+        for other in grid.resources[name].neighbours:
+            if not grid.usable(other, net):
+                continue
+            # mcon spacing holds within one net too, so a via next to one of the
+            # net's own vias is never taken.
+            if other[0] == "via" and any(c in sources and c[0] == "via"
+                                         for c in grid.resources[other].conflicts):
+                continue
+            resource = grid.resources[other]
+            step = resource.cost * (1 + history[other]) * (1 + present * _others(grid, other, net, usage))
+            if net in resource.diagonal_fixed or any(d in sources for d in resource.diagonal):
+                step += DIAGONAL_PENALTY
+            if other[0] == "pin" and net in grid.sides:
+                step += _side_cost(grid, net, other[1])
+            total = cost + step
+            if total < distance.get(other, float("inf")):
+                distance[other] = total
+                previous[other] = name
+                heapq.heappush(queue, (total, other))
+    return None, None
+
+
+def _overused(grid, paths, usage):
+    overused = set()
+    for net, names in paths.items():
+        for name in names:
+            if _others(grid, name, net, usage):
+                overused.add(name)
+            elif name[0] == "via" and any(c[0] == "via" and c in names
+                                          for c in grid.resources[name].conflicts):
+                overused.add(name)
+            elif net in grid.resources[name].diagonal_fixed or any(
+                    d in names for d in grid.resources[name].diagonal):
+                overused.add(name)
+    return overused
+
+
+# FINISHING
+
+def _finish(grid, wires, iterations):
+    rules = grid.rules
+    closing = {"li1": rules.rule_nm("li.3") // 2, "met1": rules.rule_nm("met1.2") // 2}
+    layers = {}
+    for net in set(wires) | set(grid.fixed):
+        boxes = [box for name in wires.get(net, ()) for box in grid.resources[name].shapes]
+        boxes += grid.fixed.get(net, [])
+        layers[net] = {}
+        for layer in ("li1", "mcon", "met1"):
+            region = _region(boxes, layer)
+            if net in wires and layer in closing:
+                # A closing by half the spacing rule bridges every gap of the net that
+                # is too narrow to keep, corner to corner as well as side to side.
+                size = closing[layer]
+                region = region.sized(size).sized(-size).merged()
+            layers[net][layer] = region
+        if net in wires:
+            layers[net]["met1"] = _fill_area(layers[net]["met1"], rules)
+    met1_segments = sum(1 for names in wires.values() for name in names
+                        if name[0] in ("met1h", "met1v"))
+    length = 0
+    for names in wires.values():
+        for name in names:
+            if name[0] in ("li1h", "met1h"):
+                length += name[2] - name[1]
+            elif name[0] in ("li1v", "met1v", "pin"):
+                length += name[3] - name[2]
+    routing = Routing(layers, iterations, met1_segments, length, wires)
+    measure(routing, rules)
+    return routing
+
+
+def _fill_area(region, rules):
+    """Lengthen met1 pieces under the minimum area along their longer side."""
+    least = rules.rule("met1.6") * 1e6
+    grid = rules.grid_nm
+    result = region.dup()
+    for polygon in region.each():
+        if polygon.area() >= least:
+            continue
+        box = polygon.bbox()
+        if box.width() >= box.height():
+            need = -(-int(least) // box.height()) - box.width()
+            grow = -(-need // 2 // grid) * grid
+            result.insert(db.Box(box.left - grow, box.bottom, box.right + grow, box.top))
+        else:
+            need = -(-int(least) // box.width()) - box.height()
+            grow = -(-need // 2 // grid) * grid
+            result.insert(db.Box(box.left, box.bottom - grow, box.right, box.top + grow))
+    return result.merged()
+
+
+def _region(boxes, layer):
+    region = db.Region()
+    for box in boxes:
+        if box.layer == layer:
+            region.insert(db.Box(box.left, box.bottom, box.right, box.top))
+    return region.merged()
+
+
+def measure(routing, rules):
+    """The router's own check of its wires against the rule table, before anything is written."""
+    limits = {"li1": ("li.1", "li.3", "li.6"), "met1": ("met1.1", "met1.2", "met1.6"),
+              "mcon": (None, "ct.2", None)}
+    errors = []
+    for layer, (width_rule, space_rule, area_rule) in limits.items():
+        per_net = {net: layers[layer] for net, layers in routing.layers.items()}
+        merged = db.Region()
+        for region in per_net.values():
+            merged += region
+        merged.merge()
+        if width_rule:
+            width = rules.rule_nm(width_rule)
+            errors += [f"{width_rule}: {layer} narrower than {width / 1000} um at {e.first.p1}"
+                       for e in merged.width_check(width).each()]
+        space = rules.rule_nm(space_rule)
+        errors += [f"{space_rule}: {layer} closer than {space / 1000} um at {e.first.p1}"
+                   for e in merged.space_check(space).each()]
+        if area_rule:
+            least = rules.rule(area_rule) * 1e6
+            errors += [f"{area_rule}: {layer} area {p.area() / 1e6:.4f} um2 at {p.bbox().center()}"
+                       for p in merged.each() if p.area() < least]
+        names = sorted(per_net)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                touching = per_net[a] & per_net[b]
+                if not touching.is_empty() or not per_net[a].interacting(per_net[b]).is_empty():
+                    errors.append(f"short on {layer} between {a} and {b} near "
+                                  f"{per_net[a].interacting(per_net[b]).bbox().center()}")
+    if errors:
+        raise RouteError("router check failed: " + "; ".join(errors[:12]))

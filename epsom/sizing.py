@@ -1,0 +1,342 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import epsom.netlist
+import epsom.rules
+import epsom.spice
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: int
+    supply: float
+
+
+CORNERS = [
+    Corner("tt_025C_1v80", "tt", 25, 1.80),
+    Corner("ss_100C_1v60", "ss", 100, 1.60),
+]
+
+
+@dataclass(frozen=True)
+class Bound:
+    figure: str
+    low: float | None
+    high: float | None
+    meaning: str
+
+    def describe(self):
+        if self.low is not None and self.high is not None:
+            return f"min {self.low:g}, max {self.high:g}"
+        if self.low is not None:
+            return f"min {self.low:g}"
+        if self.high is not None:
+            return f"max {self.high:g}"
+        return "reported"
+
+
+# BOUNDS
+CONTEST = 0.25
+SETTLE = 0.10
+DELAY_PS = 1000
+
+
+def _delay(figure, output, edge, start, end):
+    return Bound(figure, 0, DELAY_PS,
+                 f"{output} {edge} delay in ps from the input midpoint as A B go from {start} "
+                 f"to {end}. The crossing must fall early in the input state that caused it, "
+                 f"long before the settle check at the end of that state.")
+
+
+BOUNDS = {
+    "epsom_hd__cvslnand2_1": [
+        Bound("y_stack_fraction", None, CONTEST,
+              "Y over the supply with A and B on and Y_N held at 0 V, so the pull-up of Y stays "
+              "fully on. It must sit well below the switching point at half the supply."),
+        Bound("y_n_by_a_n_fraction", None, CONTEST,
+              "Y_N over the supply with A_N alone on and Y held at 0 V, the same contest for one "
+              "device of the parallel tree."),
+        Bound("y_n_by_b_n_fraction", None, CONTEST,
+              "Y_N over the supply with B_N alone on and Y held at 0 V."),
+        Bound("y_stack_v", None, None, "the contested level of Y in volts"),
+        Bound("y_n_by_a_n_v", None, None, "the contested level of Y_N through A_N in volts"),
+        Bound("y_n_by_b_n_v", None, None, "the contested level of Y_N through B_N in volts"),
+        Bound("y_settle_error", None, SETTLE,
+              "worst distance of Y from its rail at the end of each input state, over the "
+              "supply, across all twelve legal input changes"),
+        Bound("y_n_settle_error", None, SETTLE, "the same for Y_N"),
+        _delay("y_fall_00_11_ps", "Y", "fall", "00", "11"),
+        _delay("y_n_rise_00_11_ps", "Y_N", "rise", "00", "11"),
+        _delay("y_rise_11_01_ps", "Y", "rise", "11", "01"),
+        _delay("y_n_fall_11_01_ps", "Y_N", "fall", "11", "01"),
+        _delay("y_fall_01_11_ps", "Y", "fall", "01", "11"),
+        _delay("y_n_rise_01_11_ps", "Y_N", "rise", "01", "11"),
+        _delay("y_rise_11_10_ps", "Y", "rise", "11", "10"),
+        _delay("y_n_fall_11_10_ps", "Y_N", "fall", "11", "10"),
+        _delay("y_fall_10_11_ps", "Y", "fall", "10", "11"),
+        _delay("y_n_rise_10_11_ps", "Y_N", "rise", "10", "11"),
+        _delay("y_rise_11_00_ps", "Y", "rise", "11", "00"),
+        _delay("y_n_fall_11_00_ps", "Y_N", "fall", "11", "00"),
+    ],
+}
+
+
+@dataclass
+class Verdict:
+    figure: str
+    bound: str
+    value: float | None
+    problem: str | None
+
+    @property
+    def passed(self):
+        return self.problem is None
+
+
+@dataclass
+class Run:
+    corner: Corner
+    folder: Path
+    seconds: float
+    status: int | None
+    verdicts: list
+
+    @property
+    def passed(self):
+        return all(v.passed for v in self.verdicts)
+
+
+# PARSING AND CHECKS
+def read_figures(text, names):
+    """Each named figure's value, or the reason it cannot be read."""
+    printed = {name: [] for name in names}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if equals and name in printed:
+            printed[name].append(value.strip())
+
+    figures = {}
+    for name, values in printed.items():
+        if not values:
+            figures[name] = "missing"
+        elif len(values) > 1:
+            figures[name] = f"printed {len(values)} times"
+        elif not NUMBER.fullmatch(values[0]):
+            figures[name] = f"unreadable value {values[0]!r}"
+        elif not math.isfinite(float(values[0])):
+            figures[name] = f"value {values[0]} is not finite"
+        else:
+            figures[name] = float(values[0])
+    return figures
+
+
+def check(bounds, figures):
+    verdicts = []
+    for bound in bounds:
+        value = figures.get(bound.figure, "missing")
+        if isinstance(value, str):
+            verdicts.append(Verdict(bound.figure, bound.describe(), None, value))
+            continue
+        problem = None
+        if bound.low is not None and value < bound.low:
+            problem = f"below {bound.low:g}"
+        elif bound.high is not None and value > bound.high:
+            problem = f"above {bound.high:g}"
+        verdicts.append(Verdict(bound.figure, bound.describe(), value, problem))
+    return verdicts
+
+
+def assess(bounds, text, status):
+    verdicts = []
+    if status != 0:
+        verdicts.append(Verdict("ngspice", "exit status 0", None, f"exit status {status}"))
+    figures = read_figures(text, [b.figure for b in bounds])
+    return verdicts + check(bounds, figures)
+
+
+# RUNS
+def corner_header(corner, library):
+    return "\n".join([
+        f"* {corner.name}",
+        f".lib {library} {corner.process}",
+        f".temp {corner.temperature}",
+        f".param supply={corner.supply:g}",
+        ".csparam supply={supply}",
+    ]) + "\n"
+
+
+def run_corner(cell, corner, deck, netlist, library, bounds):
+    folder = ROOT / "build" / "sizing" / cell / corner.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "corner.spice").write_text(corner_header(corner, library))
+    (folder / "cell.spice").write_text(netlist)
+    shutil.copyfile(deck, folder / deck.name)
+
+    # The kit's spinit sets the BSIM compatibility mode its models expect. A .spiceinit in
+    # the run folder also keeps ngspice from reading one in the home directory.
+    shutil.copyfile(library.parent / "spinit", folder / ".spiceinit")
+
+    log = folder / "ngspice.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    with log.open("w") as output:
+        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=output,
+                                   stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    verdicts = assess(bounds, log.read_text(errors="replace"), completed.returncode)
+    return Run(corner, folder, seconds, completed.returncode, verdicts)
+
+
+def kit_library():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SizingError("PDK_ROOT is not set")
+    library = Path(pdk_root) / KIT_LIBRARY
+    if not library.is_file():
+        raise SizingError(f"{library}: no such model library")
+    return library
+
+
+# REPORT
+def _value(verdict):
+    return "-" if verdict.value is None else f"{verdict.value:.4g}"
+
+
+def _result(verdict):
+    return "pass" if verdict.passed else f"FAIL ({verdict.problem})"
+
+
+def print_table(runs):
+    rows = [("figure", "corner", "value", "bound", "result")]
+    for run in runs:
+        for verdict in run.verdicts:
+            rows.append((verdict.figure, run.corner.name, _value(verdict), verdict.bound,
+                         _result(verdict)))
+    widths = [max(len(row[i]) for row in rows) for i in range(4)]
+    for row in rows:
+        print("  ".join(text.ljust(width) for text, width in zip(row, widths)) + "  " + row[4])
+    print()
+    for run in runs:
+        print(f"{run.corner.name}: ngspice {run.seconds:.1f} s, exit status {run.status}, "
+              f"{'pass' if run.passed else 'FAIL'}")
+
+
+def write_report(cell, subcircuit, bounds, runs):
+    lines = [
+        f"# {cell} sizing",
+        "",
+        f"Generated by `python3 -m epsom.sizing {cell}`.",
+        "",
+        f"We simulate the schematic in cells/{cell}.cdl with the sizing bench "
+        f"cells/sizing/{cell}.sp, one ngspice run per corner with the kit's combined models.",
+        "",
+        "## Devices",
+        "",
+        "| device | model | drain | gate | source | width (um) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for device in subcircuit.devices:
+        lines.append(f"| {device.name} | {device.model} | {device.drain} | {device.gate} | "
+                     f"{device.source} | {device.width / 1000:g} |")
+
+    lines += ["", "## Results", ""]
+    header = "| figure | " + " | ".join(run.corner.name for run in runs) + " | bound |"
+    lines += [header, "|---" * (len(runs) + 2) + "|"]
+    figures = [v.figure for v in runs[0].verdicts] if runs else []
+    for run in runs[1:]:
+        figures += [v.figure for v in run.verdicts if v.figure not in figures]
+    for figure in figures:
+        cells = []
+        bound = ""
+        for run in runs:
+            verdict = next((v for v in run.verdicts if v.figure == figure), None)
+            if verdict is None:
+                cells.append("-")
+                continue
+            bound = verdict.bound
+            mark = "" if verdict.passed else f" FAIL ({verdict.problem})"
+            cells.append(_value(verdict) + mark)
+        lines.append(f"| {figure} | " + " | ".join(cells) + f" | {bound} |")
+
+    failures = sum(not v.passed for run in runs for v in run.verdicts)
+    lines += ["", "All figures pass at every corner." if not failures
+              else f"{failures} checks fail.", ""]
+
+    lines += ["## Bounds", "", "Bounds are inclusive. A reported figure must be printed "
+              "and readable but has no limit.", "", "| figure | bound | meaning |", "|---|---|---|"]
+    for bound in bounds:
+        lines.append(f"| {bound.figure} | {bound.describe()} | {bound.meaning} |")
+
+    lines += ["", "## Runs", "",
+              "| corner | process | temperature (C) | supply (V) | ngspice (s) | exit status | folder |",
+              "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        corner = run.corner
+        lines.append(f"| {corner.name} | {corner.process} | {corner.temperature} | "
+                     f"{corner.supply:.2f} | {run.seconds:.1f} | {run.status} | "
+                     f"{run.folder.relative_to(ROOT)} |")
+
+    report = ROOT / "build" / "sizing" / cell / "report.md"
+    report.write_text("\n".join(lines) + "\n")
+    return report
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m epsom.sizing",
+                                     description="Run a cell's sizing bench at every corner.")
+    parser.add_argument("cell")
+    cell = parser.parse_args(argv).cell
+
+    try:
+        if cell not in BOUNDS:
+            raise SizingError(f"{cell}: no sizing bounds")
+        deck = ROOT / "cells" / "sizing" / f"{cell}.sp"
+        if not deck.is_file():
+            raise SizingError(f"{deck}: no sizing bench")
+        if shutil.which("ngspice") is None:
+            raise SizingError("ngspice is not on the path")
+        library = kit_library()
+        subcircuit = epsom.netlist.read(ROOT / "cells" / f"{cell}.cdl", cell, epsom.rules.load())
+    except (SizingError, epsom.netlist.NetlistError, epsom.rules.RuleError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    netlist = epsom.spice.to_ngspice(subcircuit)
+    bounds = BOUNDS[cell]
+
+    workers = min(len(CORNERS), os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = list(pool.map(
+            lambda corner: run_corner(cell, corner, deck, netlist, library, bounds), CORNERS))
+
+    print_table(runs)
+    report = write_report(cell, subcircuit, bounds, runs)
+    print(f"report: {report.relative_to(ROOT)}")
+    return 0 if all(run.passed for run in runs) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+import json
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+from epsom import draw, place, route
+from epsom.lef import write_lef
+from epsom.netlist import read
+from epsom.rules import load
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+GENERATOR_KEYS = {"cell", "pins", "sides"}
+SIDES = ("left", "right", "any")
+
+
+class SynthesisError(Exception):
+    pass
+
+
+def generator(path, subcircuit):
+    """The generator file: pin order and sides."""
+    signals = [p for p in subcircuit.ports if p not in SUPPLIES]
+    if path is None or not Path(path).exists():
+        raise SynthesisError(f"{subcircuit.name}: no generator file {path}")
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SynthesisError(f"{path}: {error}")
+    unknown = set(table) - GENERATOR_KEYS
+    if unknown:
+        raise SynthesisError(f"{path}: unknown keys {sorted(unknown)}")
+    if table.get("cell") != subcircuit.name:
+        raise SynthesisError(f"{path}: cell = {table.get('cell')!r}, but the netlist is {subcircuit.name}")
+    pins = table.get("pins")
+    if not isinstance(pins, list) or sorted(pins) != sorted(signals):
+        raise SynthesisError(f"{path}: pins must list the signal ports {sorted(signals)}")
+    sides = table.get("sides", {})
+    for pin, side in sides.items():
+        if pin not in signals or side not in SIDES:
+            raise SynthesisError(f"{path}: sides.{pin} = {side!r} is not a pin and one of {SIDES}")
+    return {"pins": pins, "sides": sides}
+
+
+def widened(placement, sites, rules):
+    """The same placement in a cell wider by the given number of sites."""
+    site = round(rules["template"]["site_width"] * 1000)
+    regions = [replace(r) for r in placement.regions]
+    return replace(placement, regions=regions, width=placement.width + sites * site,
+                   sites=placement.sites + sites, widenings=list(placement.widenings))
+
+
+def synthesise(netlist, cell, out, generator_path=None, rules=None):
+    rules = rules or load()
+    subcircuit = read(netlist, cell, rules)
+    generator_path = generator_path or Path(netlist).with_suffix(".toml")
+    options = generator(generator_path, subcircuit)
+    pins = options["pins"]
+
+    placements = place.place(subcircuit, rules, pins)
+    widenings = [{"placement": 1, "sites": placements[0].sites, "cause": cause}
+                 for cause in placements[0].widenings]
+    routing = chosen = None
+    attempts = [(p, 0) for p in placements] + [(placements[0], 1)]
+    best_sites = placements[0].diffusion_sites
+    for number, (placement, extra) in enumerate(attempts, 1):
+        candidate = widened(placement, extra, rules) if extra else placement
+        try:
+            routing = route.route(candidate, rules, pins, options["sides"])
+        except route.Unroutable as error:
+            widenings.append({"placement": number, "sites": candidate.sites,
+                              "cause": f"not routed: {error}"})
+            continue
+        chosen = candidate
+        break
+    if chosen is None:
+        raise SynthesisError(f"{cell}: no placement could be routed; " +
+                             "; ".join(w["cause"] for w in widenings))
+    if number > 1:
+        widenings += [{"placement": number, "sites": chosen.sites, "cause": cause}
+                      for cause in chosen.widenings]
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / f"{cell}.gds"
+    draw.draw(cell, chosen, routing, rules, pins, gds)
+    report = {
+        "cell": cell,
+        "width_sites": chosen.sites,
+        "width_um": round(chosen.width / 1000, 3),
+        "narrowest_placement_sites": best_sites,
+        "widenings": widenings,
+        "placement": chosen.summary(),
+        "router": {"iterations": routing.iterations, "met1_segments": routing.met1_segments,
+                   "wire_length_um": routing.wire_length / 1000},
+    }
+    (out / f"{cell}.json").write_text(json.dumps(report, indent=2) + "\n")
+    return report, gds
+
+
+def lef(gds, cell, path, rules=None):
+    write_lef(gds, cell, path, rules or load())
