@@ -7,8 +7,8 @@ from epsom.rules import nm
 
 KIT_PREFIX = "sky130_fd_pr__"
 SCALE = {"": 1.0, "u": 1.0, "um": 1.0, "n": 1e-3, "nm": 1e-3}
-IGNORED_PARAMETERS = {"mult", "sa", "sb", "sd", "topography", "area", "perim", "nf",
-                      "ad", "as", "pd", "ps", "nrd", "nrs"}
+IGNORED_PARAMETERS = {"sa", "sb", "sd", "topography", "area", "perim", "ad", "as", "pd", "ps",
+                      "nrd", "nrs"}
 
 
 class NetlistError(Exception):
@@ -89,6 +89,8 @@ def _device(fields, number, path, rules):
         key = key.lower()
         if key in IGNORED_PARAMETERS:
             continue
+        if key in ("mult", "nf") and value == "1":
+            continue
         if key not in ("w", "l", "m") or not value:
             raise NetlistError(f"{where}: {name} has a parameter the reader does not know: {parameter}")
         values[key] = value
@@ -160,7 +162,7 @@ def parse(text, cell, rules, path="<netlist>"):
 
 
 def fold(device, rules):
-    """Split a device into the fewest equal fingers that fit its row."""
+    """Split a device into the fewest equal fingers that fit its row, each on the grid."""
     devices = rules["devices"]
     limit = nm(devices[f"{device.row}_max_width"])
     least = nm(devices["model_min_width"])
@@ -169,11 +171,13 @@ def fold(device, rules):
         raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide; "
                            f"the kit's models start at {least / 1000:g} um")
     count = math.ceil(device.width / limit)
-    finger = int(round(device.width / count / grid)) * grid
-    if finger < least:
+    if device.width < count * least:
         raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide: one finger is over "
                            f"the {limit / 1000:g} um row limit and {count} fingers would be under "
                            f"{least / 1000:g} um, so no legal fold exists")
+    # Equal fingers are rounded to the grid, so the drawn total may differ from the
+    # schematic by half a grid step a finger, well inside LVS's tolerance.
+    finger = int(round(device.width / count / grid)) * grid
     if count == 1:
         return [device]
     return [replace(device, name=f"{device.name}_f{k}", width=finger) for k in range(count)]

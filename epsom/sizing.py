@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,10 +32,13 @@ class Corner:
     supply: float
 
 
-CORNERS = [
-    Corner("tt_025C_1v80", "tt", 25, 1.80),
-    Corner("ss_100C_1v60", "ss", 100, 1.60),
-]
+LIMITS = ROOT / "signoff" / "epsom.limits.toml"
+
+
+def corners(path=LIMITS):
+    """The specification's corners."""
+    table = tomllib.loads(Path(path).read_text())
+    return [Corner(c["name"], c["process"], c["temp"], c["vdd"]) for c in table["corner"]]
 
 
 @dataclass(frozen=True)
@@ -327,10 +331,11 @@ def main(argv=None):
     netlist = epsom.spice.to_ngspice(subcircuit)
     bounds = BOUNDS[cell]
 
-    workers = min(len(CORNERS), os.cpu_count() or 1)
+    every = corners()
+    workers = min(len(every), os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(
-            lambda corner: run_corner(cell, corner, deck, netlist, library, bounds), CORNERS))
+            lambda corner: run_corner(cell, corner, deck, netlist, library, bounds), every))
 
     print_table(runs)
     report = write_report(cell, subcircuit, bounds, runs)

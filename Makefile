@@ -1,0 +1,51 @@
+PYTHON ?= python3
+CELLS := epsom_hd__cvslnand2_1
+BUILD := build
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEFS := $(CELLS:%=lef/%.lef)
+SOURCES := $(wildcard epsom/*.py) rules/sky130_hd.toml
+
+.PHONY: all cells lef cell sizing test signoff check clean
+
+all: cells lef
+	@echo "make: library built ($(words $(CELLS)) cells)"
+
+# SYNTHESIS
+
+cells: $(GDS)
+
+$(BUILD)/gds/%.gds: cells/%.cdl cells/%.toml $(SOURCES)
+	$(PYTHON) -m epsom synth $< --cell $* --out $(BUILD)/gds
+
+lef: $(LEFS)
+
+lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl
+	$(PYTHON) -m epsom lef $< --cell $* --netlist cells/$*.cdl --out $@
+
+cell:
+	@test -n "$(CELL)" || (echo "make cell: give CELL=NAME"; exit 2)
+	$(MAKE) $(BUILD)/gds/$(CELL).gds lef/$(CELL).lef
+
+# CHECKS
+
+sizing:
+	@mkdir -p $(BUILD)/sizing
+	@for cell in $(CELLS); do \
+	  $(PYTHON) -m epsom.sizing $$cell > $(BUILD)/sizing/$$cell.log 2>&1 \
+	    && echo "sizing $$cell: pass" \
+	    || { cat $(BUILD)/sizing/$$cell.log; echo "sizing $$cell: FAIL"; exit 1; }; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@mkdir -p $(BUILD)
+	signoff run signoff/epsom.toml > $(BUILD)/signoff.log 2>&1; status=$$?; \
+	  cat $(BUILD)/signoff.log; exit $$status
+
+check: test sizing signoff
+
+clean:
+	rm -rf $(BUILD)
