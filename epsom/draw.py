@@ -22,12 +22,15 @@ def _place(top, layout, name, parameters, x, y):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
 
 
-def _template(top, layout, rules, width):
+def _template(top, layout, rules, placement):
     t = rules["template"]
+    width = placement.width
     overhang = nm(t["nwell_overhang"])
     _band(top, layout, rules, "nwell", *t["nwell"], -overhang, width + overhang)
-    for name in ("hvtp", "nsdm", "psdm", "npc"):
+    for name in ("hvtp", "nsdm", "psdm"):
         _band(top, layout, rules, name, *t[name], 0, width)
+    bottom, top_y = placement.npc
+    top.shapes(_layer(layout, rules, "npc")).insert(db.Box(0, bottom, width, top_y))
     top.shapes(_layer(layout, rules, "areaid_sc")).insert(db.Box(0, 0, width, nm(t["height"])))
     for net, boxes in rails(width, rules).items():
         for box in boxes:
@@ -39,10 +42,10 @@ def _template(top, layout, rules, width):
                     db.Box(box.left, box.bottom, box.right, box.top))
 
 
-def _contact_parameters(region, rules, origin_x, origin_y):
+def _contact_parameters(region, rules, npc, origin_x, origin_y):
     if not region or not region.contacted:
         return 0, 0.0, 0.0, 0.0, 0.0
-    licons, strip = contact_strip(region, rules)
+    licons, strip = contact_strip(region, rules, npc)
     first, last = licons[0], licons[-1]
     return (len(licons), (region.contact_x - origin_x) / 1000, (first.bottom - origin_y) / 1000,
             (first.bottom - strip.bottom) / 1000, (strip.top - last.top) / 1000)
@@ -89,7 +92,7 @@ def _stacks(top, layout, placement, rules):
                 widths.append(right_edge - right_x)
                 inner = strip_regions[start + 1:end]
                 starts = [left_edge] + [x_of[id(g)] + half for g in gates]
-                contacts = [_contact_parameters(r, rules, x, bottom)
+                contacts = [_contact_parameters(r, rules, placement.npc, x, bottom)
                             for r, x in zip([left_region] + inner + [right_region], starts)]
                 parameters = {
                     "device": rules["devices"][row], "width": width / 1000,
@@ -104,9 +107,9 @@ def _stacks(top, layout, placement, rules):
 def _gate_poly(top, layout, placement, rules):
     poly = _layer(layout, rules, "poly")
     half = nm(rules["devices"]["gate_length"]) // 2
-    y = nm(rules["template"]["poly_contact_y"])
     pad_half = rules.rule_nm("licon.1") // 2 + rules.rule_nm("licon.8a")
     for column in placement.columns:
+        y = placement.contact_y[column.pad_row]
         for row, gate in column.gates():
             bottom, top_y = row_extent(row, gate.width, rules)
             if row == "lower":
@@ -158,7 +161,7 @@ def draw(name, placement, routing, rules, pin_nets, path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
-    _template(top, layout, rules, placement.width)
+    _template(top, layout, rules, placement)
     _stacks(top, layout, placement, rules)
     _gate_poly(top, layout, placement, rules)
     _wires(top, layout, rules, routing)

@@ -10,6 +10,18 @@ def diffusion_graph(devices):
     return graph
 
 
+def _rotations(graph):
+    """Copies of a graph with its edges added in turned orders, which lead the Euler
+    walk down other branches and so give other trails."""
+    edges = sorted(graph.edges(keys=True, data=True), key=lambda e: e[2])
+    for turn in range(len(edges)):
+        copy = nx.MultiGraph()
+        copy.add_nodes_from(sorted(graph.nodes))
+        for a, b, key, data in edges[turn:] + edges[:turn]:
+            copy.add_edge(a, b, key=key, **data)
+        yield copy
+
+
 def _pairings(nodes, limit):
     """Perfect matchings of an even list of vertices, in a fixed order, at most limit of them."""
     if not nodes:
@@ -31,8 +43,8 @@ def _component_covers(graph, limit):
     odd = sorted(node for node, degree in graph.degree() if degree % 2)
     covers = []
     seen = set()
-    for pairing in _pairings(odd, limit):
-        augmented = nx.MultiGraph(graph)
+    for pairing, turned in itertools.product(_pairings(odd, limit), _rotations(graph)):
+        augmented = nx.MultiGraph(turned)
         # Each pair of odd vertices but one gets a virtual edge; the trail cover is the
         # Euler circuit (or path) cut at those edges.
         virtual = pairing[1:] if pairing else []

@@ -67,7 +67,7 @@ def row_extent(row, width, rules):
     return top - width, top
 
 
-def contact_strip(region, rules):
+def contact_strip(region, rules, npc):
     """The licons and the li1 strip of a contacted diffusion region.
 
     A rail net's licons sit toward its rail and its strip runs into it. Any other
@@ -90,6 +90,9 @@ def contact_strip(region, rules):
         rows = [y for y in rows
                 if y - extension >= rail_half + space
                 and y + size + extension <= height - rail_half - space]
+    # licon.4 keeps diffusion licons clear of the npc band.
+    clearance = rules.rule_nm("licon.4")
+    rows = [y for y in rows if y + size + clearance <= npc[0] or y - clearance >= npc[1]]
     if not rows:
         raise ValueError(f"{region.net}: no licon fits the {region.row} diffusion clear of the rail")
     licons = [Box("licon", region.contact_x - half, y, region.contact_x + half, y + size)
@@ -104,9 +107,9 @@ def contact_strip(region, rules):
     return licons, strip
 
 
-def pad_shapes(column, rules):
-    """The poly contact of a column: licon and li1 on the contact row."""
-    y = nm(rules["template"]["poly_contact_y"])
+def pad_shapes(column, placement, rules):
+    """The poly contact of a column: licon and li1 on its contact row."""
+    y = placement.contact_y[column.pad_row]
     half = rules.rule_nm("licon.1") // 2
     li_half = half + rules.rule_nm("li.5")
     licon = Box.around("licon", column.pad_x, y, half, half)
@@ -138,28 +141,36 @@ def fixed_shapes(placement, rules):
         shapes.setdefault(net, []).extend(boxes)
     for region in placement.regions:
         if region.contacted:
-            _, strip = contact_strip(region, rules)
+            _, strip = contact_strip(region, rules, placement.npc)
             shapes.setdefault(region.net, []).append(strip)
     for column in placement.columns:
-        _, li1 = pad_shapes(column, rules)
+        _, li1 = pad_shapes(column, placement, rules)
         shapes.setdefault(column.net, []).append(li1)
     return shapes
 
 
-def pin_segments(width, rules):
+def route_levels(placement, rules):
+    """Heights of the routing nodes: the rule table's levels and the poly contact rows."""
+    levels = {nm(y) for y in rules["tracks"]["route_y"]}
+    levels |= {placement.contact_y[column.pad_row] for column in placement.columns}
+    return sorted(levels)
+
+
+def pin_segments(placement, rules):
     """li1 segments on pin tracks that cover two track points the block router reaches."""
     t = rules["tracks"]
     pitch = nm(t["li1_y_pitch"])
     height = nm(rules["template"]["height"])
     points = set(range(nm(t["li1_y_offset"]), height, pitch))
-    ys = [nm(y) for y in t["route_y"]]
+    levels = [y for y in route_levels(placement, rules) if y in points]
     half = rules.rule_nm("li.1") // 2
     edge = rules.rule_nm("li.3") // 2 + half
+    width = placement.width
     segments = []
     for x in range(nm(t["li1_x_offset"]), width, nm(t["li1_x_pitch"])):
         if not edge <= x <= width - edge:
             continue
-        for y1, y2 in zip(ys, ys[1:]):
-            if y1 in points and y2 in points and y2 - y1 == pitch:
+        for y1, y2 in zip(levels, levels[1:]):
+            if y2 - y1 == pitch:
                 segments.append((x, y1, y2, Box("li1", x - half, y1 - half, x + half, y2 + half)))
     return segments

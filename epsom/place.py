@@ -10,6 +10,7 @@ from epsom.netlist import fold
 from epsom.rules import nm
 
 ROWS = ("lower", "upper")
+PIN_CHECKS = 48
 POWER = {"lower": "VGND", "upper": "VPWR"}
 
 
@@ -33,6 +34,7 @@ class Column:
     upper: Gate = None
     x: int = 0
     pad_x: int = 0
+    pad_row: str = "lower"
     pad_left: int = 0
     pad_right: int = 0
 
@@ -64,6 +66,11 @@ class Placement:
     width: int
     sites: int
     diffusion_sites: int
+    contact_rows: int = 1
+    npc: tuple = None
+    contact_y: dict = None
+    used_width: int = 0
+    offset: int = 0
     widenings: list = field(default_factory=list)
 
     def summary(self):
@@ -153,7 +160,18 @@ class Geometry:
         self.li_pad_half = r("licon.1") // 2 + r("li.5")
         self.li_space = r("li.3")
         self.li_width = r("li.1")
-        self.contact_y = nm(t["poly_contact_y"])
+        one = [nm(y) for y in t["one_row_contact_y"]]
+        two = [nm(y) for y in t["two_row_contact_y"]]
+        self.contact_rows = {1: {"lower": one[0], "upper": one[0]},
+                             2: {"lower": two[0], "upper": two[1]}}
+        self.npc = {1: tuple(nm(y) for y in t["npc_one_row"]),
+                    2: tuple(nm(y) for y in t["npc_two_rows"])}
+        upper_licon_top = two[1] + r("licon.1") // 2
+        self.two_row_width = nm(t["upper_diff_top"]) - upper_licon_top - r("licon.9")
+
+    def two_rows(self, fingers):
+        """Whether every upper finger leaves room for poly contacts in an upper row."""
+        return all(f.width <= self.two_row_width for f in fingers if f.row == "upper")
 
     def gap(self, a, b, contacted):
         if a.right != b.left:
@@ -164,11 +182,17 @@ class Geometry:
 
 
 class Compactor:
-    """Least x of each column and poly contact, placed left to right."""
+    """Least x of each column and poly contact, placed left to right.
 
-    def __init__(self, strips, use, geometry):
+    With two contact rows, a column that has only an upper gate takes its poly
+    contact in the upper row; every other column takes it in the lower row, and a
+    column with both gates runs its poly through the upper row.
+    """
+
+    def __init__(self, strips, use, geometry, two_rows):
         self.use = use
         self.g = geometry
+        self.two_rows = two_rows
         self.strip_of = {}
         for row in ROWS:
             for number, strip in enumerate(strips.get(row, [])):
@@ -177,12 +201,22 @@ class Compactor:
 
     def start(self):
         g = self.g
-        return {"lower": None, "upper": None}, g.poly_to_edge - g.poly_space, None
+        empty = (g.poly_to_edge - g.poly_space, None)
+        return {"lower": None, "upper": None}, {"lower": empty, "upper": empty}
 
-    def step(self, state, column):
-        """The state after one more column; sets the column's x and poly contact."""
+    def contact_row(self, column):
+        return "upper" if self.two_rows and column.lower is None else "lower"
+
+    def step(self, state, column, mode="right"):
+        """The state after one more column; sets the column's x and poly contact.
+
+        In mode "right" the poly contact sits as far left as it can, which may still
+        be right of the gate. In mode "left" the gate moves right if it must so that
+        the contact sits at or left of it, which keeps the contact row clear for the
+        next column.
+        """
         g = self.g
-        last, previous_right, previous_pad = state
+        last, contacts = state
         x = 0
         for row, gate in column.gates():
             if last[row] is None:
@@ -194,27 +228,43 @@ class Compactor:
             else:
                 gap = g.gap(before, gate, self.use.needs_contact(gate.left))
             x = max(x, before_x + gap)
-        x = max(x, previous_right + g.poly_space + g.half_gate)
-        pad = max(previous_right + g.poly_space + g.pad_half,
-                  x - (g.pad_half - g.half_gate),
-                  g.li_space // 2 + g.li_pad_half)
+        row = self.contact_row(column)
+        crossed = [r for r in ROWS if r != row and self.two_rows and column.lower and column.upper]
+        for other in [row] + crossed:
+            x = max(x, contacts[other][0] + g.poly_space + g.half_gate)
+        previous_right, previous_pad = contacts[row]
+        least_pad = max(previous_right + g.poly_space + g.pad_half,
+                        g.li_space // 2 + g.li_pad_half)
         if previous_pad is not None:
-            pad = max(pad, previous_pad + 2 * g.li_pad_half + g.li_space)
+            least_pad = max(least_pad, previous_pad + 2 * g.li_pad_half + g.li_space)
+        overhang = g.pad_half - g.half_gate
+        if mode == "left":
+            x = max(x, least_pad + overhang)
+            pad = least_pad
+        else:
+            pad = max(least_pad, x - overhang)
         column.x = x
         column.pad_x = pad
+        column.pad_row = row
         column.pad_left = min(x - g.half_gate, pad - g.pad_half)
         column.pad_right = max(x + g.half_gate, pad + g.pad_half)
         last = dict(last)
-        for row, gate in column.gates():
-            last[row] = (gate, x)
-        return last, column.pad_right, pad
+        for gate_row, gate in column.gates():
+            last[gate_row] = (gate, x)
+        contacts = dict(contacts)
+        contacts[row] = (column.pad_right, pad)
+        for other in crossed:
+            contacts[other] = (x + g.half_gate, contacts[other][1])
+        return last, contacts
 
     def width(self, state):
         g = self.g
-        last, previous_right, previous_pad = state
-        width = previous_right + g.poly_to_edge
-        if previous_pad is not None:
-            width = max(width, previous_pad + g.li_pad_half + g.li_space // 2)
+        last, contacts = state
+        width = 0
+        for previous_right, previous_pad in contacts.values():
+            width = max(width, previous_right + g.poly_to_edge)
+            if previous_pad is not None:
+                width = max(width, previous_pad + g.li_pad_half + g.li_space // 2)
         for row in ROWS:
             if last[row] is not None:
                 width = max(width, last[row][1] + g.edge)
@@ -222,30 +272,35 @@ class Compactor:
 
     @staticmethod
     def key(state):
-        last, previous_right, previous_pad = state
-        return tuple(last[row][1] if last[row] else -10**9 for row in ROWS) + (
-            previous_right, previous_pad if previous_pad is not None else -10**9)
+        last, contacts = state
+        absent = -10**9
+        key = tuple(last[row][1] if last[row] else absent for row in ROWS)
+        for row in ROWS:
+            right, pad = contacts[row]
+            key += (right, absent if pad is None else pad)
+        return key
 
 
-def compact(columns, strips, use, geometry):
-    compactor = Compactor(strips, use, geometry)
+def compact(columns, strips, use, geometry, two_rows, modes=None):
+    compactor = Compactor(strips, use, geometry, two_rows)
     state = compactor.start()
-    for column in columns:
-        state = compactor.step(state, column)
+    for index, column in enumerate(columns):
+        state = compactor.step(state, column, modes[index] if modes else "right")
     return compactor.width(state)
 
 
-def best_merge(strips, use, geometry, beam=6):
+def best_merge(strips, use, geometry, two_rows, beam=6):
     """Columns of both rows in the order of least width.
 
     A column holds one gate of each row at most, and two only when they are on the
-    same net, since both rows' poly contacts share one contact row. The merge is a
-    search over interleavings that keeps, for each pair of row positions, the few
-    states that no other state beats in every coordinate.
+    same net: the poly between the rows cannot be cut, since a cut column would need
+    two poly contacts side by side in one contact row. The merge is a search over
+    interleavings that keeps, for each pair of row positions, the few states that no
+    other state beats in every coordinate.
     """
     lower = [g for s in strips["lower"] for g in s]
     upper = [g for s in strips["upper"] for g in s]
-    compactor = Compactor(strips, use, geometry)
+    compactor = Compactor(strips, use, geometry, two_rows)
     frontier = {(0, 0): [(compactor.start(), ())]}
     for total in range(len(lower) + len(upper)):
         for i in range(max(0, total - len(upper)), min(total, len(lower)) + 1):
@@ -259,17 +314,19 @@ def best_merge(strips, use, geometry, beam=6):
                 if i < len(lower) and j < len(upper) and lower[i].net == upper[j].net:
                     moves.append((i + 1, j + 1, (lower[i], upper[j])))
                 for ni, nj, (a, b) in moves:
-                    column = Column(a, b)
-                    new = compactor.step(state, column)
-                    _keep(frontier.setdefault((ni, nj), []), (new, chain + ((a, b),)), beam)
+                    for mode in ("right", "left"):
+                        new = compactor.step(state, Column(a, b), mode)
+                        _keep(frontier.setdefault((ni, nj), []),
+                              (new, chain + ((a, b, mode),)), beam)
         if total == len(lower) + len(upper) - 1:
             break
     finals = frontier.get((len(lower), len(upper)), [])
     if not lower and not upper:
         return [], 0
     best = min(finals, key=lambda item: (compactor.width(item[0]), item[1].__len__()))
-    columns = [Column(a, b) for a, b in best[1]]
-    return columns, compact(columns, strips, use, geometry)
+    columns = [Column(a, b) for a, b, _ in best[1]]
+    modes = [mode for _, _, mode in best[1]]
+    return columns, compact(columns, strips, use, geometry, two_rows, modes)
 
 
 def _keep(states, candidate, beam):
@@ -333,7 +390,7 @@ def free_pin_tracks(placement, rules, pin_nets):
     fixed = fixed_shapes(placement, rules)
     spacing = Spacing(rules)
     graph = nx.Graph()
-    for x, _, _, box in pin_segments(placement.width, rules):
+    for x, _, _, box in pin_segments(placement, rules):
         for net in pin_nets:
             clear = all(not spacing.conflict(box, other)
                         for owner, boxes in fixed.items() if owner != net for other in boxes)
@@ -344,14 +401,42 @@ def free_pin_tracks(placement, rules, pin_nets):
     return sum(1 for node in matching if node[0] == "pin")
 
 
+def shifted(placement, offset):
+    """The placement moved right by offset inside its outline."""
+    for column in placement.columns:
+        column.x += offset
+        column.pad_x += offset
+        column.pad_left += offset
+        column.pad_right += offset
+    for region in placement.regions:
+        region.left += offset
+        region.right += offset
+        if region.contact_x is not None:
+            region.contact_x += offset
+    placement.offset += offset
+    return placement
+
+
 def with_pin_tracks(placement, rules, pin_nets, geometry):
-    """Widen a placement by whole sites until every pin has a free pin track."""
+    """Widen a placement by whole sites until every pin has a free pin track.
+
+    At each width the placement is also tried moved right by quarter sites within
+    its slack, since that moves the pin tracks against the contact columns.
+    """
+    step = geometry.site // 4 - (geometry.site // 4) % rules.grid_nm
     while True:
-        free = free_pin_tracks(placement, rules, pin_nets)
-        if free >= len(pin_nets):
-            return placement
-        placement.widenings.append(f"{len(pin_nets)} pins but {free} free pin tracks "
-                                   f"at {placement.sites} sites")
+        slack = placement.width - placement.used_width
+        best = None
+        for offset in range(0, slack + 1, step):
+            shifted(placement, offset - placement.offset)
+            free = free_pin_tracks(placement, rules, pin_nets)
+            if best is None or free > best[0]:
+                best = (free, offset)
+            if free >= len(pin_nets):
+                return placement
+        shifted(placement, best[1] - placement.offset)
+        placement.widenings.append(f"{len(pin_nets)} pins but at most {best[0]} free pin "
+                                   f"tracks at {placement.sites} sites")
         if placement.sites > placement.diffusion_sites + len(pin_nets):
             raise PlaceError("pins cannot all reach a pin track")
         placement.sites += 1
@@ -363,6 +448,9 @@ def place(subcircuit, rules, pin_nets, count=None):
     geometry = Geometry(rules)
     fingers = fingers_of(subcircuit, rules)
     use = NetUse(subcircuit, fingers)
+    two_rows = geometry.two_rows(fingers)
+    contact_rows = 2 if two_rows else 1
+    npc = geometry.npc[contact_rows]
     keep = count or rules["router"]["placements"]
     limit = 400
     per_row = {}
@@ -371,7 +459,8 @@ def place(subcircuit, rules, pin_nets, count=None):
         for strips in arrangements(fingers, row, limit):
             gates = [gate for strip in strips for gate in strip]
             columns = [Column(**{row: gate}) for gate in gates]
-            width = compact(columns, {row: strips, _other(row): []}, use, geometry) if gates else 0
+            width = compact(columns, {row: strips, _other(row): []}, use, geometry,
+                            two_rows) if gates else 0
             scored.append((width, len(strips), strips))
         scored.sort(key=lambda item: (item[0], item[1]))
         per_row[row] = [item[2] for item in scored[:12]]
@@ -379,7 +468,7 @@ def place(subcircuit, rules, pin_nets, count=None):
     candidates, seen = [], set()
     for lower, upper in itertools.product(per_row["lower"], per_row["upper"]):
         strips = {"lower": lower, "upper": upper}
-        columns, width = best_merge(strips, use, geometry)
+        columns, width = best_merge(strips, use, geometry, two_rows)
         key = tuple((c.lower.device.name if c.lower else "", c.upper.device.name if c.upper else "",
                      c.x) for c in columns)
         if key in seen:
@@ -387,15 +476,16 @@ def place(subcircuit, rules, pin_nets, count=None):
         seen.add(key)
         regions = diffusion_regions(columns, strips, use, geometry)
         sites = _sites(width, geometry)
-        placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites)
+        placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
+                              contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width)
         candidates.append((sites, width, placement))
     if not candidates:
         raise PlaceError(f"{subcircuit.name}: no placement")
     candidates.sort(key=lambda item: (item[0], item[1]))
     placements = [with_pin_tracks(item[2], rules, pin_nets, geometry)
-                  for item in candidates[:keep]]
-    placements.sort(key=lambda p: p.sites)
-    return placements
+                  for item in candidates[:PIN_CHECKS]]
+    placements.sort(key=lambda p: (p.sites, p.used_width))
+    return placements[:keep]
 
 
 def _other(row):

@@ -3,11 +3,10 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, pin_segments
+from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, pin_segments, route_levels
 from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
-DIAGONAL_PENALTY = 5.0
 SIDE_WEIGHT = 2.0
 
 
@@ -27,8 +26,6 @@ class Resource:
     neighbours: list = field(default_factory=list)
     conflicts: list = field(default_factory=list)
     blocked: set = field(default_factory=set)
-    diagonal: list = field(default_factory=list)
-    diagonal_fixed: set = field(default_factory=set)
 
 
 @dataclass
@@ -49,8 +46,8 @@ class Grid:
         self.spacing = Spacing(rules)
         self.resources = {}
         t = rules["tracks"]
-        self.ys = [nm(y) for y in t["route_y"]]
-        self.pin_xs = sorted({x for x, _, _, _ in pin_segments(placement.width, rules)})
+        self.ys = route_levels(placement, rules)
+        self.pin_xs = sorted({x for x, _, _, _ in pin_segments(placement, rules)})
         self.xs = self._tracks()
         self.fixed = fixed_shapes(placement, rules)
         self._build()
@@ -125,7 +122,7 @@ class Grid:
                           length * met1_cost)
                 self._link(("met1", x1, y), ("met1h", x1, x2, y))
                 self._link(("met1h", x1, x2, y), ("met1", x2, y))
-        for x, y1, y2, box in pin_segments(self.placement.width, self.rules):
+        for x, y1, y2, box in pin_segments(self.placement, self.rules):
             name = ("pin", x, y1, y2)
             self._add(name, [box], (y2 - y1) / 1000)
             self._link(("li1", x, y1), name)
@@ -149,33 +146,15 @@ class Grid:
                     continue
                 if self._shapes_conflict(resource.shapes, self.resources[other].shapes):
                     resource.conflicts.append(other)
-                    if self._diagonal(resource.shapes, self.resources[other].shapes):
-                        resource.diagonal.append(other)
 
     def _shapes_conflict(self, first, second):
         return any(self.spacing.conflict(a, b) for a in first for b in second)
-
-    def _diagonal(self, first, second):
-        """Two shapes of one layer that face corner to corner closer than the spacing rule.
-
-        Within one net such a pair is a spacing error that no straight bridge mends.
-        """
-        for a in first:
-            for b in second:
-                if not self.spacing.conflict(a, b) or a.distance(b) <= 0:
-                    continue
-                if max(a.left, b.left) >= min(a.right, b.right) and \
-                        max(a.bottom, b.bottom) >= min(a.top, b.top):
-                    return True
-        return False
 
     def _block(self):
         for resource in self.resources.values():
             for net, boxes in self.fixed.items():
                 if self._shapes_conflict(resource.shapes, boxes):
                     resource.blocked.add(net)
-                    if self._diagonal(resource.shapes, boxes):
-                        resource.diagonal_fixed.add(net)
 
     def usable(self, name, net):
         blocked = self.resources[name].blocked
@@ -194,7 +173,7 @@ class Grid:
         for region in self.placement.regions:
             if not region.contacted or region.net in POWER_NETS:
                 continue
-            _, strip = contact_strip(region, self.rules)
+            _, strip = contact_strip(region, self.rules, self.placement.npc)
             members = {("li1", region.contact_x, y) for y in self.ys
                        if y + li_half > strip.bottom and y - li_half < strip.top
                        and ("li1", region.contact_x, y) in self.resources
@@ -204,8 +183,7 @@ class Grid:
                                  f"reaches no routing node")
             groups.setdefault(region.net, []).append((members, True))
         for column in self.placement.columns:
-            y = nm(self.rules["template"]["poly_contact_y"])
-            name = ("li1", column.pad_x, y)
+            name = ("li1", column.pad_x, self.placement.contact_y[column.pad_row])
             if name not in self.resources:
                 raise RouteError(f"poly contact of {column.net} at x = {column.pad_x / 1000} um "
                                  f"reaches no routing node")
@@ -234,8 +212,12 @@ def route(placement, rules, pin_nets, sides=None):
                 raise Unroutable(f"every terminal of {net} at {sorted(group)[0][1:]} is blocked")
     usage = {}
     paths = {}
+    overused = None
     for iteration in range(1, router["iterations"] + 1):
-        for net in nets:
+        # The order of the nets turns each pass so that no pair settles into taking turns.
+        turn = (iteration - 1) % len(nets)
+        again = nets[turn:] + nets[:turn]
+        for net in again:
             for name in paths.get(net, ()):
                 usage[name].discard(net)
             paths[net] = _route_net(grid, net, usage, history, present)
@@ -314,8 +296,6 @@ def _search(grid, net, sources, targets, usage, history, present):
                 continue
             resource = grid.resources[other]
             step = resource.cost * (1 + history[other]) * (1 + present * _others(grid, other, net, usage))
-            if net in resource.diagonal_fixed or any(d in sources for d in resource.diagonal):
-                step += DIAGONAL_PENALTY
             if other[0] == "pin" and net in grid.sides:
                 step += _side_cost(grid, net, other[1])
             total = cost + step
@@ -334,9 +314,6 @@ def _overused(grid, paths, usage):
                 overused.add(name)
             elif name[0] == "via" and any(c[0] == "via" and c in names
                                           for c in grid.resources[name].conflicts):
-                overused.add(name)
-            elif net in grid.resources[name].diagonal_fixed or any(
-                    d in names for d in grid.resources[name].diagonal):
                 overused.add(name)
     return overused
 

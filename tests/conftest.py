@@ -1,0 +1,70 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from epsom import place, route
+from epsom.netlist import read
+from epsom.rules import load
+from epsom.synth import synthesise
+
+ROOT = Path(__file__).resolve().parent.parent
+CVSL = "epsom_hd__cvslnand2_1"
+CVSL_NETLIST = ROOT / "cells" / f"{CVSL}.cdl"
+CVSL_GENERATOR = ROOT / "cells" / f"{CVSL}.toml"
+
+
+@dataclass
+class Synthesis:
+    report: dict
+    gds: Path
+    placement: object
+    routing: object
+    grid: object
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return load()
+
+
+@pytest.fixture(scope="session")
+def cvsl(rules):
+    return read(CVSL_NETLIST, CVSL, rules)
+
+
+@pytest.fixture(scope="session")
+def cvsl_pins():
+    return tomllib.loads(CVSL_GENERATOR.read_text())["pins"]
+
+
+@pytest.fixture(scope="session")
+def cvsl_placements(cvsl, rules, cvsl_pins):
+    return place.place(cvsl, rules, cvsl_pins)
+
+
+# The synthesis takes seconds, so the session runs it once and keeps the placement,
+# routing and routing grid it drew as well as its GDS. Tests must not change them.
+@pytest.fixture(scope="session")
+def synthesised(tmp_path_factory):
+    grids, routed = [], []
+    original_route = route.route
+
+    class RecordedGrid(route.Grid):
+        def __init__(self, *arguments, **keywords):
+            super().__init__(*arguments, **keywords)
+            grids.append(self)
+
+    def recorded_route(placement, *arguments, **keywords):
+        routing = original_route(placement, *arguments, **keywords)
+        routed.append((placement, routing, grids[-1]))
+        return routing
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(route, "Grid", RecordedGrid)
+        patch.setattr(route, "route", recorded_route)
+        report, gds = synthesise(CVSL_NETLIST, CVSL, tmp_path_factory.mktemp("synth"),
+                                 CVSL_GENERATOR)
+    assert len(routed) == 1
+    return Synthesis(report, gds, *routed[0])

@@ -1,0 +1,203 @@
+import copy
+import math
+
+import klayout.db as db
+import pytest
+
+from conftest import CVSL, CVSL_NETLIST
+from epsom import euler, place
+from epsom.netlist import Device, parse
+from epsom.rules import nm
+
+
+def devices(*pairs):
+    """Lower-row devices, one for each (drain, source) pair, gated by nets of their own."""
+    return [Device(f"M{k}", "lower", "nfet_01v8", a, f"G{k}", b, "VNB", 420, 150, k + 1)
+            for k, (a, b) in enumerate(pairs)]
+
+
+STAR = devices(("a", "b"), ("b", "c"), ("b", "d"))
+K4 = devices(("a", "b"), ("a", "c"), ("a", "d"), ("b", "c"), ("b", "d"), ("c", "d"))
+PARALLEL = devices(("a", "b"), ("a", "b"))
+APART = devices(("a", "b"), ("c", "d"))
+
+
+# EULER TRAILS
+
+def test_cvsl_nfet_row_is_one_trail(cvsl):
+    lower = [d for d in cvsl.devices if d.row == "lower"]
+    assert euler.least_trails(lower) == 1
+    assert {len(cover) for cover in euler.trail_covers(lower)} == {1}
+
+
+@pytest.mark.parametrize("row, trails", [
+    (STAR, 2), (STAR[::-1], 2), (K4, 2), (K4[::-1], 2), (PARALLEL, 1), (APART, 2), (APART[::-1], 2),
+], ids=["star", "star reversed", "k4", "k4 reversed", "parallel", "apart", "apart reversed"])
+def test_covers_use_the_least_number_of_trails(row, trails):
+    assert euler.least_trails(row) == trails
+    covers = euler.trail_covers(row)
+    assert covers
+    assert {len(cover) for cover in covers} == {trails}
+
+
+@pytest.mark.parametrize("row", [STAR, K4, PARALLEL, APART], ids=["star", "k4", "parallel", "apart"])
+def test_every_device_is_in_every_cover_once(row):
+    for cover in euler.trail_covers(row):
+        assert sorted(d.name for trail in cover for d, _, _ in trail) == sorted(d.name for d in row)
+
+
+@pytest.mark.parametrize("row", [STAR, K4, PARALLEL, APART], ids=["star", "k4", "parallel", "apart"])
+def test_neighbours_in_a_trail_share_their_net(row):
+    for cover in euler.trail_covers(row):
+        for trail in cover:
+            for device, left, right in trail:
+                assert {left, right} == {device.drain, device.source}
+            for (_, _, right), (_, left, _) in zip(trail, trail[1:]):
+                assert right == left
+
+
+def test_cvsl_covers_are_whole_and_joined(cvsl):
+    lower = [d for d in cvsl.devices if d.row == "lower"]
+    for cover in euler.trail_covers(lower):
+        trail = cover[0]
+        assert sorted(d.name for d, _, _ in trail) == sorted(d.name for d in lower)
+        assert all(a[2] == b[1] for a, b in zip(trail, trail[1:]))
+
+
+# PIN TRACKS
+
+def test_placements_are_as_wide_as_their_pins_need(cvsl_placements, rules, cvsl_pins):
+    site = nm(rules["template"]["site_width"])
+    for placement in cvsl_placements:
+        assert place.free_pin_tracks(placement, rules, cvsl_pins) >= len(cvsl_pins)
+        assert len(placement.widenings) == placement.sites - placement.diffusion_sites
+        assert placement.width == placement.sites * site
+
+
+def test_pins_that_fit_do_not_widen(cvsl_placements, rules, cvsl_pins):
+    placement = copy.deepcopy(cvsl_placements[0])
+    before = (placement.sites, placement.width, list(placement.widenings))
+    result = place.with_pin_tracks(placement, rules, cvsl_pins, place.Geometry(rules))
+    assert (result.sites, result.width, result.widenings) == before
+
+
+def test_pins_that_outnumber_free_tracks_widen_by_whole_sites(cvsl_placements, rules, cvsl_pins):
+    placement = copy.deepcopy(cvsl_placements[0])
+    sites, recorded = placement.sites, len(placement.widenings)
+
+    # There is one li1 pin track a site, so one pin more than there are sites never fits.
+    pins = list(cvsl_pins) + [f"P{k}" for k in range(sites + 1 - len(cvsl_pins))]
+    assert place.free_pin_tracks(placement, rules, pins) < len(pins)
+
+    result = place.with_pin_tracks(placement, rules, pins, place.Geometry(rules))
+
+    assert result.sites > sites
+    assert result.width == result.sites * nm(rules["template"]["site_width"])
+    assert len(result.widenings) - recorded == result.sites - sites
+    assert place.free_pin_tracks(result, rules, pins) >= len(pins)
+
+
+# GAPS AND ORDER
+
+def stack(rules, first, second, middle):
+    """Two nfets in series from Y to VGND, the upper one gated by A."""
+    text = f""".SUBCKT stack A B Y M VGND VNB VPB VPWR
+MN0 Y A {middle} VNB nfet_01v8 w={first} l=0.15
+MN1 {middle} B VGND VNB nfet_01v8 w={second} l=0.15
+.ENDS
+"""
+    return parse(text, "stack", rules)
+
+
+# M is a port and so is contacted; n1 is internal and is not.
+@pytest.mark.parametrize("first, second, middle, gap", [
+    (0.65, 0.42, "n1", "shared_step"),
+    (0.42, 0.65, "n1", "shared_step"),
+    (0.42, 0.42, "n1", "shared_uncontacted"),
+    (0.65, 0.65, "n1", "shared_uncontacted"),
+    (0.42, 0.42, "M", "shared_contacted"),
+])
+def test_two_gate_stack_is_spaced_by_its_gap(rules, first, second, middle, gap):
+    best = place.place(stack(rules, first, second, middle), rules, ["A", "B", "Y"])[0]
+    edge = nm(rules["gaps"]["edge"])
+    left, right = sorted(column.x for column in best.columns)
+    assert left == edge
+    assert right - left == nm(rules["gaps"][gap])
+    assert best.diffusion_sites == math.ceil((right + edge) / nm(rules["template"]["site_width"]))
+
+
+def test_placements_come_narrowest_first(cvsl_placements):
+    sites = [p.sites for p in cvsl_placements]
+    assert sites == sorted(sites)
+    assert len(cvsl_placements) > 1
+
+
+def test_device_order_of_the_schematic_does_not_change_the_best_width(cvsl, rules, cvsl_pins):
+    text = CVSL_NETLIST.read_text().splitlines()
+    devices = [line for line in text if line.startswith("M")]
+    others = [line for line in text if not line.startswith("M")]
+    reversed_text = "\n".join(others[:-1] + devices[::-1] + others[-1:]) + "\n"
+    reversed_cvsl = parse(reversed_text, CVSL, rules)
+    assert [d.name for d in reversed_cvsl.devices] == [d.name for d in cvsl.devices][::-1]
+    forward = place.place(cvsl, rules, cvsl_pins)[0]
+    backward = place.place(reversed_cvsl, rules, cvsl_pins)[0]
+    assert (backward.diffusion_sites, backward.sites) == (forward.diffusion_sites, forward.sites)
+
+
+# COMPACTION BY HAND
+
+def test_cvsl_columns_and_width_by_hand(synthesised, rules):
+    placement = synthesised.placement
+    gaps = {key: nm(value) for key, value in rules["gaps"].items()}
+    rule = rules.rule_nm
+    half_gate = nm(rules["devices"]["gate_length"]) // 2
+    poly_pad = (rule("licon.1") + 2 * rule("licon.8")) // 2
+    li_pad = (rule("licon.1") + 2 * rule("li.5")) // 2
+    li_pitch = 2 * li_pad + rule("li.3")
+    site = nm(rules["template"]["site_width"])
+
+    # The first poly contact of each contact row keeps half of li.3 to the cell edge, so
+    # that it clears the pad of an abutting cell. Its poly runs right to its gate.
+    first_pad = rule("li.3") // 2 + li_pad
+
+    # upper row, contacts in the upper contact row
+    mmp0 = gaps["edge"]
+    mmp0_pad = first_pad
+    mmp1 = mmp0 + gaps["shared_contacted"]
+    mmp1_pad = max(mmp0_pad + li_pitch, mmp0 + half_gate + rule("poly.2") + poly_pad)
+
+    # lower row, contacts in the lower contact row
+    mmn0 = gaps["edge"]
+    mmn0_pad = first_pad
+    mmn1 = mmn0 + gaps["shared_uncontacted"]
+    mmn1_pad = max(mmn0_pad + li_pitch, mmn0 + half_gate + rule("poly.2") + poly_pad)
+    mmn3 = max(mmn1 + gaps["shared_step"], mmn1_pad + poly_pad + rule("poly.2") + half_gate)
+    mmn3_pad = max(mmn1_pad + li_pitch, mmn1_pad + poly_pad + rule("poly.2") + poly_pad)
+    mmn2 = max(mmn3 + gaps["shared_contacted"], mmn3_pad + poly_pad + rule("poly.2") + half_gate)
+    mmn2_pad = max(mmn3_pad + li_pitch, mmn3_pad + poly_pad + rule("poly.2") + poly_pad)
+
+    # cell edge margins of the last gate, its poly contact and its li1 pad
+    width = max(mmn2 + gaps["edge"], mmp1 + gaps["edge"],
+                mmn2_pad + poly_pad + nm(rules["template"]["poly_to_edge"]),
+                mmn2_pad + li_pad + rule("li.3") // 2)
+
+    columns = [(c.upper or c.lower).device.name for c in placement.columns]
+    assert columns == ["MMP0", "MMP1", "MMN0", "MMN1", "MMN3", "MMN2"]
+    assert [c.x for c in placement.columns] == [mmp0, mmp1, mmn0, mmn1, mmn3, mmn2]
+    assert [c.pad_x for c in placement.columns] == [mmp0_pad, mmp1_pad, mmn0_pad, mmn1_pad,
+                                                    mmn3_pad, mmn2_pad]
+    assert placement.diffusion_sites == math.ceil(width / site)
+
+    # The pin-track term widens by whole sites and records each one.
+    assert placement.sites == placement.diffusion_sites + len(placement.widenings)
+    assert placement.width == placement.sites * site
+    box = areaid_box(synthesised.gds, rules)
+    assert (box.left, box.bottom, box.right) == (0, 0, placement.width)
+    assert synthesised.report["width_sites"] == placement.sites
+
+
+def areaid_box(gds, rules):
+    layout = db.Layout()
+    layout.read(str(gds))
+    index = layout.find_layer(*rules.layer("areaid_sc"))
+    return db.Region(layout.cell(CVSL).begin_shapes_rec(index)).bbox()

@@ -1,0 +1,179 @@
+import copy
+import itertools
+
+import klayout.db as db
+import pytest
+
+from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
+from epsom import route, synth
+from epsom.rules import Rules
+
+
+@pytest.fixture(scope="module")
+def routed(synthesised):
+    """The placement, routing and routing grid that the synthesis of the CVSL NAND2 drew."""
+    return synthesised.placement, synthesised.routing, synthesised.grid
+
+
+def with_router(rules, **values):
+    table = copy.deepcopy(rules.table)
+    table["router"].update(values)
+    return Rules(rules.path, table)
+
+
+def li1_pitch(rules):
+    return rules.rule_nm("li.1") + rules.rule_nm("li.3")
+
+
+# CONFLICTS
+
+def close_pairs(placement, grid, rules):
+    """Contact columns whose nearest pin track is closer than the li1 pitch, with that track."""
+    pairs = set()
+    for region in placement.regions:
+        if not region.contacted:
+            continue
+        nearest = min(grid.pin_xs, key=lambda x: abs(x - region.contact_x))
+        if 0 < abs(nearest - region.contact_x) < li1_pitch(rules):
+            pairs.add((region.contact_x, nearest))
+    return sorted(pairs)
+
+
+def test_contact_column_and_nearest_pin_track_conflict(routed, rules):
+    placement, _, grid = routed
+    pairs = close_pairs(placement, grid, rules)
+    assert pairs
+    for (contact, pin), y in itertools.product(pairs, grid.ys):
+        assert ("li1", pin, y) in grid.resources[("li1", contact, y)].conflicts
+        assert ("li1", contact, y) in grid.resources[("li1", pin, y)].conflicts
+
+
+def test_tracks_a_pitch_apart_do_not_conflict(routed, rules):
+    _, _, grid = routed
+    y = grid.ys[0]
+    for a, b in itertools.combinations(grid.xs, 2):
+        if abs(a - b) >= li1_pitch(rules):
+            assert ("li1", b, y) not in grid.resources[("li1", a, y)].conflicts
+
+
+def test_no_two_nets_use_conflicting_resources(routed):
+    _, routing, grid = routed
+    owners = {}
+    for net, names in routing.wires.items():
+        for name in names:
+            owners.setdefault(name, set()).add(net)
+    for net, names in routing.wires.items():
+        for name in names:
+            resource = grid.resources[name]
+            assert owners[name] == {net}, name
+            assert resource.blocked <= {net}, name
+            for other in resource.conflicts:
+                assert owners.get(other, set()) <= {net}, (name, other)
+
+
+# UNROUTABLE CASES
+
+def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):
+    placement, routing, _ = routed
+    assert routing.iterations > 1
+    with pytest.raises(route.Unroutable):
+        route.route(placement, with_router(rules, iterations=1), cvsl_pins)
+
+
+def test_blocked_poly_contact_is_an_error(routed, rules, cvsl_pins):
+    placement, _, _ = routed
+    blocked = copy.deepcopy(placement)
+    first, second = next((a, b) for a, b in zip(blocked.columns, blocked.columns[1:])
+                         if a.net != b.net and a.pad_row == b.pad_row)
+    # Moved half an li1 pitch from its neighbour, the contact's li1 overlaps the neighbour's.
+    second.pad_x = first.pad_x + li1_pitch(rules) // 2
+    with pytest.raises(route.Unroutable, match="blocked"):
+        route.route(blocked, rules, cvsl_pins)
+
+
+def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path, cvsl_placements):
+    tried = []
+
+    def unroutable(placement, rules, pins, sides=None):
+        tried.append(placement.sites)
+        raise route.Unroutable("no free track")
+
+    monkeypatch.setattr(synth.route, "route", unroutable)
+    with pytest.raises(synth.SynthesisError, match="no free track"):
+        synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+    assert tried == [p.sites for p in cvsl_placements] + [cvsl_placements[0].sites + 1]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_placement_that_does_not_route_is_reported(monkeypatch, tmp_path, cvsl_placements,
+                                                   synthesised):
+    tried = []
+
+    def first_fails(placement, rules, pins, sides=None):
+        tried.append(placement)
+        if len(tried) == 1:
+            raise route.Unroutable("no free track")
+        return synthesised.routing
+
+    monkeypatch.setattr(synth.route, "route", first_fails)
+    monkeypatch.setattr(synth.draw, "draw", lambda *arguments: None)
+    report, _ = synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+    assert len(tried) == 2
+    assert report["width_sites"] == tried[1].sites
+    assert {"placement": 1, "sites": tried[0].sites,
+            "cause": "not routed: no free track"} in report["widenings"]
+
+
+# OWN CHECK
+
+def wiring(**nets):
+    """A routing of the given nets, each a list of (layer, left, bottom, right, top) in nm."""
+    layers = {net: {layer: db.Region() for layer in ("li1", "mcon", "met1")} for net in nets}
+    for net, boxes in nets.items():
+        for layer, *box in boxes:
+            layers[net][layer].insert(db.Box(*box))
+    return route.Routing(layers, 1, 0, 0, {})
+
+
+def li1_pair(rules, space):
+    width = rules.rule_nm("li.1")
+    return wiring(A=[("li1", 0, 0, width, 1000)],
+                  B=[("li1", width + space, 0, 2 * width + space, 1000)])
+
+
+def test_check_passes_li1_at_the_spacing(rules):
+    route.measure(li1_pair(rules, rules.rule_nm("li.3")), rules)
+
+
+def test_check_fails_li1_under_the_spacing(rules):
+    with pytest.raises(route.RouteError, match=r"li\.3"):
+        route.measure(li1_pair(rules, rules.rule_nm("li.3") - 2 * rules.grid_nm), rules)
+
+
+def test_check_fails_a_short(rules):
+    width = rules.rule_nm("li.1")
+    shorted = wiring(A=[("li1", 0, 0, width, 1000)], B=[("li1", width // 2, 0, width * 2, 1000)])
+    with pytest.raises(route.RouteError, match="short on li1 between A and B"):
+        route.measure(shorted, rules)
+
+
+def met1_piece(rules, steps):
+    """A met1 wire of met1.1 width, as short as met1.6 allows on the grid, plus some grid steps."""
+    width, grid = rules.rule_nm("met1.1"), rules.grid_nm
+    area = round(rules.rule("met1.6") * 1e6)
+    length = (-(-area // (width * grid)) + steps) * grid
+    return wiring(A=[("met1", 0, 0, length, width)])
+
+
+def test_check_passes_met1_of_the_least_area(rules):
+    route.measure(met1_piece(rules, 0), rules)
+
+
+def test_check_fails_met1_under_the_least_area(rules):
+    with pytest.raises(route.RouteError, match=r"met1\.6"):
+        route.measure(met1_piece(rules, -1), rules)
+
+
+def test_check_passes_the_real_routing(routed, rules):
+    _, routing, _ = routed
+    route.measure(routing, rules)

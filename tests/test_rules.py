@@ -1,0 +1,118 @@
+import re
+
+import pytest
+
+from epsom.rules import DEFAULT_PATH, RuleError, load, nm
+
+
+def edited_table(tmp_path, section, key, value=None):
+    """A copy of the committed table with one key removed (value None) or rewritten."""
+    lines, current, found = [], None, False
+    for line in DEFAULT_PATH.read_text().splitlines():
+        header = re.fullmatch(r"\[(\w+)\]", line.strip())
+        if header:
+            current = header.group(1)
+        name = line.partition("=")[0].strip().strip('"')
+        if current == section and "=" in line and not line.startswith("#") and name == key:
+            found = True
+            if value is None:
+                continue
+            line = f'"{key}" = {value}'
+        lines.append(line)
+    assert found, f"{section}.{key} is not in the committed table"
+    path = tmp_path / "sky130_hd.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# COMMITTED TABLE
+
+def test_committed_table_loads():
+    rules = load()
+    assert rules.path == DEFAULT_PATH
+    assert rules["template"]["site"] == "unithd"
+    assert rules.grid_nm == 5
+
+
+def test_committed_table_keeps_its_own_relations():
+    rules = load()
+    t, d = rules["template"], rules["devices"]
+    assert 2 * nm(t["diff_to_edge"]) == rules.rule_nm("difftap.3")
+    assert [nm(v) for v in d["unfoldable_lower"]] == [nm(d["lower_max_width"]),
+                                                      2 * nm(d["model_min_width"])]
+
+
+def test_unchanged_copy_loads(tmp_path):
+    path = tmp_path / "sky130_hd.toml"
+    path.write_text(DEFAULT_PATH.read_text())
+    assert load(path).table == load().table
+
+
+# BROKEN TABLES
+
+@pytest.mark.parametrize("section, key", [
+    ("layers", "areaid_sc"), ("template", "height"), ("template", "nwell"), ("tracks", "route_y"),
+    ("devices", "model_min_width"), ("rules", "licon.8"), ("rules", "poly.2"),
+    ("router", "iterations"), ("gaps", "shared_step"),
+])
+def test_missing_key_is_named(tmp_path, section, key):
+    with pytest.raises(RuleError, match=re.escape(f"{section}.{key}")):
+        load(edited_table(tmp_path, section, key))
+
+
+def test_missing_grid_is_named(tmp_path):
+    with pytest.raises(RuleError, match="grid"):
+        load(edited_table(tmp_path, None, "grid"))
+
+
+def test_garbled_toml_fails(tmp_path):
+    path = tmp_path / "sky130_hd.toml"
+    path.write_text(DEFAULT_PATH.read_text() + "\n[rules\n\"poly.2\" = \n")
+    with pytest.raises(RuleError, match=re.escape(str(path))):
+        load(path)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("rules", "poly.2", '"0.21"'),
+    ("template", "height", "true"),
+    ("template", "nwell", '[1.305, "top"]'),
+    ("gaps", "edge", '"wide"'),
+    ("rules", "licon.8", "nan"),
+])
+def test_non_number_fails(tmp_path, section, key, value):
+    with pytest.raises(RuleError, match=re.escape(f"{section}.{key}")):
+        load(edited_table(tmp_path, section, key, value))
+
+
+# The committed gap is 0.43 um; one value above and one below.
+@pytest.mark.parametrize("value", ["0.425", "0.435"])
+def test_gap_that_disagrees_with_its_derivation_fails(tmp_path, value):
+    with pytest.raises(RuleError, match=re.escape("gaps.shared_contacted")):
+        load(edited_table(tmp_path, "gaps", "shared_contacted", value))
+
+
+def test_rule_change_without_its_gap_fails(tmp_path):
+    rules = load()
+    wider = rules.rule("licon.11") + 2 * rules["grid"]
+    with pytest.raises(RuleError, match=re.escape("gaps.shared_contacted")):
+        load(edited_table(tmp_path, "rules", "licon.11", f"{wider:.3f}"))
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("rules", "licon.8", "0.052"),
+    ("template", "nwell", "[1.305, 2.912]"),
+    ("gaps", "edge", "0.477"),
+])
+def test_value_off_the_grid_fails(tmp_path, section, key, value):
+    with pytest.raises(RuleError, match=re.escape(f"{section}.{key}") + ".*grid"):
+        load(edited_table(tmp_path, section, key, value))
+
+
+def test_unfoldable_range_that_disagrees_fails(tmp_path):
+    with pytest.raises(RuleError, match=re.escape("devices.unfoldable_lower")):
+        load(edited_table(tmp_path, "devices", "unfoldable_lower", "[0.65, 0.80]"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RuleError, match="nokit"):
+        load(tmp_path / "nokit.toml")
