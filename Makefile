@@ -3,10 +3,10 @@ CELLS := epsom_hd__cvslnand2_1
 BUILD := build
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEFS := $(CELLS:%=lef/%.lef)
+LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SOURCES := $(wildcard epsom/*.py) rules/sky130_hd.toml
 
-.PHONY: all cells lef cell sizing test signoff check clean
+.PHONY: all cells lef views cell sizing test signoff check clean
 
 all: cells lef
 	@echo "make: library built ($(words $(CELLS)) cells)"
@@ -20,12 +20,18 @@ $(BUILD)/gds/%.gds: cells/%.cdl cells/%.toml $(SOURCES)
 
 lef: $(LEFS)
 
-lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl
+	@mkdir -p $(BUILD)/lef
 	$(PYTHON) -m epsom lef $< --cell $* --netlist cells/$*.cdl --out $@
+
+# The committed views under lef/ are copies of the built ones; signoff's rebuilt
+# check holds them equal.
+views: lef
+	cp $(LEFS) lef/
 
 cell:
 	@test -n "$(CELL)" || (echo "make cell: give CELL=NAME"; exit 2)
-	$(MAKE) $(BUILD)/gds/$(CELL).gds lef/$(CELL).lef
+	$(MAKE) $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef
 
 # CHECKS
 

@@ -2,6 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from epsom import place, route
@@ -22,6 +23,14 @@ class Synthesis:
     placement: object
     routing: object
     grid: object
+
+
+def areaid_box(gds, rules):
+    """The bounding box of the areaid.standardc outline of the CVSL NAND2 in a GDS file."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    index = layout.find_layer(*rules.layer("areaid_sc"))
+    return db.Region(layout.cell(CVSL).begin_shapes_rec(index)).bbox()
 
 
 @pytest.fixture(scope="session")

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import CVSL, CVSL_NETLIST
+from conftest import CVSL, CVSL_NETLIST, areaid_box
 from epsom.__main__ import directions
 from epsom.lef import LefError, write_lef
 from epsom.rules import nm
@@ -29,13 +29,6 @@ def pins(text):
     return dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.S | re.M))
 
 
-def outline(gds, rules):
-    layout = db.Layout()
-    layout.read(str(gds))
-    index = layout.find_layer(*rules.layer("areaid_sc"))
-    return db.Region(layout.cell(CVSL).begin_shapes_rec(index)).bbox()
-
-
 def copy_without(gds, rules, layer, path):
     layout = db.Layout()
     layout.read(str(gds))
@@ -47,7 +40,7 @@ def copy_without(gds, rules, layer, path):
 # MACRO
 
 def test_size_is_the_areaid_outline(lef, synthesised, rules):
-    box = outline(synthesised.gds, rules)
+    box = areaid_box(synthesised.gds, rules)
     assert (box.left, box.bottom) == (0, 0)
     assert f"  SIZE {box.width() / 1000:.3f} BY {box.height() / 1000:.3f} ;" in lef.splitlines()
     assert box.height() == nm(rules["template"]["height"])
@@ -74,21 +67,21 @@ def test_signal_pins_are_on_li1_with_their_directions(lef):
 @pytest.mark.parametrize("rail, use, level", [("VGND", "GROUND", 0), ("VPWR", "POWER", 1)])
 def test_rails_are_full_width_met1(lef, synthesised, rules, rail, use, level):
     t = rules["template"]
-    width = outline(synthesised.gds, rules).width() / 1000
+    width = areaid_box(synthesised.gds, rules).width() / 1000
     y = level * t["height"]
     half = t["met1_rail_width"] / 2
     block = pins(lef)[rail]
     assert f"USE {use} ;" in block
     assert re.findall(r"LAYER (\S+) ;", block) == ["met1"]
     assert re.findall(r"RECT .* ;", block) == [
-        f"RECT {0:.3f} {y - half:.3f} {width:.3f} {y + half:.3f} ;"]
+        f"RECT 0.000 {y - half:.3f} {width:.3f} {y + half:.3f} ;"]
 
 
 # BROKEN INPUTS
 
 def test_gds_without_the_cell_fails(tmp_path, rules, ports):
     layout = db.Layout()
-    layout.create_cell("nokit_cell")
+    layout.create_cell("other")
     gds = tmp_path / "other.gds"
     layout.write(str(gds))
     with pytest.raises(LefError, match=CVSL):

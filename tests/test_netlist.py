@@ -17,7 +17,7 @@ def device(rules, row, width_um):
 
 
 def inverter(*lines):
-    """An inverter subcircuit; the given lines start at line 3, after a comment on line 2."""
+    """An inverter subcircuit whose device lines start at line 3."""
     body = list(lines) or ["MN0 Y A VGND VNB nfet_01v8 w=0.42 l=0.15",
                            "MP0 Y A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15"]
     return "\n".join([".SUBCKT inv A Y VGND VNB VPB VPWR", "* inverter"] + body + [".ENDS"]) + "\n"
@@ -91,7 +91,8 @@ def test_line_at_fault_is_named(rules, line):
 
 
 def test_line_numbers_count_continuation_lines(rules):
-    text = inverter("MN0 Y A VGND VNB nfet_01v8", "+ w=0.42 l=0.15", "MP0 Y A VPWR VPB pfet_01v8_lvt w=0.42 l=0.15")
+    text = inverter("MN0 Y A VGND VNB nfet_01v8", "+ w=0.42 l=0.15",
+                    "MP0 Y A VPWR VPB pfet_01v8_lvt w=0.42 l=0.15")
     with pytest.raises(NetlistError, match=r"^inv\.cdl:5: "):
         parse(text, "inv", rules, "inv.cdl")
 

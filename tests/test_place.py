@@ -1,10 +1,9 @@
 import copy
 import math
 
-import klayout.db as db
 import pytest
 
-from conftest import CVSL, CVSL_NETLIST
+from conftest import CVSL, CVSL_NETLIST, areaid_box
 from epsom import euler, place
 from epsom.netlist import Device, parse
 from epsom.rules import nm
@@ -146,8 +145,8 @@ def test_device_order_of_the_schematic_does_not_change_the_best_width(cvsl, rule
 
 # COMPACTION BY HAND
 
-def test_cvsl_columns_and_width_by_hand(synthesised, rules):
-    placement = synthesised.placement
+def test_cvsl_columns_and_width_by_hand(cvsl_placements, synthesised, rules):
+    placement = cvsl_placements[0]
     gaps = {key: nm(value) for key, value in rules["gaps"].items()}
     rule = rules.rule_nm
     half_gate = nm(rules["devices"]["gate_length"]) // 2
@@ -156,48 +155,55 @@ def test_cvsl_columns_and_width_by_hand(synthesised, rules):
     li_pitch = 2 * li_pad + rule("li.3")
     site = nm(rules["template"]["site_width"])
 
+    def after_pad(pad):
+        """Least x of a gate whose poly clears the poly pad before it."""
+        return pad + poly_pad + rule("poly.2") + half_gate
+
+    def next_pad(pad, gate):
+        """Least centre of a poly contact after the contact and gate of the column before."""
+        bar_right = max(pad + poly_pad, gate + half_gate)
+        return max(pad + li_pitch, bar_right + rule("poly.2") + poly_pad)
+
     # The first poly contact of each contact row keeps half of li.3 to the cell edge, so
-    # that it clears the pad of an abutting cell. Its poly runs right to its gate.
+    # that it clears the contact of an abutting cell. Its poly runs right to its gate.
     first_pad = rule("li.3") // 2 + li_pad
 
     # upper row, contacts in the upper contact row
-    mmp0 = gaps["edge"]
-    mmp0_pad = first_pad
-    mmp1 = mmp0 + gaps["shared_contacted"]
-    mmp1_pad = max(mmp0_pad + li_pitch, mmp0 + half_gate + rule("poly.2") + poly_pad)
+    mmp0, mmp0_pad = gaps["edge"], first_pad
+    mmp1 = max(mmp0 + gaps["shared_contacted"], after_pad(mmp0_pad))
+    mmp1_pad = next_pad(mmp0_pad, mmp0)
 
     # lower row, contacts in the lower contact row
-    mmn0 = gaps["edge"]
-    mmn0_pad = first_pad
-    mmn1 = mmn0 + gaps["shared_uncontacted"]
-    mmn1_pad = max(mmn0_pad + li_pitch, mmn0 + half_gate + rule("poly.2") + poly_pad)
-    mmn3 = max(mmn1 + gaps["shared_step"], mmn1_pad + poly_pad + rule("poly.2") + half_gate)
-    mmn3_pad = max(mmn1_pad + li_pitch, mmn1_pad + poly_pad + rule("poly.2") + poly_pad)
-    mmn2 = max(mmn3 + gaps["shared_contacted"], mmn3_pad + poly_pad + rule("poly.2") + half_gate)
-    mmn2_pad = max(mmn3_pad + li_pitch, mmn3_pad + poly_pad + rule("poly.2") + poly_pad)
+    mmn2, mmn2_pad = gaps["edge"], first_pad
+    mmn3 = max(mmn2 + gaps["shared_contacted"], after_pad(mmn2_pad))
+    mmn3_pad = next_pad(mmn2_pad, mmn2)
+    mmn1 = max(mmn3 + gaps["shared_step"], after_pad(mmn3_pad))
+    mmn1_pad = next_pad(mmn3_pad, mmn3)
+    mmn0 = max(mmn1 + gaps["shared_uncontacted"], after_pad(mmn1_pad))
+    mmn0_pad = next_pad(mmn1_pad, mmn1)
 
-    # cell edge margins of the last gate, its poly contact and its li1 pad
-    width = max(mmn2 + gaps["edge"], mmp1 + gaps["edge"],
-                mmn2_pad + poly_pad + nm(rules["template"]["poly_to_edge"]),
-                mmn2_pad + li_pad + rule("li.3") // 2)
+    # cell edge margins of the last gates, the last poly contact and its li1 pad
+    width = max(mmn0 + gaps["edge"], mmp1 + gaps["edge"],
+                mmn0_pad + poly_pad + nm(rules["template"]["poly_to_edge"]),
+                mmn0_pad + li_pad + rule("li.3") // 2)
+
+    # The contacted Y_N gap sets MMN3 and the 0.42 to 0.65 um step sets MMN1, but the
+    # poly contact of MMN1 sets MMN0 ahead of the uncontacted sndA gap.
+    assert mmn3 == mmn2 + gaps["shared_contacted"]
+    assert mmn1 == mmn3 + gaps["shared_step"]
+    assert mmn0 == after_pad(mmn1_pad) > mmn1 + gaps["shared_uncontacted"]
 
     columns = [(c.upper or c.lower).device.name for c in placement.columns]
-    assert columns == ["MMP0", "MMP1", "MMN0", "MMN1", "MMN3", "MMN2"]
-    assert [c.x for c in placement.columns] == [mmp0, mmp1, mmn0, mmn1, mmn3, mmn2]
-    assert [c.pad_x for c in placement.columns] == [mmp0_pad, mmp1_pad, mmn0_pad, mmn1_pad,
-                                                    mmn3_pad, mmn2_pad]
+    assert columns == ["MMP0", "MMP1", "MMN2", "MMN3", "MMN1", "MMN0"]
+    assert [c.x - placement.offset for c in placement.columns] == [
+        mmp0, mmp1, mmn2, mmn3, mmn1, mmn0]
+    assert [c.pad_x - placement.offset for c in placement.columns] == [
+        mmp0_pad, mmp1_pad, mmn2_pad, mmn3_pad, mmn1_pad, mmn0_pad]
+    assert placement.used_width == width
     assert placement.diffusion_sites == math.ceil(width / site)
 
     # The pin-track term widens by whole sites and records each one.
-    assert placement.sites == placement.diffusion_sites + len(placement.widenings)
-    assert placement.width == placement.sites * site
+    assert placement.width == (placement.diffusion_sites + len(placement.widenings)) * site
     box = areaid_box(synthesised.gds, rules)
     assert (box.left, box.bottom, box.right) == (0, 0, placement.width)
-    assert synthesised.report["width_sites"] == placement.sites
 
-
-def areaid_box(gds, rules):
-    layout = db.Layout()
-    layout.read(str(gds))
-    index = layout.find_layer(*rules.layer("areaid_sc"))
-    return db.Region(layout.cell(CVSL).begin_shapes_rec(index)).bbox()

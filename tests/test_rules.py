@@ -84,11 +84,12 @@ def test_non_number_fails(tmp_path, section, key, value):
         load(edited_table(tmp_path, section, key, value))
 
 
-# The committed gap is 0.43 um; one value above and one below.
-@pytest.mark.parametrize("value", ["0.425", "0.435"])
-def test_gap_that_disagrees_with_its_derivation_fails(tmp_path, value):
+@pytest.mark.parametrize("steps", [1, -1], ids=["wider", "narrower"])
+def test_gap_that_disagrees_with_its_derivation_fails(tmp_path, steps):
+    rules = load()
+    value = rules["gaps"]["shared_contacted"] + steps * rules["grid"]
     with pytest.raises(RuleError, match=re.escape("gaps.shared_contacted")):
-        load(edited_table(tmp_path, "gaps", "shared_contacted", value))
+        load(edited_table(tmp_path, "gaps", "shared_contacted", f"{value:.3f}"))
 
 
 def test_rule_change_without_its_gap_fails(tmp_path):

@@ -1,0 +1,64 @@
+# epsom_hd
+
+epsom_hd is a small SKY130 library of clocking and single-event-hardened standard cells on the sky130_fd_sc_hd row template. Its cells abut the kit's cells, use the kit's tap cells and route in an ordinary OpenROAD block.
+
+The cells are drawn by our own synthesiser, the Python package `epsom`. It takes a transistor netlist and a generator file and writes a DRC- and LVS-clean layout of least width, a JSON report and a LEF abstract.
+
+## Setting up
+
+Two commands do all the work on a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds the library: synthesis of every cell into build/gds/ and its LEF into build/lef/ |
+| `make check` | runs the unit tests, the schematic sizing benches and `signoff run signoff/epsom.toml` on what `make` built |
+
+`.ci/run` installs the Python packages of requirements.txt and then runs `make check`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off command; its checks are not ours to write or change |
+| Python 3.11 with klayout, networkx and pytest | the synthesiser and its tests (requirements.txt) |
+| ngspice 45 | sizing benches, with the kit's libs.tech/combined models |
+| Magic, Netgen, KLayout | called by `signoff` for DRC, extraction and LVS |
+| the sky130A kit under $PDK_ROOT | rules, models and the cells we compare with |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending with its reason; no release is cut while that file holds a row.
+
+Where a named tool was replaced by the nearest one served:
+
+- The kit's KLayout PCell library does not load here, so `epsom.pcells` registers our own PCell library, EPSOM.
+- $PYTHON_EXE has klayout but none of our other packages, so we run everything with `python3` and install klayout from PyPI at the version pinned in requirements.txt.
+- The flow's `make lvs` fails as installed, so `signoff` checks layouts with Magic and Netgen.
+
+## Working on one part
+
+| target | what it does |
+|---|---|
+| `make cell CELL=NAME` | synthesises one cell into build/gds/NAME.gds with its report, and writes build/lef/NAME.lef |
+| `make cells`, `make lef` | all cells, all LEF abstracts |
+| `make views` | copies the built LEF files into lef/, where they are committed |
+| `make sizing` | the schematic sizing benches of every cell at both corners |
+| `make test` | the unit tests |
+| `make signoff` | `signoff run signoff/epsom.toml` on the built library, logged to build/signoff.log |
+
+The synthesiser can also be called directly:
+
+    python3 -m epsom synth cells/NAME.cdl --cell NAME --out build/gds
+    python3 -m epsom lef build/gds/NAME.gds --cell NAME --netlist cells/NAME.cdl --out build/lef/NAME.lef
+
+## Repository
+
+| folder | contents |
+|---|---|
+| epsom/ | the synthesiser, its PCells, the LEF writer and the sizing bench runner |
+| rules/ | sky130_hd.toml, the one table of template numbers and layout rules |
+| cells/ | hand-written schematics (NAME.cdl), generator files (NAME.toml) and sizing benches (sizing/) |
+| lef/ | LEF abstracts, generated and committed |
+| signoff/ | epsom.toml, the specification's epsom.limits.toml, and pending |
+| doc/ | design notes and the review table |
+| tests/ | unit tests, our own cases, fixtures and the planted faults (faults/) |
+
+GDS, extraction output, waveforms and logs stay in build/, which git ignores.
