@@ -44,7 +44,7 @@ def _where(path, number):
     return f"{path}:{number}"
 
 
-def _logical_lines(text):
+def _logical_lines(text, path):
     """Join continuation lines; yield (first line number, text)."""
     current = None
     start = 0
@@ -52,7 +52,7 @@ def _logical_lines(text):
         line = raw.strip()
         if line.startswith("+"):
             if current is None:
-                raise NetlistError(f"{number}: continuation with nothing to continue")
+                raise NetlistError(f"{_where(path, number)}: continuation with nothing to continue")
             current += " " + line[1:].strip()
             continue
         if current is not None:
@@ -127,7 +127,7 @@ def read(path, cell, rules):
 def parse(text, cell, rules, path="<netlist>"):
     found = {}
     current = None
-    for number, line in _logical_lines(text):
+    for number, line in _logical_lines(text, path):
         if not line or line.startswith("*"):
             continue
         fields = line.split()
@@ -170,6 +170,9 @@ def fold(device, rules):
     if device.width < least:
         raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide; "
                            f"the kit's models start at {least / 1000:g} um")
+    if device.width % grid:
+        raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide, off the "
+                           f"{grid / 1000:g} um grid")
     count = math.ceil(device.width / limit)
     if device.width < count * least:
         raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide: one finger is over "

@@ -179,13 +179,13 @@ class Grid:
                        and ("li1", region.contact_x, y) in self.resources
                        and self.usable(("li1", region.contact_x, y), region.net)}
             if not members:
-                raise RouteError(f"contact of {region.net} at x = {region.contact_x / 1000} um "
+                raise Unroutable(f"contact of {region.net} at x = {region.contact_x / 1000} um "
                                  f"reaches no routing node")
             groups.setdefault(region.net, []).append((members, True))
         for column in self.placement.columns:
             name = ("li1", column.pad_x, self.placement.contact_y[column.pad_row])
             if name not in self.resources:
-                raise RouteError(f"poly contact of {column.net} at x = {column.pad_x / 1000} um "
+                raise Unroutable(f"poly contact of {column.net} at x = {column.pad_x / 1000} um "
                                  f"reaches no routing node")
             groups.setdefault(column.net, []).append(({name}, True))
         for net in pin_nets:

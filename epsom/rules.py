@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -80,7 +81,7 @@ def _check_value(section, key, value):
         return
     values = value if isinstance(value, list) else [value]
     if not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
-                             for v in values):
+                             and math.isfinite(v) for v in values):
         raise RuleError(f"{where}: expected a number, got {value!r}")
 
 
@@ -127,7 +128,7 @@ def load(path=DEFAULT_PATH):
             for v in value if isinstance(value, list) else [value]:
                 if section == "rules" and key in ("li.6", "met1.6"):
                     continue
-                if nm(v) % grid:
+                if abs(v * 1000 - nm(v)) > 1e-6 or nm(v) % grid:
                     raise RuleError(f"{path}: {section}.{key} = {v} is off the {table['grid']} um grid")
 
     devices = table["devices"]

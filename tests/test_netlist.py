@@ -38,12 +38,11 @@ def test_fold_gives_fewest_equal_fingers(rules, row, width, fingers):
 
 
 def test_fold_of_1_31_gives_three_fingers_on_the_grid(rules):
-    result = fold(device(rules, "lower", 1.31), rules)
-    widths = [f.width for f in result]
+    least, most = (nm(rules["devices"][key]) for key in ("model_min_width", "lower_max_width"))
+    widths = [f.width for f in fold(device(rules, "lower", 1.31), rules)]
     assert len(widths) == 3
     assert all(w % rules.grid_nm == 0 for w in widths)
-    assert all(nm(rules["devices"]["model_min_width"]) <= w <= nm(rules["devices"]["lower_max_width"])
-               for w in widths)
+    assert all(least <= w <= most for w in widths)
     assert abs(sum(widths) - 1310) <= 0.01 * 1310
 
 

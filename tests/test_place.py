@@ -19,6 +19,7 @@ STAR = devices(("a", "b"), ("b", "c"), ("b", "d"))
 K4 = devices(("a", "b"), ("a", "c"), ("a", "d"), ("b", "c"), ("b", "d"), ("c", "d"))
 PARALLEL = devices(("a", "b"), ("a", "b"))
 APART = devices(("a", "b"), ("c", "d"))
+GRAPHS = {"star": STAR, "k4": K4, "parallel": PARALLEL, "apart": APART}
 
 
 # EULER TRAILS
@@ -39,13 +40,13 @@ def test_covers_use_the_least_number_of_trails(row, trails):
     assert {len(cover) for cover in covers} == {trails}
 
 
-@pytest.mark.parametrize("row", [STAR, K4, PARALLEL, APART], ids=["star", "k4", "parallel", "apart"])
+@pytest.mark.parametrize("row", GRAPHS.values(), ids=GRAPHS.keys())
 def test_every_device_is_in_every_cover_once(row):
     for cover in euler.trail_covers(row):
         assert sorted(d.name for trail in cover for d, _, _ in trail) == sorted(d.name for d in row)
 
 
-@pytest.mark.parametrize("row", [STAR, K4, PARALLEL, APART], ids=["star", "k4", "parallel", "apart"])
+@pytest.mark.parametrize("row", GRAPHS.values(), ids=GRAPHS.keys())
 def test_neighbours_in_a_trail_share_their_net(row):
     for cover in euler.trail_covers(row):
         for trail in cover:
@@ -108,7 +109,7 @@ MN1 {middle} B VGND VNB nfet_01v8 w={second} l=0.15
     return parse(text, "stack", rules)
 
 
-# M is a port and so is contacted; n1 is internal and is not.
+# M is a port and needs a contact, while n1 is internal and needs none.
 @pytest.mark.parametrize("first, second, middle, gap", [
     (0.65, 0.42, "n1", "shared_step"),
     (0.42, 0.65, "n1", "shared_step"),
@@ -119,28 +120,49 @@ MN1 {middle} B VGND VNB nfet_01v8 w={second} l=0.15
 def test_two_gate_stack_is_spaced_by_its_gap(rules, first, second, middle, gap):
     best = place.place(stack(rules, first, second, middle), rules, ["A", "B", "Y"])[0]
     edge = nm(rules["gaps"]["edge"])
-    left, right = sorted(column.x for column in best.columns)
+    left, right = sorted(column.x - best.offset for column in best.columns)
     assert left == edge
     assert right - left == nm(rules["gaps"][gap])
-    assert best.diffusion_sites == math.ceil((right + edge) / nm(rules["template"]["site_width"]))
+    assert best.used_width == right + edge
 
 
-def test_placements_come_narrowest_first(cvsl_placements):
-    sites = [p.sites for p in cvsl_placements]
-    assert sites == sorted(sites)
-    assert len(cvsl_placements) > 1
+AOI21 = """.SUBCKT aoi21 A1 A2 B1 Y VGND VNB VPB VPWR
+MN0 Y A1 n1 VNB nfet_01v8 w=0.42 l=0.15
+MN1 n1 A2 VGND VNB nfet_01v8 w=0.42 l=0.15
+MN2 Y B1 VGND VNB nfet_01v8 w=0.42 l=0.15
+MP0 p1 A1 VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MP1 p1 A2 VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MP2 Y B1 p1 VPB pfet_01v8_hvt w=0.42 l=0.15
+.ENDS
+"""
 
 
-def test_device_order_of_the_schematic_does_not_change_the_best_width(cvsl, rules, cvsl_pins):
-    text = CVSL_NETLIST.read_text().splitlines()
-    devices = [line for line in text if line.startswith("M")]
-    others = [line for line in text if not line.startswith("M")]
-    reversed_text = "\n".join(others[:-1] + devices[::-1] + others[-1:]) + "\n"
-    reversed_cvsl = parse(reversed_text, CVSL, rules)
-    assert [d.name for d in reversed_cvsl.devices] == [d.name for d in cvsl.devices][::-1]
-    forward = place.place(cvsl, rules, cvsl_pins)[0]
-    backward = place.place(reversed_cvsl, rules, cvsl_pins)[0]
-    assert (backward.diffusion_sites, backward.sites) == (forward.diffusion_sites, forward.sites)
+def reversed_devices(text):
+    lines = text.splitlines()
+    devices = [line for line in lines if line.startswith("M")]
+    others = [line for line in lines if not line.startswith("M")]
+    return "\n".join(others[:-1] + devices[::-1] + others[-1:]) + "\n"
+
+
+# The pin-track term makes the AOI21's placements differ in width.
+def test_placements_come_narrowest_first(rules):
+    placements = place.place(parse(AOI21, "aoi21", rules), rules, ["A1", "A2", "B1", "Y"], count=50)
+    widths = [(p.sites, p.used_width) for p in placements]
+    assert widths == sorted(widths)
+    assert len({sites for sites, _ in widths}) > 1
+
+
+@pytest.mark.parametrize("text, cell, pins", [
+    (CVSL_NETLIST.read_text(), CVSL, ["A", "A_N", "B", "B_N", "Y", "Y_N"]),
+    (AOI21, "aoi21", ["A1", "A2", "B1", "Y"]),
+], ids=["cvsl", "aoi21"])
+def test_device_order_of_the_schematic_does_not_change_the_best_width(rules, text, cell, pins):
+    forward = parse(text, cell, rules)
+    backward = parse(reversed_devices(text), cell, rules)
+    assert [d.name for d in backward.devices] == [d.name for d in forward.devices][::-1]
+    first = place.place(forward, rules, pins)[0]
+    second = place.place(backward, rules, pins)[0]
+    assert (second.sites, second.used_width) == (first.sites, first.used_width)
 
 
 # COMPACTION BY HAND
