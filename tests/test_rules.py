@@ -101,6 +101,7 @@ def test_rule_change_without_its_gap_fails(tmp_path):
 
 @pytest.mark.parametrize("section, key, value", [
     ("rules", "licon.8", "0.052"),
+    ("rules", "licon.8", "0.0502"),
     ("template", "nwell", "[1.305, 2.912]"),
     ("gaps", "edge", "0.477"),
 ])
