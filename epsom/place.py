@@ -10,8 +10,12 @@ from epsom.netlist import fold
 from epsom.rules import nm
 
 ROWS = ("lower", "upper")
+
+# Search sizes, by count: arrangements of one row's trails, the best of them kept
+# for the merge, and merged placements whose pin tracks are checked.
+ARRANGEMENTS = 400
+ROW_CHOICES = 12
 PIN_CHECKS = 48
-POWER = {"lower": "VGND", "upper": "VPWR"}
 
 
 class PlaceError(Exception):
@@ -76,9 +80,11 @@ class Placement:
     def summary(self):
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
+                "contact_rows": self.contact_rows, "offset_um": self.offset / 1000,
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
                              "upper": c.upper.device.name if c.upper else None,
-                             "pad_x_um": c.pad_x / 1000} for c in self.columns]}
+                             "contact_x_um": c.pad_x / 1000, "contact_row": c.pad_row}
+                            for c in self.columns]}
 
 
 class NetUse:
@@ -145,7 +151,6 @@ class Geometry:
         g = rules["gaps"]
         self.rules = rules
         self.site = nm(t["site_width"])
-        self.height = nm(t["height"])
         self.half_gate = nm(rules["devices"]["gate_length"]) // 2
         self.shared_uncontacted = nm(g["shared_uncontacted"])
         self.shared_contacted = nm(g["shared_contacted"])
@@ -159,7 +164,6 @@ class Geometry:
         self.pad_half_height = r("licon.1") // 2 + r("licon.8a")
         self.li_pad_half = r("licon.1") // 2 + r("li.5")
         self.li_space = r("li.3")
-        self.li_width = r("li.1")
         one = [nm(y) for y in t["one_row_contact_y"]]
         two = [nm(y) for y in t["two_row_contact_y"]]
         self.contact_rows = {1: {"lower": one[0], "upper": one[0]},
@@ -444,7 +448,7 @@ def with_pin_tracks(placement, rules, pin_nets, geometry):
 
 
 def place(subcircuit, rules, pin_nets, count=None):
-    """The best placements in order of width (sites), then of total gate span."""
+    """The best placements in order of sites, then of compacted width."""
     geometry = Geometry(rules)
     fingers = fingers_of(subcircuit, rules)
     use = NetUse(subcircuit, fingers)
@@ -452,18 +456,17 @@ def place(subcircuit, rules, pin_nets, count=None):
     contact_rows = 2 if two_rows else 1
     npc = geometry.npc[contact_rows]
     keep = count or rules["router"]["placements"]
-    limit = 400
     per_row = {}
     for row in ROWS:
         scored = []
-        for strips in arrangements(fingers, row, limit):
+        for strips in arrangements(fingers, row, ARRANGEMENTS):
             gates = [gate for strip in strips for gate in strip]
             columns = [Column(**{row: gate}) for gate in gates]
             width = compact(columns, {row: strips, _other(row): []}, use, geometry,
                             two_rows) if gates else 0
             scored.append((width, len(strips), strips))
         scored.sort(key=lambda item: (item[0], item[1]))
-        per_row[row] = [item[2] for item in scored[:12]]
+        per_row[row] = [item[2] for item in scored[:ROW_CHOICES]]
 
     candidates, seen = [], set()
     for lower, upper in itertools.product(per_row["lower"], per_row["upper"]):

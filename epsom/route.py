@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, pin_segments, route_levels
-from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
 SIDE_WEIGHT = 2.0
@@ -40,12 +39,12 @@ class Routing:
 class Grid:
     """The routing graph of one placement: li1 and met1 nodes, wires and vias."""
 
-    def __init__(self, placement, rules, pin_nets):
+    def __init__(self, placement, rules, pin_nets, sides=None):
         self.rules = rules
         self.placement = placement
+        self.sides = sides or {}
         self.spacing = Spacing(rules)
         self.resources = {}
-        t = rules["tracks"]
         self.ys = route_levels(placement, rules)
         self.pin_xs = sorted({x for x, _, _, _ in pin_segments(placement, rules)})
         self.xs = self._tracks()
@@ -200,8 +199,7 @@ class Grid:
 
 def route(placement, rules, pin_nets, sides=None):
     """Negotiated-congestion routing (PathFinder) of every signal net of a placement."""
-    grid = Grid(placement, rules, pin_nets)
-    grid.sides = sides or {}
+    grid = Grid(placement, rules, pin_nets, sides)
     router = rules["router"]
     history = {name: 0.0 for name in grid.resources}
     present = router["present_factor"]
@@ -212,7 +210,6 @@ def route(placement, rules, pin_nets, sides=None):
                 raise Unroutable(f"every terminal of {net} at {sorted(group)[0][1:]} is blocked")
     usage = {}
     paths = {}
-    overused = None
     for iteration in range(1, router["iterations"] + 1):
         # The order of the nets turns each pass so that no pair settles into taking turns.
         turn = (iteration - 1) % len(nets)
@@ -235,9 +232,11 @@ def route(placement, rules, pin_nets, sides=None):
 
 
 def _side_cost(grid, net, x):
-    """A pin asked for on one side pays for its distance from that side."""
-    share = x / grid.placement.width
-    return {"left": share, "right": 1 - share, "any": 0.0}[grid.sides[net]] * SIDE_WEIGHT
+    """A pin asked for on one side pays for its distance from that side, at a rate above
+    that of wire so that the side wins over a shorter route."""
+    width = grid.placement.width
+    distance = {"left": x, "right": width - x, "any": 0}[grid.sides[net]]
+    return SIDE_WEIGHT * distance / 1000
 
 
 def _others(grid, name, net, usage):
@@ -295,7 +294,8 @@ def _search(grid, net, sources, targets, usage, history, present):
                                          for c in grid.resources[other].conflicts):
                 continue
             resource = grid.resources[other]
-            step = resource.cost * (1 + history[other]) * (1 + present * _others(grid, other, net, usage))
+            crowd = _others(grid, other, net, usage)
+            step = resource.cost * (1 + history[other]) * (1 + present * crowd)
             if other[0] == "pin" and net in grid.sides:
                 step += _side_cost(grid, net, other[1])
             total = cost + step
@@ -338,6 +338,14 @@ def _finish(grid, wires, iterations):
             layers[net][layer] = region
         if net in wires:
             layers[net]["met1"] = _fill_area(layers[net]["met1"], rules)
+    met1_segments, length = statistics(wires)
+    routing = Routing(layers, iterations, met1_segments, length, wires)
+    measure(routing, rules)
+    return routing
+
+
+def statistics(wires):
+    """Met1 segments and total wire length (nm, centre line) of a routing."""
     met1_segments = sum(1 for names in wires.values() for name in names
                         if name[0] in ("met1h", "met1v"))
     length = 0
@@ -347,9 +355,7 @@ def _finish(grid, wires, iterations):
                 length += name[2] - name[1]
             elif name[0] in ("li1v", "met1v", "pin"):
                 length += name[3] - name[2]
-    routing = Routing(layers, iterations, met1_segments, length, wires)
-    measure(routing, rules)
-    return routing
+    return met1_segments, length
 
 
 def _fill_area(region, rules):

@@ -174,6 +174,46 @@ def test_check_fails_met1_under_the_least_area(rules):
         route.measure(met1_piece(rules, -1), rules)
 
 
+def test_check_fails_met1_under_the_spacing(rules):
+    width, space = rules.rule_nm("met1.1"), rules.rule_nm("met1.2") - rules.grid_nm
+    long = 2000
+    close = wiring(A=[("met1", 0, 0, long, width)], B=[("met1", 0, width + space, long, 2 * width + space)])
+    with pytest.raises(route.RouteError, match=r"met1\.2"):
+        route.measure(close, rules)
+
+
+def test_check_fails_li1_under_the_width(rules):
+    narrow = wiring(A=[("li1", 0, 0, rules.rule_nm("li.1") - rules.grid_nm, 1000)])
+    with pytest.raises(route.RouteError, match=r"li\.1"):
+        route.measure(narrow, rules)
+
+
+@pytest.mark.parametrize("space, fails", [(0, False), (-1, True)])
+def test_check_of_mcon_spacing(rules, space, fails):
+    size, grid = rules.rule_nm("ct.1"), rules.grid_nm
+    gap = rules.rule_nm("ct.2") + space * grid
+    pads = [("li1", -200, -200, 2 * size + gap + 200, size + 200),
+            ("met1", -200, -200, 2 * size + gap + 200, size + 200),
+            ("mcon", 0, 0, size, size), ("mcon", size + gap, 0, 2 * size + gap, size)]
+    if fails:
+        with pytest.raises(route.RouteError, match=r"ct\.2"):
+            route.measure(wiring(A=pads), rules)
+    else:
+        route.measure(wiring(A=pads), rules)
+
+
 def test_check_passes_the_real_routing(routed, rules):
     _, routing, _ = routed
     route.measure(routing, rules)
+
+
+# STATISTICS
+
+def test_statistics_by_hand():
+    wires = {
+        "A": [("li1", 230, 510), ("li1h", 230, 690, 510), ("via", 690, 510),
+              ("met1h", 690, 1150, 510), ("met1v", 1150, 510, 850)],
+        "B": [("pin", 1610, 1530, 1870), ("li1v", 1610, 1870, 2210)],
+    }
+    # li1 460, met1 460 and 340, pin 340, li1 340; met1 in two segments
+    assert route.statistics(wires) == (2, 460 + 460 + 340 + 340 + 340)

@@ -1,0 +1,54 @@
+import pytest
+
+from conftest import CVSL
+from epsom import route
+from epsom.synth import SynthesisError, generator
+
+
+def write(tmp_path, text):
+    path = tmp_path / f"{CVSL}.toml"
+    path.write_text(text)
+    return path
+
+
+# GENERATOR FILE
+
+def test_generator_reads_pins_and_sides(tmp_path, cvsl):
+    path = write(tmp_path, f'cell = "{CVSL}"\npins = ["Y", "Y_N", "A", "A_N", "B", "B_N"]\n'
+                           '[sides]\nA = "left"\n')
+    options = generator(path, cvsl)
+    assert options["pins"][0] == "Y"
+    assert options["sides"] == {"A": "left"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y"]\n', "signal ports"),
+    (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VGND"]\n', "signal ports"),
+    (f'cell = "nokit_cell"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\n', "nokit_cell"),
+    (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\nwidth = 3\n', "unknown keys"),
+    (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\n[sides]\nA = "up"\n', "sides.A"),
+    (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\n[sides]\nQ = "left"\n', "sides.Q"),
+    (f'cell = "{CVSL}"\npins = ["A", "A_N"', "Unclosed"),
+])
+def test_bad_generator_fails(tmp_path, cvsl, text, message):
+    with pytest.raises(SynthesisError, match=message):
+        generator(write(tmp_path, text), cvsl)
+
+
+def test_missing_generator_fails(tmp_path, cvsl):
+    with pytest.raises(SynthesisError, match="no generator file"):
+        generator(tmp_path / "nokit.toml", cvsl)
+
+
+# PIN SIDES
+
+def pin_x(routing, net):
+    return next(name[1] for name in routing.wires[net] if name[0] == "pin")
+
+
+@pytest.mark.parametrize("net", ["A", "Y"])
+def test_pin_side_moves_the_pin(synthesised, rules, cvsl_pins, net):
+    placement = synthesised.placement
+    left = route.route(placement, rules, cvsl_pins, {net: "left"})
+    right = route.route(placement, rules, cvsl_pins, {net: "right"})
+    assert pin_x(left, net) < pin_x(right, net)
