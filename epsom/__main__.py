@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from epsom.geometry import ContactError
 from epsom.lef import LefError, write_lef
 from epsom.netlist import NetlistError, read
 from epsom.place import PlaceError
@@ -9,7 +10,7 @@ from epsom.route import RouteError
 from epsom.rules import RuleError, load
 from epsom.synth import SynthesisError, synthesise
 
-ERRORS = (NetlistError, PlaceError, RouteError, RuleError, SynthesisError, LefError)
+ERRORS = (NetlistError, PlaceError, RouteError, RuleError, SynthesisError, LefError, ContactError)
 
 
 def directions(netlist, cell, rules):

@@ -3,6 +3,10 @@ from dataclasses import dataclass
 from epsom.rules import nm
 
 
+class ContactError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Box:
     layer: str
@@ -94,7 +98,8 @@ def contact_strip(region, rules, npc):
     clearance = rules.rule_nm("licon.4")
     rows = [y for y in rows if y + size + clearance <= npc[0] or y - clearance >= npc[1]]
     if not rows:
-        raise ValueError(f"{region.net}: no licon fits the {region.row} diffusion clear of the rail")
+        raise ContactError(f"{region.net}: no licon fits the {region.row} diffusion clear of the "
+                           f"rail and the npc band")
     licons = [Box("licon", region.contact_x - half, y, region.contact_x + half, y + size)
               for y in rows]
     strip_bottom = rows[0] - extension

@@ -69,7 +69,7 @@ class Placement:
     regions: list
     width: int
     sites: int
-    diffusion_sites: int
+    compacted_sites: int
     contact_rows: int = 1
     npc: tuple = None
     contact_y: dict = None
@@ -441,7 +441,7 @@ def with_pin_tracks(placement, rules, pin_nets, geometry):
         shifted(placement, best[1] - placement.offset)
         placement.widenings.append(f"{len(pin_nets)} pins but at most {best[0]} free pin "
                                    f"tracks at {placement.sites} sites")
-        if placement.sites > placement.diffusion_sites + len(pin_nets):
+        if placement.sites > placement.compacted_sites + len(pin_nets):
             raise PlaceError("pins cannot all reach a pin track")
         placement.sites += 1
         placement.width += geometry.site

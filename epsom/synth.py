@@ -4,9 +4,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from epsom import draw, place, route
-from epsom.lef import write_lef
 from epsom.netlist import read
-from epsom.rules import load
+from epsom.rules import load, nm
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 GENERATOR_KEYS = {"cell", "pins", "sides"}
@@ -43,7 +42,7 @@ def generator(path, subcircuit):
 
 def widened(placement, sites, rules):
     """The same placement in a cell wider by the given number of sites."""
-    site = round(rules["template"]["site_width"] * 1000)
+    site = nm(rules["template"]["site_width"])
     regions = [replace(r) for r in placement.regions]
     return replace(placement, regions=regions, width=placement.width + sites * site,
                    sites=placement.sites + sites, widenings=list(placement.widenings))
@@ -61,7 +60,6 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                  for cause in placements[0].widenings]
     routing = chosen = None
     attempts = [(p, 0) for p in placements] + [(placements[0], 1)]
-    best_sites = placements[0].diffusion_sites
     for number, (placement, extra) in enumerate(attempts, 1):
         candidate = widened(placement, extra, rules) if extra else placement
         try:
@@ -78,6 +76,9 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     if number > 1:
         widenings += [{"placement": number, "sites": chosen.sites, "cause": cause}
                       for cause in chosen.widenings]
+    if attempts[number - 1][1]:
+        widenings.append({"placement": number, "sites": chosen.sites,
+                          "cause": "one more site after no placement could be routed"})
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -87,7 +88,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "cell": cell,
         "width_sites": chosen.sites,
         "width_um": round(chosen.width / 1000, 3),
-        "narrowest_placement_sites": best_sites,
+        "compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
         "placement": chosen.summary(),
         "router": {"iterations": routing.iterations, "met1_segments": routing.met1_segments,
@@ -96,6 +97,3 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     (out / f"{cell}.json").write_text(json.dumps(report, indent=2) + "\n")
     return report, gds
 
-
-def lef(gds, cell, path, rules=None):
-    write_lef(gds, cell, path, rules or load())

@@ -70,7 +70,7 @@ def test_placements_are_as_wide_as_their_pins_need(cvsl_placements, rules, cvsl_
     site = nm(rules["template"]["site_width"])
     for placement in cvsl_placements:
         assert place.free_pin_tracks(placement, rules, cvsl_pins) >= len(cvsl_pins)
-        assert len(placement.widenings) == placement.sites - placement.diffusion_sites
+        assert len(placement.widenings) == placement.sites - placement.compacted_sites
         assert placement.width == placement.sites * site
 
 
@@ -222,10 +222,10 @@ def test_cvsl_columns_and_width_by_hand(cvsl_placements, synthesised, rules):
     assert [c.pad_x - placement.offset for c in placement.columns] == [
         mmp0_pad, mmp1_pad, mmn2_pad, mmn3_pad, mmn1_pad, mmn0_pad]
     assert placement.used_width == width
-    assert placement.diffusion_sites == math.ceil(width / site)
+    assert placement.compacted_sites == math.ceil(width / site)
 
     # The pin-track term widens by whole sites and records each one.
-    assert placement.width == (placement.diffusion_sites + len(placement.widenings)) * site
+    assert placement.width == (placement.compacted_sites + len(placement.widenings)) * site
     box = areaid_box(synthesised.gds, rules)
     assert (box.left, box.bottom, box.right) == (0, 0, placement.width)
 
