@@ -4,16 +4,16 @@ CI must finish `.ci/run` within 60 minutes on two cores. We keep here the time e
 
 ## Measured
 
-We timed each step of `make check` separately on a clean clone with an empty HOME, every command under `taskset -c 0,1`, on 2026-12-20. The library held one cell, epsom_hd__cvslnand2_1.
+We timed each step of `make check` separately on a clean clone with an empty HOME and the shared lock beside it, every command under `taskset -c 0,1`, on 2026-12-20. The library held one cell, epsom_hd__cvslnand2_1.
 
 | step | command | time on 2 cores |
 |---|---|---|
-| installs | `python3 -m pip install -r requirements.txt` (packages already in the pip cache) | 3 s |
-| unit tests | `make test` (224 tests, one synthesis of the CVSL NAND2) | 16 s |
-| synthesis and LEF | `make all` | 4 s |
-| sizing benches | `make sizing` (two ngspice runs, one per corner) | 13 s |
-| sign-off | `make signoff` (`signoff run` whole, with the merged-diffusion fault) | 27 s |
-| total | | 63 s |
+| installs | `python3 -m pip install -r requirements.txt` (packages already installed) | 3 s |
+| unit tests | `make test` (242 tests, one synthesis of the CVSL NAND2, two ngspice runs) | 27 s |
+| synthesis and LEF | `make all` | 3 s |
+| sizing benches | `make sizing` (two ngspice runs, one per corner) | 9 s |
+| sign-off | `make signoff` (`signoff run` whole, with the merged-diffusion fault) | 22 s |
+| total | | 64 s |
 
 ## Not yet measured
 
