@@ -161,7 +161,6 @@ class Geometry:
         self.poly_space = r("poly.2")
         self.poly_to_edge = nm(t["poly_to_edge"])
         self.pad_half = (r("licon.1") + 2 * r("licon.8")) // 2
-        self.pad_half_height = r("licon.1") // 2 + r("licon.8a")
         self.li_pad_half = r("licon.1") // 2 + r("li.5")
         self.li_space = r("li.3")
         one = [nm(y) for y in t["one_row_contact_y"]]

@@ -189,8 +189,8 @@ def corner_header(corner, library):
     ]) + "\n"
 
 
-def run_corner(cell, corner, deck, netlist, library, bounds):
-    folder = ROOT / "build" / "sizing" / cell / corner.name
+def simulate(folder, deck, corner, netlist, library):
+    """One ngspice run of a deck in a fresh folder; returns exit status, output and seconds."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -210,8 +210,13 @@ def run_corner(cell, corner, deck, netlist, library, bounds):
                                    stdin=subprocess.DEVNULL, stdout=output,
                                    stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    verdicts = assess(bounds, log.read_text(errors="replace"), completed.returncode)
-    return Run(corner, folder, seconds, completed.returncode, verdicts)
+    return completed.returncode, log.read_text(errors="replace"), seconds
+
+
+def run_corner(cell, corner, deck, netlist, library, bounds):
+    folder = ROOT / "build" / "sizing" / cell / corner.name
+    status, text, seconds = simulate(folder, deck, corner, netlist, library)
+    return Run(corner, folder, seconds, status, assess(bounds, text, status))
 
 
 def kit_library():

@@ -1,28 +1,12 @@
-import os
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from epsom import netlist, rules, sizing, spice
 
 CELL = "epsom_hd__cvslnand2_1"
-HERE = os.path.dirname(__file__)
-
-
-def run(folder, deck, corner, library):
-    folder.mkdir()
-    subcircuit = netlist.read(sizing.ROOT / "cells" / f"{CELL}.cdl", CELL, rules.load())
-    (folder / "corner.spice").write_text(sizing.corner_header(corner, library))
-    (folder / "cell.spice").write_text(spice.to_ngspice(subcircuit))
-    (folder / ".spiceinit").write_text((library.parent / "spinit").read_text())
-    shutil.copyfile(deck, folder / "deck.sp")
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                               text=True, stdin=subprocess.DEVNULL,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert completed.returncode == 0, completed.stdout[-2000:]
-    return completed.stdout
+SECOND = Path(__file__).resolve().parent / "second_simulation.sp"
 
 
 @pytest.fixture(scope="module")
@@ -30,14 +14,17 @@ def outputs(tmp_path_factory):
     """The sizing bench and the second simulation at the typical corner, side by side."""
     library = sizing.kit_library()
     corner = sizing.corners()[0]
+    subcircuit = netlist.read(sizing.ROOT / "cells" / f"{CELL}.cdl", CELL, rules.load())
+    cell = spice.to_ngspice(subcircuit)
     base = tmp_path_factory.mktemp("second")
-    decks = {"bench": sizing.ROOT / "cells" / "sizing" / f"{CELL}.sp",
-             "second": os.path.join(HERE, "second_simulation.sp")}
+    decks = {"bench": sizing.ROOT / "cells" / "sizing" / f"{CELL}.sp", "second": SECOND}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run, base / name, deck, corner, library)
+        futures = {name: pool.submit(sizing.simulate, base / name, deck, corner, cell, library)
                    for name, deck in decks.items()}
-        texts = {name: future.result() for name, future in futures.items()}
-    return corner, texts
+        results = {name: future.result() for name, future in futures.items()}
+    for name, (status, text, _) in results.items():
+        assert status == 0, f"{name}: {text[-2000:]}"
+    return corner, {name: text for name, (_, text, _) in results.items()}
 
 
 def figure(text, name):
