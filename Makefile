@@ -6,7 +6,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SOURCES := $(wildcard epsom/*.py) rules/sky130_hd.toml
 
-.PHONY: all cells lef views cell sizing test signoff check clean
+.PHONY: all cells lef views cell gates sizing test signoff signoff-gates check clean
 
 all: cells lef
 	@echo "make: library built ($(words $(CELLS)) cells)"
@@ -33,6 +33,14 @@ cell:
 	@test -n "$(CELL)" || (echo "make cell: give CELL=NAME"; exit 2)
 	$(MAKE) $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef
 
+# SYNTHESIS CASES
+# Circuits of our own that the synthesiser must draw at their compacted width. A miss
+# stands on signoff/pending; an unlisted miss, or a listed case that passes, fails.
+
+gates: all
+	$(PYTHON) -m epsom.cases tests/cases/gates --out $(BUILD)/gates --pending signoff/pending \
+	  --reports $(BUILD)/gds
+
 # CHECKS
 
 sizing:
@@ -51,7 +59,12 @@ signoff: all
 	signoff run signoff/epsom.toml > $(BUILD)/signoff.log 2>&1; status=$$?; \
 	  cat $(BUILD)/signoff.log; exit $$status
 
-check: test sizing signoff
+signoff-gates: gates
+	@mkdir -p $(BUILD)
+	signoff run signoff/gates.toml --only drc,lvs > $(BUILD)/signoff-gates.log 2>&1; status=$$?; \
+	  cat $(BUILD)/signoff-gates.log; exit $$status
+
+check: test sizing signoff-gates signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from epsom import pcells
-from epsom.geometry import contact_strip, rails, row_extent
+from epsom.geometry import contact_strip, pad_upward, rails, row_extent
 from epsom.place import ROWS
 from epsom.rules import nm
 
@@ -42,10 +42,10 @@ def _template(top, layout, rules, placement):
                     db.Box(box.left, box.bottom, box.right, box.top))
 
 
-def _contact_parameters(region, rules, npc, origin_x, origin_y):
+def _contact_parameters(region, rules, placement, origin_x, origin_y):
     if not region or not region.contacted:
         return 0, 0.0, 0.0, 0.0, 0.0
-    licons, strip = contact_strip(region, rules, npc)
+    licons, strip = contact_strip(region, rules, placement)
     first, last = licons[0], licons[-1]
     return (len(licons), (region.contact_x - origin_x) / 1000, (first.bottom - origin_y) / 1000,
             (first.bottom - strip.bottom) / 1000, (strip.top - last.top) / 1000)
@@ -92,7 +92,7 @@ def _stacks(top, layout, placement, rules):
                 widths.append(right_edge - right_x)
                 inner = strip_regions[start + 1:end]
                 starts = [left_edge] + [x_of[id(g)] + half for g in gates]
-                contacts = [_contact_parameters(r, rules, placement.npc, x, bottom)
+                contacts = [_contact_parameters(r, rules, placement, x, bottom)
                             for r, x in zip([left_region] + inner + [right_region], starts)]
                 parameters = {
                     "device": rules["devices"][row], "width": width / 1000,
@@ -118,7 +118,8 @@ def _gate_poly(top, layout, placement, rules):
                 box = db.Box(column.x - half, y - pad_half, column.x + half, bottom)
             top.shapes(poly).insert(box)
         top.shapes(poly).insert(db.Box(column.pad_left, y - pad_half, column.pad_right, y + pad_half))
-        _place(top, layout, "PolyContact", {}, column.pad_x, y)
+        _place(top, layout, "PolyContact", {"upward": pad_upward(placement, column.pad_row)},
+               column.pad_x, y)
 
 
 def _wires(top, layout, rules, routing):
@@ -132,15 +133,15 @@ def _wires(top, layout, rules, routing):
                 _place(top, layout, "ViaStack", {}, name[1], name[2])
 
 
-def _pins(top, layout, rules, routing, pin_nets, width):
+def _pins(top, layout, rules, routing, placement):
+    """Each signal pin is its net's whole li1, labelled at its chosen access point."""
     t = rules["template"]
     height = nm(t["height"])
+    width = placement.width
     text_size = 100
-    for net in pin_nets:
-        segments = [name for name in routing.wires.get(net, ()) if name[0] == "pin"]
-        x, y1, y2 = segments[0][1:]
+    for net, point in placement.access.items():
         top.shapes(_layer(layout, rules, "li1_pin")).insert(routing.layers[net]["li1"])
-        label = db.Text(net, db.Trans(x, (y1 + y2) // 2))
+        label = db.Text(net, db.Trans(point.x, point.y))
         label.size = text_size
         top.shapes(_layer(layout, rules, "li1_label")).insert(label)
     half = nm(t["li1_rail_width"]) // 2
@@ -156,7 +157,7 @@ def _pins(top, layout, rules, routing, pin_nets, width):
         top.shapes(_layer(layout, rules, label)).insert(db.Text(net, db.Trans(x, y)))
 
 
-def draw(name, placement, routing, rules, pin_nets, path):
+def draw(name, placement, routing, rules, path):
     pcells.register()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -165,7 +166,7 @@ def draw(name, placement, routing, rules, pin_nets, path):
     _stacks(top, layout, placement, rules)
     _gate_poly(top, layout, placement, rules)
     _wires(top, layout, rules, routing)
-    _pins(top, layout, rules, routing, pin_nets, placement.width)
+    _pins(top, layout, rules, routing, placement)
     top.flatten(True)
     layout.cleanup()
     for index in layout.layer_indexes():

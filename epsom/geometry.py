@@ -71,35 +71,44 @@ def row_extent(row, width, rules):
     return top - width, top
 
 
-def contact_strip(region, rules, npc):
+def contact_strip(region, rules, placement):
     """The licons and the li1 strip of a contacted diffusion region.
 
     A rail net's licons sit toward its rail and its strip runs into it. Any other
-    net's licons sit toward the middle of the cell, and a licon whose li1 would come
-    closer to the rail than li.3 is left out.
+    net's licons sit toward the middle of the cell. A licon whose li1 would come
+    within li.3 of the rail li1 or of the poly contacts' li1 is left out.
     """
     bottom, top = row_extent(region.row, region.width, rules)
     rail_net = {"lower": "VGND", "upper": "VPWR"}[region.row]
     on_rail = region.net == rail_net
     toward_top = (region.row == "upper") == on_rail
-    rows = licon_rows(bottom, top, rules, from_top=toward_top)
     size = rules.rule_nm("licon.1")
     half = size // 2
     extension = rules.rule_nm("li.5")
+    space = rules.rule_nm("li.3")
+    pad_bottom, pad_top = pad_span(placement, rules)
+    if region.row == "upper":
+        bottom = max(bottom, pad_top + space + extension - rules.rule_nm("licon.5c"))
+    rows = licon_rows(bottom, top, rules, from_top=toward_top)
+    rows = [y for y in rows if y + size + extension + space <= pad_bottom
+            or y - extension - space >= pad_top]
     t = rules["template"]
     height = nm(t["height"])
     rail_half = nm(t["li1_rail_width"]) // 2
-    space = rules.rule_nm("li.3")
     if not on_rail:
         rows = [y for y in rows
                 if y - extension >= rail_half + space
                 and y + size + extension <= height - rail_half - space]
     # licon.4 keeps diffusion licons clear of the npc band.
+    npc = placement.npc
     clearance = rules.rule_nm("licon.4")
     rows = [y for y in rows if y + size + clearance <= npc[0] or y - clearance >= npc[1]]
     if not rows:
         raise ContactError(f"{region.net}: no licon fits the {region.row} diffusion clear of the "
-                           f"rail and the npc band")
+                           f"rail, the poly contacts and the npc band")
+    if on_rail:
+        keep = t["rail_licons"]
+        rows = rows[-keep:] if region.row == "upper" else rows[:keep]
     licons = [Box("licon", region.contact_x - half, y, region.contact_x + half, y + size)
               for y in rows]
     strip_bottom = rows[0] - extension
@@ -112,14 +121,38 @@ def contact_strip(region, rules, npc):
     return licons, strip
 
 
+def pad_li1(x, y, upward, rules):
+    """The li1 of a poly contact.
+
+    It takes li.5 on both sides in x and on the side away from its own row's
+    diffusion, none on the fourth, so that it reaches the met1 row next to its licon
+    and stays li.3 clear of the diffusion contacts.
+    """
+    half = rules.rule_nm("licon.1") // 2
+    extension = rules.rule_nm("li.5")
+    if upward:
+        return Box("li1", x - half - extension, y - half, x + half + extension, y + half + extension)
+    return Box("li1", x - half - extension, y - half - extension, x + half + extension, y + half)
+
+
+def pad_upward(placement, row):
+    """Every pad reaches up, but the upper row's of two, which reaches down."""
+    return row == "lower" or placement.contact_y["upper"] == placement.contact_y["lower"]
+
+
+def pad_span(placement, rules):
+    """The lowest and highest y of any poly contact's li1."""
+    boxes = [pad_li1(0, placement.contact_y[row], pad_upward(placement, row), rules)
+             for row in ("lower", "upper")]
+    return min(b.bottom for b in boxes), max(b.top for b in boxes)
+
+
 def pad_shapes(column, placement, rules):
     """The poly contact of a column: licon and li1 on its contact row."""
     y = placement.contact_y[column.pad_row]
     half = rules.rule_nm("licon.1") // 2
-    li_half = half + rules.rule_nm("li.5")
     licon = Box.around("licon", column.pad_x, y, half, half)
-    li1 = Box("li1", column.pad_x - li_half, y - half, column.pad_x + li_half, y + half)
-    return licon, li1
+    return licon, pad_li1(column.pad_x, y, pad_upward(placement, column.pad_row), rules)
 
 
 def rails(width, rules):
@@ -146,7 +179,7 @@ def fixed_shapes(placement, rules):
         shapes.setdefault(net, []).extend(boxes)
     for region in placement.regions:
         if region.contacted:
-            _, strip = contact_strip(region, rules, placement.npc)
+            _, strip = contact_strip(region, rules, placement)
             shapes.setdefault(region.net, []).append(strip)
     for column in placement.columns:
         _, li1 = pad_shapes(column, placement, rules)
@@ -159,23 +192,3 @@ def route_levels(placement, rules):
     levels = {nm(y) for y in rules["tracks"]["route_y"]}
     levels |= {placement.contact_y[column.pad_row] for column in placement.columns}
     return sorted(levels)
-
-
-def pin_segments(placement, rules):
-    """li1 segments on pin tracks that cover two track points the block router reaches."""
-    t = rules["tracks"]
-    pitch = nm(t["li1_y_pitch"])
-    height = nm(rules["template"]["height"])
-    points = set(range(nm(t["li1_y_offset"]), height, pitch))
-    levels = [y for y in route_levels(placement, rules) if y in points]
-    half = rules.rule_nm("li.1") // 2
-    edge = rules.rule_nm("li.3") // 2 + half
-    width = placement.width
-    segments = []
-    for x in range(nm(t["li1_x_offset"]), width, nm(t["li1_x_pitch"])):
-        if not edge <= x <= width - edge:
-            continue
-        for y1, y2 in zip(levels, levels[1:]):
-            if y2 - y1 == pitch:
-                segments.append((x, y1, y2, Box("li1", x - half, y1 - half, x + half, y2 + half)))
-    return segments

@@ -54,10 +54,12 @@ class DiffContact(db.PCellDeclarationHelper):
 
 
 class PolyContact(db.PCellDeclarationHelper):
-    """A licon on a poly pad, with li1 over it running along x. The origin is the licon centre."""
+    """A licon on a poly pad, with li1 over it that takes li.5 on both sides in x and on
+    one side in y. The origin is the licon centre."""
 
     def __init__(self):
         super().__init__()
+        self.param("upward", self.TypeBoolean, "li1 reaches up from the licon", default=True)
 
     def display_text_impl(self):
         return "PolyContact"
@@ -70,7 +72,11 @@ class PolyContact(db.PCellDeclarationHelper):
         li_x = half + r.rule_nm("li.5")
         _box(self.cell, self.layout, "licon", -half, -half, half, half)
         _box(self.cell, self.layout, "poly", -pad_x, -pad_y, pad_x, pad_y)
-        _box(self.cell, self.layout, "li1", -li_x, -half, li_x, half)
+        reach = r.rule_nm("li.5")
+        if self.upward:
+            _box(self.cell, self.layout, "li1", -li_x, -half, li_x, half + reach)
+        else:
+            _box(self.cell, self.layout, "li1", -li_x, -half - reach, li_x, half)
 
 
 class ViaStack(db.PCellDeclarationHelper):

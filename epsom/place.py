@@ -2,20 +2,21 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-import networkx as nx
-
-from epsom import euler
-from epsom.geometry import Spacing, fixed_shapes, pin_segments
+from epsom import access, euler
+from epsom.geometry import fixed_shapes
 from epsom.netlist import fold
 from epsom.rules import nm
 
 ROWS = ("lower", "upper")
+RAILS = ("VGND", "VPWR")
 
 # Search sizes, by count: arrangements of one row's trails, the best of them kept
-# for the merge, and merged placements whose pin tracks are checked.
+# for the merge, merged placements whose pin access is checked, and the sites a
+# placement may grow by to give a pin an access point.
 ARRANGEMENTS = 400
 ROW_CHOICES = 12
-PIN_CHECKS = 48
+ACCESS_CHECKS = 48
+ACCESS_SITES = 2
 
 
 class PlaceError(Exception):
@@ -76,11 +77,14 @@ class Placement:
     used_width: int = 0
     offset: int = 0
     widenings: list = field(default_factory=list)
+    access: dict = field(default_factory=dict)
 
     def summary(self):
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
                 "contact_rows": self.contact_rows, "offset_um": self.offset / 1000,
+                "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}
+                           for pin, p in sorted(self.access.items())},
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
                              "upper": c.upper.device.name if c.upper else None,
                              "contact_x_um": c.pad_x / 1000, "contact_row": c.pad_row}
@@ -163,6 +167,9 @@ class Geometry:
         self.pad_half = (r("licon.1") + 2 * r("licon.8")) // 2
         self.li_pad_half = r("licon.1") // 2 + r("li.5")
         self.li_space = r("li.3")
+        self.li_half = r("li.1") // 2
+        self.grid = rules.grid_nm
+        self.end_inset = r("licon.11") + r("licon.1") // 2
         one = [nm(y) for y in t["one_row_contact_y"]]
         two = [nm(y) for y in t["two_row_contact_y"]]
         self.contact_rows = {1: {"lower": one[0], "upper": one[0]},
@@ -197,29 +204,66 @@ class Compactor:
         self.g = geometry
         self.two_rows = two_rows
         self.strip_of = {}
+        self.ends = set()
+        contacted = {}
         for row in ROWS:
+            nets = contacted.setdefault(row, set())
             for number, strip in enumerate(strips.get(row, [])):
+                nets |= {strip[0].left, strip[-1].right}
+                nets |= {gate.right for gate in strip[:-1] if use.needs_contact(gate.right)}
                 for gate in strip:
                     self.strip_of[id(gate)] = number
+                self.ends.add(id(strip[-1]))
+        # Nets with diffusion contacts in both rows cross the band of poly contacts in
+        # li1. In one contact row a gate net can cross through its own poly contact.
+        self.crossing = (contacted["lower"] & contacted["upper"]) - set(RAILS)
+        if not two_rows:
+            self.crossing -= use.gates
+
+    def crossings(self, state, column, x):
+        """Crossing nets not yet given a crossing that have a contact column between the
+        last gates and this column's, as (net, contact x, how far it moves as x moves by one)."""
+        g = self.g
+        last, _, crossed, _ = state
+        found = []
+        for row, gate in column.gates():
+            before, before_x = last[row] or (None, None)
+            if before is None or self.strip_of[id(before)] != self.strip_of[id(gate)]:
+                found.append((gate.left, x - g.half_gate - g.end_inset, 1))
+            elif self.use.needs_contact(gate.left):
+                left, right = before_x + g.half_gate, x - g.half_gate
+                found.append((gate.left, left + _on_grid((right - left) // 2, g.grid), 2))
+        return [item for item in found if item[0] in self.crossing - crossed]
+
+    def right_ends(self, state, column):
+        """Crossing nets not yet given a crossing on the right ends of this column's strips."""
+        crossed = state[2]
+        return {gate.right for _, gate in column.gates()
+                if id(gate) in self.ends and gate.right in self.crossing - crossed}
+
+    def can_cross(self, state, column):
+        return bool(self.crossings(state, column, 0) or self.right_ends(state, column))
 
     def start(self):
         g = self.g
         empty = (g.poly_to_edge - g.poly_space, None)
-        return {"lower": None, "upper": None}, {"lower": empty, "upper": empty}
+        return ({"lower": None, "upper": None}, {"lower": empty, "upper": empty}, frozenset(),
+                -10**9)
 
     def contact_row(self, column):
         return "upper" if self.two_rows and column.lower is None else "lower"
 
-    def step(self, state, column, mode="right"):
+    def step(self, state, column, mode="right", cross=False):
         """The state after one more column; sets the column's x and poly contact.
 
         In mode "right" the poly contact sits as far left as it can, which may still
         be right of the gate. In mode "left" the gate moves right if it must so that
         the contact sits at or left of it, which keeps the contact row clear for the
-        next column.
+        next column. With cross, the crossing nets whose contacts lie beside this
+        column cross the band of poly contacts there.
         """
         g = self.g
-        last, contacts = state
+        last, contacts, crossed, reserved = state
         x = 0
         for row, gate in column.gates():
             if last[row] is None:
@@ -232,20 +276,35 @@ class Compactor:
                 gap = g.gap(before, gate, self.use.needs_contact(gate.left))
             x = max(x, before_x + gap)
         row = self.contact_row(column)
-        crossed = [r for r in ROWS if r != row and self.two_rows and column.lower and column.upper]
-        for other in [row] + crossed:
+        through = [r for r in ROWS if r != row and self.two_rows and column.lower and column.upper]
+        for other in [row] + through:
             x = max(x, contacts[other][0] + g.poly_space + g.half_gate)
+        # A net crosses the band of poly contacts in li1 down one of its own contact
+        # columns, so the pads on either side keep li.3 from that wire.
+        clearance = g.li_half + g.li_space + g.li_pad_half
+        crossings, ends = [], set()
+        if cross:
+            for _, previous_pad in contacts.values():
+                for _, crossing, slope in self.crossings(state, column, x):
+                    if previous_pad is not None and crossing < previous_pad + clearance:
+                        x += slope * (previous_pad + clearance - crossing)
+            crossings = self.crossings(state, column, x)
+            ends = self.right_ends(state, column)
         previous_right, previous_pad = contacts[row]
         least_pad = max(previous_right + g.poly_space + g.pad_half,
                         g.li_space // 2 + g.li_pad_half)
         if previous_pad is not None:
             least_pad = max(least_pad, previous_pad + 2 * g.li_pad_half + g.li_space)
+        for crossing in [reserved] + [c for _, c, _ in crossings]:
+            least_pad = max(least_pad, crossing + clearance)
         overhang = g.pad_half - g.half_gate
-        if mode == "left":
+        if mode == "left" and not crossings:
             x = max(x, least_pad + overhang)
             pad = least_pad
         else:
             pad = max(least_pad, x - overhang)
+        if ends:
+            x = max(x, pad + clearance - g.half_gate - g.end_inset)
         column.x = x
         column.pad_x = pad
         column.pad_row = row
@@ -256,13 +315,15 @@ class Compactor:
             last[gate_row] = (gate, x)
         contacts = dict(contacts)
         contacts[row] = (column.pad_right, pad)
-        for other in crossed:
+        for other in through:
             contacts[other] = (x + g.half_gate, contacts[other][1])
-        return last, contacts
+        crossed = crossed | {net for net, _, _ in crossings} | ends
+        reserved = max([reserved] + [c for _, c, _ in crossings])
+        return last, contacts, crossed, reserved
 
     def width(self, state):
         g = self.g
-        last, contacts = state
+        last, contacts, _, _ = state
         width = 0
         for previous_right, previous_pad in contacts.values():
             width = max(width, previous_right + g.poly_to_edge)
@@ -275,20 +336,21 @@ class Compactor:
 
     @staticmethod
     def key(state):
-        last, contacts = state
+        last, contacts, _, reserved = state
         absent = -10**9
         key = tuple(last[row][1] if last[row] else absent for row in ROWS)
         for row in ROWS:
             right, pad = contacts[row]
             key += (right, absent if pad is None else pad)
-        return key
+        return key + (reserved,)
 
 
-def compact(columns, strips, use, geometry, two_rows, modes=None):
+def compact(columns, strips, use, geometry, two_rows, moves=None):
     compactor = Compactor(strips, use, geometry, two_rows)
     state = compactor.start()
     for index, column in enumerate(columns):
-        state = compactor.step(state, column, modes[index] if modes else "right")
+        mode, cross = moves[index] if moves else ("right", False)
+        state = compactor.step(state, column, mode, cross)
     return compactor.width(state)
 
 
@@ -299,10 +361,13 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
     same net: the poly between the rows cannot be cut, since a cut column would need
     two poly contacts side by side in one contact row. The merge is a search over
     interleavings that keeps, for each pair of row positions, the few states that no
-    other state beats in every coordinate.
+    other state beats in every coordinate. Each crossing net is given one crossing
+    where the search finds it cheapest; a merge that gives every one is preferred.
     """
     lower = [g for s in strips["lower"] for g in s]
     upper = [g for s in strips["upper"] for g in s]
+    if not lower and not upper:
+        return [], 0
     compactor = Compactor(strips, use, geometry, two_rows)
     frontier = {(0, 0): [(compactor.start(), ())]}
     for total in range(len(lower) + len(upper)):
@@ -317,31 +382,30 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
                 if i < len(lower) and j < len(upper) and lower[i].net == upper[j].net:
                     moves.append((i + 1, j + 1, (lower[i], upper[j])))
                 for ni, nj, (a, b) in moves:
+                    crosses = (False, True) if compactor.can_cross(state, Column(a, b)) else (False,)
                     for mode in ("right", "left"):
-                        new = compactor.step(state, Column(a, b), mode)
-                        _keep(frontier.setdefault((ni, nj), []),
-                              (new, chain + ((a, b, mode),)), beam)
-        if total == len(lower) + len(upper) - 1:
-            break
+                        for cross in crosses:
+                            new = compactor.step(state, Column(a, b), mode, cross)
+                            _keep(frontier.setdefault((ni, nj), []),
+                                  (new, chain + ((a, b, mode, cross),)), beam)
     finals = frontier.get((len(lower), len(upper)), [])
-    if not lower and not upper:
-        return [], 0
-    best = min(finals, key=lambda item: (compactor.width(item[0]), item[1].__len__()))
-    columns = [Column(a, b) for a, b, _ in best[1]]
-    modes = [mode for _, _, mode in best[1]]
-    return columns, compact(columns, strips, use, geometry, two_rows, modes)
+    whole = [item for item in finals if item[0][2] >= compactor.crossing]
+    best = min(whole or finals, key=lambda item: compactor.width(item[0]))
+    columns = [Column(a, b) for a, b, _, _ in best[1]]
+    moves = [(mode, cross) for _, _, mode, cross in best[1]]
+    return columns, compact(columns, strips, use, geometry, two_rows, moves)
 
 
 def _keep(states, candidate, beam):
     key = Compactor.key(candidate[0])
+    crossed = candidate[0][2]
     for state, _ in states:
-        other = Compactor.key(state)
-        if all(o <= k for o, k in zip(other, key)):
+        if state[2] >= crossed and all(o <= k for o, k in zip(Compactor.key(state), key)):
             return
     states[:] = [(s, c) for s, c in states
-                 if not all(k <= o for k, o in zip(key, Compactor.key(s)))]
+                 if not (crossed >= s[2] and all(k <= o for k, o in zip(key, Compactor.key(s))))]
     states.append(candidate)
-    states.sort(key=lambda item: max(Compactor.key(item[0])))
+    states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0]))))
     del states[beam:]
 
 
@@ -365,7 +429,7 @@ def diffusion_regions(columns, strips, use, geometry):
             right_edge = x_of[id(last)] + g.half_gate
             regions.append(Region(row, last.right, right_edge, right_edge + g.end_extension,
                                   True, last.width, "right end"))
-    inset = g.rules.rule_nm("licon.11") + g.rules.rule_nm("licon.1") // 2
+    inset = g.end_inset
     for region in regions:
         if not region.contacted:
             continue
@@ -388,22 +452,6 @@ def _sites(width, geometry):
     return max(1, math.ceil(width / geometry.site))
 
 
-def free_pin_tracks(placement, rules, pin_nets):
-    """How many pins can each have a pin track of its own, clear of other nets' contacts."""
-    fixed = fixed_shapes(placement, rules)
-    spacing = Spacing(rules)
-    graph = nx.Graph()
-    for x, _, _, box in pin_segments(placement, rules):
-        for net in pin_nets:
-            clear = all(not spacing.conflict(box, other)
-                        for owner, boxes in fixed.items() if owner != net for other in boxes)
-            if clear:
-                graph.add_edge(("pin", net), ("track", x))
-    pins = [("pin", net) for net in pin_nets if ("pin", net) in graph]
-    matching = nx.bipartite.maximum_matching(graph, top_nodes=pins) if pins else {}
-    return sum(1 for node in matching if node[0] == "pin")
-
-
 def shifted(placement, offset):
     """The placement moved right by offset inside its outline."""
     for column in placement.columns:
@@ -420,41 +468,70 @@ def shifted(placement, offset):
     return placement
 
 
-def with_pin_tracks(placement, rules, pin_nets, geometry):
-    """Widen a placement by whole sites until every pin has a free pin track.
+def with_access(placement, rules, pin_nets, sides, geometry):
+    """Give every pin an access point, moving or widening the placement only for that.
 
-    At each width the placement is also tried moved right by quarter sites within
-    its slack, since that moves the pin tracks against the contact columns.
+    A placement whose pins are all served as placed is left alone. Otherwise it is
+    tried moved right a grid step at a time within its slack, then one site wider
+    and moved again. A pin that no move serves is an error that names it.
     """
-    step = geometry.site // 4 - (geometry.site // 4) % rules.grid_nm
-    while True:
-        slack = placement.width - placement.used_width
-        best = None
-        for offset in range(0, slack + 1, step):
-            shifted(placement, offset - placement.offset)
-            free = free_pin_tracks(placement, rules, pin_nets)
-            if best is None or free > best[0]:
-                best = (free, offset)
-            if free >= len(pin_nets):
-                return placement
-        shifted(placement, best[1] - placement.offset)
-        placement.widenings.append(f"{len(pin_nets)} pins but at most {best[0]} free pin "
-                                   f"tracks at {placement.sites} sites")
-        if placement.sites > placement.compacted_sites + len(pin_nets):
-            raise PlaceError("pins cannot all reach a pin track")
-        placement.sites += 1
-        placement.width += geometry.site
+    fixed = fixed_shapes(placement, rules)
+    grid = rules.grid_nm
+    chosen, unserved = access.serve(fixed, pin_nets, rules, placement.width, sides)
+    if not unserved:
+        placement.access = chosen
+        return placement
+    first = unserved
+    for extra in range(ACCESS_SITES + 1):
+        width = placement.width + extra * geometry.site
+        for offset in range(0, width - placement.used_width + 1, grid):
+            chosen, unserved = access.serve(fixed, pin_nets, rules, width, sides, offset)
+            if unserved:
+                continue
+            if extra:
+                placement.widenings.append(
+                    f"pins {', '.join(first)} had no access point at {placement.sites} sites; "
+                    f"{extra} more site{'s' if extra > 1 else ''} give one")
+                placement.sites += extra
+                placement.width = width
+            elif offset:
+                placement.widenings.append(
+                    f"pins {', '.join(first)} had no access point; moved right by "
+                    f"{offset / 1000:g} um")
+            shifted(placement, offset)
+            placement.access = chosen
+            return placement
+    raise PlaceError(f"pin {', '.join(unserved)} has no access point that any move in x gives: "
+                     f"no mcon fits its li1 at a candidate point with its met1 landing clear")
 
 
-def place(subcircuit, rules, pin_nets, count=None):
-    """The best placements in order of sites, then of compacted width."""
+def place(subcircuit, rules, pin_nets, count=None, sides=None):
+    """The best placements in order of sites, then of compacted width.
+
+    Where the upper fingers allow two contact rows, placements with one row are
+    kept too: two rows are narrower but leave no li1 channel across the middle.
+    """
     geometry = Geometry(rules)
     fingers = fingers_of(subcircuit, rules)
     use = NetUse(subcircuit, fingers)
-    two_rows = geometry.two_rows(fingers)
-    contact_rows = 2 if two_rows else 1
-    npc = geometry.npc[contact_rows]
     keep = count or rules["router"]["placements"]
+    modes = [2, 1] if geometry.two_rows(fingers) else [1]
+    placements, errors = [], []
+    for contact_rows in modes:
+        share = keep // len(modes) if contact_rows == modes[0] else keep - len(placements)
+        found = _placements(subcircuit, fingers, use, geometry, rules, contact_rows, pin_nets,
+                            sides or {}, share, errors)
+        placements += found
+    if not placements:
+        raise PlaceError(f"{subcircuit.name}: {errors[0] if errors else 'no placement'}")
+    placements.sort(key=lambda p: (p.sites, p.used_width))
+    return placements
+
+
+def _placements(subcircuit, fingers, use, geometry, rules, contact_rows, pin_nets, sides, keep,
+                errors):
+    two_rows = contact_rows == 2
+    npc = geometry.npc[contact_rows]
     per_row = {}
     for row in ROWS:
         scored = []
@@ -481,11 +558,13 @@ def place(subcircuit, rules, pin_nets, count=None):
         placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
                               contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width)
         candidates.append((sites, width, placement))
-    if not candidates:
-        raise PlaceError(f"{subcircuit.name}: no placement")
     candidates.sort(key=lambda item: (item[0], item[1]))
-    placements = [with_pin_tracks(item[2], rules, pin_nets, geometry)
-                  for item in candidates[:PIN_CHECKS]]
+    placements = []
+    for _, _, placement in candidates[:ACCESS_CHECKS]:
+        try:
+            placements.append(with_access(placement, rules, pin_nets, sides, geometry))
+        except PlaceError as error:
+            errors.append(str(error))
     placements.sort(key=lambda p: (p.sites, p.used_width))
     return placements[:keep]
 

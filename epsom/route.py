@@ -3,10 +3,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, pin_segments, route_levels
+from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, route_levels
+from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
-SIDE_WEIGHT = 2.0
+# A pseudo-net that owns the reserved pin access landings, so that no net's met1 comes near them.
+ACCESS = "<pin access>"
 
 
 class RouteError(Exception):
@@ -34,42 +36,46 @@ class Routing:
     met1_segments: int
     wire_length: int
     wires: dict
+    met1_area: int = 0
+    met1_used: bool = False
 
 
 class Grid:
     """The routing graph of one placement: li1 and met1 nodes, wires and vias."""
 
-    def __init__(self, placement, rules, pin_nets, sides=None):
+    def __init__(self, placement, rules, met1=True):
         self.rules = rules
         self.placement = placement
-        self.sides = sides or {}
+        self.met1 = met1
         self.spacing = Spacing(rules)
         self.resources = {}
         self.ys = route_levels(placement, rules)
-        self.pin_xs = sorted({x for x, _, _, _ in pin_segments(placement, rules)})
         self.xs = self._tracks()
         self.fixed = fixed_shapes(placement, rules)
+        self.landings = [point.met1 for point in placement.access.values()]
         self._build()
         self._conflicts()
         self._block()
-        self.terminals = self._terminals(pin_nets)
+        self.terminals = self._terminals()
 
     # TRACKS
 
     def _tracks(self):
-        """Vertical tracks: contact columns, poly contacts, gates and li1 pin tracks.
+        """Vertical tracks: contact columns, poly contacts, gates and the platform's li1 tracks.
 
-        Contact columns, poly contacts and pin tracks are always tracks. A gate
-        track within half an li1 width of another is dropped, since the two could
-        only carry one net.
+        A gate or li1 track within half an li1 width of another track is dropped,
+        since the two could only carry one net.
         """
-        grid = self.rules.grid_nm
-        near = self.rules.rule_nm("li.1") // 2
-        edge = self.rules.rule_nm("li.3") // 2 + near
+        rules = self.rules
+        grid = rules.grid_nm
+        near = rules.rule_nm("li.1") // 2
+        edge = rules.rule_nm("li.3") // 2 + near
+        t = rules["tracks"]
         xs = {r.contact_x for r in self.placement.regions if r.contacted}
         xs |= {c.pad_x for c in self.placement.columns}
-        xs |= set(self.pin_xs)
-        for x in [c.x for c in self.placement.columns]:
+        extra = [c.x for c in self.placement.columns]
+        extra += list(range(nm(t["li1_x_offset"]), self.placement.width, nm(t["li1_x_pitch"])))
+        for x in extra:
             if x % grid or not edge <= x <= self.placement.width - edge:
                 continue
             if all(abs(x - other) >= near for other in xs):
@@ -96,39 +102,36 @@ class Grid:
         for x in self.xs:
             for y in self.ys:
                 self._add(("li1", x, y), [Box.around("li1", x, y, li_half, li_half)], 0.1)
-                self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
-                self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
-                                          Box.around("met1", x, y, pad_long, pad_short)],
-                          router["via_cost"])
-                self._link(("li1", x, y), ("via", x, y))
-                self._link(("via", x, y), ("met1", x, y))
+                if self.met1:
+                    self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
+                    self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
+                                              Box.around("met1", x, y, pad_long, pad_short)],
+                              router["via_cost"])
+                    self._link(("li1", x, y), ("via", x, y))
+                    self._link(("via", x, y), ("met1", x, y))
             for y1, y2 in zip(self.ys, self.ys[1:]):
                 length = (y2 - y1) / 1000
                 self._add(("li1v", x, y1, y2), [Box("li1", x - li_half, y1, x + li_half, y2)], length)
                 self._link(("li1", x, y1), ("li1v", x, y1, y2))
                 self._link(("li1v", x, y1, y2), ("li1", x, y2))
-                self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
-                          length * met1_cost * 2)
-                self._link(("met1", x, y1), ("met1v", x, y1, y2))
-                self._link(("met1v", x, y1, y2), ("met1", x, y2))
+                if self.met1:
+                    self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
+                              length * met1_cost * 2)
+                    self._link(("met1", x, y1), ("met1v", x, y1, y2))
+                    self._link(("met1v", x, y1, y2), ("met1", x, y2))
         for x1, x2 in zip(self.xs, self.xs[1:]):
             length = (x2 - x1) / 1000
             for y in self.ys:
                 self._add(("li1h", x1, x2, y), [Box("li1", x1, y - li_half, x2, y + li_half)], length)
                 self._link(("li1", x1, y), ("li1h", x1, x2, y))
                 self._link(("li1h", x1, x2, y), ("li1", x2, y))
-                self._add(("met1h", x1, x2, y), [Box("met1", x1, y - m1_half, x2, y + m1_half)],
-                          length * met1_cost)
-                self._link(("met1", x1, y), ("met1h", x1, x2, y))
-                self._link(("met1h", x1, x2, y), ("met1", x2, y))
-        for x, y1, y2, box in pin_segments(self.placement, self.rules):
-            name = ("pin", x, y1, y2)
-            self._add(name, [box], (y2 - y1) / 1000)
-            self._link(("li1", x, y1), name)
-            self._link(name, ("li1", x, y2))
+                if self.met1:
+                    self._add(("met1h", x1, x2, y), [Box("met1", x1, y - m1_half, x2, y + m1_half)],
+                              length * met1_cost)
+                    self._link(("met1", x1, y), ("met1h", x1, x2, y))
+                    self._link(("met1h", x1, x2, y), ("met1", x2, y))
 
     def _conflicts(self):
-        # Bin shapes by x so that only neighbours are compared.
         bin_width = 1000
         bins = {}
         for resource in self.resources.values():
@@ -143,36 +146,34 @@ class Grid:
             for other in candidates:
                 if other == resource.name:
                     continue
-                if self._shapes_conflict(resource.shapes, self.resources[other].shapes):
+                if self._close(resource.shapes, self.resources[other].shapes):
                     resource.conflicts.append(other)
 
-    def _shapes_conflict(self, first, second):
+    def _close(self, first, second):
         return any(self.spacing.conflict(a, b) for a in first for b in second)
 
     def _block(self):
         for resource in self.resources.values():
             for net, boxes in self.fixed.items():
-                if self._shapes_conflict(resource.shapes, boxes):
+                if self._close(resource.shapes, boxes):
                     resource.blocked.add(net)
+            if self._close(resource.shapes, self.landings):
+                resource.blocked.add(ACCESS)
 
     def usable(self, name, net):
-        blocked = self.resources[name].blocked
-        return not blocked or blocked == {net}
+        return self.resources[name].blocked <= {net}
 
     # TERMINALS
 
-    def _terminals(self, pin_nets):
-        """Groups of resources to join, by net.
-
-        A group is reached through any member. Members of a joined group are already
-        one piece of metal; of the others (pin segments) only the one reached is used.
-        """
+    def _terminals(self):
+        """Groups of resources to join, by net: the li1 nodes on each contact strip and
+        poly contact. A group is reached through any member."""
         groups = {}
         li_half = self.rules.rule_nm("li.1") // 2
         for region in self.placement.regions:
             if not region.contacted or region.net in POWER_NETS:
                 continue
-            _, strip = contact_strip(region, self.rules, self.placement.npc)
+            _, strip = contact_strip(region, self.rules, self.placement)
             members = {("li1", region.contact_x, y) for y in self.ys
                        if y + li_half > strip.bottom and y - li_half < strip.top
                        and ("li1", region.contact_x, y) in self.resources
@@ -180,34 +181,41 @@ class Grid:
             if not members:
                 raise Unroutable(f"contact of {region.net} at x = {region.contact_x / 1000} um "
                                  f"reaches no routing node")
-            groups.setdefault(region.net, []).append((members, True))
+            groups.setdefault(region.net, []).append(members)
         for column in self.placement.columns:
             name = ("li1", column.pad_x, self.placement.contact_y[column.pad_row])
-            if name not in self.resources:
+            if name not in self.resources or not self.usable(name, column.net):
                 raise Unroutable(f"poly contact of {column.net} at x = {column.pad_x / 1000} um "
-                                 f"reaches no routing node")
-            groups.setdefault(column.net, []).append(({name}, True))
-        for net in pin_nets:
-            pins = {name for name in self.resources if name[0] == "pin" and self.usable(name, net)}
-            if not pins:
-                raise Unroutable(f"pin {net} has no free li1 pin track")
-            groups.setdefault(net, []).append((pins, False))
+                                 f"is blocked")
+            groups.setdefault(column.net, []).append({name})
         for net in POWER_NETS:
             groups.pop(net, None)
-        return groups
+        return {net: found for net, found in groups.items() if len(found) > 1}
 
 
-def route(placement, rules, pin_nets, sides=None):
-    """Negotiated-congestion routing (PathFinder) of every signal net of a placement."""
-    grid = Grid(placement, rules, pin_nets, sides)
+def route(placement, rules):
+    """Negotiated-congestion routing (PathFinder) of every signal net of a placement.
+
+    The nets are routed on li1 alone first. Only if that fails within the iteration
+    count is met1 offered, so met1 appears only where li1 cannot route.
+    """
+    try:
+        return _negotiate(Grid(placement, rules, met1=False), rules)
+    except Unroutable as error:
+        first = error
+    try:
+        return _negotiate(Grid(placement, rules, met1=True), rules)
+    except Unroutable as error:
+        raise Unroutable(f"on li1: {first}; with met1: {error}")
+
+
+def _negotiate(grid, rules):
     router = rules["router"]
     history = {name: 0.0 for name in grid.resources}
     present = router["present_factor"]
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n))
-    for net in nets:
-        for group, _ in grid.terminals[net]:
-            if not any(grid.usable(name, net) for name in group):
-                raise Unroutable(f"every terminal of {net} at {sorted(group)[0][1:]} is blocked")
+    if not nets:
+        return _finish(grid, {}, 0)
     usage = {}
     paths = {}
     for iteration in range(1, router["iterations"] + 1):
@@ -231,14 +239,6 @@ def route(placement, rules, pin_nets, sides=None):
                      f"{router['iterations']} iterations")
 
 
-def _side_cost(grid, net, x):
-    """A pin asked for on one side pays for its distance from that side, at a rate above
-    that of wire so that the side wins over a shorter route."""
-    width = grid.placement.width
-    distance = {"left": x, "right": width - x, "any": 0}[grid.sides[net]]
-    return SIDE_WEIGHT * distance / 1000
-
-
 def _others(grid, name, net, usage):
     nets = set(usage.get(name, ()))
     for other in grid.resources[name].conflicts:
@@ -248,21 +248,19 @@ def _others(grid, name, net, usage):
 
 
 def _route_net(grid, net, usage, history, present):
-    groups = sorted(grid.terminals[net], key=lambda item: not item[1])
-    tree = set(groups[0][0]) if groups[0][1] else {min(groups[0][0])}
+    groups = list(grid.terminals[net])
+    tree = set(groups[0])
     remaining = groups[1:]
     while remaining:
         targets = {}
-        for index, (group, _) in enumerate(remaining):
+        for index, group in enumerate(remaining):
             for name in group:
                 targets.setdefault(name, index)
         reached, path = _search(grid, net, tree, targets, usage, history, present)
         if reached is None:
             raise Unroutable(f"{net} cannot reach all its terminals")
         tree |= path
-        group, joined = remaining.pop(targets[reached])
-        if joined:
-            tree |= group
+        tree |= remaining.pop(targets[reached])
     return tree
 
 
@@ -288,16 +286,9 @@ def _search(grid, net, sources, targets, usage, history, present):
         for other in grid.resources[name].neighbours:
             if not grid.usable(other, net):
                 continue
-            # mcon spacing holds within one net too, so a via next to one of the
-            # net's own vias is never taken.
-            if other[0] == "via" and any(c in sources and c[0] == "via"
-                                         for c in grid.resources[other].conflicts):
-                continue
             resource = grid.resources[other]
             crowd = _others(grid, other, net, usage)
             step = resource.cost * (1 + history[other]) * (1 + present * crowd)
-            if other[0] == "pin" and net in grid.sides:
-                step += _side_cost(grid, net, other[1])
             total = cost + step
             if total < distance.get(other, float("inf")):
                 distance[other] = total
@@ -307,39 +298,60 @@ def _search(grid, net, sources, targets, usage, history, present):
 
 
 def _overused(grid, paths, usage):
+    """Resources shared with another net, and those where a net's own wiring would leave a
+    notch, a neck or two vias too close."""
     overused = set()
     for net, names in paths.items():
         for name in names:
             if _others(grid, name, net, usage):
                 overused.add(name)
-            elif name[0] == "via" and any(c[0] == "via" and c in names
-                                          for c in grid.resources[name].conflicts):
-                overused.add(name)
+        overused |= _defects(grid, net, names)
     return overused
+
+
+def _defects(grid, net, names):
+    """The resources of one net that lie at a width or spacing error of the net's own shapes."""
+    rules = grid.rules
+    boxes = [box for name in names for box in grid.resources[name].shapes]
+    boxes += grid.fixed.get(net, [])
+    markers = []
+    for layer, width_rule, space_rule in (("li1", "li.1", "li.3"), ("met1", "met1.1", "met1.2"),
+                                          ("mcon", None, "ct.2")):
+        region = _region(boxes, layer)
+        if region.is_empty():
+            continue
+        found = region.space_check(rules.rule_nm(space_rule))
+        if width_rule:
+            found += region.width_check(rules.rule_nm(width_rule))
+        markers += [(layer, pair.bbox()) for pair in found.each()]
+    if not markers:
+        return set()
+    found = set()
+    for name in names:
+        for shape in grid.resources[name].shapes:
+            for layer, marker in markers:
+                box = Box(layer, marker.left, marker.bottom, marker.right, marker.top)
+                if shape.layer == layer and shape.distance(box) <= 0:
+                    found.add(name)
+    return found
 
 
 # FINISHING
 
 def _finish(grid, wires, iterations):
     rules = grid.rules
-    closing = {"li1": rules.rule_nm("li.3") // 2, "met1": rules.rule_nm("met1.2") // 2}
     layers = {}
     for net in set(wires) | set(grid.fixed):
         boxes = [box for name in wires.get(net, ()) for box in grid.resources[name].shapes]
         boxes += grid.fixed.get(net, [])
         layers[net] = {}
         for layer in ("li1", "mcon", "met1"):
-            region = _region(boxes, layer)
-            if net in wires and layer in closing:
-                # A closing by half the spacing rule bridges every gap of the net that
-                # is too narrow to keep, corner to corner as well as side to side.
-                size = closing[layer]
-                region = region.sized(size).sized(-size).merged()
-            layers[net][layer] = region
+            layers[net][layer] = _region(boxes, layer)
         if net in wires:
             layers[net]["met1"] = _fill_area(layers[net]["met1"], rules)
     met1_segments, length = statistics(wires)
-    routing = Routing(layers, iterations, met1_segments, length, wires)
+    met1_area = sum(layers[net]["met1"].area() for net in wires)
+    routing = Routing(layers, iterations, met1_segments, length, wires, met1_area, grid.met1)
     measure(routing, rules)
     return routing
 
@@ -353,7 +365,7 @@ def statistics(wires):
         for name in names:
             if name[0] in ("li1h", "met1h"):
                 length += name[2] - name[1]
-            elif name[0] in ("li1v", "met1v", "pin"):
+            elif name[0] in ("li1v", "met1v"):
                 length += name[3] - name[2]
     return met1_segments, length
 

@@ -12,10 +12,10 @@ REQUIRED = {
     "template": ["height", "site", "site_width", "met1_rail_width", "li1_rail_width",
                  "rail_mcon_pitch", "rail_mcon_offset", "nwell", "nwell_overhang", "hvtp",
                  "nsdm", "psdm", "npc_one_row", "npc_two_rows", "diff_to_edge", "poly_to_edge",
-                 "lower_diff_bottom", "upper_diff_top", "one_row_contact_y",
+                 "lower_diff_bottom", "upper_diff_top", "one_row_contact_y", "rail_licons",
                  "two_row_contact_y"],
     "tracks": ["li1_x_offset", "li1_x_pitch", "li1_y_offset", "li1_y_pitch",
-               "met1_x_offset", "met1_x_pitch", "route_y"],
+               "met1_x_offset", "met1_x_pitch", "met1_y_offset", "met1_y_pitch", "route_y"],
     "devices": ["lower", "upper", "gate_length", "model_min_width", "drc_min_width",
                 "lower_max_width", "upper_max_width", "unfoldable_lower"],
     "rules": ["difftap.1", "difftap.3", "diff/tap.8", "diff/tap.9", "poly.1a", "poly.2",
@@ -30,7 +30,7 @@ REQUIRED = {
 }
 
 TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "upper")}
-INTEGER_KEYS = {("router", "iterations"), ("router", "placements")}
+INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("template", "rail_licons")}
 
 
 class RuleError(Exception):
@@ -123,7 +123,7 @@ def load(path=DEFAULT_PATH):
     grid = nm(table["grid"])
     for section in ("template", "devices", "rules", "gaps"):
         for key, value in table[section].items():
-            if (section, key) in TEXT_KEYS:
+            if (section, key) in TEXT_KEYS | INTEGER_KEYS:
                 continue
             for v in value if isinstance(value, list) else [value]:
                 if section == "rules" and key in ("li.6", "met1.6"):

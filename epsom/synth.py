@@ -55,7 +55,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     options = generator(generator_path, subcircuit)
     pins = options["pins"]
 
-    placements = place.place(subcircuit, rules, pins)
+    placements = place.place(subcircuit, rules, pins, sides=options["sides"])
     widenings = [{"placement": 1, "sites": placements[0].sites, "cause": cause}
                  for cause in placements[0].widenings]
     routing = chosen = None
@@ -63,7 +63,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     for number, (placement, extra) in enumerate(attempts, 1):
         candidate = widened(placement, extra, rules) if extra else placement
         try:
-            routing = route.route(candidate, rules, pins, options["sides"])
+            routing = route.route(candidate, rules)
         except route.Unroutable as error:
             widenings.append({"placement": number, "sites": candidate.sites,
                               "cause": f"not routed: {error}"})
@@ -83,15 +83,18 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{cell}.gds"
-    draw.draw(cell, chosen, routing, rules, pins, gds)
+    draw.draw(cell, chosen, routing, rules, gds)
     report = {
         "cell": cell,
         "width_sites": chosen.sites,
         "width_um": round(chosen.width / 1000, 3),
-        "compacted_sites": chosen.compacted_sites,
+        "compacted_sites": placements[0].compacted_sites,
+        "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
         "placement": chosen.summary(),
-        "router": {"iterations": routing.iterations, "met1_segments": routing.met1_segments,
+        "router": {"iterations": routing.iterations, "met1_offered": routing.met1_used,
+                   "met1_segments": routing.met1_segments,
+                   "met1_area_um2": round(routing.met1_area / 1e6, 4),
                    "wire_length_um": routing.wire_length / 1000},
     }
     (out / f"{cell}.json").write_text(json.dumps(report, indent=2) + "\n")

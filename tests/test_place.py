@@ -3,9 +3,9 @@ import math
 
 import pytest
 
-from conftest import CVSL, CVSL_NETLIST, areaid_box
+from conftest import CVSL, CVSL_NETLIST, ROOT
 from epsom import euler, place
-from epsom.netlist import Device, parse
+from epsom.netlist import Device, parse, read
 from epsom.rules import nm
 
 
@@ -64,37 +64,60 @@ def test_cvsl_covers_are_whole_and_joined(cvsl):
         assert all(a[2] == b[1] for a, b in zip(trail, trail[1:]))
 
 
-# PIN TRACKS
+# PIN ACCESS
 
-def test_placements_are_as_wide_as_their_pins_need(cvsl_placements, rules, cvsl_pins):
+def test_placements_give_every_pin_an_access_point(cvsl_placements, rules, cvsl_pins):
     site = nm(rules["template"]["site_width"])
     for placement in cvsl_placements:
-        assert place.free_pin_tracks(placement, rules, cvsl_pins) >= len(cvsl_pins)
-        assert len(placement.widenings) == placement.sites - placement.compacted_sites
+        assert sorted(placement.access) == sorted(cvsl_pins)
         assert placement.width == placement.sites * site
 
 
-def test_pins_that_fit_do_not_widen(cvsl_placements, rules, cvsl_pins):
+def test_placement_that_needs_no_move_is_not_moved(cvsl_placements, rules, cvsl_pins):
     placement = copy.deepcopy(cvsl_placements[0])
-    before = (placement.sites, placement.width, list(placement.widenings))
-    result = place.with_pin_tracks(placement, rules, cvsl_pins, place.Geometry(rules))
-    assert (result.sites, result.width, result.widenings) == before
+    placement.access = {}
+    before = (placement.sites, placement.width, placement.offset, list(placement.widenings))
+    result = place.with_access(placement, rules, cvsl_pins, {}, place.Geometry(rules))
+    assert (result.sites, result.width, result.offset, result.widenings) == before
+    assert sorted(result.access) == sorted(cvsl_pins)
 
 
-def test_pins_that_outnumber_free_tracks_widen_by_whole_sites(cvsl_placements, rules, cvsl_pins):
+def served_from(offset=None, width=None):
+    """A stand-in for access.serve that serves pin A only from an offset or a width on."""
+    def serve(fixed, pins, rules, cell_width, sides=None, at=0):
+        if (offset is not None and at >= offset) or (width is not None and cell_width >= width):
+            return {pin: "point" for pin in pins}, []
+        return {pin: "point" for pin in pins if pin != "A"}, ["A"]
+    return serve
+
+
+def test_pin_served_by_a_move_is_moved_with_its_cause(monkeypatch, cvsl_placements, rules):
     placement = copy.deepcopy(cvsl_placements[0])
-    sites, recorded = placement.sites, len(placement.widenings)
+    placement.used_width = placement.width - 100
+    monkeypatch.setattr(place.access, "serve", served_from(offset=40))
+    result = place.with_access(placement, rules, ["A", "B"], {}, place.Geometry(rules))
+    assert result.offset == 40
+    assert result.sites == cvsl_placements[0].sites
+    assert result.widenings[-1] == "pins A had no access point; moved right by 0.04 um"
 
-    # There is one li1 pin track a site, so one pin more than there are sites never fits.
-    pins = list(cvsl_pins) + [f"P{k}" for k in range(sites + 1 - len(cvsl_pins))]
-    assert place.free_pin_tracks(placement, rules, pins) < len(pins)
 
-    result = place.with_pin_tracks(placement, rules, pins, place.Geometry(rules))
+def test_pin_served_by_one_more_site_is_widened_with_its_cause(monkeypatch, cvsl_placements,
+                                                                rules):
+    placement = copy.deepcopy(cvsl_placements[0])
+    sites = placement.sites
+    site = nm(rules["template"]["site_width"])
+    monkeypatch.setattr(place.access, "serve", served_from(width=placement.width + site))
+    result = place.with_access(placement, rules, ["A", "B"], {}, place.Geometry(rules))
+    assert result.sites == sites + 1
+    assert result.width == (sites + 1) * site
+    assert "pins A had no access point at" in result.widenings[-1]
 
-    assert result.sites > sites
-    assert result.width == result.sites * nm(rules["template"]["site_width"])
-    assert len(result.widenings) - recorded == result.sites - sites
-    assert place.free_pin_tracks(result, rules, pins) >= len(pins)
+
+def test_pin_that_no_move_serves_is_an_error_naming_it(monkeypatch, cvsl_placements, rules):
+    placement = copy.deepcopy(cvsl_placements[0])
+    monkeypatch.setattr(place.access, "serve", served_from())
+    with pytest.raises(place.PlaceError, match="pin A has no access point"):
+        place.with_access(placement, rules, ["A", "B"], {}, place.Geometry(rules))
 
 
 # GAPS AND ORDER
@@ -144,7 +167,6 @@ def reversed_devices(text):
     return "\n".join(others[:-1] + devices[::-1] + others[-1:]) + "\n"
 
 
-# The pin-track term makes the AOI21's placements differ in width.
 def test_placements_come_narrowest_first(rules):
     placements = place.place(parse(AOI21, "aoi21", rules), rules, ["A1", "A2", "B1", "Y"], count=50)
     widths = [(p.sites, p.used_width) for p in placements]
@@ -167,65 +189,34 @@ def test_device_order_of_the_schematic_does_not_change_the_best_width(rules, tex
 
 # COMPACTION BY HAND
 
-def test_cvsl_columns_and_width_by_hand(cvsl_placements, synthesised, rules):
-    placement = cvsl_placements[0]
+NAND2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
+
+
+def test_nand2_pads_leave_y_its_crossing_by_hand(rules):
+    placement = place.place(read(NAND2, "nand2", rules), rules, ["A", "B", "Y"])[0]
     gaps = {key: nm(value) for key, value in rules["gaps"].items()}
     rule = rules.rule_nm
     half_gate = nm(rules["devices"]["gate_length"]) // 2
     poly_pad = (rule("licon.1") + 2 * rule("licon.8")) // 2
     li_pad = (rule("licon.1") + 2 * rule("li.5")) // 2
-    li_pitch = 2 * li_pad + rule("li.3")
     site = nm(rules["template"]["site_width"])
 
-    def after_pad(pad):
-        """Least x of a gate whose poly clears the poly pad before it."""
-        return pad + poly_pad + rule("poly.2") + half_gate
-
-    def next_pad(pad, gate):
-        """Least centre of a poly contact after the contact and gate of the column before."""
-        bar_right = max(pad + poly_pad, gate + half_gate)
-        return max(pad + li_pitch, bar_right + rule("poly.2") + poly_pad)
-
-    # The first poly contact of each contact row keeps half of li.3 to the cell edge, so
-    # that it clears the contact of an abutting cell. Its poly runs right to its gate.
+    # Both gates share a column with their pfet; Y is contacted between them above.
+    first, second = gaps["edge"], gaps["edge"] + gaps["shared_contacted"]
     first_pad = rule("li.3") // 2 + li_pad
+    crossing = first + half_gate + ((second - first - 2 * half_gate) // 2)
+    # Y crosses the band of poly contacts down its own contact column, so the second
+    # pad keeps li.3 from an li1 wire there. Without Y it would sit at the poly limit.
+    clearance = rule("li.1") // 2 + rule("li.3") + li_pad
+    without = max(first_pad + 2 * li_pad + rule("li.3"),
+                  max(first_pad + poly_pad, first + half_gate) + rule("poly.2") + poly_pad)
+    second_pad = crossing + clearance
+    assert crossing - clearance >= first_pad
+    assert second_pad > without
+    width = max(second + gaps["edge"], second_pad + li_pad + rule("li.3") // 2,
+                second_pad + poly_pad + nm(rules["template"]["poly_to_edge"]))
 
-    # upper row, contacts in the upper contact row
-    mmp0, mmp0_pad = gaps["edge"], first_pad
-    mmp1 = max(mmp0 + gaps["shared_contacted"], after_pad(mmp0_pad))
-    mmp1_pad = next_pad(mmp0_pad, mmp0)
-
-    # lower row, contacts in the lower contact row
-    mmn2, mmn2_pad = gaps["edge"], first_pad
-    mmn3 = max(mmn2 + gaps["shared_contacted"], after_pad(mmn2_pad))
-    mmn3_pad = next_pad(mmn2_pad, mmn2)
-    mmn1 = max(mmn3 + gaps["shared_step"], after_pad(mmn3_pad))
-    mmn1_pad = next_pad(mmn3_pad, mmn3)
-    mmn0 = max(mmn1 + gaps["shared_uncontacted"], after_pad(mmn1_pad))
-    mmn0_pad = next_pad(mmn1_pad, mmn1)
-
-    # cell edge margins of the last gates, the last poly contact and its li1 pad
-    width = max(mmn0 + gaps["edge"], mmp1 + gaps["edge"],
-                mmn0_pad + poly_pad + nm(rules["template"]["poly_to_edge"]),
-                mmn0_pad + li_pad + rule("li.3") // 2)
-
-    # The contacted Y_N gap sets MMN3 and the 0.42 to 0.65 um step sets MMN1, but the
-    # poly contact of MMN1 sets MMN0 ahead of the uncontacted sndA gap.
-    assert mmn3 == mmn2 + gaps["shared_contacted"]
-    assert mmn1 == mmn3 + gaps["shared_step"]
-    assert mmn0 == after_pad(mmn1_pad) > mmn1 + gaps["shared_uncontacted"]
-
-    columns = [(c.upper or c.lower).device.name for c in placement.columns]
-    assert columns == ["MMP0", "MMP1", "MMN2", "MMN3", "MMN1", "MMN0"]
-    assert [c.x - placement.offset for c in placement.columns] == [
-        mmp0, mmp1, mmn2, mmn3, mmn1, mmn0]
-    assert [c.pad_x - placement.offset for c in placement.columns] == [
-        mmp0_pad, mmp1_pad, mmn2_pad, mmn3_pad, mmn1_pad, mmn0_pad]
+    assert [c.x for c in placement.columns] == [first, second]
+    assert [c.pad_x for c in placement.columns] == [first_pad, second_pad]
     assert placement.used_width == width
-    assert placement.compacted_sites == math.ceil(width / site)
-
-    # The pin-track term widens by whole sites and records each one.
-    assert placement.width == (placement.compacted_sites + len(placement.widenings)) * site
-    box = areaid_box(synthesised.gds, rules)
-    assert (box.left, box.bottom, box.right) == (0, 0, placement.width)
-
+    assert placement.sites == math.ceil(width / site) == 3

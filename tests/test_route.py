@@ -4,8 +4,10 @@ import itertools
 import klayout.db as db
 import pytest
 
-from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
-from epsom import route, synth
+from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
+from epsom import place, route, synth
+from epsom.geometry import Box
+from epsom.netlist import read
 from epsom.rules import Rules
 
 
@@ -27,25 +29,18 @@ def li1_pitch(rules):
 
 # CONFLICTS
 
-def close_pairs(placement, grid, rules):
-    """Contact columns whose nearest pin track is closer than the li1 pitch, with that track."""
-    pairs = set()
-    for region in placement.regions:
-        if not region.contacted:
-            continue
-        nearest = min(grid.pin_xs, key=lambda x: abs(x - region.contact_x))
-        if 0 < abs(nearest - region.contact_x) < li1_pitch(rules):
-            pairs.add((region.contact_x, nearest))
-    return sorted(pairs)
+def close_pairs(grid, rules):
+    """Neighbouring vertical tracks closer than the li1 pitch."""
+    return [(a, b) for a, b in zip(grid.xs, grid.xs[1:]) if b - a < li1_pitch(rules)]
 
 
-def test_contact_column_and_nearest_pin_track_conflict(routed, rules):
-    placement, _, grid = routed
-    pairs = close_pairs(placement, grid, rules)
+def test_tracks_closer_than_the_li1_pitch_conflict(routed, rules):
+    _, _, grid = routed
+    pairs = close_pairs(grid, rules)
     assert pairs
-    for (contact, pin), y in itertools.product(pairs, grid.ys):
-        assert ("li1", pin, y) in grid.resources[("li1", contact, y)].conflicts
-        assert ("li1", contact, y) in grid.resources[("li1", pin, y)].conflicts
+    for (a, b), y in itertools.product(pairs, grid.ys):
+        assert ("li1", b, y) in grid.resources[("li1", a, y)].conflicts
+        assert ("li1", a, y) in grid.resources[("li1", b, y)].conflicts
 
 
 def test_tracks_a_pitch_apart_do_not_conflict(routed, rules):
@@ -77,7 +72,7 @@ def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):
     placement, routing, _ = routed
     assert routing.iterations > 1
     with pytest.raises(route.Unroutable):
-        route.route(placement, with_router(rules, iterations=1), cvsl_pins)
+        route.route(placement, with_router(rules, iterations=1))
 
 
 def test_blocked_poly_contact_is_an_error(routed, rules, cvsl_pins):
@@ -88,13 +83,13 @@ def test_blocked_poly_contact_is_an_error(routed, rules, cvsl_pins):
     # Moved half an li1 pitch from its neighbour, the contact's li1 overlaps the neighbour's.
     second.pad_x = first.pad_x + li1_pitch(rules) // 2
     with pytest.raises(route.Unroutable, match="blocked"):
-        route.route(blocked, rules, cvsl_pins)
+        route.route(blocked, rules)
 
 
 def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path, cvsl_placements):
     tried = []
 
-    def unroutable(placement, rules, pins, sides=None):
+    def unroutable(placement, rules):
         tried.append(placement.sites)
         raise route.Unroutable("no free track")
 
@@ -109,7 +104,7 @@ def test_placement_that_does_not_route_is_reported(monkeypatch, tmp_path, cvsl_p
                                                    synthesised):
     tried = []
 
-    def first_fails(placement, rules, pins, sides=None):
+    def first_fails(placement, rules):
         tried.append(placement)
         if len(tried) == 1:
             raise route.Unroutable("no free track")
@@ -213,7 +208,74 @@ def test_statistics_by_hand():
     wires = {
         "A": [("li1", 230, 510), ("li1h", 230, 690, 510), ("via", 690, 510),
               ("met1h", 690, 1150, 510), ("met1v", 1150, 510, 850)],
-        "B": [("pin", 1610, 1530, 1870), ("li1v", 1610, 1870, 2210)],
+        "B": [("li1v", 1610, 1530, 1870), ("li1v", 1610, 1870, 2210)],
     }
-    # li1 460, met1 460 and 340, pin 340, li1 340; met1 in two segments
+    # li1 460, met1 460 and 340, li1 340 and 340; met1 in two segments
     assert route.statistics(wires) == (2, 460 + 460 + 340 + 340 + 340)
+
+
+# PIN ACCESS AND MET1
+
+def met1_near_landings(routing, landings, rules):
+    """met1 pieces of the routed nets that come within met1.2 of a pin's access landing."""
+    near = []
+    for net, layers in routing.layers.items():
+        if net in route.POWER_NETS:
+            continue
+        for landing in landings:
+            box = db.Region(db.Box(landing.left, landing.bottom, landing.right, landing.top))
+            if (layers["met1"].separation_check(box, rules.rule_nm("met1.2")).count()
+                    or not layers["met1"].interacting(box).is_empty()):
+                near.append((net, landing))
+    return near
+
+
+def test_met1_keeps_clear_of_reserved_access_landings(routed, rules):
+    placement, routing, _ = routed
+    assert routing.met1_area > 0
+    landings = [point.met1 for point in placement.access.values()]
+    assert met1_near_landings(routing, landings, rules) == []
+
+
+def test_without_the_reservation_met1_comes_near_a_landing(routed, rules):
+    placement, _, _ = routed
+    landings = [point.met1 for point in placement.access.values()]
+    bare = copy.deepcopy(placement)
+    bare.access = {}
+    assert met1_near_landings(route.route(bare, rules), landings, rules)
+
+
+def test_li1_alone_routes_where_it_can(rules):
+    nand2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
+    placement = place.place(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
+    routing = route.route(placement, rules)
+    assert not routing.met1_used
+    assert routing.met1_area == 0 and routing.met1_segments == 0
+    route.measure(routing, rules)
+
+
+# OWN WIRING
+
+class Wiring:
+    """A routing graph of two li1 pieces of net A, for the net's own defects."""
+
+    def __init__(self, rules, second):
+        self.rules = rules
+        self.fixed = {}
+        self.resources = {
+            "first": route.Resource("first", [Box("li1", 0, 0, 170, 1000)], 1.0),
+            "second": route.Resource("second", [Box("li1", *second)], 1.0)}
+
+
+@pytest.mark.parametrize("second, defective", [
+    ((270, 0, 440, 1000), True),
+    ((340, 0, 510, 1000), False),
+    ((0, 900, 440, 1070), False),
+    ((100, 950, 440, 1120), True),
+    ((250, 1080, 420, 1250), True),
+], ids=["side by side under li.3", "at li.3", "joined widely", "joined by a neck",
+        "corner under li.3"])
+def test_own_wiring_with_a_notch_or_neck_is_a_defect(rules, second, defective):
+    grid = Wiring(rules, second)
+    found = route._defects(grid, "A", ["first", "second"])
+    assert bool(found) is defective

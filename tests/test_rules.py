@@ -52,6 +52,7 @@ def test_unchanged_copy_loads(tmp_path):
 
 @pytest.mark.parametrize("section, key", [
     ("layers", "areaid_sc"), ("template", "height"), ("template", "nwell"), ("tracks", "route_y"),
+    ("tracks", "met1_y_pitch"), ("template", "rail_licons"),
     ("devices", "model_min_width"), ("rules", "licon.8"), ("rules", "poly.2"),
     ("router", "iterations"), ("gaps", "shared_step"),
 ])
@@ -118,3 +119,9 @@ def test_unfoldable_range_that_disagrees_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RuleError, match="nokit"):
         load(tmp_path / "nokit.toml")
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "true", "-1"])
+def test_rail_licons_must_be_a_positive_whole_number(tmp_path, value):
+    with pytest.raises(RuleError, match=re.escape("template.rail_licons")):
+        load(edited_table(tmp_path, "template", "rail_licons", value))

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CVSL
-from epsom import route
+from epsom import place
 from epsom.synth import SynthesisError, generator
 
 
@@ -42,13 +42,8 @@ def test_missing_generator_fails(tmp_path, cvsl):
 
 # PIN SIDES
 
-def pin_x(routing, net):
-    return next(name[1] for name in routing.wires[net] if name[0] == "pin")
-
-
 @pytest.mark.parametrize("net", ["A", "Y"])
-def test_pin_side_moves_the_pin(synthesised, rules, cvsl_pins, net):
-    placement = synthesised.placement
-    left = route.route(placement, rules, cvsl_pins, {net: "left"})
-    right = route.route(placement, rules, cvsl_pins, {net: "right"})
-    assert pin_x(left, net) < pin_x(right, net)
+def test_pin_side_moves_the_access_point(cvsl, rules, cvsl_pins, net):
+    left = place.place(cvsl, rules, cvsl_pins, sides={net: "left"})[0]
+    right = place.place(cvsl, rules, cvsl_pins, sides={net: "right"})[0]
+    assert left.access[net].x - left.offset < right.access[net].x - right.offset

@@ -1,0 +1,2 @@
+cell = "latch"
+pins = ["D", "GATE", "Q"]

@@ -1,0 +1,2 @@
+cell = "nand2"
+pins = ["A", "B", "Y"]

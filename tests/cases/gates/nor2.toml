@@ -1,0 +1,2 @@
+cell = "nor2"
+pins = ["A", "B", "Y"]

@@ -1,0 +1,2 @@
+cell = "oai21"
+pins = ["A1", "A2", "B1", "Y"]

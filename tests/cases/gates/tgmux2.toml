@@ -1,0 +1,2 @@
+cell = "tgmux2"
+pins = ["A0", "A1", "S", "Y"]
