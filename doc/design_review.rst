@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan, held before any design work, found ten faults. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
+The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +55,35 @@ The design review of the first plan, held before any design work, found ten faul
    * - 9
      - A 12-pin DIL NAND2 has too few free pin tracks for its width, so every placement fails routing.
      - medium
-     - Before routing, the placer matches pins to free pin tracks and widens the placement by whole sites where they fall short, after trying it at quarter-site offsets. The router then tries the next placement and one more site. The report gives every widening and its cause.
-     - tests/test_place.py (the pin-track term widens a placement whose pins outnumber its free tracks and leaves one that fits); epsom_hd__cvslnand2_1's report, where the pin term takes it from 5 to 7 sites. The DIL NAND2 itself is not built yet.
+     - Replaced by findings 11 to 13. Pins are no longer separate segments on pin tracks, and the free-pin-track term is gone.
+     - See findings 11 to 13.
    * - 10
      - The README's two commands would take 24 and 34 minutes on two cores, past the 10-minute limit of a foreground command.
      - medium
      - Each stage and each cell has its own make target, and long targets log to build/.
      - The targets of the README. doc/budget.md records the measured CI time of what exists now.
+   * - 11
+     - A poly contact whose li1 is only as tall as its licon holds no mcon on the nearest met1 row, so no move in x gives its pin an access point and a placer that widens for access never ends.
+     - high
+     - The pad's li1 takes li.5 on both sides in x and on the side away from its own row's diffusion, so a licon at y = 1.16 has li1 up to 1.325 and an mcon fits at 1.19. Upper-row diffusion contacts start li.3 above the highest pad. The placer moves or widens a placement only when a move gives a pin a point, and otherwise stops with an error that names the pin.
+     - tests/test_access.py (a pad that just holds the mcon, one a grid step short, a pin without li1, a landing at and just past the cell side); tests/test_place.py (a placement that needs no move, one moved, one widened, one whose pin no move serves); tests/test_geometry.py.
+   * - 12
+     - Contact strips on neighbouring columns cannot both sit on a grid of li1 and met1 x tracks, and met1 x tracks are no access candidates in the platform.
+     - high
+     - Access candidates are OpenROAD's: x on an li1 track, half-track or the shape's centre, y on a met1 row or the shape's centre. The mcon lies inside the pin's li1 and its L1M1_PR landing keeps met1.2 from the rails, the cell's sides and every other pin's landing, chosen for all pins together.
+     - tests/test_access.py (two strips 0.43 um apart both served; two pins whose only landings are a grid step under met1.2 apart, in both orders, and at met1.2); signoff drc and lvs on the synthesis cases in signoff/gates.toml.
+   * - 13
+     - With pads too close for li1 between them, the cell router takes a net down a column in met1 within met1.2 of an access point of the neighbouring pin. The cell passes DRC and LVS and fails only in the block.
+     - high
+     - Each pin's chosen landing blocks the cell router's met1 and vias for every net. The router tries li1 alone before it offers met1. Where a net with contacts in both rows must cross the band of poly contacts, the compactor keeps the pads on either side li.3 from an li1 wire down one of that net's contact columns.
+     - tests/test_route.py (met1 of the CVSL NAND2 clear of every reserved landing, and the same placement routed without the reservation coming within met1.2 of one; the NAND2 routed in li1 alone); tests/test_place.py (the NAND2's pads by hand with and without its crossing).
+   * - C1
+     - The clock gate's setup and hold bisection accepts a runt pulse on GCLK: with GATE falling 50 ps before CLK rises, GCLK starts to rise and falls again, yet reaches its final 0 within the stated time.
+     - high
+     - The criterion for a disabled cycle will require GCLK to stay below a stated small level through the whole CLK high phase. For an enabled cycle it will require one full-width pulse within a bounded delay. Both go into the characteriser with the clock gate.
+     - Not built yet: the characteriser and the clock gate are still to come (pending row library:case:icg_runt_pulse).
+   * - C2
+     - The guard-gate filter row can pass on one pulse polarity while pulses of the other get through, since a bench of high pulses alone is set by the rising path of the delay line and the C-element's pull-down.
+     - medium
+     - The filter bench will apply high pulses from a settled 0 and low pulses from a settled 1 at each corner, count a pulse as reaching Y when Y crosses half the supply, and report the smaller of the two limits as filtered_ps.
+     - Not built yet: the guard gate and its bench are still to come (pending row library:case:ggate_both_polarities).

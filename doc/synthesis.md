@@ -7,11 +7,11 @@ This note describes what `epsom` does today, where it follows the architecture a
 1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. An unknown line, device, parameter or gate length is an error that names the file and line.
 2. **Fold.** A device wider than its row's maximum is split into the fewest equal fingers that fit. Each finger is rounded to the grid, so a drawn total may differ from the schematic by half a grid step a finger. A width with no fold of at least the model minimum a finger is refused at its line.
 3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count.
-4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The few narrowest placements go on, each widened if its pins lack free pin tracks.
-5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on li1 and met1, checks its own wires against the rule table and fails with an error rather than write a wrong cell.
+4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The few narrowest placements go on, each with an access point for every pin, moved or widened only where a pin has none.
+5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder), on li1 alone first and with met1 only if li1 fails. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the gate poly and the routed wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
-If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every widening with its cause.
+If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
 
 ## Columns and poly contacts
 
@@ -24,26 +24,38 @@ A column holds at most one gate of each row. Every gate reaches a poly contact i
 
 In one row every column's contact shares a single row, so two gates of different nets cannot share a column: their contacts would stand side by side in the same row. Gates on the same net share a column and one contact.
 
+Two rows are narrower but leave no li1 channel across the middle of the cell, so where the upper fingers allow two rows the placer keeps the best placements of each arrangement and the router tries them in order of width.
+
 In two rows a column with only an upper gate takes its contact in the upper row, and any other column takes it in the lower row. A column can then hold an upper and a lower gate of different nets, with the poly cut between the rows. This is the column sharing of the architecture, and it is what makes two rows narrower.
 
 The compactor places columns left to right at the least x that the diffusion gaps (`[gaps]`), the poly spacing in each contact row (poly.2 between contact pads of licon.1 plus two licon.8) and the li1 spacing between the contacts' li1 (li.3) allow. A contact may sit left or right of its gate with a poly jog; the merge search tries both for every column and keeps the states that no other state beats.
 
+A net with diffusion contacts in both rows must cross the band of poly contacts. It does so in li1 down one of its own contact columns, so the compactor keeps the pads on either side of that column li.3 from an li1 wire there. The merge search chooses, for each such net, the column where this costs least, and prefers merges that give every such net a crossing. In one contact row a gate net may instead cross through its own poly contact and needs no room of its own.
+
 The uncontacted shared gap takes the larger of poly.2 and poly.7, since Magic writes poly.7 as an overhang of diffusion beyond each gate. We have not drawn the narrower gap to learn whether Magic allows it between two gates in series. In the cells drawn so far the contact rows set the pitch, not this gap.
 
-## Diffusion contacts
+## Diffusion contacts and poly contacts
 
-A contacted region gets a column of licons under an li1 strip with li.5 at both ends. Rail nets align their licons toward the rail and run the strip into it. Other nets align toward the middle of the cell and drop any licon whose strip would come within li.3 of the rail li1. Upper-row licons also keep licon.4 from the npc band, which the two-row band can make the deciding rule.
+A contacted region gets a column of licons under an li1 strip with li.5 at both ends. Rail nets keep only the `rail_licons` licons nearest their rail and run the strip into it, which leaves room for li1 between the rail contact and the poly contacts. Other nets align toward the middle of the cell and drop any licon whose strip would come within li.3 of the rail li1 or of a poly contact's li1. Upper-row licons also keep licon.4 from the npc band, which the two-row band can make the deciding rule.
+
+A poly contact's li1 takes li.5 on both sides in x and on the side away from its own row's diffusion, and none on the fourth side, as the kit's nand2_1 does for its pin A. A licon at y = 1.16 therefore has li1 from 1.075 to 1.325, which holds an mcon on the met1 row at 1.19.
+
+## Pins and access points
+
+A signal pin is its net's own li1: the poly contact pads of an input, the contact strips of an output, and whatever li1 the router adds. The LEF pin is all of it.
+
+The block router reaches a pin through an mcon. The placer looks for such an access point on the pin's pads and strips before routing, with the candidates of OpenROAD's pin access in the sky130hd platform: x on an li1 track, an li1 half-track or the shape's centre, and y on a met1 row or the shape's centre. A point serves where the mcon lies inside the pin's li1 and its met1 landing (the platform's L1M1_PR, wide in x) keeps met1.2 from the rails and from the cell's sides. One point is chosen for each pin so that no two landings come closer than met1.2, preferring li1 tracks on met1 rows and the side that the generator file asks for.
+
+A placement whose pins are all served is left as it is. Otherwise it is tried moved right a grid step at a time within its slack, and then one or two sites wider. A pin that no move serves is an error that names it.
 
 ## Routing grid
 
-Vertical tracks are the contact columns, the poly contacts, the gate columns and the li1 pin tracks. Routing heights are the rule table's `route_y` and the contact rows. At every track and height there is an li1 node, a met1 node and an mcon between them; li1 and met1 run between neighbouring tracks and heights.
+Vertical tracks are the contact columns, the poly contacts, the gate columns and the platform's li1 tracks. Routing heights are the rule table's `route_y` and the contact rows. `route_y` holds heights that pass li.3 clear of the poly contacts' li1 and over a rail contact, so that li1 can run across both rows of diffusion and over the gates, as in the kit's cells. At every track and height there is an li1 node, and where met1 is offered a met1 node and an mcon between them; li1 and met1 run between neighbouring tracks and heights.
 
-Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height, and li1 runs horizontally wherever no other net's shapes forbid it, which in practice is the middle band and short jogs. Shapes fixed by the placement (rails, contact strips, poly contact li1) block every other net.
+Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, poly contacts) block every other net, and each pin's access landing blocks met1 and mcon for every net, so in-cell met1 never takes the block router's way in.
 
-A pin is an li1 segment on a pin track that covers two neighbouring track points, so that the block router can reach it through an mcon. Each signal net must reach one.
+Every net is routed on li1 alone first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, so met1 appears only in cells that li1 cannot route. In each iteration a net's own wiring is measured against li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on li1, mcon and met1 and refuses the routing on any error.
 
-After routing, each net's li1 and met1 are closed by half the spacing rule, which bridges gaps within the net that would otherwise be spacing errors, and met1 pieces under met1.6 are lengthened. The router then measures width, spacing, area and shorts of everything on li1, mcon and met1 and refuses the routing on any error.
+## Synthesis cases
 
-## Pin tracks
-
-Pins cannot outnumber pin tracks, and a pin track next to another net's contact strip or poly contact is of no use. Before routing, the placer matches pins to free pin tracks. Where a placement falls short it is tried moved right by quarter sites within its slack, and then widened by a site at a time. Each widening is reported.
+tests/cases/gates holds circuits written here that the synthesiser must draw at their compacted width. `make gates` synthesises each into build/gates/ and prints its width, its compaction, its in-cell met1 area and its processor time, and judges the library's cells from their reports the same way. A case that does not synthesise or is wider than its compaction is a miss. A miss stands on signoff/pending under synthesis:case:NAME (or synthesis:cell:NAME) and does not fail the build; a miss not listed there, or a listed case that now passes, does. signoff/gates.toml puts every case that synthesises through signoff's drc and lvs.
