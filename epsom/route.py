@@ -37,7 +37,7 @@ class Routing:
     wire_length: int
     wires: dict
     met1_area: int = 0
-    met1_used: bool = False
+    met1_offered: bool = False
 
 
 class Grid:

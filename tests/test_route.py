@@ -249,9 +249,26 @@ def test_li1_alone_routes_where_it_can(rules):
     nand2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
     placement = place.place(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
     routing = route.route(placement, rules)
-    assert not routing.met1_used
+    assert not routing.met1_offered
     assert routing.met1_area == 0 and routing.met1_segments == 0
     route.measure(routing, rules)
+
+
+def test_aoi22_that_the_own_check_refused_now_routes(rules):
+    # Before the router measured each net's own wiring while it negotiated, this
+    # case ended in the router's check with li1 narrower than li.1.
+    aoi22 = ROOT / "tests" / "cases" / "gates" / "aoi22.cdl"
+    pins = ["A1", "A2", "B1", "B2", "Y"]
+    placements = place.place(read(aoi22, "aoi22", rules), rules, pins)
+    routing = next(r for r in (try_route(p, rules) for p in placements) if r)
+    route.measure(routing, rules)
+
+
+def try_route(placement, rules):
+    try:
+        return route.route(placement, rules)
+    except route.Unroutable:
+        return None
 
 
 # OWN WIRING

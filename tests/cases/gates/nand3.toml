@@ -1,0 +1,2 @@
+cell = "nand3"
+pins = ["A", "B", "C", "Y"]

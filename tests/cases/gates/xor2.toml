@@ -1,0 +1,2 @@
+cell = "xor2"
+pins = ["A", "B", "Y"]
