@@ -472,8 +472,9 @@ def with_access(placement, rules, pin_nets, sides, geometry):
     """Give every pin an access point, moving or widening the placement only for that.
 
     A placement whose pins are all served as placed is left alone. Otherwise it is
-    tried moved right a grid step at a time within its slack, then one site wider
-    and moved again. A pin that no move serves is an error that names it.
+    tried moved right a grid step at a time within its slack, then a site wider at a
+    time, up to ACCESS_SITES, and moved again. A pin that no move serves is an error
+    that names it.
     """
     fixed = fixed_shapes(placement, rules)
     grid = rules.grid_nm
@@ -491,7 +492,7 @@ def with_access(placement, rules, pin_nets, sides, geometry):
             if extra:
                 placement.widenings.append(
                     f"pins {', '.join(first)} had no access point at {placement.sites} sites; "
-                    f"{extra} more site{'s' if extra > 1 else ''} give one")
+                    f"{extra} more site{'s give' if extra > 1 else ' gives'} one")
                 placement.sites += extra
                 placement.width = width
             elif offset:
