@@ -30,16 +30,20 @@ def run_case(netlist, out, rules):
         (out / "lef").mkdir(parents=True, exist_ok=True)
         write_lef(gds, cell, out / "lef" / f"{cell}.lef", rules, directions(netlist, cell, rules))
     except ERRORS as error:
-        return {"case": cell, "status": "error", "cause": str(error),
+        return {"case": cell, "kind": "case", "status": "error", "cause": str(error),
                 "seconds": round(time.process_time() - start, 1)}
-    row = {"case": cell, "sites": report["width_sites"], "compacted_sites": report["compacted_sites"],
-           "met1_area_um2": report["router"]["met1_area_um2"],
-           "seconds": round(time.process_time() - start, 1)}
+    return judged(report, "case", round(time.process_time() - start, 1))
+
+
+def judged(report, kind, seconds):
+    """A row for one synthesis report: a miss where the cell is wider than its compaction."""
+    row = {"case": report["cell"], "kind": kind, "sites": report["width_sites"],
+           "compacted_sites": report["compacted_sites"],
+           "met1_area_um2": report["router"]["met1_area_um2"], "seconds": seconds,
+           "status": "pass"}
     if report["width_sites"] > report["compacted_sites"]:
         row["status"] = "wider"
         row["cause"] = "; ".join(w["cause"] for w in report["widenings"])
-    else:
-        row["status"] = "pass"
     return row
 
 
@@ -48,18 +52,7 @@ def cell_rows(folder):
     reports = sorted(folder.glob("*.json"))
     if not reports:
         raise ValueError("no synthesis reports")
-    rows = []
-    for path in reports:
-        report = json.loads(path.read_text())
-        row = {"case": report["cell"], "kind": "cell", "sites": report["width_sites"],
-               "compacted_sites": report["compacted_sites"],
-               "met1_area_um2": report["router"]["met1_area_um2"], "seconds": "-",
-               "status": "pass"}
-        if report["width_sites"] > report["compacted_sites"]:
-            row["status"] = "wider"
-            row["cause"] = "; ".join(w["cause"] for w in report["widenings"])
-        rows.append(row)
-    return rows
+    return [judged(json.loads(path.read_text()), "cell", "-") for path in reports]
 
 
 def main(argv=None):
@@ -95,7 +88,7 @@ def main(argv=None):
     print(f"{'case':<22} {'sites':>5} {'compacted':>9} {'met1 um2':>8} {'cpu s':>6}  status")
     unlisted, stale = [], []
     for row in rows:
-        key = PENDING_KEY[row.get("kind", "case")].format(name=row["case"])
+        key = PENDING_KEY[row["kind"]].format(name=row["case"])
         miss = row["status"] != "pass"
         note = ""
         if miss:

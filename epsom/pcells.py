@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from epsom import rules as rule_table
+from epsom.geometry import pad_li1
 from epsom.rules import nm
 
 LIBRARY = "EPSOM"
@@ -69,14 +70,10 @@ class PolyContact(db.PCellDeclarationHelper):
         half = r.rule_nm("licon.1") // 2
         pad_x = half + r.rule_nm("licon.8")
         pad_y = half + r.rule_nm("licon.8a")
-        li_x = half + r.rule_nm("li.5")
         _box(self.cell, self.layout, "licon", -half, -half, half, half)
         _box(self.cell, self.layout, "poly", -pad_x, -pad_y, pad_x, pad_y)
-        reach = r.rule_nm("li.5")
-        if self.upward:
-            _box(self.cell, self.layout, "li1", -li_x, -half, li_x, half + reach)
-        else:
-            _box(self.cell, self.layout, "li1", -li_x, -half - reach, li_x, half)
+        li1 = pad_li1(0, 0, self.upward, r)
+        _box(self.cell, self.layout, "li1", li1.left, li1.bottom, li1.right, li1.top)
 
 
 class ViaStack(db.PCellDeclarationHelper):

@@ -7,6 +7,9 @@ from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, route_leve
 from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
+# Width, spacing and area rules of each routing layer.
+LIMITS = {"li1": ("li.1", "li.3", "li.6"), "met1": ("met1.1", "met1.2", "met1.6"),
+          "mcon": (None, "ct.2", None)}
 # A pseudo-net that owns the reserved pin access landings, so that no net's met1 comes near them.
 ACCESS = "<pin access>"
 
@@ -315,15 +318,10 @@ def _defects(grid, net, names):
     boxes = [box for name in names for box in grid.resources[name].shapes]
     boxes += grid.fixed.get(net, [])
     markers = []
-    for layer, width_rule, space_rule in (("li1", "li.1", "li.3"), ("met1", "met1.1", "met1.2"),
-                                          ("mcon", None, "ct.2")):
-        region = _region(boxes, layer)
-        if region.is_empty():
-            continue
-        found = region.space_check(rules.rule_nm(space_rule))
-        if width_rule:
-            found += region.width_check(rules.rule_nm(width_rule))
-        markers += [(layer, pair.bbox()) for pair in found.each()]
+    for layer in LIMITS:
+        narrow, close = _narrow_and_close(_region(boxes, layer), layer, rules)
+        markers += [(layer, pair.bbox()) for pair in narrow.each()]
+        markers += [(layer, pair.bbox()) for pair in close.each()]
     if not markers:
         return set()
     found = set()
@@ -398,24 +396,28 @@ def _region(boxes, layer):
     return region.merged()
 
 
+def _narrow_and_close(region, layer, rules):
+    """Edge pairs of a layer's shapes under its width rule and under its spacing rule."""
+    width_rule, space_rule, _ = LIMITS[layer]
+    narrow = region.width_check(rules.rule_nm(width_rule)) if width_rule else db.EdgePairs()
+    return narrow, region.space_check(rules.rule_nm(space_rule))
+
+
 def measure(routing, rules):
     """The router's own check of its wires against the rule table, before anything is written."""
-    limits = {"li1": ("li.1", "li.3", "li.6"), "met1": ("met1.1", "met1.2", "met1.6"),
-              "mcon": (None, "ct.2", None)}
     errors = []
-    for layer, (width_rule, space_rule, area_rule) in limits.items():
+    for layer, (width_rule, space_rule, area_rule) in LIMITS.items():
         per_net = {net: layers[layer] for net, layers in routing.layers.items()}
         merged = db.Region()
         for region in per_net.values():
             merged += region
         merged.merge()
+        narrow, close = _narrow_and_close(merged, layer, rules)
         if width_rule:
-            width = rules.rule_nm(width_rule)
-            errors += [f"{width_rule}: {layer} narrower than {width / 1000} um at {e.first.p1}"
-                       for e in merged.width_check(width).each()]
-        space = rules.rule_nm(space_rule)
-        errors += [f"{space_rule}: {layer} closer than {space / 1000} um at {e.first.p1}"
-                   for e in merged.space_check(space).each()]
+            errors += [f"{width_rule}: {layer} narrower than {rules.rule(width_rule)} um at "
+                       f"{e.first.p1}" for e in narrow.each()]
+        errors += [f"{space_rule}: {layer} closer than {rules.rule(space_rule)} um at {e.first.p1}"
+                   for e in close.each()]
         if area_rule:
             least = rules.rule(area_rule) * 1e6
             errors += [f"{area_rule}: {layer} area {p.area() / 1e6:.4f} um2 at {p.bbox().center()}"
