@@ -6,7 +6,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SOURCES := $(wildcard epsom/*.py) rules/sky130_hd.toml
 
-.PHONY: all cells lef views cell gates sizing test signoff signoff-gates check clean
+.PHONY: all cells lef views cell width sizing test signoff signoff-gates check clean
 
 all: cells lef
 	@echo "make: library built ($(words $(CELLS)) cells)"
@@ -33,13 +33,14 @@ cell:
 	@test -n "$(CELL)" || (echo "make cell: give CELL=NAME"; exit 2)
 	$(MAKE) $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef
 
-# SYNTHESIS CASES
-# Circuits of our own that the synthesiser must draw at their compacted width. A miss
-# stands on signoff/pending; an unlisted miss, or a listed case that passes, fails.
+# WIDTH TABLE
+# The kit's own circuits, read from its CDL at run time, and circuits of our own,
+# synthesised and set beside the kit's widths in doc/width.md. A miss stands on
+# signoff/pending; an unlisted miss, or a listed case that passes, fails.
 
-gates: all
-	$(PYTHON) -m epsom.cases tests/cases/gates --out $(BUILD)/gates --pending signoff/pending \
-	  --reports $(BUILD)/gds
+width: all
+	$(PYTHON) -m epsom.width --cases tests/cases/gates --out $(BUILD)/width \
+	  --pending signoff/pending --reports $(BUILD)/gds --table doc/width.md
 
 # CHECKS
 
@@ -59,7 +60,7 @@ signoff: all
 	signoff run signoff/epsom.toml > $(BUILD)/signoff.log 2>&1; status=$$?; \
 	  cat $(BUILD)/signoff.log; exit $$status
 
-signoff-gates: gates
+signoff-gates: width
 	@mkdir -p $(BUILD)
 	signoff run signoff/gates.toml --only drc,lvs > $(BUILD)/signoff-gates.log 2>&1; status=$$?; \
 	  cat $(BUILD)/signoff-gates.log; exit $$status

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
+The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,11 @@ The design review of the first plan, held before any design work, found ten faul
      - high
      - Each pin's chosen landing blocks the cell router's met1 and vias for every net. The router tries li1 alone before it offers met1. Where a net with contacts in both rows must cross the band of poly contacts, the compactor keeps the pads on either side li.3 from an li1 wire down one of that net's contact columns.
      - tests/test_route.py (met1 of the CVSL NAND2 clear of every reserved landing, and the same placement routed without the reservation coming within met1.2 of one; the NAND2 routed in li1 alone); tests/test_place.py (the NAND2's pads by hand with and without its crossing).
+   * - 14
+     - Widths of the same function are not widths of the same circuit: the kit's mux2_1 is 12 transistors in 9 sites against our 6-transistor transmission-gate multiplexer, and a 12-transistor textbook XOR compacts to 10 sites against the kit's 10-transistor xor2_1 at 7.
+     - medium
+     - doc/width.md compares with the kit on the kit's own circuits, read from its CDL under $PDK_ROOT when the table is made and never copied. Circuits written here carry no kit width. The reader takes the kit's CDL as it stands, with special_nfet_01v8 in the lower row.
+     - tests/test_width.py (a case beside a wider and a narrower kit cell, wider than its compaction or the kit's in both orders, a missing kit LEF, a kit cell not in the CDL, a case that does not synthesise); tests/test_netlist.py (a kit line with m and continuations, special_nfet_01v8, an unknown parameter); the `make width` run of doc/width.md, whose kit circuits that synthesise go through signoff's drc and lvs in signoff/gates.toml.
    * - C1
      - The clock gate's setup and hold bisection accepts a runt pulse on GCLK: with GATE falling 50 ps before CLK rises, GCLK starts to rise and falls again, yet reaches its final 0 within the stated time.
      - high

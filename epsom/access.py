@@ -3,9 +3,6 @@ from dataclasses import dataclass
 from epsom.geometry import Box, Spacing
 from epsom.rules import nm
 
-# Search size of the joint choice of access points, by count of points tried.
-CHOICE_STEPS = 20000
-
 
 class AccessError(Exception):
     pass
@@ -98,6 +95,7 @@ def choose(options, rules, sides, width):
                for pin in pins}
     chosen = {}
     steps = 0
+    limit = rules["search"]["choice_steps"]
 
     def fits(point):
         return all(not spacing.conflict(point.met1, other.met1) for other in chosen.values())
@@ -109,8 +107,8 @@ def choose(options, rules, sides, width):
         pin = pins[index]
         for point in ordered[pin]:
             steps += 1
-            if steps > CHOICE_STEPS:
-                raise AccessError(f"no choice of access points found within {CHOICE_STEPS} steps")
+            if steps > limit:
+                raise AccessError(f"no choice of access points found within {limit} steps")
             if fits(point):
                 chosen[pin] = point
                 if search(index + 1):

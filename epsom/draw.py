@@ -118,7 +118,10 @@ def _gate_poly(top, layout, placement, rules):
                 box = db.Box(column.x - half, y - pad_half, column.x + half, bottom)
             top.shapes(poly).insert(box)
         top.shapes(poly).insert(db.Box(column.pad_left, y - pad_half, column.pad_right, y + pad_half))
-        _place(top, layout, "PolyContact", {"upward": pad_upward(placement, column.pad_row)},
+        if column.pad_joined:
+            continue
+        _place(top, layout, "PolyContact",
+               {"wide": column.pad_wide, "upward": pad_upward(placement, column.pad_row)},
                column.pad_x, y)
 
 

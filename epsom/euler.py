@@ -10,16 +10,38 @@ def diffusion_graph(devices):
     return graph
 
 
-def _rotations(graph):
+def _rotations(graph, target=None):
     """Copies of a graph with its edges added in turned orders, which lead the Euler
-    walk down other branches and so give other trails."""
+    walk down other branches and so give other trails. With a target sequence of
+    gate nets, the one order that follows it."""
     edges = sorted(graph.edges(keys=True, data=True), key=lambda e: e[2])
+    if target is not None:
+        edges = _following(edges, target)
+        copy = nx.MultiGraph()
+        copy.add_nodes_from(sorted(graph.nodes))
+        for a, b, key, data in edges:
+            copy.add_edge(a, b, key=key, **data)
+        yield copy
+        return
     for turn in range(len(edges)):
         copy = nx.MultiGraph()
         copy.add_nodes_from(sorted(graph.nodes))
         for a, b, key, data in edges[turn:] + edges[:turn]:
             copy.add_edge(a, b, key=key, **data)
         yield copy
+
+
+def _following(edges, target):
+    """Edges in the order in which their gate nets first stand in the target, each
+    occurrence of a net taken by one edge."""
+    positions = {}
+    for index, net in enumerate(target):
+        positions.setdefault(net, []).append(index)
+    ranked = []
+    for a, b, key, data in edges:
+        queue = positions.get(data["device"].gate, [])
+        ranked.append((queue.pop(0) if queue else len(target), key, (a, b, key, data)))
+    return [edge for _, _, edge in sorted(ranked, key=lambda item: (item[0], item[1]))]
 
 
 def _pairings(nodes, limit):
@@ -38,12 +60,12 @@ def _pairings(nodes, limit):
                 return
 
 
-def _component_covers(graph, limit):
+def _component_covers(graph, limit, target=None):
     """Covers of one connected component by the fewest trails."""
     odd = sorted(node for node, degree in graph.degree() if degree % 2)
     covers = []
     seen = set()
-    for pairing, turned in itertools.product(_pairings(odd, limit), _rotations(graph)):
+    for pairing, turned in itertools.product(_pairings(odd, limit), _rotations(graph, target)):
         augmented = nx.MultiGraph(turned)
         # Each pair of odd vertices but one gets a virtual edge; the trail cover is the
         # Euler circuit (or path) cut at those edges.
@@ -76,18 +98,20 @@ def _component_covers(graph, limit):
     return covers
 
 
-def trail_covers(devices, limit=24):
+def trail_covers(devices, limit=24, target=None):
     """Alternative covers of a row's diffusion graph by the fewest trails.
 
     A trail is a list of (device, left net, right net) in walking order, so
-    neighbouring devices share the net between them.
+    neighbouring devices share the net between them. Given the other row's gate
+    sequence as target, the Euler walk takes edges in its order (the method of
+    Uehara and van Cleemput), so the trails tend to follow it.
     """
     if not devices:
         return [[]]
     graph = diffusion_graph(devices)
     per_component = []
     for nodes in sorted(nx.connected_components(graph), key=lambda c: sorted(c)):
-        per_component.append(_component_covers(graph.subgraph(nodes).copy(), limit))
+        per_component.append(_component_covers(graph.subgraph(nodes).copy(), limit, target))
     covers = []
     for combination in itertools.product(*per_component):
         covers.append([trail for cover in combination for trail in cover])

@@ -71,12 +71,23 @@ def row_extent(row, width, rules):
     return top - width, top
 
 
+def _pads_near(region, placement, rules):
+    """The poly contacts' li1 that a strip of this region's column could come within li.3 of."""
+    reach = rules.rule_nm("licon.1") + rules.rule_nm("li.3")
+    pads = []
+    for column in placement.columns:
+        if not column.pad_joined and abs(column.pad_x - region.contact_x) < reach:
+            pads.append(pad_shapes(column, placement, rules)[1])
+    return pads
+
+
 def contact_strip(region, rules, placement):
     """The licons and the li1 strip of a contacted diffusion region.
 
     A rail net's licons sit toward its rail and its strip runs into it. Any other
-    net's licons sit toward the middle of the cell. A licon whose li1 would come
-    within li.3 of the rail li1 or of the poly contacts' li1 is left out.
+    net's licons sit toward the middle of the cell. The licons stop where their li1
+    would come within li.3 of a poly contact's li1 beside the column, of the rail
+    li1, or where they would reach into the npc band.
     """
     bottom, top = row_extent(region.row, region.width, rules)
     rail_net = {"lower": "VGND", "upper": "VPWR"}[region.row]
@@ -86,12 +97,13 @@ def contact_strip(region, rules, placement):
     half = size // 2
     extension = rules.rule_nm("li.5")
     space = rules.rule_nm("li.3")
-    pad_bottom, pad_top = pad_span(placement, rules)
-    if region.row == "upper":
-        bottom = max(bottom, pad_top + space + extension - rules.rule_nm("licon.5c"))
+    margin = rules.rule_nm("licon.5c")
+    pads = _pads_near(region, placement, rules)
+    if pads and region.row == "upper":
+        bottom = max(bottom, max(p.top for p in pads) + space + extension - margin)
+    if pads and region.row == "lower":
+        top = min(top, min(p.bottom for p in pads) - space - extension + margin)
     rows = licon_rows(bottom, top, rules, from_top=toward_top)
-    rows = [y for y in rows if y + size + extension + space <= pad_bottom
-            or y - extension - space >= pad_top]
     t = rules["template"]
     height = nm(t["height"])
     rail_half = nm(t["li1_rail_width"]) // 2
@@ -121,30 +133,27 @@ def contact_strip(region, rules, placement):
     return licons, strip
 
 
-def pad_li1(x, y, upward, rules):
+def pad_li1(x, y, wide, upward, rules):
     """The li1 of a poly contact.
 
-    It takes li.5 on both sides in x and on the side away from its own row's
-    diffusion, none on the fourth, so that it reaches the met1 row next to its licon
-    and stays li.3 clear of the diffusion contacts.
+    A wide pad takes li.5 on both sides in x and on the side away from its own row,
+    so that it reaches the met1 row next to its licon and leaves the lower contacts
+    their licons. A narrow pad is as wide as its licon and takes li.5 above and below,
+    which lets pads stand at the poly pads' own pitch; the pad of a licon at y = 1.16
+    still reaches 1.325, which holds an mcon on the met1 row at 1.19.
     """
     half = rules.rule_nm("licon.1") // 2
     extension = rules.rule_nm("li.5")
+    if not wide:
+        return Box("li1", x - half, y - half - extension, x + half, y + half + extension)
     if upward:
         return Box("li1", x - half - extension, y - half, x + half + extension, y + half + extension)
     return Box("li1", x - half - extension, y - half - extension, x + half + extension, y + half)
 
 
 def pad_upward(placement, row):
-    """Every pad reaches up, but the upper row's of two, which reaches down."""
+    """Every wide pad reaches up, but the upper row's of two, which reaches down."""
     return row == "lower" or placement.contact_y["upper"] == placement.contact_y["lower"]
-
-
-def pad_span(placement, rules):
-    """The lowest and highest y of any poly contact's li1."""
-    boxes = [pad_li1(0, placement.contact_y[row], pad_upward(placement, row), rules)
-             for row in ("lower", "upper")]
-    return min(b.bottom for b in boxes), max(b.top for b in boxes)
 
 
 def pad_shapes(column, placement, rules):
@@ -152,7 +161,8 @@ def pad_shapes(column, placement, rules):
     y = placement.contact_y[column.pad_row]
     half = rules.rule_nm("licon.1") // 2
     licon = Box.around("licon", column.pad_x, y, half, half)
-    return licon, pad_li1(column.pad_x, y, pad_upward(placement, column.pad_row), rules)
+    upward = pad_upward(placement, column.pad_row)
+    return licon, pad_li1(column.pad_x, y, column.pad_wide, upward, rules)
 
 
 def rails(width, rules):
@@ -182,8 +192,9 @@ def fixed_shapes(placement, rules):
             _, strip = contact_strip(region, rules, placement)
             shapes.setdefault(region.net, []).append(strip)
     for column in placement.columns:
-        _, li1 = pad_shapes(column, placement, rules)
-        shapes.setdefault(column.net, []).append(li1)
+        if not column.pad_joined:
+            _, li1 = pad_shapes(column, placement, rules)
+            shapes.setdefault(column.net, []).append(li1)
     return shapes
 
 

@@ -69,9 +69,28 @@ def _length(text, where):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
+def _row(model, width, where, name, rules):
+    """The row of a device, and a width its model covers."""
+    devices = rules["devices"]
+    if model == devices["narrow_lower"]:
+        least, below = nm(devices["drc_min_width"]), nm(devices["model_min_width"])
+        if not least <= width < below:
+            raise NetlistError(f"{where}: {name} is a {model} of {width / 1000:g} um; it is drawn "
+                               f"from {least / 1000:g} um up to, not including, {below / 1000:g} um")
+        return "lower"
+    rows = {devices["lower"]: "lower", devices["upper"]: "upper"}
+    if model not in rows:
+        raise NetlistError(f"{where}: {name} is a {model}, which the synthesiser does not draw "
+                           f"(only {devices['lower']}, {devices['narrow_lower']} and "
+                           f"{devices['upper']})")
+    return rows[model]
+
+
 def _device(fields, number, path, rules):
     where = _where(path, number)
     name = fields[0]
+    if name[0].lower() not in "mx":
+        raise NetlistError(f"{where}: {name} is not a transistor, which is all the synthesiser draws")
     positional = [f for f in fields[1:] if "=" not in f]
     parameters = [f for f in fields[1:] if "=" in f]
     if len(positional) != 5:
@@ -79,10 +98,6 @@ def _device(fields, number, path, rules):
     drain, gate, source, bulk, model = positional
     model = model[len(KIT_PREFIX):] if model.startswith(KIT_PREFIX) else model
     devices = rules["devices"]
-    rows = {devices["lower"]: "lower", devices["upper"]: "upper"}
-    if model not in rows:
-        raise NetlistError(f"{where}: {name} is a {model}, which the synthesiser does not draw "
-                           f"(only {devices['lower']} and {devices['upper']})")
     values = {}
     for parameter in parameters:
         key, _, value = parameter.partition("=")
@@ -104,7 +119,7 @@ def _device(fields, number, path, rules):
     if length != nm(devices["gate_length"]):
         raise NetlistError(f"{where}: {name} has l={length / 1000:g} um; only "
                            f"{devices['gate_length']} um gates are drawn")
-    row = rows[model]
+    row = _row(model, width, where, name, rules)
     base = Device(name, row, model, drain, gate, source, bulk, width, length, number)
     try:
         fold(base, rules)
@@ -125,6 +140,8 @@ def read(path, cell, rules):
 
 
 def parse(text, cell, rules, path="<netlist>"):
+    """The subcircuit named cell. Only its own lines are read as devices, so a library
+    file such as the kit's CDL may hold devices that the synthesiser does not draw."""
     found = {}
     current = None
     for number, line in _logical_lines(text, path):
@@ -135,27 +152,29 @@ def parse(text, cell, rules, path="<netlist>"):
         where = _where(path, number)
         if head == ".subckt":
             if current is not None:
-                raise NetlistError(f"{where}: .SUBCKT inside {current.name}")
+                raise NetlistError(f"{where}: .SUBCKT inside {current[0].name}")
             if len(fields) < 2:
                 raise NetlistError(f"{where}: .SUBCKT without a name")
             ports = [f for f in fields[2:] if "=" not in f]
-            current = Subcircuit(fields[1], ports, [], path)
+            current = (Subcircuit(fields[1], ports, [], path), [])
         elif head == ".ends":
             if current is None:
                 raise NetlistError(f"{where}: .ENDS without .SUBCKT")
-            found[current.name] = current
+            found[current[0].name] = current
             current = None
         elif head in (".end", ".global"):
             continue
-        elif head[0] in "mx" and current is not None:
-            current.devices.extend(_device(fields, number, path, rules))
+        elif current is not None and head[0].isalpha():
+            current[1].append((number, fields))
         else:
             raise NetlistError(f"{where}: the reader does not understand this line: {line}")
     if current is not None:
-        raise NetlistError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+        raise NetlistError(f"{path}: .SUBCKT {current[0].name} has no .ENDS")
     if cell not in found:
         raise NetlistError(f"{path}: no subcircuit named {cell}")
-    subcircuit = found[cell]
+    subcircuit, lines = found[cell]
+    for number, fields in lines:
+        subcircuit.devices.extend(_device(fields, number, path, rules))
     if not subcircuit.devices:
         raise NetlistError(f"{path}: {cell} has no transistors")
     return subcircuit
@@ -166,6 +185,8 @@ def fold(device, rules):
     devices = rules["devices"]
     limit = nm(devices[f"{device.row}_max_width"])
     least = nm(devices["model_min_width"])
+    if device.model == devices["narrow_lower"]:
+        least = nm(devices["drc_min_width"])
     grid = rules.grid_nm
     if device.width < least:
         raise NetlistError(f"{device.name} is {device.width / 1000:g} um wide; "

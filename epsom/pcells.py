@@ -55,12 +55,13 @@ class DiffContact(db.PCellDeclarationHelper):
 
 
 class PolyContact(db.PCellDeclarationHelper):
-    """A licon on a poly pad, with li1 over it that takes li.5 on both sides in x and on
-    one side in y. The origin is the licon centre."""
+    """A licon on a poly pad with its li1, wide or narrow as geometry.pad_li1 draws
+    it. The origin is the licon centre."""
 
     def __init__(self):
         super().__init__()
-        self.param("upward", self.TypeBoolean, "li1 reaches up from the licon", default=True)
+        self.param("wide", self.TypeBoolean, "li1 takes li.5 in x", default=True)
+        self.param("upward", self.TypeBoolean, "a wide pad's li1 reaches up", default=True)
 
     def display_text_impl(self):
         return "PolyContact"
@@ -72,7 +73,7 @@ class PolyContact(db.PCellDeclarationHelper):
         pad_y = half + r.rule_nm("licon.8a")
         _box(self.cell, self.layout, "licon", -half, -half, half, half)
         _box(self.cell, self.layout, "poly", -pad_x, -pad_y, pad_x, pad_y)
-        li1 = pad_li1(0, 0, self.upward, r)
+        li1 = pad_li1(0, 0, self.wide, self.upward, r)
         _box(self.cell, self.layout, "li1", li1.left, li1.bottom, li1.right, li1.top)
 
 

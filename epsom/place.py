@@ -10,14 +10,6 @@ from epsom.rules import nm
 ROWS = ("lower", "upper")
 RAILS = ("VGND", "VPWR")
 
-# Search sizes, by count: arrangements of one row's trails, the best of them kept
-# for the merge, merged placements whose pin access is checked, and the sites a
-# placement may grow by to give a pin an access point.
-ARRANGEMENTS = 400
-ROW_CHOICES = 12
-ACCESS_CHECKS = 48
-ACCESS_SITES = 2
-
 
 class PlaceError(Exception):
     pass
@@ -42,6 +34,9 @@ class Column:
     pad_row: str = "lower"
     pad_left: int = 0
     pad_right: int = 0
+    pad_wide: bool = False
+    pad_joined: bool = False
+    crossings: list = field(default_factory=list)
 
     @property
     def net(self):
@@ -78,6 +73,8 @@ class Placement:
     offset: int = 0
     widenings: list = field(default_factory=list)
     access: dict = field(default_factory=dict)
+    narrow_pads: bool = False
+    search: dict = field(default_factory=dict)
 
     def summary(self):
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
@@ -87,7 +84,8 @@ class Placement:
                            for pin, p in sorted(self.access.items())},
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
                              "upper": c.upper.device.name if c.upper else None,
-                             "contact_x_um": c.pad_x / 1000, "contact_row": c.pad_row}
+                             "contact_x_um": c.pad_x / 1000, "contact_row": c.pad_row,
+                             "joined": c.pad_joined}
                             for c in self.columns]}
 
 
@@ -125,16 +123,48 @@ def _strips(trails, order, flips):
     return strips
 
 
-def arrangements(fingers, row, limit):
+def sequence(strips):
+    return [gate.net for strip in strips for gate in strip]
+
+
+def shared_gates(first, second):
+    """Length of the longest common subsequence of two gate sequences: how many
+    columns the two rows could share."""
+    previous = [0] * (len(second) + 1)
+    for a in first:
+        current = [0]
+        for index, b in enumerate(second):
+            current.append(previous[index] + 1 if a == b else max(previous[index + 1], current[-1]))
+        previous = current
+    return previous[-1]
+
+
+def matched(choices, others, count):
+    """For each arrangement of one row, the count arrangements of the other row whose
+    gate sequences share the most with it, narrowest first among equals."""
+    pairs = set()
+    for index, (_, strips) in enumerate(choices):
+        mine = sequence(strips)
+        ranked = sorted(range(len(others)),
+                        key=lambda k: (-shared_gates(mine, sequence(others[k][1])), others[k][0]))
+        pairs |= {(index, k) for k in ranked[:count]}
+    return pairs
+
+
+def _arrangement_key(strips):
+    return tuple(tuple((g.device.name, g.left) for g in strip) for strip in strips)
+
+
+def arrangements(fingers, row, limit, target=None):
     devices = [d for d in fingers if d.row == row]
     if not devices:
         return [[]]
     result, seen = [], set()
-    for trails in euler.trail_covers(devices):
+    for trails in euler.trail_covers(devices, target=target):
         for order in itertools.permutations(range(len(trails))):
             for flips in itertools.product((False, True), repeat=len(trails)):
                 strips = _strips(trails, order, flips)
-                key = tuple(tuple((g.device.name, g.left) for g in s) for s in strips)
+                key = _arrangement_key(strips)
                 if key in seen:
                     continue
                 seen.add(key)
@@ -149,7 +179,7 @@ def arrangements(fingers, row, limit):
 class Geometry:
     """Distances of the row template in nanometres."""
 
-    def __init__(self, rules):
+    def __init__(self, rules, narrow_pads=True):
         r = rules.rule_nm
         t = rules["template"]
         g = rules["gaps"]
@@ -165,11 +195,13 @@ class Geometry:
         self.poly_space = r("poly.2")
         self.poly_to_edge = nm(t["poly_to_edge"])
         self.pad_half = (r("licon.1") + 2 * r("licon.8")) // 2
-        self.li_pad_half = r("licon.1") // 2 + r("li.5")
+        self.narrow_pad_half = r("licon.1") // 2
+        self.wide_pad_half = r("licon.1") // 2 + r("li.5")
+        self.li_pad_half = self.narrow_pad_half if narrow_pads else self.wide_pad_half
         self.li_space = r("li.3")
         self.li_half = r("li.1") // 2
         self.grid = rules.grid_nm
-        self.end_inset = r("licon.11") + r("licon.1") // 2
+        self.end_inset = r("licon.11a") + r("licon.1") // 2
         one = [nm(y) for y in t["one_row_contact_y"]]
         two = [nm(y) for y in t["two_row_contact_y"]]
         self.contact_rows = {1: {"lower": one[0], "upper": one[0]},
@@ -246,7 +278,7 @@ class Compactor:
 
     def start(self):
         g = self.g
-        empty = (g.poly_to_edge - g.poly_space, None)
+        empty = (g.poly_to_edge - g.poly_space, None, None)
         return ({"lower": None, "upper": None}, {"lower": empty, "upper": empty}, frozenset(),
                 -10**9)
 
@@ -277,20 +309,33 @@ class Compactor:
             x = max(x, before_x + gap)
         row = self.contact_row(column)
         through = [r for r in ROWS if r != row and self.two_rows and column.lower and column.upper]
-        for other in [row] + through:
+        # A gate on the net of the last poly contact in its row joins that contact's
+        # poly, as folded fingers do, and needs no contact of its own.
+        joined = contacts[row][2] == column.net
+        for other in through if joined else [row] + through:
             x = max(x, contacts[other][0] + g.poly_space + g.half_gate)
-        # A net crosses the band of poly contacts in li1 down one of its own contact
-        # columns, so the pads on either side keep li.3 from that wire.
+        if joined:
+            x = max(x, contacts[row][0] - g.half_gate)
+        # With two contact rows a net crosses the band of poly contacts in li1 down one
+        # of its own contact columns, so the pads on either side keep li.3 from that
+        # wire. With one row it crosses through a gap of li.3 + li.1 + li.3 between the
+        # pads next to its contact column, reached along the levels above and below.
         clearance = g.li_half + g.li_space + g.li_pad_half
         crossings, ends = [], set()
-        if cross:
-            for _, previous_pad in contacts.values():
+        previous_right, previous_pad, _ = contacts[row]
+        if cross and self.two_rows:
+            for _, other_pad, _ in contacts.values():
                 for _, crossing, slope in self.crossings(state, column, x):
-                    if previous_pad is not None and crossing < previous_pad + clearance:
-                        x += slope * (previous_pad + clearance - crossing)
+                    if other_pad is not None and crossing < other_pad + clearance:
+                        x += slope * (other_pad + clearance - crossing)
             crossings = self.crossings(state, column, x)
             ends = self.right_ends(state, column)
-        previous_right, previous_pad = contacts[row]
+        elif cross:
+            crossings = [(net, self.gap_after(previous_pad), 0)
+                         for net, _, _ in self.crossings(state, column, x)]
+            ends = self.right_ends(state, column)
+        if joined:
+            return self._joined(state, column, x, row, through, crossings, ends)
         least_pad = max(previous_right + g.poly_space + g.pad_half,
                         g.li_space // 2 + g.li_pad_half)
         if previous_pad is not None:
@@ -303,29 +348,71 @@ class Compactor:
             pad = least_pad
         else:
             pad = max(least_pad, x - overhang)
-        if ends:
+        if ends and self.two_rows:
             x = max(x, pad + clearance - g.half_gate - g.end_inset)
         column.x = x
         column.pad_x = pad
         column.pad_row = row
+        if crossings and self.two_rows:
+            crossings = self.crossings(state, column, x)
+        column.crossings = [c for _, c, _ in crossings]
+        if ends:
+            column.crossings.append(x + g.half_gate + g.end_inset if self.two_rows
+                                    else self.gap_after(pad))
         column.pad_left = min(x - g.half_gate, pad - g.pad_half)
         column.pad_right = max(x + g.half_gate, pad + g.pad_half)
         last = dict(last)
         for gate_row, gate in column.gates():
             last[gate_row] = (gate, x)
         contacts = dict(contacts)
-        contacts[row] = (column.pad_right, pad)
+        contacts[row] = (column.pad_right, pad, column.net)
         for other in through:
-            contacts[other] = (x + g.half_gate, contacts[other][1])
+            contacts[other] = (x + g.half_gate, contacts[other][1], None)
         crossed = crossed | {net for net, _, _ in crossings} | ends
-        reserved = max([reserved] + [c for _, c, _ in crossings])
+        reserved = max([reserved] + column.crossings)
         return last, contacts, crossed, reserved
+
+    def _joined(self, state, column, x, row, through, crossings, ends):
+        g = self.g
+        last, contacts, crossed, reserved = state
+        previous_right, pad, net = contacts[row]
+        if ends and self.two_rows:
+            x = max(x, pad + g.li_half + g.li_space + g.li_pad_half - g.half_gate - g.end_inset)
+        column.x = x
+        column.pad_x = pad
+        column.pad_row = row
+        column.pad_joined = True
+        column.crossings = [c for _, c, _ in crossings]
+        if crossings and self.two_rows:
+            column.crossings = [c for _, c, _ in self.crossings(state, column, x)]
+        if ends:
+            column.crossings.append(x + g.half_gate + g.end_inset if self.two_rows
+                                    else self.gap_after(pad))
+        column.pad_left = previous_right - g.half_gate
+        column.pad_right = x + g.half_gate
+        last = dict(last)
+        for gate_row, gate in column.gates():
+            last[gate_row] = (gate, x)
+        contacts = dict(contacts)
+        contacts[row] = (column.pad_right, pad, net)
+        for other in through:
+            contacts[other] = (x + g.half_gate, contacts[other][1], None)
+        crossed = crossed | {n for n, _, _ in crossings} | ends
+        reserved = max([reserved] + column.crossings)
+        return last, contacts, crossed, reserved
+
+    def gap_after(self, pad):
+        """The centre of the li1 gap that a crossing takes right of a pad."""
+        g = self.g
+        if pad is None:
+            return g.li_space // 2 + g.li_half
+        return pad + g.li_pad_half + g.li_space + g.li_half
 
     def width(self, state):
         g = self.g
-        last, contacts, _, _ = state
-        width = 0
-        for previous_right, previous_pad in contacts.values():
+        last, contacts, _, reserved = state
+        width = reserved + g.li_half + g.li_space // 2
+        for previous_right, previous_pad, _ in contacts.values():
             width = max(width, previous_right + g.poly_to_edge)
             if previous_pad is not None:
                 width = max(width, previous_pad + g.li_pad_half + g.li_space // 2)
@@ -340,7 +427,7 @@ class Compactor:
         absent = -10**9
         key = tuple(last[row][1] if last[row] else absent for row in ROWS)
         for row in ROWS:
-            right, pad = contacts[row]
+            right, pad, _ = contacts[row]
             key += (right, absent if pad is None else pad)
         return key + (reserved,)
 
@@ -375,12 +462,12 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
             j = total - i
             for state, chain in frontier.pop((i, j), []):
                 moves = []
+                if i < len(lower) and j < len(upper) and lower[i].net == upper[j].net:
+                    moves.append((i + 1, j + 1, (lower[i], upper[j])))
                 if i < len(lower):
                     moves.append((i + 1, j, (lower[i], None)))
                 if j < len(upper):
                     moves.append((i, j + 1, (None, upper[j])))
-                if i < len(lower) and j < len(upper) and lower[i].net == upper[j].net:
-                    moves.append((i + 1, j + 1, (lower[i], upper[j])))
                 for ni, nj, (a, b) in moves:
                     crosses = (False, True) if compactor.can_cross(state, Column(a, b)) else (False,)
                     for mode in ("right", "left"):
@@ -393,7 +480,23 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
     best = min(whole or finals, key=lambda item: compactor.width(item[0]))
     columns = [Column(a, b) for a, b, _, _ in best[1]]
     moves = [(mode, cross) for _, _, mode, cross in best[1]]
-    return columns, compact(columns, strips, use, geometry, two_rows, moves)
+    width = compact(columns, strips, use, geometry, two_rows, moves)
+    return _paired(columns), width
+
+
+def _paired(columns):
+    """Columns with a joined gate of the other row at the same x made one column."""
+    result = []
+    for column in columns:
+        before = result[-1] if result else None
+        if (before and column.pad_joined and column.x == before.x and column.net == before.net
+                and not (before.lower and column.lower) and not (before.upper and column.upper)):
+            before.lower = before.lower or column.lower
+            before.upper = before.upper or column.upper
+            before.crossings += column.crossings
+            continue
+        result.append(column)
+    return result
 
 
 def _keep(states, candidate, beam):
@@ -407,6 +510,38 @@ def _keep(states, candidate, beam):
     states.append(candidate)
     states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0]))))
     del states[beam:]
+
+
+def orient_pads(columns, width, geometry):
+    """Widen every pad whose li1 can take li.5 in x.
+
+    Where the compactor spaced pads as wide ones, all are wide. Where it spaced them
+    as narrow ones, a pad is widened where the wide li1
+    keeps li.3 from its neighbours in the same contact row, half of li.3 from the
+    sides of the compacted width, and a crossing wire's width and li.3 from every
+    crossing column.
+    """
+    g = geometry
+    if g.li_pad_half == g.wide_pad_half:
+        for column in columns:
+            column.pad_wide = True
+        return
+    crossings = [c for column in columns for c in column.crossings]
+    wire = g.li_half + g.li_space
+    ordered = sorted((c for c in columns if not c.pad_joined), key=lambda c: c.pad_x)
+    for column in ordered:
+        column.pad_wide = False
+    for index, column in enumerate(ordered):
+        half = g.wide_pad_half
+        if column.pad_x - half < g.li_space // 2 or column.pad_x + half > width - g.li_space // 2:
+            continue
+        if any(abs(column.pad_x - c) < wire + half for c in crossings):
+            continue
+        neighbours = [other for other in ordered[:index] + ordered[index + 1:]
+                      if other.pad_row == column.pad_row]
+        if all(abs(column.pad_x - other.pad_x) >= half + g.li_space
+               + (g.wide_pad_half if other.pad_wide else g.narrow_pad_half) for other in neighbours):
+            column.pad_wide = True
 
 
 def diffusion_regions(columns, strips, use, geometry):
@@ -433,7 +568,7 @@ def diffusion_regions(columns, strips, use, geometry):
     for region in regions:
         if not region.contacted:
             continue
-        # An end region's licons sit next to its gate, at licon.11 from the poly.
+        # An end region's licons sit next to its gate, at licon.11a from the poly.
         if region.kind == "left end":
             region.contact_x = region.right - inset
         elif region.kind == "right end":
@@ -459,6 +594,7 @@ def shifted(placement, offset):
         column.pad_x += offset
         column.pad_left += offset
         column.pad_right += offset
+        column.crossings = [c + offset for c in column.crossings]
     for region in placement.regions:
         region.left += offset
         region.right += offset
@@ -473,7 +609,7 @@ def with_access(placement, rules, pin_nets, sides, geometry):
 
     A placement whose pins are all served as placed is left alone. Otherwise it is
     tried moved right a grid step at a time within its slack, then a site wider at a
-    time, up to ACCESS_SITES, and moved again. A pin that no move serves is an error
+    time, up to the rule table's access_sites, and moved again. A pin that no move serves is an error
     that names it.
     """
     fixed = fixed_shapes(placement, rules)
@@ -483,7 +619,7 @@ def with_access(placement, rules, pin_nets, sides, geometry):
         placement.access = chosen
         return placement
     first = unserved
-    for extra in range(ACCESS_SITES + 1):
+    for extra in range(rules["search"]["access_sites"] + 1):
         width = placement.width + extra * geometry.site
         for offset in range(0, width - placement.used_width + 1, grid):
             chosen, unserved = access.serve(fixed, pin_nets, rules, width, sides, offset)
@@ -511,57 +647,84 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None):
 
     Where the upper fingers allow two contact rows, placements with one row are
     kept too: two rows are narrower but leave no li1 channel across the middle.
+    Each is compacted twice, with pads spaced as narrow ones and as wide ones: a
+    narrow pad lets gates stand closer but cuts the li1 level below it.
     """
-    geometry = Geometry(rules)
     fingers = fingers_of(subcircuit, rules)
     use = NetUse(subcircuit, fingers)
     keep = count or rules["router"]["placements"]
-    modes = [2, 1] if geometry.two_rows(fingers) else [1]
+    limit = rules["search"]["arrangements"]
+    found = {row: arrangements(fingers, row, limit) for row in ROWS}
+    rows = [2, 1] if Geometry(rules).two_rows(fingers) else [1]
+    modes = [(contact_rows, narrow) for contact_rows in rows for narrow in (True, False)]
     placements, errors = [], []
-    for contact_rows in modes:
-        share = keep // len(modes) if contact_rows == modes[0] else keep - len(placements)
-        found = _placements(subcircuit, fingers, use, geometry, rules, contact_rows, pin_nets,
-                            sides or {}, share, errors)
-        placements += found
+    for number, (contact_rows, narrow) in enumerate(modes):
+        share = -(-(keep - len(placements)) // (len(modes) - number))
+        geometry = Geometry(rules, narrow)
+        placements += _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets,
+                                  sides or {}, share, errors)
     if not placements:
         raise PlaceError(f"{subcircuit.name}: {errors[0] if errors else 'no placement'}")
-    placements.sort(key=lambda p: (p.sites, p.used_width))
+    placements.sort(key=lambda p: (p.sites, p.narrow_pads, p.used_width))
     return placements
 
 
-def _placements(subcircuit, fingers, use, geometry, rules, contact_rows, pin_nets, sides, keep,
+def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, sides, keep,
                 errors):
+    """Placements of one contact-row mode. Each row's narrowest arrangements are merged
+    with the narrowest of the other row and with those whose gate sequences share the
+    most with them, so that a gate net takes one column in both rows where it can."""
     two_rows = contact_rows == 2
     npc = geometry.npc[contact_rows]
-    per_row = {}
+    search = rules["search"]
+    def width_of(row, strips):
+        gates = [gate for strip in strips for gate in strip]
+        columns = [Column(**{row: gate}) for gate in gates]
+        return compact(columns, {row: strips, _other(row): []}, use, geometry,
+                       two_rows) if gates else 0
+
+    scored = {}
     for row in ROWS:
-        scored = []
-        for strips in arrangements(fingers, row, ARRANGEMENTS):
-            gates = [gate for strip in strips for gate in strip]
-            columns = [Column(**{row: gate}) for gate in gates]
-            width = compact(columns, {row: strips, _other(row): []}, use, geometry,
-                            two_rows) if gates else 0
-            scored.append((width, len(strips), strips))
-        scored.sort(key=lambda item: (item[0], item[1]))
-        per_row[row] = [item[2] for item in scored[:ROW_CHOICES]]
+        items = [(width_of(row, strips), len(strips), strips) for strips in found[row]]
+        items.sort(key=lambda item: (item[0], item[1]))
+        scored[row] = [(width, strips) for width, _, strips in items]
+    choices = {row: scored[row][:search["row_choices"]] for row in ROWS}
+
+    # Arrangements of each row walked in the order of the other row's choices.
+    for row in ROWS:
+        seen = {_arrangement_key(strips) for _, strips in scored[row]}
+        for _, strips in choices[_other(row)]:
+            for guided in arrangements(fingers, row, search["matches"], sequence(strips)):
+                if _arrangement_key(guided) not in seen:
+                    seen.add(_arrangement_key(guided))
+                    scored[row].append((width_of(row, guided), guided))
+
+    pairs = {(i, k) for i in range(len(choices["lower"])) for k in range(len(choices["upper"]))}
+    pairs |= matched(choices["lower"], scored["upper"], search["matches"])
+    pairs |= {(i, k) for k, i in matched(choices["upper"], scored["lower"], search["matches"])}
 
     candidates, seen = [], set()
-    for lower, upper in itertools.product(per_row["lower"], per_row["upper"]):
-        strips = {"lower": lower, "upper": upper}
+    for i, k in sorted(pairs):
+        strips = {"lower": scored["lower"][i][1], "upper": scored["upper"][k][1]}
         columns, width = best_merge(strips, use, geometry, two_rows)
         key = tuple((c.lower.device.name if c.lower else "", c.upper.device.name if c.upper else "",
                      c.x) for c in columns)
         if key in seen:
             continue
         seen.add(key)
-        regions = diffusion_regions(columns, strips, use, geometry)
         sites = _sites(width, geometry)
+        orient_pads(columns, width, geometry)
+        regions = diffusion_regions(columns, strips, use, geometry)
         placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
-                              contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width)
+                              contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width,
+                              narrow_pads=geometry.li_pad_half == geometry.narrow_pad_half)
         candidates.append((sites, width, placement))
     candidates.sort(key=lambda item: (item[0], item[1]))
+    counts = {"arrangements": {row: len(found[row]) for row in ROWS}, "merged": len(pairs),
+              "access_checked": min(len(candidates), search["access_checks"])}
     placements = []
-    for _, _, placement in candidates[:ACCESS_CHECKS]:
+    for _, _, placement in candidates[:search["access_checks"]]:
+        placement.search = counts
         try:
             placements.append(with_access(placement, rules, pin_nets, sides, geometry))
         except PlaceError as error:

@@ -64,7 +64,8 @@ class Grid:
     # TRACKS
 
     def _tracks(self):
-        """Vertical tracks: contact columns, poly contacts, gates and the platform's li1 tracks.
+        """Vertical tracks: contact columns, poly contacts, the compactor's crossings, gates
+        and the platform's li1 tracks.
 
         A gate or li1 track within half an li1 width of another track is dropped,
         since the two could only carry one net.
@@ -76,6 +77,8 @@ class Grid:
         t = rules["tracks"]
         xs = {r.contact_x for r in self.placement.regions if r.contacted}
         xs |= {c.pad_x for c in self.placement.columns}
+        # A crossing sits li.3 from the pads on either side, so no other track may stand in.
+        xs |= {x for c in self.placement.columns for x in c.crossings}
         extra = [c.x for c in self.placement.columns]
         extra += list(range(nm(t["li1_x_offset"]), self.placement.width, nm(t["li1_x_pitch"])))
         for x in extra:
@@ -186,6 +189,8 @@ class Grid:
                                  f"reaches no routing node")
             groups.setdefault(region.net, []).append(members)
         for column in self.placement.columns:
+            if column.pad_joined:
+                continue
             name = ("li1", column.pad_x, self.placement.contact_y[column.pad_row])
             if name not in self.resources or not self.usable(name, column.net):
                 raise Unroutable(f"poly contact of {column.net} at x = {column.pad_x / 1000} um "

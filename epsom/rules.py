@@ -16,21 +16,25 @@ REQUIRED = {
                  "two_row_contact_y"],
     "tracks": ["li1_x_offset", "li1_x_pitch", "li1_y_offset", "li1_y_pitch",
                "met1_x_offset", "met1_x_pitch", "met1_y_offset", "met1_y_pitch", "route_y"],
-    "devices": ["lower", "upper", "gate_length", "model_min_width", "drc_min_width",
+    "devices": ["lower", "narrow_lower", "upper", "gate_length", "model_min_width", "drc_min_width",
                 "lower_max_width", "upper_max_width", "unfoldable_lower"],
     "rules": ["difftap.1", "difftap.3", "diff/tap.8", "diff/tap.9", "poly.1a", "poly.2",
               "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.4", "licon.5a", "licon.5c",
-              "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14", "licon.15", "npc.1",
+              "licon.8", "licon.8a", "licon.9", "licon.11a", "licon.14", "licon.15", "npc.1",
               "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4",
               "met1.5", "met1.6", "nsd.psd.5"],
     "router": ["iterations", "present_factor", "present_growth", "history_factor",
                "via_cost", "met1_cost", "placements"],
+    "search": ["arrangements", "row_choices", "matches", "access_checks", "access_sites",
+               "choice_steps"],
     "gaps": ["shared_uncontacted", "shared_contacted", "shared_step", "diffusion_break",
              "edge"],
 }
 
-TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "upper")}
+TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "narrow_lower"),
+             ("devices", "upper")}
 INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("template", "rail_licons")}
+INTEGER_KEYS |= {("search", key) for key in REQUIRED["search"]}
 
 
 class RuleError(Exception):
@@ -88,14 +92,14 @@ def _check_value(section, key, value):
 def _derived_gaps(table):
     r = table["rules"]
     t = table["template"]
-    contacted_end = r["licon.11"] + r["licon.1"] + r["licon.5a"]
+    contacted_end = r["licon.11a"] + r["licon.1"] + r["licon.5a"]
     if contacted_end < r["poly.7"]:
         contacted_end = r["poly.7"]
     return {
         "shared_uncontacted": r["poly.1a"] + max(r["poly.7"], r["poly.2"]),
-        "shared_contacted": r["poly.1a"] + 2 * r["licon.11"] + r["licon.1"],
+        "shared_contacted": r["poly.1a"] + 2 * r["licon.11a"] + r["licon.1"],
         "shared_step": r["poly.1a"] + max(r["poly.7"] + r["poly.4"],
-                                          2 * r["licon.11"] + r["licon.1"]),
+                                          2 * r["licon.11a"] + r["licon.1"]),
         "diffusion_break": r["poly.1a"] + 2 * contacted_end + r["difftap.3"],
         "edge": t["diff_to_edge"] + contacted_end + r["poly.1a"] / 2,
     }

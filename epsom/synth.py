@@ -92,6 +92,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
         "placement": chosen.summary(),
+        "search": {**chosen.search, "placements": len(placements), "routing_attempts": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,
                    "met1_segments": routing.met1_segments,
                    "met1_area_um2": round(routing.met1_area / 1e6, 4),

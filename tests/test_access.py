@@ -44,9 +44,10 @@ def test_pad_a_grid_step_short_has_none(rules):
     assert unserved == ["A"] and chosen == {}
 
 
-def test_pad_of_a_poly_contact_at_1160_holds_an_mcon_on_the_1190_row(rules):
+@pytest.mark.parametrize("wide", [True, False])
+def test_pad_of_a_poly_contact_at_1160_holds_an_mcon_on_the_1190_row(rules, wide):
     from epsom.geometry import pad_li1
-    pad = pad_li1(1105, 1160, True, rules)
+    pad = pad_li1(1105, 1160, wide, True, rules)
     assert pad.top >= 1275
     points = access.candidates("A", cell(rules, A=[(pad.left, pad.bottom, pad.right, pad.top)]),
                                rules, WIDTH)
@@ -107,12 +108,13 @@ def test_pins_at_met1_spacing_are_both_served(rules, pins):
 
 def test_neighbouring_contact_strips_are_both_served(rules):
     half = mcon_half(rules)
-    pitch = rules.rule_nm("licon.11") * 2 + rules.rule_nm("licon.1") + nm(rules["devices"]["gate_length"])
-    assert pitch == 430
-    strips = {net: [(x - half, 575, x + half, 905)] for net, x in (("Y", 690), ("Z", 690 + pitch))}
+    pitch = rules.rule_nm("licon.11a") * 2 + rules.rule_nm("licon.1") + nm(rules["devices"]["gate_length"])
+    assert pitch == 420
+    strips = {net: [(x - half, 345, x + half, 935)] for net, x in (("Y", 690), ("Z", 690 + pitch))}
     chosen, unserved = access.serve(cell(rules, **strips), ["Y", "Z"], rules, WIDTH)
     assert unserved == []
     assert chosen["Y"].x == 690 and chosen["Z"].x == 690 + pitch
+    assert chosen["Y"].y != chosen["Z"].y
 
 
 def test_a_pin_asked_on_one_side_takes_the_point_nearest_it(rules):

@@ -149,3 +149,56 @@ def test_synth_names_the_line_of_an_unknown_device(tmp_path):
     assert result.returncode != 0
     assert f"{netlist}:3:" in result.stderr
     assert not (tmp_path / "out" / "inv.gds").exists()
+
+
+# THE KIT'S CDL
+
+KIT_STYLE = """.SUBCKT kitnand A B VGND VNB VPB VPWR Y
+*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MMP0 Y A VPWR VPB pfet_01v8_hvt m=2 w=1.0 l=0.15 mult=1 sa=0.265
++ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+MMP1 Y B VPWR VPB pfet_01v8_hvt m=2 w=1.0 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+MMN0 Y A sndA VNB nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265
++ sd=0.28 topography=normal area=0.063 perim=1.14
+MMN1 sndA B VGND VNB special_nfet_01v8 m=1 w=0.36 l=0.15 mult=1
++ sa=0.265 sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+.ENDS kitnand
+"""
+
+
+def test_kit_line_with_m_and_continuation_is_that_many_fingers(rules):
+    devices = parse(KIT_STYLE, "kitnand", rules).devices
+    fingers = [d for d in devices if d.name.startswith("MMP0")]
+    assert len(fingers) == 2
+    assert sum(d.width for d in fingers) == 2 * 1000
+    assert {(d.drain, d.gate, d.source) for d in fingers} == {("Y", "A", "VPWR")}
+
+
+def test_special_nfet_is_a_lower_row_device_of_its_own_model(rules):
+    device = next(d for d in parse(KIT_STYLE, "kitnand", rules).devices if d.name == "MMN1")
+    assert (device.row, device.model, device.width) == ("lower", "special_nfet_01v8", 360)
+
+
+@pytest.mark.parametrize("line", [
+    "MMN1 sndA B VGND VNB special_nfet_01v8 w=0.42 l=0.15",
+    "MMN1 sndA B VGND VNB special_nfet_01v8 w=0.355 l=0.15",
+    "MMN1 sndA B VGND VNB nfet_01v8 w=0.36 l=0.15",
+], ids=["special at the model minimum", "special under the rule minimum", "nfet at 0.36"])
+def test_unmodelled_width_is_named(rules, line):
+    with pytest.raises(NetlistError, match=r"^inv\.cdl:3: "):
+        parse(inverter(line), "inv", rules, "inv.cdl")
+
+
+def test_unknown_kit_parameter_names_its_line(rules):
+    text = KIT_STYLE.replace("topography=normal area=0.063 perim=1.14\nMMP1",
+                             "topography=normal area=0.063 perim=1.14 nokit=1\nMMP1")
+    with pytest.raises(NetlistError, match=r"^kit\.cdl:3: .*nokit=1"):
+        parse(text, "kitnand", rules, "kit.cdl")
+
+
+def test_other_subcircuits_of_a_library_file_are_not_read(rules):
+    other = ".SUBCKT other A Y VGND VNB VPB VPWR\nMMN0 Y A VGND VNB nfet_01v8 w=0.42 l=0.18\n" \
+            "R1 A Y sky130_fd_pr__res_generic_po\n.ENDS other\n"
+    assert len(parse(other + KIT_STYLE, "kitnand", rules).devices) == 7
+    with pytest.raises(NetlistError, match=r":2: .*l=0.18"):
+        parse(other + KIT_STYLE, "other", rules)

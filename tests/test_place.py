@@ -169,9 +169,9 @@ def reversed_devices(text):
 
 def test_placements_come_narrowest_first(rules):
     placements = place.place(parse(AOI21, "aoi21", rules), rules, ["A1", "A2", "B1", "Y"], count=50)
-    widths = [(p.sites, p.used_width) for p in placements]
+    widths = [(p.sites, p.narrow_pads, p.used_width) for p in placements]
     assert widths == sorted(widths)
-    assert len({sites for sites, _ in widths}) > 1
+    assert len({sites for sites, _, _ in widths}) > 1
 
 
 @pytest.mark.parametrize("text, cell, pins", [
@@ -204,14 +204,14 @@ def test_nand2_pads_leave_y_its_crossing_by_hand(rules):
     # Both gates share a column with their pfet; Y is contacted between them above.
     first, second = gaps["edge"], gaps["edge"] + gaps["shared_contacted"]
     first_pad = rule("li.3") // 2 + li_pad
-    crossing = first + half_gate + ((second - first - 2 * half_gate) // 2)
-    # Y crosses the band of poly contacts down its own contact column, so the second
-    # pad keeps li.3 from an li1 wire there. Without Y it would sit at the poly limit.
+    # Y crosses the band of poly contacts through a gap of li.3 + li.1 + li.3 right of
+    # the first pad, so the second pad stands past it. Without Y it would sit at the
+    # poly limit.
+    crossing = first_pad + li_pad + rule("li.3") + rule("li.1") // 2
     clearance = rule("li.1") // 2 + rule("li.3") + li_pad
     without = max(first_pad + 2 * li_pad + rule("li.3"),
                   max(first_pad + poly_pad, first + half_gate) + rule("poly.2") + poly_pad)
     second_pad = crossing + clearance
-    assert crossing - clearance >= first_pad
     assert second_pad > without
     width = max(second + gaps["edge"], second_pad + li_pad + rule("li.3") // 2,
                 second_pad + poly_pad + nm(rules["template"]["poly_to_edge"]))
@@ -220,3 +220,43 @@ def test_nand2_pads_leave_y_its_crossing_by_hand(rules):
     assert [c.pad_x for c in placement.columns] == [first_pad, second_pad]
     assert placement.used_width == width
     assert placement.sites == math.ceil(width / site) == 3
+
+
+# ROW ORDERS CHOSEN TOGETHER
+
+# The pull-ups are listed out of the series order on purpose.
+SERIES = ["Y", "n1", "n2", "n3", "VGND"]
+NAND4 = "\n".join(
+    [".SUBCKT nand4 A B C D VGND VNB VPB VPWR Y"]
+    + [f"MP{k} Y {gate} VPWR VPB pfet_01v8_hvt w=1.0 l=0.15" for k, gate in enumerate("DBAC")]
+    + [f"MN{k} {SERIES[k]} {gate} {SERIES[k + 1]} VNB nfet_01v8 w=0.65 l=0.15"
+       for k, gate in enumerate("ABCD")]
+    + [".ENDS nand4", ""])
+
+
+def test_four_input_nand_lines_its_parallel_row_up_with_the_series_row(rules):
+    placement = place.place(parse(NAND4, "nand4", rules), rules, ["A", "B", "C", "D", "Y"])[0]
+    assert len(placement.columns) == 4
+    assert all(c.lower and c.upper and c.lower.net == c.upper.net for c in placement.columns)
+
+
+@pytest.mark.parametrize("first, second, shared", [
+    ("ABCD", "ABCD", 4), ("ABCD", "DCBA", 1), ("ABCD", "BADC", 2), ("BADC", "ABCD", 2),
+    ("AB", "ABCD", 2), ("", "AB", 0)])
+def test_shared_gates_count_the_longest_common_order(first, second, shared):
+    assert place.shared_gates(list(first), list(second)) == shared
+
+
+# FOLDED DEVICES
+
+FOLDED = """.SUBCKT inv4 A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB nfet_01v8 w=2.6 l=0.15
+MP0 Y A VPWR VPB pfet_01v8_hvt w=4.0 l=0.15
+.ENDS inv4
+"""
+
+
+def test_fingers_of_one_gate_share_one_poly_contact(rules):
+    placement = place.place(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
+    assert sum(1 for c in placement.columns if not c.pad_joined) == 1
+    assert len(placement.columns) == 4

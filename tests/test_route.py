@@ -8,7 +8,7 @@ from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
 from epsom import place, route, synth
 from epsom.geometry import Box
 from epsom.netlist import read
-from epsom.rules import Rules
+from epsom.rules import Rules, nm
 
 
 @pytest.fixture(scope="module")
@@ -296,3 +296,19 @@ def test_own_wiring_with_a_notch_or_neck_is_a_defect(rules, second, defective):
     grid = Wiring(rules, second)
     found = route._defects(grid, "A", ["first", "second"])
     assert bool(found) is defective
+
+
+# PADS AT THE KIT'S GATE PITCH
+
+@pytest.mark.parametrize("wide, fails", [(False, False), (True, True)])
+def test_pad_with_li5_above_and_below_stands_at_the_kit_gate_pitch(rules, wide, fails):
+    from epsom.geometry import pad_li1
+    pitch = nm(rules["gaps"]["shared_contacted"])
+    assert pitch == 420
+    pads = {net: pad_li1(x, 1160, wide, True, rules) for net, x in (("A", 1000), ("B", 1000 + pitch))}
+    routing = wiring(**{net: [("li1", p.left, p.bottom, p.right, p.top)] for net, p in pads.items()})
+    if fails:
+        with pytest.raises(route.RouteError, match=r"li\.3"):
+            route.measure(routing, rules)
+    else:
+        route.measure(routing, rules)

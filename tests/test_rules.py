@@ -95,9 +95,13 @@ def test_gap_that_disagrees_with_its_derivation_fails(tmp_path, steps):
 
 def test_rule_change_without_its_gap_fails(tmp_path):
     rules = load()
-    wider = rules.rule("licon.11") + 2 * rules["grid"]
+    wider = rules.rule("licon.11a") + rules["grid"]
     with pytest.raises(RuleError, match=re.escape("gaps.shared_contacted")):
-        load(edited_table(tmp_path, "rules", "licon.11", f"{wider:.3f}"))
+        load(edited_table(tmp_path, "rules", "licon.11a", f"{wider:.3f}"))
+
+
+def test_contacted_gap_takes_licon_11a_at_the_kit_gate_pitch(rules):
+    assert rules["gaps"]["shared_contacted"] == pytest.approx(0.42)
 
 
 @pytest.mark.parametrize("section, key, value", [

@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | builds the library: synthesis of every cell into build/gds/ and its LEF into build/lef/ |
-| `make check` | runs the unit tests, the schematic sizing benches, the synthesis cases with signoff's drc and lvs on them (signoff/gates.toml), and `signoff run signoff/epsom.toml` on what `make` built |
+| `make check` | runs the unit tests, the schematic sizing benches, the width table's cases with signoff's drc and lvs on them (signoff/gates.toml), and `signoff run signoff/epsom.toml` on what `make` built |
 
 `.ci/run` installs the Python packages of requirements.txt and then runs `make check`.
 
@@ -41,7 +41,7 @@ Where a named tool was replaced by the nearest one served:
 | `make cells`, `make lef` | all cells, all LEF abstracts |
 | `make views` | copies the built LEF files into lef/, where they are committed |
 | `make sizing` | the schematic sizing benches of every cell at both corners |
-| `make gates` | synthesises the cases of tests/cases/gates into build/gates/ and prints each width against its compaction; a miss not on signoff/pending fails |
+| `make width` | synthesises the kit's own circuits (read from $PDK_ROOT at run time) and the cases of tests/cases/gates into build/width/, writes doc/width.md and prints each width against its compaction and the kit's; a miss not on signoff/pending fails |
 | `make signoff-gates` | `signoff run signoff/gates.toml --only drc,lvs` on the cases, logged to build/signoff-gates.log |
 | `make test` | the unit tests |
 | `make signoff` | `signoff run signoff/epsom.toml` on the built library, logged to build/signoff.log |
@@ -59,7 +59,7 @@ The synthesiser can also be called directly:
 | rules/ | sky130_hd.toml, the one table of template numbers and layout rules |
 | cells/ | hand-written schematics (NAME.cdl), generator files (NAME.toml) and sizing benches (sizing/) |
 | lef/ | LEF abstracts, generated and committed |
-| signoff/ | epsom.toml, the specification's epsom.limits.toml, gates.toml for the synthesis cases, and pending |
+| signoff/ | epsom.toml, the specification's epsom.limits.toml, gates.toml for the width table's cases, and pending |
 | doc/ | design notes and the review table |
 | tests/ | unit tests, our own synthesis cases (cases/gates/), fixtures and the planted faults (faults/) |
 

@@ -4,10 +4,10 @@ This note describes what `epsom` does today, where it follows the architecture a
 
 ## Flow
 
-1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. An unknown line, device, parameter or gate length is an error that names the file and line.
+1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. It takes the kit's CDL as it stands: `m` gives that many devices, continuation lines are joined, and the layout parameters (sa, sb, sd, area, perim, topography, mult) are ignored by name. Only the named subcircuit's lines are read as devices, so the rest of a library file may hold devices that we do not draw. special_nfet_01v8 is a lower-row device from `drc_min_width` up to, not including, `model_min_width`, as in the kit's latches; Magic extracts an nfet of that width inside areaid.standardc by the same name. An unknown line, device, parameter, gate length or unmodelled width is an error that names the file and line.
 2. **Fold.** A device wider than its row's maximum is split into the fewest equal fingers that fit. Each finger is rounded to the grid, so a drawn total may differ from the schematic by half a grid step a finger. A width with no fold of at least the model minimum a finger is refused at its line.
-3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count.
-4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The few narrowest placements go on, each with an access point for every pin, moved or widened only where a pin has none.
+3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count. Given the other row's gate sequence, the walk takes edges in that sequence's order instead, so that the two rows' gates line up (the method of Uehara and van Cleemput).
+4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those whose gate sequences share the longest common subsequence with them. The few narrowest placements go on, each with an access point for every pin, moved or widened only where a pin has none. Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
 5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder), on li1 alone first and with met1 only if li1 fails. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the gate poly and the routed wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
@@ -30,15 +30,17 @@ In two rows a column with only an upper gate takes its contact in the upper row,
 
 The compactor places columns left to right at the least x that the diffusion gaps (`[gaps]`), the poly spacing in each contact row (poly.2 between contact pads of licon.1 plus two licon.8) and the li1 spacing between the contacts' li1 (li.3) allow. A contact may sit left or right of its gate with a poly jog; the merge search tries both for every column and keeps the states that no other state beats.
 
-A net with diffusion contacts in both rows must cross the band of poly contacts. It does so in li1 down one of its own contact columns, so the compactor keeps the pads on either side of that column li.3 from an li1 wire there. The merge search chooses, for each such net, the column where this costs least, and prefers merges that give every such net a crossing. In one contact row a gate net may instead cross through its own poly contact and needs no room of its own.
+A net with diffusion contacts in both rows must cross the band of poly contacts. In one contact row it crosses through a gap of li.3 + li.1 + li.3 between the two pads beside one of its contact columns, as the kit's nand4_1 takes Y between pads B and A, and reaches the gap along the levels above and below the pads. The gap's centre is a routing track of its own. In two contact rows it crosses down one of its own contact columns, so the compactor keeps the pads on either side of that column li.3 from an li1 wire there. The merge search chooses, for each such net, the column where this costs least, and prefers merges that give every such net a crossing. In one contact row a gate net may instead cross through its own poly contact and needs no room of its own.
 
-The uncontacted shared gap takes the larger of poly.2 and poly.7, since Magic writes poly.7 as an overhang of diffusion beyond each gate. We have not drawn the narrower gap to learn whether Magic allows it between two gates in series. In the cells drawn so far the contact rows set the pitch, not this gap.
+A gate on the net of the last poly contact in its contact row joins that contact's poly with a bar along the row and needs no contact of its own. Folded fingers of one device, and any run of gates on one net, so take a single poly contact, as the kit's nand2_4 joins its four A fingers. A bar never crosses another net's poly, since the compactor keeps a joined gate right of everything placed before it in that row.
+
+The contacted gap takes licon.11a, the licon-to-gate spacing inside areaid.standardc, which sets the contacted gate pitch at the kit's 0.42 um. The uncontacted shared gap takes the larger of poly.2 and poly.7, since Magic writes poly.7 as an overhang of diffusion beyond each gate. We have not drawn the narrower gap to learn whether Magic allows it between two gates in series. In the cells drawn so far the contact rows set the pitch, not this gap.
 
 ## Diffusion contacts and poly contacts
 
-A contacted region gets a column of licons under an li1 strip with li.5 at both ends. Rail nets keep only the `rail_licons` licons nearest their rail and run the strip into it, which leaves room for li1 between the rail contact and the poly contacts. Other nets align toward the middle of the cell and drop any licon whose strip would come within li.3 of the rail li1 or of a poly contact's li1. Upper-row licons also keep licon.4 from the npc band, which the two-row band can make the deciding rule.
+A contacted region gets a column of licons under an li1 strip with li.5 at both ends. Rail nets keep only the `rail_licons` licons nearest their rail and run the strip into it, which leaves room for li1 between the rail contact and the poly contacts. Other nets align toward the middle of the cell. A strip stops li.3 short of the li1 of any poly contact close enough in x to come within li.3 of it, and drops any licon that would bring it within li.3 of the rail li1. Upper-row licons also keep licon.4 from the npc band, which the two-row band can make the deciding rule.
 
-A poly contact's li1 takes li.5 on both sides in x and on the side away from its own row's diffusion, and none on the fourth side, as the kit's nand2_1 does for its pin A. A licon at y = 1.16 therefore has li1 from 1.075 to 1.325, which holds an mcon on the met1 row at 1.19.
+A poly contact's li1 is wide or narrow. A wide pad takes li.5 on both sides in x and on the side away from its own row's diffusion, as the kit's nand2_1 does for its pin A; a licon at y = 1.16 then has li1 from 1.075 to 1.325. A narrow pad is as wide as its licon and takes li.5 above and below, as the kit's nand4_1 pads do, from 0.995 to 1.325. Both hold an mcon on the met1 row at 1.19. Narrow pads can stand 0.34 um apart, which lets two pads stand at the poly pads' own 0.48 um pitch, but they cut the 0.80 level below them; `route_y` holds 0.74 for that, which passes under a narrow pad and clear of a rail contact that is not right beside it. Each placement is compacted twice, once with pads spaced as narrow ones and once as wide ones. In the first, every pad that has room is widened afterwards. At equal width the placement of wide pads is tried first.
 
 ## Pins and access points
 
@@ -50,12 +52,14 @@ A placement whose pins are all served is left as it is. Otherwise it is tried mo
 
 ## Routing grid
 
-Vertical tracks are the contact columns, the poly contacts, the gate columns and the platform's li1 tracks. Routing heights are the rule table's `route_y` and the contact rows. `route_y` holds heights that pass li.3 clear of the poly contacts' li1 and over a rail contact, so that li1 can run across both rows of diffusion and over the gates, as in the kit's cells. At every track and height there is an li1 node, and where met1 is offered a met1 node and an mcon between them; li1 and met1 run between neighbouring tracks and heights.
+Vertical tracks are the contact columns, the poly contacts, the crossing gaps, the gate columns and the platform's li1 tracks. Routing heights are the rule table's `route_y` and the contact rows. `route_y` holds heights that pass li.3 clear of the poly contacts' li1 and over a rail contact, so that li1 can run across both rows of diffusion and over the gates, as in the kit's cells. At every track and height there is an li1 node, and where met1 is offered a met1 node and an mcon between them; li1 and met1 run between neighbouring tracks and heights.
 
 Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, poly contacts) block every other net, and each pin's access landing blocks met1 and mcon for every net, so in-cell met1 never takes the block router's way in.
 
 Every net is routed on li1 alone first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, so met1 appears only in cells that li1 cannot route. In each iteration a net's own wiring is measured against li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on li1, mcon and met1 and refuses the routing on any error.
 
-## Synthesis cases
+## Width table
 
-tests/cases/gates holds circuits written here that the synthesiser must draw at their compacted width. `make gates` synthesises each into build/gates/ and prints its width, its compaction, its in-cell met1 area and its processor time, and judges the library's cells from their reports the same way. A case that does not synthesise or is wider than its compaction is a miss. A miss stands on signoff/pending under synthesis:case:NAME (or synthesis:cell:NAME) and does not fail the build; a miss not listed there, or a listed case that now passes, does. signoff/gates.toml puts every case that synthesises through signoff's drc and lvs.
+`make width` synthesises two sets into build/width/ and writes doc/width.md (a generated file). The first set is the kit's own circuits for a named list of its cells (`KIT_CELLS` in epsom.width), read from the kit's CDL under $PDK_ROOT and renamed kit_CELL, beside the width of the kit's cell from its LEF. They are never copied into the repository. The second is tests/cases/gates, circuits written here that carry no kit width, and the library's cells are judged from their own reports. Each row gives the compacted width, the synthesised width, the in-cell met1 area and the processor time of one synthesis on one core.
+
+A case that does not synthesise, or is wider than its compaction or the kit's cell, is a miss. A missing kit file, a kit cell not in the CDL and a failed synthesis each give an error row. A miss stands on signoff/pending under synthesis:kit:NAME, synthesis:case:NAME or synthesis:cell:NAME with its cause and does not fail the build; a miss not listed there, or a listed case that now passes, does. signoff/gates.toml puts every case that synthesises, ours and the kit's, through signoff's drc and lvs.
