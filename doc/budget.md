@@ -4,30 +4,16 @@ CI must finish `.ci/run` within 60 minutes on two cores. We keep here the time e
 
 ## Measured
 
-We timed each step of `make check` separately on a clean clone with an empty HOME, every command under `taskset -c 0,1`, on 2026-12-20. The library held one cell, epsom_hd__cvslnand2_1, and tests/cases/gates held ten synthesis cases. The same clone's whole `.ci/run` under `taskset -c 0,1`, at the commit before the AOI22, NAND3 and XOR2 cases were added, took 100 s.
+We ran the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at commit 9a2a317. The library held one cell, epsom_hd__cvslnand2_1. The width table held the kit's 26 circuits and the nine cases of tests/cases/gates, and signoff/gates.toml the 29 of them that synthesise. `make check` ended after 443 s and the whole `.ci/run` after 447 s. We did not time the steps of this run one by one; the figures below are those that the tools themselves printed.
 
 | step | command | time on 2 cores |
 |---|---|---|
-| installs | `python3 -m pip install -r requirements.txt` (packages already installed) | 3 s |
-| unit tests | `make test` (289 tests, about ten syntheses, two ngspice runs) | 33 s |
-| synthesis and LEF | `make all` | 10 s |
-| sizing benches | `make sizing` (two ngspice runs, one per corner) | 11 s |
-| synthesis cases | `make gates` (ten cases; the two that do not route take 11 s and 31 s of it) | 65 s |
-| sign-off of the cases | `signoff run signoff/gates.toml --only drc,lvs` (seven cells) | 12 s |
-| sign-off | `make signoff` (`signoff run` whole, with the merged-diffusion fault) | 19 s |
-| total | | 153 s |
+| unit tests | `make test` (319 tests), as pytest reported it | 44 s |
+| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs`, its drc and lvs as signoff reported them | 12 s and 17 s |
+| whole `make check` | tests, sizing, `make width`, sign-off of the cases and `signoff run` | 443 s |
+| whole `.ci/run` | installs and `make check` | 447 s |
 
-Processor time of each case's synthesis, from the same `make gates`:
-
-| case | devices | sites | processor time |
-|---|---|---|---|
-| nand2, nor2 | 4 | 3 | 0.1 s |
-| nand3 | 6 | 5 | 0.2 s |
-| aoi21, oai21 | 6 | 5 | 1.1 s, 0.9 s |
-| aoi22 | 8 | 6 | 2.1 s |
-| latch | 16 | 12 | 18.2 s |
-| tgmux2 | 6 | does not route | 10.7 s |
-| xor2 | 12 | does not route | 30.9 s |
+The width table is the largest step. doc/width.md gives each case's processor time on one core. The slowest are the kit's dlclkp_1 and dlxtp_1 circuits and our latch, which do not route and take 92 s to 167 s each in the run of doc/width.md; `make width` runs the cases in a pool sized by the core count.
 
 ## Not yet measured
 
