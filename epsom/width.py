@@ -108,6 +108,7 @@ def run_case(job):
     start = time.process_time()
     row = {"case": cell, "kind": kind, "kit_sites": kit, "devices": None, "compacted_sites": None,
            "sites": None, "met1_area_um2": None}
+    subcircuit = None
     try:
         subcircuit = read(netlist, cell, rules)
         row["devices"] = len(subcircuit.devices)
@@ -116,11 +117,12 @@ def run_case(job):
         write_lef(gds, cell, out / "lef" / f"{cell}.lef", rules, directions(netlist, cell, rules))
     except ERRORS as error:
         row.update(status="error", cause=str(error))
-        try:
+        if subcircuit is not None:
             pins = [p for p in subcircuit.ports if p not in SUPPLIES]
-            row["compacted_sites"] = place.place(subcircuit, rules, pins)[0].compacted_sites
-        except (NameError, *ERRORS):
-            pass
+            try:
+                row["compacted_sites"] = place.place(subcircuit, rules, pins)[0].compacted_sites
+            except ERRORS:
+                pass
         row["seconds"] = round(time.process_time() - start, 1)
         return row
     row.update(judged(report, kind, round(time.process_time() - start, 1), kit))

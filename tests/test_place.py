@@ -4,7 +4,7 @@ import math
 import pytest
 
 from conftest import CVSL, CVSL_NETLIST, ROOT
-from epsom import euler, place
+from epsom import euler, place, route
 from epsom.netlist import Device, parse, read
 from epsom.rules import nm
 
@@ -260,3 +260,12 @@ def test_fingers_of_one_gate_share_one_poly_contact(rules):
     placement = place.place(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
     assert sum(1 for c in placement.columns if not c.pad_joined) == 1
     assert len(placement.columns) == 4
+
+
+def test_four_fingers_route_with_their_shared_regions_joined(rules):
+    placement = place.place(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
+    routing = route.route(placement, rules)
+    contacts = [r for r in placement.regions if r.net == "Y" and r.contacted]
+    assert len(contacts) >= 4
+    assert not routing.met1_offered
+    assert routing.layers["Y"]["li1"].merged().count() == 1
