@@ -335,32 +335,38 @@ class Compactor:
                          for net, _, _ in self.crossings(state, column, x)]
             ends = self.right_ends(state, column)
         if joined:
-            return self._joined(state, column, x, row, through, crossings, ends)
-        least_pad = max(previous_right + g.poly_space + g.pad_half,
-                        g.li_space // 2 + g.li_pad_half)
-        if previous_pad is not None:
-            least_pad = max(least_pad, previous_pad + 2 * g.li_pad_half + g.li_space)
-        for crossing in [reserved] + [c for _, c, _ in crossings]:
-            least_pad = max(least_pad, crossing + clearance)
-        overhang = g.pad_half - g.half_gate
-        if mode == "left" and not crossings:
-            x = max(x, least_pad + overhang)
-            pad = least_pad
+            pad = previous_pad
         else:
-            pad = max(least_pad, x - overhang)
+            least_pad = max(previous_right + g.poly_space + g.pad_half,
+                            g.li_space // 2 + g.li_pad_half)
+            if previous_pad is not None:
+                least_pad = max(least_pad, previous_pad + 2 * g.li_pad_half + g.li_space)
+            for crossing in [reserved] + [c for _, c, _ in crossings]:
+                least_pad = max(least_pad, crossing + clearance)
+            overhang = g.pad_half - g.half_gate
+            if mode == "left" and not crossings:
+                x = max(x, least_pad + overhang)
+                pad = least_pad
+            else:
+                pad = max(least_pad, x - overhang)
         if ends and self.two_rows:
             x = max(x, pad + clearance - g.half_gate - g.end_inset)
         column.x = x
         column.pad_x = pad
         column.pad_row = row
+        column.pad_joined = joined
         if crossings and self.two_rows:
             crossings = self.crossings(state, column, x)
         column.crossings = [c for _, c, _ in crossings]
         if ends:
             column.crossings.append(x + g.half_gate + g.end_inset if self.two_rows
                                     else self.gap_after(pad))
-        column.pad_left = min(x - g.half_gate, pad - g.pad_half)
-        column.pad_right = max(x + g.half_gate, pad + g.pad_half)
+        if joined:
+            column.pad_left = previous_right - g.half_gate
+            column.pad_right = x + g.half_gate
+        else:
+            column.pad_left = min(x - g.half_gate, pad - g.pad_half)
+            column.pad_right = max(x + g.half_gate, pad + g.pad_half)
         last = dict(last)
         for gate_row, gate in column.gates():
             last[gate_row] = (gate, x)
@@ -369,35 +375,6 @@ class Compactor:
         for other in through:
             contacts[other] = (x + g.half_gate, contacts[other][1], None)
         crossed = crossed | {net for net, _, _ in crossings} | ends
-        reserved = max([reserved] + column.crossings)
-        return last, contacts, crossed, reserved
-
-    def _joined(self, state, column, x, row, through, crossings, ends):
-        g = self.g
-        last, contacts, crossed, reserved = state
-        previous_right, pad, net = contacts[row]
-        if ends and self.two_rows:
-            x = max(x, pad + g.li_half + g.li_space + g.li_pad_half - g.half_gate - g.end_inset)
-        column.x = x
-        column.pad_x = pad
-        column.pad_row = row
-        column.pad_joined = True
-        column.crossings = [c for _, c, _ in crossings]
-        if crossings and self.two_rows:
-            column.crossings = [c for _, c, _ in self.crossings(state, column, x)]
-        if ends:
-            column.crossings.append(x + g.half_gate + g.end_inset if self.two_rows
-                                    else self.gap_after(pad))
-        column.pad_left = previous_right - g.half_gate
-        column.pad_right = x + g.half_gate
-        last = dict(last)
-        for gate_row, gate in column.gates():
-            last[gate_row] = (gate, x)
-        contacts = dict(contacts)
-        contacts[row] = (column.pad_right, pad, net)
-        for other in through:
-            contacts[other] = (x + g.half_gate, contacts[other][1], None)
-        crossed = crossed | {n for n, _, _ in crossings} | ends
         reserved = max([reserved] + column.crossings)
         return last, contacts, crossed, reserved
 
