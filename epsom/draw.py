@@ -44,11 +44,12 @@ def _template(top, layout, rules, placement):
 
 def _contact_parameters(region, rules, placement, origin_x, origin_y):
     if not region or not region.contacted:
-        return 0, 0.0, 0.0, 0.0, 0.0
+        return 0, 0.0, 0.0, 0.0, 0.0, 0.0
     licons, strip = contact_strip(region, rules, placement)
     first, last = licons[0], licons[-1]
     return (len(licons), (region.contact_x - origin_x) / 1000, (first.bottom - origin_y) / 1000,
-            (first.bottom - strip.bottom) / 1000, (strip.top - last.top) / 1000)
+            (first.bottom - strip.bottom) / 1000, (strip.top - last.top) / 1000,
+            (strip.right - first.right) / 1000)
 
 
 def _stacks(top, layout, placement, rules):
@@ -100,7 +101,7 @@ def _stacks(top, layout, placement, rules):
                     "regions": [w / 1000 for w in widths],
                     "licons": [c[0] for c in contacts], "licon_x": [c[1] for c in contacts],
                     "licon_y": [c[2] for c in contacts], "below": [c[3] for c in contacts],
-                    "above": [c[4] for c in contacts]}
+                    "above": [c[4] for c in contacts], "beside": [c[5] for c in contacts]}
                 _place(top, layout, "TransistorStack", parameters, left_edge, bottom)
 
 

@@ -87,15 +87,46 @@ def contact_strip(region, rules, placement):
     A rail net's licons sit toward its rail and its strip runs into it. Any other
     net's licons sit toward the middle of the cell. The licons stop where their li1
     would come within li.3 of a poly contact's li1 beside the column, of the rail
-    li1, or where they would reach into the npc band.
+    li1, or where they would reach into the npc band. A region that wide_strips
+    picks holds one licon toward its rail under li1 that takes li.5 in x, as the
+    kit's contacts do, so that its li1 ends level with the licon and wires pass
+    between it and the poly contacts.
     """
-    bottom, top = row_extent(region.row, region.width, rules)
-    rail_net = {"lower": "VGND", "upper": "VPWR"}[region.row]
-    on_rail = region.net == rail_net
-    toward_top = (region.row == "upper") == on_rail
+    rows = _licon_rows(region, rules, placement)
+    t = rules["template"]
+    height = nm(t["height"])
     size = rules.rule_nm("licon.1")
     half = size // 2
     extension = rules.rule_nm("li.5")
+    on_rail = region.net == RAIL_OF[region.row]
+    side = 0
+    if id(region) in wide_strips(placement, rules):
+        rows = _toward_rail(region, rules, placement)
+        side = extension
+        strip_bottom, strip_top = rows[0], rows[-1] + size
+    else:
+        strip_bottom, strip_top = rows[0] - extension, rows[-1] + size + extension
+    if on_rail and region.row == "lower":
+        strip_bottom = 0
+    if on_rail and region.row == "upper":
+        strip_top = height
+    licons = [Box("licon", region.contact_x - half, y, region.contact_x + half, y + size)
+              for y in rows]
+    strip = Box("li1", region.contact_x - half - side, strip_bottom,
+                region.contact_x + half + side, strip_top)
+    return licons, strip
+
+
+RAIL_OF = {"lower": "VGND", "upper": "VPWR"}
+
+
+def _licon_rows(region, rules, placement, toward_rail=False, extension=None):
+    bottom, top = row_extent(region.row, region.width, rules)
+    on_rail = region.net == RAIL_OF[region.row]
+    toward_top = (region.row == "upper") == (on_rail or toward_rail)
+    size = rules.rule_nm("licon.1")
+    if extension is None:
+        extension = rules.rule_nm("li.5")
     space = rules.rule_nm("li.3")
     margin = rules.rule_nm("licon.5c")
     pads = _pads_near(region, placement, rules)
@@ -121,16 +152,43 @@ def contact_strip(region, rules, placement):
     if on_rail:
         keep = t["rail_licons"]
         rows = rows[-keep:] if region.row == "upper" else rows[:keep]
-    licons = [Box("licon", region.contact_x - half, y, region.contact_x + half, y + size)
-              for y in rows]
-    strip_bottom = rows[0] - extension
-    strip_top = rows[-1] + size + extension
-    if on_rail and region.row == "lower":
-        strip_bottom = 0
-    if on_rail and region.row == "upper":
-        strip_top = height
-    strip = Box("li1", region.contact_x - half, strip_bottom, region.contact_x + half, strip_top)
-    return licons, strip
+    return rows
+
+
+def _toward_rail(region, rules, placement):
+    """The one licon of a wide strip, nearest the rail that its li1 keeps li.3 from."""
+    rows = _licon_rows(region, rules, placement, toward_rail=True, extension=0)
+    return rows[-1:] if region.row == "upper" else rows[:1]
+
+
+def wide_strips(placement, rules):
+    """The contacted regions whose strips take li.5 in x.
+
+    A region qualifies where its strip holds one licon either way, so no licon is
+    lost, and where its net is no pin, whose access point a short strip beside the
+    rail could not hold. Two wide strips closer than a strip's width and li.3 would leave a notch
+    or a short between them, so one of them stays narrow. Rail contacts are taken
+    first, since a narrow one blocks the wires of every net, where a narrow strip of
+    a signal net blocks only the others around its own terminal.
+    """
+    reach = rules.rule_nm("licon.1") + 2 * rules.rule_nm("li.5") + rules.rule_nm("li.3")
+    chosen = set()
+    for row in ("lower", "upper"):
+        contacted = sorted((r for r in placement.regions if r.row == row and r.contacted),
+                           key=lambda r: (r.net != RAIL_OF[row], r.contact_x))
+        taken = []
+        for region in contacted:
+            if region.net in placement.pins or len(_licon_rows(region, rules, placement)) != 1:
+                continue
+            try:
+                _toward_rail(region, rules, placement)
+            except ContactError:
+                continue
+            if any(abs(region.contact_x - x) < reach for x in taken):
+                continue
+            chosen.add(id(region))
+            taken.append(region.contact_x)
+    return chosen
 
 
 def pad_li1(x, y, wide, upward, rules):
@@ -203,3 +261,47 @@ def route_levels(placement, rules):
     levels = {nm(y) for y in rules["tracks"]["route_y"]}
     levels |= {placement.contact_y[column.pad_row] for column in placement.columns}
     return sorted(levels)
+
+
+def diffusion_boxes(placement, rules):
+    """The drawn source and drain diffusion of each net, as TransistorStack draws it.
+
+    Between fingers of unequal width the narrower diffusion runs the whole region and
+    the wider one reaches poly.7 into it from its own gate.
+    """
+    half = nm(rules["devices"]["gate_length"]) // 2
+    reach = rules.rule_nm("poly.7")
+    x_of = {}
+    for column in placement.columns:
+        for _, gate in column.gates():
+            x_of[id(gate)] = column.x
+    boxes = {}
+    regions = {row: [r for r in placement.regions if r.row == row] for row in ("lower", "upper")}
+    for row, found in regions.items():
+        cursor = 0
+        for strip in placement.strips[row]:
+            strip_regions = found[cursor:cursor + len(strip) + 1]
+            cursor += len(strip) + 1
+            widths = [strip[0].width] + [min(a.width, b.width) for a, b in zip(strip, strip[1:])]
+            widths.append(strip[-1].width)
+            for index, region in enumerate(strip_regions):
+                bottom, top = row_extent(row, widths[index], rules)
+                net_boxes = boxes.setdefault(region.net, [])
+                net_boxes.append(Box("diff", region.left, bottom, region.right, top))
+                if 0 < index < len(strip):
+                    before, after = strip[index - 1], strip[index]
+                    if before.width > after.width:
+                        bottom, top = row_extent(row, before.width, rules)
+                        edge = x_of[id(before)] + half
+                        net_boxes.append(Box("diff", edge, bottom, edge + reach, top))
+                    elif after.width > before.width:
+                        bottom, top = row_extent(row, after.width, rules)
+                        edge = x_of[id(after)] - half
+                        net_boxes.append(Box("diff", edge - reach, bottom, edge, top))
+    return boxes
+
+
+def separation(placement, rules, first, second):
+    """Least edge-to-edge distance between the diffusion of two nets, in nm."""
+    boxes = diffusion_boxes(placement, rules)
+    return min(a.distance(b) for a in boxes.get(first, []) for b in boxes.get(second, []))

@@ -39,6 +39,7 @@ class DiffContact(db.PCellDeclarationHelper):
         self.param("licons", self.TypeInt, "licons in the column", default=1)
         self.param("below", self.TypeDouble, "li1 below the lowest licon (um)", default=0.08)
         self.param("above", self.TypeDouble, "li1 above the highest licon (um)", default=0.08)
+        self.param("beside", self.TypeDouble, "li1 left and right of the licons (um)", default=0.0)
 
     def display_text_impl(self):
         return f"DiffContact(n={self.licons})"
@@ -51,7 +52,9 @@ class DiffContact(db.PCellDeclarationHelper):
         for k in range(self.licons):
             _box(self.cell, self.layout, "licon", -half, k * pitch, half, k * pitch + size)
         top = (self.licons - 1) * pitch + size
-        _box(self.cell, self.layout, "li1", -half, -nm(self.below), half, top + nm(self.above))
+        side = nm(self.beside)
+        _box(self.cell, self.layout, "li1", -half - side, -nm(self.below), half + side,
+             top + nm(self.above))
 
 
 class PolyContact(db.PCellDeclarationHelper):
@@ -118,6 +121,8 @@ class TransistorStack(db.PCellDeclarationHelper):
         self.param("licon_y", self.TypeList, "lowest licon of each region (um)", default=[0.06, 0.06])
         self.param("below", self.TypeList, "li1 below each column (um)", default=[0.08, 0.08])
         self.param("above", self.TypeList, "li1 above each column (um)", default=[0.08, 0.08])
+        self.param("beside", self.TypeList, "li1 left and right of each column (um)",
+                   default=[0.0, 0.0])
 
     def display_text_impl(self):
         return f"TransistorStack({self.device}, w={self.width}, {len(self.gates)} gates)"
@@ -137,13 +142,15 @@ class TransistorStack(db.PCellDeclarationHelper):
         licon_y = [nm(v) for v in _numbers(self.licon_y)]
         below = _numbers(self.below)
         above = _numbers(self.above)
+        beside = _numbers(self.beside)
         total = sum(regions) + length * len(self.gates)
         _box(self.cell, self.layout, "diff", 0, 0, total, width)
         x = 0
         for index, region in enumerate(regions):
             if licons[index]:
                 contact = self.layout.create_cell("DiffContact", LIBRARY, {
-                    "licons": licons[index], "below": below[index], "above": above[index]})
+                    "licons": licons[index], "below": below[index], "above": above[index],
+                    "beside": beside[index]})
                 self.cell.insert(db.CellInstArray(contact.cell_index(),
                                                   db.Trans(x + licon_x[index], licon_y[index])))
             x += region

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 from epsom import access, euler
-from epsom.geometry import fixed_shapes
+from epsom.geometry import fixed_shapes, separation
 from epsom.netlist import fold
 from epsom.rules import nm
 
@@ -74,12 +74,16 @@ class Placement:
     widenings: list = field(default_factory=list)
     access: dict = field(default_factory=dict)
     narrow_pads: bool = False
+    gate_crossings: bool = False
+    separations: list = field(default_factory=list)
+    pins: frozenset = frozenset()
     search: dict = field(default_factory=dict)
 
     def summary(self):
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
-                "contact_rows": self.contact_rows, "offset_um": self.offset / 1000,
+                "contact_rows": self.contact_rows, "gate_crossings": self.gate_crossings,
+                "offset_um": self.offset / 1000,
                 "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}
                            for pin, p in sorted(self.access.items())},
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
@@ -174,13 +178,89 @@ def arrangements(fingers, row, limit, target=None):
     return result
 
 
+def _cuts(trails, most):
+    """Covers with up to most extra diffusion breaks, each at an inner net of a
+    trail, fewest breaks first."""
+    points = [(t, k) for t, trail in enumerate(trails) for k in range(1, len(trail))]
+    for count in range(most + 1):
+        for chosen in itertools.combinations(points, count):
+            result = []
+            for t, trail in enumerate(trails):
+                edges = [0] + sorted(k for u, k in chosen if u == t) + [len(trail)]
+                result += [trail[a:b] for a, b in zip(edges, edges[1:])]
+            yield result
+
+
+def _region_nets(trail):
+    return [trail[0][1]] + [right for _, _, right in trail]
+
+
+def _separating(trails, pairs, near=3):
+    """The cover with each trail cut between the regions of a separation pair that
+    stand within near regions of each other."""
+    pieces = []
+    for trail in trails:
+        queue = [trail]
+        while queue:
+            piece = queue.pop(0)
+            nets = _region_nets(piece)
+            close = [(i, j) for i in range(len(nets)) for j in range(i + 2, min(len(nets), i + near + 1))
+                     if frozenset((nets[i], nets[j])) in pairs]
+            if not close:
+                pieces.append(piece)
+                continue
+            i, j = close[0]
+            cut = (i + j) // 2
+            queue[:0] = [piece[:cut], piece[cut:]]
+    return pieces
+
+
+def separated(fingers, row, apart, fits, limit, budget):
+    """Arrangements of one row whose own compaction keeps the separation pairs apart.
+
+    Merging with the other row only moves columns of one row further apart, so a row
+    arrangement that fails alone fails in every placement. Each cover is first cut
+    between the near regions of every pair, then at one or two inner nets of any
+    kind, and at most budget arrangements are tried.
+    """
+    devices = [d for d in fingers if d.row == row]
+    pairs = {frozenset((a, b)) for a, b, _ in apart}
+    covers = euler.trail_covers(devices)
+    result, seen, tried = [], set(), 0
+    candidates = itertools.chain((_separating(trails, pairs) for trails in covers),
+                                 (cut for trails in covers for cut in _cuts(trails, 2)))
+    # Each cover gets an equal share of the count, so that one cover of many trails
+    # cannot spend it all on its own orders.
+    share = max(1, budget // (2 * len(covers)))
+    for cover in candidates:
+        if tried >= budget or len(result) >= limit:
+            break
+        mine = 0
+        orders = itertools.product(itertools.permutations(range(len(cover))),
+                                   itertools.product((False, True), repeat=len(cover)))
+        for order, flips in orders:
+            if mine >= share or tried >= budget or len(result) >= limit:
+                break
+            strips = _strips(cover, order, flips)
+            key = _arrangement_key(strips)
+            if key in seen:
+                continue
+            seen.add(key)
+            tried += 1
+            mine += 1
+            if fits(row, strips):
+                result.append(strips)
+    return result[:limit]
+
+
 # GAPS AND COMPACTION
 
 class Geometry:
     """Distances of the row template in nanometres."""
 
-    def __init__(self, rules, narrow_pads=True):
+    def __init__(self, rules, narrow_pads=True, gate_crossings=False):
         r = rules.rule_nm
+        self.gate_crossings = gate_crossings
         t = rules["template"]
         g = rules["gaps"]
         self.rules = rules
@@ -247,9 +327,10 @@ class Compactor:
                     self.strip_of[id(gate)] = number
                 self.ends.add(id(strip[-1]))
         # Nets with diffusion contacts in both rows cross the band of poly contacts in
-        # li1. In one contact row a gate net can cross through its own poly contact.
+        # li1. In one contact row a gate net may cross through its own poly contact,
+        # unless the geometry asks for gaps for gate nets too.
         self.crossing = (contacted["lower"] & contacted["upper"]) - set(RAILS)
-        if not two_rows:
+        if not two_rows and not geometry.gate_crossings:
             self.crossing -= use.gates
 
     def crossings(self, state, column, x):
@@ -331,8 +412,14 @@ class Compactor:
             crossings = self.crossings(state, column, x)
             ends = self.right_ends(state, column)
         elif cross:
-            crossings = [(net, self.gap_after(previous_pad), 0)
-                         for net, _, _ in self.crossings(state, column, x)]
+            # Nets that cross at one column take gaps side by side, a wire and li.3 apart.
+            pitch = 2 * g.li_half + g.li_space
+            start = max(self.gap_after(previous_pad), reserved + pitch)
+            # A gap right of a pad that the net's own contact column cannot pass would
+            # ring that pad in with the net's wire, so none is given there.
+            nets = sorted({net for net, contact, _ in self.crossings(state, column, x)
+                           if previous_pad is None or contact >= previous_pad + clearance})
+            crossings = [(net, start + k * pitch, 0) for k, net in enumerate(nets)]
             ends = self.right_ends(state, column)
         if joined:
             pad = previous_pad
@@ -358,9 +445,13 @@ class Compactor:
         if crossings and self.two_rows:
             crossings = self.crossings(state, column, x)
         column.crossings = [c for _, c, _ in crossings]
-        if ends:
-            column.crossings.append(x + g.half_gate + g.end_inset if self.two_rows
-                                    else self.gap_after(pad))
+        if ends and self.two_rows:
+            column.crossings.append(x + g.half_gate + g.end_inset)
+        elif ends:
+            ends = {net for net in ends if pad + clearance <= x + g.half_gate + g.end_inset}
+            pitch = 2 * g.li_half + g.li_space
+            start = max([self.gap_after(pad)] + [c + pitch for c in [reserved] + column.crossings])
+            column.crossings += [start + k * pitch for k in range(len(ends))]
         if joined:
             column.pad_left = previous_right - g.half_gate
             column.pad_right = x + g.half_gate
@@ -426,7 +517,7 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
     two poly contacts side by side in one contact row. The merge is a search over
     interleavings that keeps, for each pair of row positions, the few states that no
     other state beats in every coordinate. Each crossing net is given one crossing
-    where the search finds it cheapest; a merge that gives every one is preferred.
+    where the search finds it cheapest; the merge that gives the most is preferred.
     """
     lower = [g for s in strips["lower"] for g in s]
     upper = [g for s in strips["upper"] for g in s]
@@ -453,8 +544,7 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
                             _keep(frontier.setdefault((ni, nj), []),
                                   (new, chain + ((a, b, mode, cross),)), beam)
     finals = frontier.get((len(lower), len(upper)), [])
-    whole = [item for item in finals if item[0][2] >= compactor.crossing]
-    best = min(whole or finals, key=lambda item: compactor.width(item[0]))
+    best = min(finals, key=lambda item: (-len(item[0][2]), compactor.width(item[0])))
     columns = [Column(a, b) for a, b, _, _ in best[1]]
     moves = [(mode, cross) for _, _, mode, cross in best[1]]
     width = compact(columns, strips, use, geometry, two_rows, moves)
@@ -619,35 +709,50 @@ def with_access(placement, rules, pin_nets, sides, geometry):
                      f"no mcon fits its li1 at a candidate point with its met1 landing clear")
 
 
-def place(subcircuit, rules, pin_nets, count=None, sides=None):
+def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
     """The best placements in order of sites, then of compacted width.
 
     Where the upper fingers allow two contact rows, placements with one row are
     kept too: two rows are narrower but leave no li1 channel across the middle.
     Each is compacted twice, with pads spaced as narrow ones and as wide ones: a
-    narrow pad lets gates stand closer but cuts the li1 level below it.
+    narrow pad lets gates stand closer but cuts the li1 level below it. In one
+    contact row, gate nets that also cross between the rows are compacted both
+    through their own poly contacts and through gaps of their own.
+
+    apart holds (net, net, least distance in nm) for the separation constraint: no
+    placement whose diffusion of one net comes nearer the other's is returned.
     """
     fingers = fingers_of(subcircuit, rules)
     use = NetUse(subcircuit, fingers)
     keep = count or rules["router"]["placements"]
     limit = rules["search"]["arrangements"]
-    found = {row: arrangements(fingers, row, limit) for row in ROWS}
+    if apart:
+        fits = _row_separation(use, Geometry(rules), rules, apart)
+        found = {row: separated(fingers, row, apart, fits, limit,
+                                rules["search"]["separation_arrangements"]) for row in ROWS}
+    else:
+        found = {row: arrangements(fingers, row, limit) for row in ROWS}
     rows = [2, 1] if Geometry(rules).two_rows(fingers) else [1]
-    modes = [(contact_rows, narrow) for contact_rows in rows for narrow in (True, False)]
+    both = [{net for f in fingers if f.row == row for net in f.diffusion_nets()} for row in ROWS]
+    gate_crossings = [False, True] if (both[0] & both[1] & use.gates) - set(RAILS) else [False]
+    modes = [(contact_rows, narrow, cross) for contact_rows in rows for narrow in (True, False)
+             for cross in (gate_crossings if contact_rows == 1 else [False])]
     placements, errors = [], []
-    for number, (contact_rows, narrow) in enumerate(modes):
+    for number, (contact_rows, narrow, cross) in enumerate(modes):
         share = -(-(keep - len(placements)) // (len(modes) - number))
-        geometry = Geometry(rules, narrow)
+        geometry = Geometry(rules, narrow, cross)
         placements += _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets,
-                                  sides or {}, share, errors)
+                                  sides or {}, share, errors, apart)
     if not placements:
-        raise PlaceError(f"{subcircuit.name}: {errors[0] if errors else 'no placement'}")
-    placements.sort(key=lambda p: (p.sites, p.narrow_pads, p.used_width))
+        unmet = [e for e in errors if e.startswith("no placement meets the separation")]
+        reason = (unmet or errors or ["no placement"])[0]
+        raise PlaceError(f"{subcircuit.name}: {reason}")
+    placements.sort(key=lambda p: (p.sites, not p.gate_crossings, p.narrow_pads, p.used_width))
     return placements
 
 
 def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, sides, keep,
-                errors):
+                errors, apart=()):
     """Placements of one contact-row mode. Each row's narrowest arrangements are merged
     with the narrowest of the other row and with those whose gate sequences share the
     most with them, so that a gate net takes one column in both rows where it can."""
@@ -694,9 +799,18 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
         regions = diffusion_regions(columns, strips, use, geometry)
         placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
                               contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width,
-                              narrow_pads=geometry.li_pad_half == geometry.narrow_pad_half)
+                              narrow_pads=geometry.li_pad_half == geometry.narrow_pad_half,
+                              gate_crossings=geometry.gate_crossings, pins=frozenset(pin_nets))
+        placement.separations = [(a, b, separation(placement, rules, a, b), least)
+                                 for a, b, least in apart]
         candidates.append((sites, width, placement))
     candidates.sort(key=lambda item: (item[0], item[1]))
+    if apart:
+        every = candidates
+        candidates = [item for item in every
+                      if all(found >= least for _, _, found, least in item[2].separations)]
+        if not candidates:
+            errors.append(_unmet(every))
     counts = {"arrangements": {row: len(found[row]) for row in ROWS}, "merged": len(pairs),
               "access_checked": min(len(candidates), search["access_checks"])}
     placements = []
@@ -708,6 +822,32 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
             errors.append(str(error))
     placements.sort(key=lambda p: (p.sites, p.used_width))
     return placements[:keep]
+
+
+def _row_separation(use, geometry, rules, apart):
+    """Whether one row's arrangement, compacted alone, keeps every pair apart."""
+    def fits(row, strips):
+        gates = [gate for strip in strips for gate in strip]
+        if not gates:
+            return True
+        columns = [Column(**{row: gate}) for gate in gates]
+        alone = {row: strips, _other(row): []}
+        compact(columns, alone, use, geometry, False)
+        regions = diffusion_regions(columns, alone, use, geometry)
+        sketch = Placement(alone, columns, regions, 0, 0, 0)
+        return all(separation(sketch, rules, a, b) >= least for a, b, least in apart)
+    return fits
+
+
+def _unmet(candidates):
+    """Why no candidate meets the separation constraint: each pair's best distance."""
+    pairs = candidates[0][2].separations if candidates else []
+    words = []
+    for index, (a, b, _, least) in enumerate(pairs):
+        best = max(item[2].separations[index][2] for item in candidates)
+        words.append(f"{a} and {b} at least {least / 1000:g} um apart (the best of "
+                     f"{len(candidates)} placements reaches {best / 1000:.3f} um)")
+    return "no placement meets the separation of " + "; ".join(words)
 
 
 def _other(row):

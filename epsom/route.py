@@ -52,7 +52,8 @@ class Grid:
         self.met1 = met1
         self.spacing = Spacing(rules)
         self.resources = {}
-        self.ys = route_levels(placement, rules)
+        self.rows = met1_rows(rules)
+        self.ys = sorted(set(route_levels(placement, rules)) | set(self.rows if met1 else []))
         self.xs = self._tracks()
         self.fixed = fixed_shapes(placement, rules)
         self.landings = [point.met1 for point in placement.access.values()]
@@ -105,37 +106,39 @@ class Grid:
         pad_long = mcon_half + self.rules.rule_nm("met1.5")
         pad_short = mcon_half + self.rules.rule_nm("met1.4")
         met1_cost = router["met1_cost"]
+        rows = self.rows if self.met1 else []
         for x in self.xs:
             for y in self.ys:
                 self._add(("li1", x, y), [Box.around("li1", x, y, li_half, li_half)], 0.1)
-                if self.met1:
-                    self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
-                    self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
-                                              Box.around("met1", x, y, pad_long, pad_short)],
-                              router["via_cost"])
-                    self._link(("li1", x, y), ("via", x, y))
-                    self._link(("via", x, y), ("met1", x, y))
+            for y in rows:
+                self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
+                self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
+                                          Box.around("met1", x, y, pad_long, pad_short)],
+                          router["via_cost"])
+                self._link(("li1", x, y), ("via", x, y))
+                self._link(("via", x, y), ("met1", x, y))
             for y1, y2 in zip(self.ys, self.ys[1:]):
                 length = (y2 - y1) / 1000
                 self._add(("li1v", x, y1, y2), [Box("li1", x - li_half, y1, x + li_half, y2)], length)
                 self._link(("li1", x, y1), ("li1v", x, y1, y2))
                 self._link(("li1v", x, y1, y2), ("li1", x, y2))
-                if self.met1:
-                    self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
-                              length * met1_cost * 2)
-                    self._link(("met1", x, y1), ("met1v", x, y1, y2))
-                    self._link(("met1v", x, y1, y2), ("met1", x, y2))
+            for y1, y2 in zip(rows, rows[1:]):
+                length = (y2 - y1) / 1000
+                self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
+                          length * met1_cost * 2)
+                self._link(("met1", x, y1), ("met1v", x, y1, y2))
+                self._link(("met1v", x, y1, y2), ("met1", x, y2))
         for x1, x2 in zip(self.xs, self.xs[1:]):
             length = (x2 - x1) / 1000
             for y in self.ys:
                 self._add(("li1h", x1, x2, y), [Box("li1", x1, y - li_half, x2, y + li_half)], length)
                 self._link(("li1", x1, y), ("li1h", x1, x2, y))
                 self._link(("li1h", x1, x2, y), ("li1", x2, y))
-                if self.met1:
-                    self._add(("met1h", x1, x2, y), [Box("met1", x1, y - m1_half, x2, y + m1_half)],
-                              length * met1_cost)
-                    self._link(("met1", x1, y), ("met1h", x1, x2, y))
-                    self._link(("met1h", x1, x2, y), ("met1", x2, y))
+            for y in rows:
+                self._add(("met1h", x1, x2, y), [Box("met1", x1, y - m1_half, x2, y + m1_half)],
+                          length * met1_cost)
+                self._link(("met1", x1, y), ("met1h", x1, x2, y))
+                self._link(("met1h", x1, x2, y), ("met1", x2, y))
 
     def _conflicts(self):
         bin_width = 1000
@@ -199,6 +202,17 @@ class Grid:
         for net in POWER_NETS:
             groups.pop(net, None)
         return {net: found for net, found in groups.items() if len(found) > 1}
+
+
+def met1_rows(rules):
+    """The platform's met1 rows between the lowest and highest routing levels, where
+    in-cell met1 runs and vias land, a met1 pitch apart and on the rows of the pins'
+    access points."""
+    t = rules["tracks"]
+    low, high = (nm(y) for y in (min(t["route_y"]), max(t["route_y"])))
+    offset, pitch = nm(t["met1_y_offset"]), nm(t["met1_y_pitch"])
+    first = offset + -(-(low - offset) // pitch) * pitch
+    return list(range(first, high + 1, pitch))
 
 
 def route(placement, rules):

@@ -26,7 +26,7 @@ REQUIRED = {
     "router": ["iterations", "present_factor", "present_growth", "history_factor",
                "via_cost", "met1_cost", "placements"],
     "search": ["arrangements", "row_choices", "matches", "access_checks", "access_sites",
-               "choice_steps"],
+               "choice_steps", "separation_arrangements"],
     "gaps": ["shared_uncontacted", "shared_contacted", "shared_step", "diffusion_break",
              "edge"],
 }

@@ -62,6 +62,7 @@ class Bound:
 CONTEST = 0.25
 SETTLE = 0.10
 DELAY_PS = 1000
+WRITE_MARGIN_PS = 500
 
 
 def _delay(figure, output, edge, start, end):
@@ -69,6 +70,39 @@ def _delay(figure, output, edge, start, end):
                  f"{output} {edge} delay in ps from the input midpoint as A B go from {start} "
                  f"to {end}. The crossing must fall early in the input state that caused it, "
                  f"long before the settle check at the end of that state.")
+
+
+def _latch_delay(figure, edge, cause):
+    return Bound(figure, 0, DELAY_PS,
+                 f"Q {edge} delay in ps from the midpoint of {cause}. The crossing must fall "
+                 f"early in the phase that caused it, long before the settle check at the end "
+                 f"of that phase.")
+
+
+def _latch(storage, pulse_contest, setup_contest):
+    """Bounds of a latch transparent while GATE is high, from its sizing bench."""
+    return [
+        Bound("q_settle_error", None, SETTLE,
+              "worst distance of Q from its rail at the end of each of the seven phases, over "
+              "the supply"),
+        Bound("storage_settle_error", None, SETTLE, f"the same for {storage}"),
+        Bound("q_hold_error", None, SETTLE,
+              "worst excursion of Q from the stored value, over the supply, in the two phases "
+              "where GATE is low and D toggles"),
+        _latch_delay("d_to_q_rise_ps", "rise", "D rising while GATE is high"),
+        _latch_delay("gate_to_q_fall_ps", "fall", "GATE rising onto D at 0"),
+        _latch_delay("gate_to_q_rise_ps", "rise", "GATE rising onto D at 1"),
+        _latch_delay("d_to_q_fall_ps", "fall", "D falling while GATE is high"),
+        Bound("shortest_write_pulse_ps", None, WRITE_MARGIN_PS,
+              "Shortest GATE high pulse in ps, at half supply, that writes 1 over a stored 0 "
+              "and 0 over a stored 1, with D set up 1 ns before. " + pulse_contest + " The "
+              "bound, a quarter of the 2 ns GATE high phase of the sequence, keeps the write "
+              "from being a near thing."),
+        Bound("shortest_setup_ps", None, WRITE_MARGIN_PS,
+              "Shortest time in ps from the midpoint of D turning over while GATE is high to "
+              "the midpoint of GATE falling, for which the latch keeps the new value both "
+              "ways. " + setup_contest + " The same bound applies."),
+    ]
 
 
 BOUNDS = {
@@ -101,6 +135,19 @@ BOUNDS = {
         _delay("y_rise_11_00_ps", "Y", "rise", "11", "00"),
         _delay("y_n_fall_11_00_ps", "Y_N", "fall", "11", "00"),
     ],
+    "epsom_hd__latp_1": _latch(
+        "the storage nodes m and m_n",
+        "The keeper is off while GATE is high, so the pulse must turn m over through the "
+        "clocked input stage, and m_n must follow, before the keeper closes on them.",
+        "D must pass the input inverter and the clocked input stage, and the feedback inverter "
+        "must follow, before the keeper closes on m."),
+    "epsom_hd__dicep_1": _latch(
+        "the storage nodes X1 to X4, so that all four are written and not X2 alone",
+        "The transmission gates must overturn all four nodes of the interlocked core before "
+        "they close.",
+        "This is the write the core resists most. When D falls, d_n must rise against the "
+        "pull-downs of X2 and X4 through the open transmission gates before d_p can fall, "
+        "and a d_n driver that loses leaves the latch deaf to D while it is open."),
 }
 
 

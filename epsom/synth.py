@@ -8,7 +8,7 @@ from epsom.netlist import read
 from epsom.rules import load, nm
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-GENERATOR_KEYS = {"cell", "pins", "sides"}
+GENERATOR_KEYS = {"cell", "pins", "sides", "separation"}
 SIDES = ("left", "right", "any")
 
 
@@ -37,7 +37,23 @@ def generator(path, subcircuit):
     for pin, side in sides.items():
         if pin not in signals or side not in SIDES:
             raise SynthesisError(f"{path}: sides.{pin} = {side!r} is not a pin and one of {SIDES}")
-    return {"pins": pins, "sides": sides}
+    apart = []
+    diffusion = {net for d in subcircuit.devices for net in d.diffusion_nets()}
+    pairs = table.get("separation", [])
+    if not isinstance(pairs, list):
+        raise SynthesisError(f"{path}: separation must be a list of [[separation]] tables")
+    for number, pair in enumerate(pairs, 1):
+        nets, least = pair.get("nets"), pair.get("min_um")
+        if set(pair) != {"nets", "min_um"} or not isinstance(nets, list) or len(nets) != 2:
+            raise SynthesisError(f"{path}: separation {number} needs nets = [two nets] and min_um")
+        if nets[0] == nets[1] or any(net not in diffusion for net in nets):
+            raise SynthesisError(f"{path}: separation {number}: {nets} must be two different nets "
+                                 f"with source or drain regions in {subcircuit.name}")
+        if isinstance(least, bool) or not isinstance(least, (int, float)) or least <= 0:
+            raise SynthesisError(f"{path}: separation {number}: min_um = {least!r} is not a "
+                                 f"positive length")
+        apart.append((nets[0], nets[1], nm(least)))
+    return {"pins": pins, "sides": sides, "apart": apart}
 
 
 def widened(placement, sites, rules):
@@ -55,7 +71,8 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     options = generator(generator_path, subcircuit)
     pins = options["pins"]
 
-    placements = place.place(subcircuit, rules, pins, sides=options["sides"])
+    placements = place.place(subcircuit, rules, pins, sides=options["sides"],
+                             apart=options["apart"])
     widenings = [{"placement": 1, "sites": placements[0].sites, "cause": cause}
                  for cause in placements[0].widenings]
     routing = chosen = None
@@ -91,6 +108,8 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "compacted_sites": placements[0].compacted_sites,
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
+        "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
+                        for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
         "search": {**chosen.search, "placements": len(placements), "routing_attempts": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from epsom.sizing import BOUNDS, assess, read_figures
+from epsom.sizing import BOUNDS, ROOT, SETTLE, WRITE_MARGIN_PS, assess, read_figures
 
 CELL = "epsom_hd__cvslnand2_1"
 LIMITED = [(bound, side) for bound in BOUNDS[CELL] for side in ("low", "high")
@@ -123,3 +123,57 @@ def test_empty_output_fails_every_figure():
 def test_ngspice_exit_status_fails():
     failed = failures(output(good_values()), status=1)
     assert [v.figure for v in failed] == ["ngspice"]
+
+
+# LATCHES
+LATCHES = ["epsom_hd__latp_1", "epsom_hd__dicep_1"]
+
+
+def latch_output(cell, changes=()):
+    values = {bound.figure: inside(bound) for bound in BOUNDS[cell]}
+    values.update(changes)
+    return output(values)
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_figures_are_printed_by_its_bench(cell):
+    bench = (ROOT / "cells" / "sizing" / f"{cell}.sp").read_text()
+    for bound in BOUNDS[cell]:
+        assert bound.figure.removesuffix("_ps") in bench, bound.figure
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_figures_are_all_bounded_and_distinct(cell):
+    figures = [bound.figure for bound in BOUNDS[cell]]
+    assert len(figures) == len(set(figures))
+    assert all(bound.high is not None for bound in BOUNDS[cell])
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_settle_and_hold_share_the_settle_limit(cell):
+    errors = [bound for bound in BOUNDS[cell] if bound.figure.endswith("_error")]
+    assert {bound.figure for bound in errors} == {"q_settle_error", "storage_settle_error",
+                                                  "q_hold_error"}
+    assert all(bound.high == SETTLE for bound in errors)
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_inside_passes(cell):
+    assert [v for v in assess(BOUNDS[cell], latch_output(cell), 0) if not v.passed] == []
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+@pytest.mark.parametrize("figure", ["shortest_write_pulse_ps", "shortest_setup_ps"])
+def test_latch_write_margin_past_the_bound_fails(cell, figure):
+    text = latch_output(cell, {figure: math.nextafter(WRITE_MARGIN_PS, math.inf)})
+    failed = [v for v in assess(BOUNDS[cell], text, 0) if not v.passed]
+    assert [(v.figure, v.problem) for v in failed] == [(figure, f"above {WRITE_MARGIN_PS:g}")]
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_without_a_margin_figure_fails(cell):
+    lines = latch_output(cell).splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("shortest_setup_ps"))
+    text += "\nsizing: D turning over the longest setup before GATE falls is not kept\n"
+    failed = [v for v in assess(BOUNDS[cell], text, 0) if not v.passed]
+    assert [(v.figure, v.problem) for v in failed] == [("shortest_setup_ps", "missing")]
