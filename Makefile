@@ -1,5 +1,7 @@
 PYTHON ?= python3
-CELLS := epsom_hd__cvslnand2_1
+CELLS := epsom_hd__cvslnand2_1 epsom_hd__latp_1
+# The DICE latch has its schematic and sizing bench, but no placement of it routes yet.
+SIZED := $(CELLS) epsom_hd__dicep_1
 BUILD := build
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -46,7 +48,7 @@ width: all
 
 sizing:
 	@mkdir -p $(BUILD)/sizing
-	@for cell in $(CELLS); do \
+	@for cell in $(SIZED); do \
 	  $(PYTHON) -m epsom.sizing $$cell > $(BUILD)/sizing/$$cell.log 2>&1 \
 	    && echo "sizing $$cell: pass" \
 	    || { cat $(BUILD)/sizing/$$cell.log; echo "sizing $$cell: FAIL"; exit 1; }; \

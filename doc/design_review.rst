@@ -31,7 +31,7 @@ The design review of the first plan, held before any design work, found ten faul
      - The dropped-separation fault could not be caught, because the check read its pairs from the file that the fault empties.
      - high
      - The separation check takes its pairs and limit from signoff/epsom.toml and fails with no pair.
-     - Not built yet: the DICE latch and the check are still to come (pending rows epsom:spec:dice_separation and library:fault:drop_separation).
+     - epsom.separation and tests/test_separation.py (no pair, pairs at the limit and a grid step under it, two pairs in both orders, a missing GDS, a GDS without the cell, a net the schematic lacks, a failed mapping; the placer's distance against the check's on a synthesised cell). The bench separation in signoff/epsom.toml gives the command its pairs. The DICE latch has no layout yet, so the bench fails under pending row epsom:spec:dice_separation and the fault is not planted (pending row library:fault:drop_separation).
    * - 5
      - The DIL NAND2's legal key allowed copies that disagree, under which Y1 floats.
      - medium

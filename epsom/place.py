@@ -218,10 +218,10 @@ def _separating(trails, pairs, near=3):
 def separated(fingers, row, apart, fits, limit, budget):
     """Arrangements of one row whose own compaction keeps the separation pairs apart.
 
-    Merging with the other row only moves columns of one row further apart, so a row
-    arrangement that fails alone fails in every placement. Each cover is first cut
-    between the near regions of every pair, then at one or two inner nets of any
-    kind, and at most budget arrangements are tried.
+    Merging with the other row only moves columns of one row further apart, so such
+    an arrangement keeps its pairs in the same row apart in every placement. Each
+    cover is first cut between the near regions of every pair, then at one or two
+    inner nets of any kind, and at most budget arrangements are tried.
     """
     devices = [d for d in fingers if d.row == row]
     pairs = {frozenset((a, b)) for a, b, _ in apart}
@@ -726,12 +726,16 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
     use = NetUse(subcircuit, fingers)
     keep = count or rules["router"]["placements"]
     limit = rules["search"]["arrangements"]
+    found = {row: arrangements(fingers, row, limit) for row in ROWS}
+    preferred = {}
     if apart:
         fits = _row_separation(use, Geometry(rules), rules, apart)
-        found = {row: separated(fingers, row, apart, fits, limit,
-                                rules["search"]["separation_arrangements"]) for row in ROWS}
-    else:
-        found = {row: arrangements(fingers, row, limit) for row in ROWS}
+        for row in ROWS:
+            apart_alone = separated(fingers, row, apart, fits, limit,
+                                    rules["search"]["separation_arrangements"])
+            preferred[row] = {_arrangement_key(strips) for strips in apart_alone}
+            found[row] = apart_alone + [strips for strips in found[row]
+                                        if _arrangement_key(strips) not in preferred[row]]
     rows = [2, 1] if Geometry(rules).two_rows(fingers) else [1]
     both = [{net for f in fingers if f.row == row for net in f.diffusion_nets()} for row in ROWS]
     gate_crossings = [False, True] if (both[0] & both[1] & use.gates) - set(RAILS) else [False]
@@ -742,7 +746,7 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
         share = -(-(keep - len(placements)) // (len(modes) - number))
         geometry = Geometry(rules, narrow, cross)
         placements += _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets,
-                                  sides or {}, share, errors, apart)
+                                  sides or {}, share, errors, apart, preferred)
     if not placements:
         unmet = [e for e in errors if e.startswith("no placement meets the separation")]
         reason = (unmet or errors or ["no placement"])[0]
@@ -752,7 +756,7 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
 
 
 def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, sides, keep,
-                errors, apart=()):
+                errors, apart=(), preferred=None):
     """Placements of one contact-row mode. Each row's narrowest arrangements are merged
     with the narrowest of the other row and with those whose gate sequences share the
     most with them, so that a gate net takes one column in both rows where it can."""
@@ -765,11 +769,14 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
         return compact(columns, {row: strips, _other(row): []}, use, geometry,
                        two_rows) if gates else 0
 
+    # Arrangements that keep the separation pairs apart on their own come first.
     scored = {}
     for row in ROWS:
-        items = [(width_of(row, strips), len(strips), strips) for strips in found[row]]
-        items.sort(key=lambda item: (item[0], item[1]))
-        scored[row] = [(width, strips) for width, _, strips in items]
+        first = (preferred or {}).get(row, set())
+        items = [(_arrangement_key(strips) not in first, width_of(row, strips), len(strips),
+                  strips) for strips in found[row]]
+        items.sort(key=lambda item: item[:3])
+        scored[row] = [(width, strips) for _, width, _, strips in items]
     choices = {row: scored[row][:search["row_choices"]] for row in ROWS}
 
     # Arrangements of each row walked in the order of the other row's choices.
@@ -810,7 +817,7 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
         candidates = [item for item in every
                       if all(found >= least for _, _, found, least in item[2].separations)]
         if not candidates:
-            errors.append(_unmet(every))
+            errors.append(_unmet(every, apart))
     counts = {"arrangements": {row: len(found[row]) for row in ROWS}, "merged": len(pairs),
               "access_checked": min(len(candidates), search["access_checks"])}
     placements = []
@@ -839,14 +846,16 @@ def _row_separation(use, geometry, rules, apart):
     return fits
 
 
-def _unmet(candidates):
+def _unmet(candidates, apart):
     """Why no candidate meets the separation constraint: each pair's best distance."""
-    pairs = candidates[0][2].separations if candidates else []
     words = []
-    for index, (a, b, _, least) in enumerate(pairs):
-        best = max(item[2].separations[index][2] for item in candidates)
-        words.append(f"{a} and {b} at least {least / 1000:g} um apart (the best of "
-                     f"{len(candidates)} placements reaches {best / 1000:.3f} um)")
+    for index, (a, b, least) in enumerate(apart):
+        if candidates:
+            best = max(item[2].separations[index][2] for item in candidates)
+            reached = f"the best of {len(candidates)} placements reaches {best / 1000:.3f} um"
+        else:
+            reached = "no arrangement of one row keeps them apart on its own"
+        words.append(f"{a} and {b} at least {least / 1000:g} um apart ({reached})")
     return "no placement meets the separation of " + "; ".join(words)
 
 

@@ -41,6 +41,7 @@ class Routing:
     wires: dict
     met1_area: int = 0
     met1_offered: bool = False
+    met1_grid: str = None
 
 
 class Grid:
@@ -52,8 +53,17 @@ class Grid:
         self.met1 = met1
         self.spacing = Spacing(rules)
         self.resources = {}
-        self.rows = met1_rows(rules)
-        self.ys = sorted(set(route_levels(placement, rules)) | set(self.rows if met1 else []))
+        # On "rows", met1 and its vias keep to the platform's rows, a met1 pitch apart.
+        # On "levels", they stand on every li1 level, where a terminal that its
+        # neighbours hem in may still reach met1, and rows closer than the met1 pitch
+        # exclude each other by their conflicts.
+        levels = route_levels(placement, rules)
+        if met1 == "rows":
+            self.ys = sorted(set(levels) | set(met1_rows(rules)))
+            self.rows = met1_rows(rules)
+        else:
+            self.ys = levels
+            self.rows = levels if met1 else []
         self.xs = self._tracks()
         self.fixed = fixed_shapes(placement, rules)
         self.landings = [point.met1 for point in placement.access.values()]
@@ -106,11 +116,11 @@ class Grid:
         pad_long = mcon_half + self.rules.rule_nm("met1.5")
         pad_short = mcon_half + self.rules.rule_nm("met1.4")
         met1_cost = router["met1_cost"]
-        rows = self.rows if self.met1 else []
+        levels = self.rows
         for x in self.xs:
             for y in self.ys:
                 self._add(("li1", x, y), [Box.around("li1", x, y, li_half, li_half)], 0.1)
-            for y in rows:
+            for y in levels:
                 self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
                 self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
                                           Box.around("met1", x, y, pad_long, pad_short)],
@@ -122,7 +132,7 @@ class Grid:
                 self._add(("li1v", x, y1, y2), [Box("li1", x - li_half, y1, x + li_half, y2)], length)
                 self._link(("li1", x, y1), ("li1v", x, y1, y2))
                 self._link(("li1v", x, y1, y2), ("li1", x, y2))
-            for y1, y2 in zip(rows, rows[1:]):
+            for y1, y2 in zip(levels, levels[1:]):
                 length = (y2 - y1) / 1000
                 self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
                           length * met1_cost * 2)
@@ -134,7 +144,7 @@ class Grid:
                 self._add(("li1h", x1, x2, y), [Box("li1", x1, y - li_half, x2, y + li_half)], length)
                 self._link(("li1", x1, y), ("li1h", x1, x2, y))
                 self._link(("li1h", x1, x2, y), ("li1", x2, y))
-            for y in rows:
+            for y in self.rows:
                 self._add(("met1h", x1, x2, y), [Box("met1", x1, y - m1_half, x2, y + m1_half)],
                           length * met1_cost)
                 self._link(("met1", x1, y), ("met1h", x1, x2, y))
@@ -205,9 +215,8 @@ class Grid:
 
 
 def met1_rows(rules):
-    """The platform's met1 rows between the lowest and highest routing levels, where
-    in-cell met1 runs and vias land, a met1 pitch apart and on the rows of the pins'
-    access points."""
+    """The platform's met1 rows between the lowest and highest routing levels, a met1
+    pitch apart and on the rows of the pins' access points."""
     t = rules["tracks"]
     low, high = (nm(y) for y in (min(t["route_y"]), max(t["route_y"])))
     offset, pitch = nm(t["met1_y_offset"]), nm(t["met1_y_pitch"])
@@ -219,16 +228,17 @@ def route(placement, rules):
     """Negotiated-congestion routing (PathFinder) of every signal net of a placement.
 
     The nets are routed on li1 alone first. Only if that fails within the iteration
-    count is met1 offered, so met1 appears only where li1 cannot route.
+    count is met1 offered, so met1 appears only where li1 cannot route: first on the
+    platform's met1 rows, then on every li1 level.
     """
-    try:
-        return _negotiate(Grid(placement, rules, met1=False), rules)
-    except Unroutable as error:
-        first = error
-    try:
-        return _negotiate(Grid(placement, rules, met1=True), rules)
-    except Unroutable as error:
-        raise Unroutable(f"on li1: {first}; with met1: {error}")
+    causes = []
+    for met1, words in ((False, "on li1"), ("rows", "with met1 on its rows"),
+                        ("levels", "with met1 on every level")):
+        try:
+            return _negotiate(Grid(placement, rules, met1=met1), rules)
+        except Unroutable as error:
+            causes.append(f"{words}: {error}")
+    raise Unroutable("; ".join(causes))
 
 
 def _negotiate(grid, rules):
@@ -368,7 +378,8 @@ def _finish(grid, wires, iterations):
             layers[net]["met1"] = _fill_area(layers[net]["met1"], rules)
     met1_segments, length = statistics(wires)
     met1_area = sum(layers[net]["met1"].area() for net in wires)
-    routing = Routing(layers, iterations, met1_segments, length, wires, met1_area, grid.met1)
+    routing = Routing(layers, iterations, met1_segments, length, wires, met1_area,
+                      bool(grid.met1), grid.met1 or None)
     measure(routing, rules)
     return routing
 

@@ -113,6 +113,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "placement": chosen.summary(),
         "search": {**chosen.search, "placements": len(placements), "routing_attempts": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,
+                   "met1_grid": routing.met1_grid,
                    "met1_segments": routing.met1_segments,
                    "met1_area_um2": round(routing.met1_area / 1e6, 4),
                    "wire_length_um": routing.wire_length / 1000},

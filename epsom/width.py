@@ -20,6 +20,12 @@ KIT_CELLS = ["inv_1", "nand2_1", "nand3_1", "nand4_1", "nor2_1", "nor3_1", "nor4
              "a22oi_1", "a211oi_1", "o21ai_1", "o22ai_1", "o211ai_1", "xor2_1", "xnor2_1",
              "mux2_1", "and2_1", "or2_1", "inv_2", "inv_4", "nand2_2", "nand2_4", "a21oi_2",
              "a21oi_4", "dlxtp_1", "dlclkp_1"]
+# The kit cell that does each library cell's job, as the architecture's library table
+# names it. The DICE latch has none and is set beside the plain latch's for scale.
+COUNTERPARTS = {"epsom_hd__latp_1": "dlxtp_1", "epsom_hd__dicep_1": "dlxtp_1",
+                "epsom_hd__icg_1": "dlclkp_1", "epsom_hd__latn_1": "dlxtn_1",
+                "epsom_hd__latrp_1": "dlrtp_1", "epsom_hd__icg_2": "dlclkp_2",
+                "epsom_hd__icg_4": "dlclkp_4", "epsom_hd__icgs_1": "sdlclkp_1"}
 PENDING_KEY = {"kit": "synthesis:kit:{name}", "case": "synthesis:case:{name}",
                "cell": "synthesis:cell:{name}"}
 
@@ -148,12 +154,23 @@ def judged(report, kind, seconds, kit=None):
     return row
 
 
-def cell_rows(folder):
-    """Rows for the library's cells from the reports that their synthesis wrote."""
+def cell_rows(folder, kit_lef, site):
+    """Rows for the library's cells from the reports that their synthesis wrote, each
+    beside the width of its kit counterpart."""
     reports = sorted(folder.glob("*.json"))
     if not reports:
         raise ValueError("no synthesis reports")
-    return [judged(json.loads(path.read_text()), "cell", None) for path in reports]
+    rows = []
+    for path in reports:
+        report = json.loads(path.read_text())
+        counterpart = COUNTERPARTS.get(report["cell"])
+        kit = None
+        if counterpart:
+            kit = kit_sites(Path(kit_lef).read_text(), counterpart, site)
+            if kit is None:
+                raise ValueError(f"{KIT}__{counterpart} is not in {kit_lef}")
+        rows.append(judged(report, "cell", None, kit))
+    return rows
 
 
 # TABLE
@@ -193,10 +210,14 @@ def table(rows, run):
                      f"{_cell(r['compacted_sites'])} | {_cell(r['sites'])} | "
                      f"{_cell(r['met1_area_um2'])} | {r['seconds']} | {r['status']} |")
     lines += ["", "## Circuits written here and the library's cells", "",
-              "| circuit | devices | compacted | synthesised | in-cell met1 (um2) | cpu (s) | status |",
-              "|---|---|---|---|---|---|---|"]
+              "For a library cell, the kit column gives the width of the kit cell that the "
+              "architecture's library table sets beside it.", "",
+              "| circuit | devices | kit | compacted | synthesised | in-cell met1 (um2) | cpu (s) | "
+              "status |",
+              "|---|---|---|---|---|---|---|---|"]
     for r in ours:
-        lines.append(f"| {r['case']} | {_cell(r.get('devices'))} | {_cell(r['compacted_sites'])} | "
+        lines.append(f"| {r['case']} | {_cell(r.get('devices'))} | {_cell(r.get('kit_sites'))} | "
+                     f"{_cell(r['compacted_sites'])} | "
                      f"{_cell(r['sites'])} | {_cell(r['met1_area_um2'])} | {_cell(r['seconds'])} | "
                      f"{r['status']} |")
     misses = [r for r in rows if r["status"] != "pass"]
@@ -266,7 +287,8 @@ def main(argv=None):
     rows.sort(key=lambda r: (r["kind"] != "kit", order.get(r["case"], 0), r["case"]))
     if arguments.reports:
         try:
-            rows += cell_rows(Path(arguments.reports))
+            rows += cell_rows(Path(arguments.reports), arguments.kit_lef,
+                              rules["template"]["site_width"])
         except (OSError, ValueError, KeyError) as error:
             print(f"error: {arguments.reports}: {error}", file=sys.stderr)
             return 1

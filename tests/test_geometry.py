@@ -2,8 +2,11 @@ import copy
 
 import pytest
 
-from epsom.geometry import contact_strip, licon_rows, pad_shapes, row_extent
+from epsom import place
+from epsom.geometry import contact_strip, licon_rows, pad_shapes, row_extent, wide_strips
+from epsom.netlist import parse
 from epsom.place import Region
+from epsom.rules import nm
 
 
 def strip(placement, rules, row, net, width):
@@ -66,3 +69,51 @@ def test_pads_take_li5_above_and_below_and_reach_the_met1_row(cvsl_placements, r
     assert (li1.bottom, li1.top) == (licon.bottom - extension, 1325)
     assert (li1.left, li1.right) == (licon.left, licon.right)
     assert li1.area >= rules.rule("li.6") * 1e6 - 1
+
+
+# WIDE STRIPS
+
+STACK = """.SUBCKT stack A B M VGND VNB VPB VPWR Y
+MN0 Y A M VNB nfet_01v8 w=0.42 l=0.15
+MN1 M B VGND VNB nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+
+@pytest.fixture(scope="module")
+def stack_placement(rules):
+    return place.place(parse(STACK, "stack", rules), rules, ["A", "B", "Y"])[0]
+
+
+def region_of(placement, net):
+    return next(r for r in placement.regions if r.net == net and r.contacted)
+
+
+def test_rail_contact_takes_li5_beside_its_licon_and_ends_level_with_it(stack_placement, rules):
+    licons, li1 = contact_strip(region_of(stack_placement, "VGND"), rules, stack_placement)
+    extension = rules.rule_nm("li.5")
+    assert (li1.left, li1.right) == (licons[0].left - extension, licons[0].right + extension)
+    assert (li1.bottom, li1.top) == (0, licons[0].top)
+
+
+def test_strip_beside_a_wide_rail_contact_stays_narrow(stack_placement, rules):
+    # M is a port but no pin here, so only its neighbour keeps its strip narrow.
+    wide = wide_strips(stack_placement, rules)
+    middle, rail = region_of(stack_placement, "M"), region_of(stack_placement, "VGND")
+    assert rail.contact_x - middle.contact_x < rules.rule_nm("licon.1") + 2 * rules.rule_nm("li.5") \
+        + rules.rule_nm("li.3")
+    assert id(rail) in wide and id(middle) not in wide
+
+
+def test_pin_contact_stays_narrow(stack_placement, rules):
+    assert id(region_of(stack_placement, "Y")) not in wide_strips(stack_placement, rules)
+
+
+def test_signal_strip_alone_is_wide_and_clear_of_the_rail(rules):
+    placement = place.place(parse(STACK, "stack", rules), rules, ["A", "B", "M"])[0]
+    region = region_of(placement, "Y")
+    licons, li1 = contact_strip(region, rules, placement)
+    assert id(region) in wide_strips(placement, rules)
+    rail_top = nm(rules["template"]["li1_rail_width"]) // 2
+    assert li1.bottom - rail_top >= rules.rule_nm("li.3")
+    assert (li1.bottom, li1.top) == (licons[0].bottom, licons[0].top)

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from conftest import CVSL, CVSL_NETLIST, ROOT
-from epsom import euler, place, route
+from epsom import euler, geometry, place, route
 from epsom.netlist import Device, parse, read
 from epsom.rules import nm
 
@@ -269,3 +269,78 @@ def test_four_fingers_route_with_their_shared_regions_joined(rules):
     assert len(contacts) >= 4
     assert not routing.met1_offered
     assert routing.layers["Y"]["li1"].merged().count() == 1
+
+
+TWO_INVERTERS = """.SUBCKT pair A B VGND VNB VPB VPWR Y1 Y2
+MN0 Y1 A VGND VNB nfet_01v8 w=0.42 l=0.15
+MN1 Y2 B VGND VNB nfet_01v8 w=0.42 l=0.15
+MP0 Y1 A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MP1 Y2 B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+.ENDS
+"""
+
+
+def test_separation_just_met_keeps_the_best_placement(rules):
+    subcircuit = parse(TWO_INVERTERS, "pair", rules)
+    pins = ["A", "B", "Y1", "Y2"]
+    best = place.place(subcircuit, rules, pins)[0]
+    reached = math.floor(geometry.separation(best, rules, "Y1", "Y2"))
+    met = place.place(subcircuit, rules, pins, apart=[("Y1", "Y2", reached)])[0]
+    assert met.sites == best.sites
+    assert met.separations[0][2] >= reached
+
+
+def test_separation_just_unmet_by_the_best_placement_moves_the_nets_apart(rules):
+    subcircuit = parse(TWO_INVERTERS, "pair", rules)
+    pins = ["A", "B", "Y1", "Y2"]
+    best = place.place(subcircuit, rules, pins)[0]
+    least = math.floor(geometry.separation(best, rules, "Y1", "Y2")) + rules.grid_nm
+    found = place.place(subcircuit, rules, pins, apart=[("Y1", "Y2", least)])
+    assert found
+    for placement in found:
+        assert geometry.separation(placement, rules, "Y1", "Y2") >= least
+        assert placement.separations == [("Y1", "Y2", placement.separations[0][2], least)]
+
+
+def test_separation_no_placement_meets_is_an_error_naming_the_pair(rules):
+    subcircuit = parse(TWO_INVERTERS, "pair", rules)
+    with pytest.raises(place.PlaceError, match="separation of Y1 and Y2 at least 50 um"):
+        place.place(subcircuit, rules, ["A", "B", "Y1", "Y2"], apart=[("Y1", "Y2", 50000)])
+
+
+def test_diffusion_boxes_of_unequal_fingers_reach_poly7_into_the_region(rules):
+    best = place.place(stack(rules, 0.65, 0.42, "n1"), rules, ["A", "B", "Y"])[0]
+    boxes = geometry.diffusion_boxes(best, rules)["n1"]
+    reach = rules.rule_nm("poly.7")
+    assert sorted(box.right - box.left for box in boxes)[0] == reach
+    assert len({box.top - box.bottom for box in boxes}) == 2
+
+
+@pytest.mark.parametrize("case", ["xor2", "aoi22", "tgmux2"])
+def test_crossing_gaps_stand_apart_and_clear_of_every_pad(rules, case):
+    netlist = ROOT / "tests" / "cases" / "gates" / f"{case}.cdl"
+    subcircuit = read(netlist, case, rules)
+    pins = [p for p in subcircuit.ports if p not in ("VGND", "VNB", "VPB", "VPWR")]
+    pitch = rules.rule_nm("li.1") + rules.rule_nm("li.3")
+    for placement in place.place(subcircuit, rules, pins):
+        if placement.contact_rows != 1:
+            continue
+        geometry_ = place.Geometry(rules, placement.narrow_pads)
+        clearance = geometry_.li_half + geometry_.li_space + geometry_.narrow_pad_half
+        gaps = sorted(x for column in placement.columns for x in column.crossings)
+        assert all(b - a >= pitch for a, b in zip(gaps, gaps[1:]))
+        pads = [c.pad_x for c in placement.columns if not c.pad_joined]
+        assert all(abs(gap - pad) >= clearance for gap in gaps for pad in pads)
+
+
+def test_met1_rows_are_the_platform_rows_between_the_routing_levels(rules):
+    assert route.met1_rows(rules) == [510, 850, 1190, 1530, 1870, 2210]
+
+
+def test_met1_runs_along_its_rows_only_on_the_rows_grid(rules):
+    nand2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
+    placement = place.place(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
+    rows = route.Grid(placement, rules, met1="rows")
+    levels = route.Grid(placement, rules, met1="levels")
+    assert {name[3] for name in rows.resources if name[0] == "met1h"} == set(route.met1_rows(rules))
+    assert {name[3] for name in levels.resources if name[0] == "met1h"} == set(levels.ys)

@@ -13,6 +13,8 @@ def write(tmp_path, text):
 
 # GENERATOR FILE
 
+PINS = f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\n'
+
 def test_generator_reads_pins_and_sides(tmp_path, cvsl):
     path = write(tmp_path, f'cell = "{CVSL}"\npins = ["Y", "Y_N", "A", "A_N", "B", "B_N"]\n'
                            '[sides]\nA = "left"\n')
@@ -29,10 +31,22 @@ def test_generator_reads_pins_and_sides(tmp_path, cvsl):
     (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\n[sides]\nA = "up"\n', "sides.A"),
     (f'cell = "{CVSL}"\npins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]\n[sides]\nQ = "left"\n', "sides.Q"),
     (f'cell = "{CVSL}"\npins = ["A", "A_N"', "Unclosed"),
+    (PINS + '[[separation]]\nnets = ["Y", "nokit"]\nmin_um = 1.5\n', "separation 1"),
+    (PINS + '[[separation]]\nnets = ["Y", "Y"]\nmin_um = 1.5\n', "two different nets"),
+    (PINS + '[[separation]]\nnets = ["Y", "A"]\nmin_um = 1.5\n', "source or drain"),
+    (PINS + '[[separation]]\nnets = ["Y", "Y_N"]\nmin_um = 0\n', "not a positive length"),
+    (PINS + '[[separation]]\nnets = ["Y", "Y_N"]\n', "needs nets"),
+    (PINS + '[[separation]]\nnets = ["Y", "Y_N"]\nmin_um = 1.5\nmax_um = 3\n', "needs nets"),
+    (PINS + 'separation = 1.5\n', "list of"),
 ])
 def test_bad_generator_fails(tmp_path, cvsl, text, message):
     with pytest.raises(SynthesisError, match=message):
         generator(write(tmp_path, text), cvsl)
+
+
+def test_generator_reads_separation_pairs_in_nanometres(tmp_path, cvsl):
+    path = write(tmp_path, PINS + '[[separation]]\nnets = ["Y", "Y_N"]\nmin_um = 1.505\n')
+    assert generator(path, cvsl)["apart"] == [("Y", "Y_N", 1505)]
 
 
 def test_missing_generator_fails(tmp_path, cvsl):

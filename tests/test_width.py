@@ -168,3 +168,32 @@ def test_empty_folder_fails(tmp_path):
     (tmp_path / "pending").write_text("")
     assert width.main([f"--cases={tmp_path}", "--out", str(tmp_path / "out"),
                        "--pending", str(tmp_path / "pending")]) == 1
+
+
+# LIBRARY CELLS BESIDE THEIR KIT COUNTERPARTS
+
+def counterpart_lef(tmp_path, sites):
+    lef = tmp_path / "kit.lef"
+    lef.write_text(f"MACRO sky130_fd_sc_hd__dlxtp_1\n  SIZE {sites * 0.46:.2f} BY 2.72 ;\nEND\n")
+    return lef
+
+
+@pytest.mark.parametrize("kit, status", [(12, "wider"), (14, "pass")])
+def test_latch_beside_a_wider_and_a_narrower_counterpart(tmp_path, kit, status):
+    report(tmp_path / "gds", "epsom_hd__latp_1", 14, 14)
+    (row,) = width.cell_rows(tmp_path / "gds", counterpart_lef(tmp_path, kit), 0.46)
+    assert (row["kit_sites"], row["sites"], row["status"]) == (kit, 14, status)
+
+
+def test_cell_without_a_counterpart_has_no_kit_width(tmp_path):
+    report(tmp_path / "gds", "epsom_hd__cvslnand2_1", 6, 6)
+    (row,) = width.cell_rows(tmp_path / "gds", tmp_path / "nokit.lef", 0.46)
+    assert row["kit_sites"] is None and row["status"] == "pass"
+
+
+def test_counterpart_missing_from_the_kit_lef_fails(tmp_path):
+    report(tmp_path / "gds", "epsom_hd__latp_1", 14, 14)
+    lef = tmp_path / "kit.lef"
+    lef.write_text("MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.38 BY 2.72 ;\nEND\n")
+    with pytest.raises(ValueError, match="dlxtp_1 is not in"):
+        width.cell_rows(tmp_path / "gds", lef, 0.46)

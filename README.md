@@ -4,6 +4,12 @@ epsom_hd is a small SKY130 library of clocking and single-event-hardened standar
 
 The cells are drawn by our own synthesiser, the Python package `epsom`. It takes a transistor netlist and a generator file and writes a DRC- and LVS-clean layout of least width, a JSON report and a LEF abstract.
 
+| cell | function | state |
+|---|---|---|
+| epsom_hd__cvslnand2_1 | CVSL NAND2, one differential pair in and out | drawn |
+| epsom_hd__latp_1 | D latch, transparent while GATE is high | drawn |
+| epsom_hd__dicep_1 | D latch on a DICE core, transparent while GATE is high | schematic and sizing bench; no placement routes yet |
+
 ## Setting up
 
 Two commands do all the work on a fresh machine, from the repository's root:
@@ -40,22 +46,24 @@ Where a named tool was replaced by the nearest one served:
 | `make cell CELL=NAME` | synthesises one cell into build/gds/NAME.gds with its report, and writes build/lef/NAME.lef |
 | `make cells`, `make lef` | all cells, all LEF abstracts |
 | `make views` | copies the built LEF files into lef/, where they are committed |
-| `make sizing` | the schematic sizing benches of every cell at both corners |
+| `make sizing` | the schematic sizing benches of every cell at both corners, the DICE latch's too |
 | `make width` | synthesises the kit's own circuits (read from $PDK_ROOT at run time) and the cases of tests/cases/gates into build/width/, writes doc/width.md and prints each width against its compaction and the kit's; a miss not on signoff/pending fails |
 | `make signoff-gates` | `signoff run signoff/gates.toml --only drc,lvs` on the cases, logged to build/signoff-gates.log |
 | `make test` | the unit tests |
 | `make signoff` | `signoff run signoff/epsom.toml` on the built library, logged to build/signoff.log |
 
-The synthesiser can also be called directly:
+The synthesiser and the separation check can also be called directly:
 
     python3 -m epsom synth cells/NAME.cdl --cell NAME --out build/gds
     python3 -m epsom lef build/gds/NAME.gds --cell NAME --netlist cells/NAME.cdl --out build/lef/NAME.lef
+    python3 -m epsom.separation build/gds/NAME.gds --cell NAME --schematic cells/NAME.cdl \
+        --pair X1,X3 --pair X2,X4 --min-um 1.5 --figure NAME_min_um
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| epsom/ | the synthesiser, its PCells, the LEF writer and the sizing bench runner |
+| epsom/ | the synthesiser, its PCells, the LEF writer, the separation check and the sizing bench runner |
 | rules/ | sky130_hd.toml, the one table of template numbers and layout rules |
 | cells/ | hand-written schematics (NAME.cdl), generator files (NAME.toml) and sizing benches (sizing/) |
 | lef/ | LEF abstracts, generated and committed |
