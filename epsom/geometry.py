@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from epsom.rules import nm
@@ -302,6 +303,8 @@ def diffusion_boxes(placement, rules):
 
 
 def separation(placement, rules, first, second):
-    """Least edge-to-edge distance between the diffusion of two nets, in nm."""
+    """Least edge-to-edge distance between the diffusion of two nets, in nm; infinite
+    where one of them has none."""
     boxes = diffusion_boxes(placement, rules)
-    return min(a.distance(b) for a in boxes.get(first, []) for b in boxes.get(second, []))
+    return min((a.distance(b) for a in boxes.get(first, []) for b in boxes.get(second, [])),
+               default=math.inf)

@@ -204,7 +204,8 @@ def _separating(trails, pairs, near=3):
         while queue:
             piece = queue.pop(0)
             nets = _region_nets(piece)
-            close = [(i, j) for i in range(len(nets)) for j in range(i + 2, min(len(nets), i + near + 1))
+            close = [(i, j) for i in range(len(nets))
+                     for j in range(i + 2, min(len(nets), i + near + 1))
                      if frozenset((nets[i], nets[j])) in pairs]
             if not close:
                 pieces.append(piece)
@@ -832,7 +833,8 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
 
 
 def _row_separation(use, geometry, rules, apart):
-    """Whether one row's arrangement, compacted alone, keeps every pair apart."""
+    """Whether one row's arrangement, compacted alone, keeps apart every pair that
+    has diffusion in that row."""
     def fits(row, strips):
         gates = [gate for strip in strips for gate in strip]
         if not gates:
@@ -854,7 +856,7 @@ def _unmet(candidates, apart):
             best = max(item[2].separations[index][2] for item in candidates)
             reached = f"the best of {len(candidates)} placements reaches {best / 1000:.3f} um"
         else:
-            reached = "no arrangement of one row keeps them apart on its own"
+            reached = "no placement was compacted to measure"
         words.append(f"{a} and {b} at least {least / 1000:g} um apart ({reached})")
     return "no placement meets the separation of " + "; ".join(words)
 

@@ -15,6 +15,15 @@ CVSL = "epsom_hd__cvslnand2_1"
 CVSL_NETLIST = ROOT / "cells" / f"{CVSL}.cdl"
 CVSL_GENERATOR = ROOT / "cells" / f"{CVSL}.toml"
 
+# Two inverters whose outputs a separation pair can keep apart.
+TWO_INVERTERS = """.SUBCKT pair A B VGND VNB VPB VPWR Y1 Y2
+MN0 Y1 A VGND VNB nfet_01v8 w=0.42 l=0.15
+MN1 Y2 B VGND VNB nfet_01v8 w=0.42 l=0.15
+MP0 Y1 A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MP1 Y2 B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+.ENDS pair
+"""
+
 
 @dataclass
 class Synthesis:

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from conftest import CVSL, CVSL_NETLIST, ROOT
+from conftest import CVSL, CVSL_NETLIST, ROOT, TWO_INVERTERS
 from epsom import euler, geometry, place, route
 from epsom.netlist import Device, parse, read
 from epsom.rules import nm
@@ -271,14 +271,6 @@ def test_four_fingers_route_with_their_shared_regions_joined(rules):
     assert routing.layers["Y"]["li1"].merged().count() == 1
 
 
-TWO_INVERTERS = """.SUBCKT pair A B VGND VNB VPB VPWR Y1 Y2
-MN0 Y1 A VGND VNB nfet_01v8 w=0.42 l=0.15
-MN1 Y2 B VGND VNB nfet_01v8 w=0.42 l=0.15
-MP0 Y1 A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
-MP1 Y2 B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
-.ENDS
-"""
-
 
 def test_separation_just_met_keeps_the_best_placement(rules):
     subcircuit = parse(TWO_INVERTERS, "pair", rules)
@@ -344,3 +336,8 @@ def test_met1_runs_along_its_rows_only_on_the_rows_grid(rules):
     levels = route.Grid(placement, rules, met1="levels")
     assert {name[3] for name in rows.resources if name[0] == "met1h"} == set(route.met1_rows(rules))
     assert {name[3] for name in levels.resources if name[0] == "met1h"} == set(levels.ys)
+
+
+def test_separation_of_a_net_without_diffusion_is_unbounded(rules):
+    best = place.place(parse(TWO_INVERTERS, "pair", rules), rules, ["A", "B", "Y1", "Y2"])[0]
+    assert geometry.separation(best, rules, "Y1", "nokit") == math.inf

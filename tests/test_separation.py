@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import CVSL, CVSL_NETLIST, ROOT
+from conftest import CVSL, CVSL_NETLIST, ROOT, TWO_INVERTERS
 from epsom.separation import SeparationError, least_distance, main, run
 from epsom.synth import synthesise
 
@@ -206,18 +206,10 @@ def test_synthesised_cvsl_nand2_maps_y_and_y_n(cvsl_gds, rules):
 # measurements of one figure. The DICE latch has no layout yet, so two inverters whose
 # outputs are kept a micron apart stand in for it.
 
-PAIR = """.SUBCKT pair A B VGND VNB VPB VPWR Y1 Y2
-MN0 Y1 A VGND VNB nfet_01v8 w=0.42 l=0.15
-MN1 Y2 B VGND VNB nfet_01v8 w=0.42 l=0.15
-MP0 Y1 A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
-MP1 Y2 B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
-.ENDS pair
-"""
-
 
 def test_synthesiser_and_check_agree_on_the_separation(tmp_path, rules):
     netlist = tmp_path / "pair.cdl"
-    netlist.write_text(PAIR)
+    netlist.write_text(TWO_INVERTERS)
     (tmp_path / "pair.toml").write_text('cell = "pair"\npins = ["A", "B", "Y1", "Y2"]\n'
                                         '[[separation]]\nnets = ["Y1", "Y2"]\nmin_um = 1.0\n')
     report, gds = synthesise(netlist, "pair", tmp_path / "out", rules=rules)
