@@ -232,7 +232,7 @@ def _run_note():
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "an unknown commit"
-    return f"Run at commit {commit} on {os.cpu_count()} cores."
+    return f"Run at commit {commit} on {len(os.sched_getaffinity(0))} cores."
 
 
 # COMMAND LINE
@@ -247,7 +247,7 @@ def main(argv=None):
     parser.add_argument("--pending", required=True, help="the pending list that names each miss")
     parser.add_argument("--reports", help="folder of synthesis reports of the library's cells")
     parser.add_argument("--table", help="where to write the width table")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
 
     folder, out = Path(arguments.cases), Path(arguments.out)
