@@ -167,10 +167,10 @@ def wide_strips(placement, rules):
 
     A region qualifies where its strip holds one licon either way, so no licon is
     lost, and where its net is no pin, whose access point a short strip beside the
-    rail could not hold. Two wide strips closer than a strip's width and li.3 would leave a notch
-    or a short between them, so one of them stays narrow. Rail contacts are taken
-    first, since a narrow one blocks the wires of every net, where a narrow strip of
-    a signal net blocks only the others around its own terminal.
+    rail could not hold. Two wide strips closer than a strip's width and li.3 would
+    leave a notch or a short between them, so one of them stays narrow. Rail
+    contacts are taken first, since a narrow one blocks the wires of every net, where
+    a narrow strip of a signal net blocks only the others around its own terminal.
     """
     reach = rules.rule_nm("licon.1") + 2 * rules.rule_nm("li.5") + rules.rule_nm("li.3")
     chosen = set()

@@ -43,6 +43,8 @@ def generator(path, subcircuit):
     if not isinstance(pairs, list):
         raise SynthesisError(f"{path}: separation must be a list of [[separation]] tables")
     for number, pair in enumerate(pairs, 1):
+        if not isinstance(pair, dict):
+            raise SynthesisError(f"{path}: separation {number} is not a [[separation]] table")
         nets, least = pair.get("nets"), pair.get("min_um")
         if set(pair) != {"nets", "min_um"} or not isinstance(nets, list) or len(nets) != 2:
             raise SynthesisError(f"{path}: separation {number} needs nets = [two nets] and min_um")

@@ -38,6 +38,7 @@ def test_generator_reads_pins_and_sides(tmp_path, cvsl):
     (PINS + '[[separation]]\nnets = ["Y", "Y_N"]\n', "needs nets"),
     (PINS + '[[separation]]\nnets = ["Y", "Y_N"]\nmin_um = 1.5\nmax_um = 3\n', "needs nets"),
     (PINS + 'separation = 1.5\n', "list of"),
+    (PINS + 'separation = [1.5]\n', "not a \\[\\[separation\\]\\] table"),
 ])
 def test_bad_generator_fails(tmp_path, cvsl, text, message):
     with pytest.raises(SynthesisError, match=message):
