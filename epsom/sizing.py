@@ -145,9 +145,9 @@ BOUNDS = {
         "the storage nodes X1 to X4, so that all four are written and not X2 alone",
         "The transmission gates must overturn all four nodes of the interlocked core before "
         "they close.",
-        "This is the write the core resists most. When D falls, d_n must rise against the "
-        "pull-downs of X2 and X4 through the open transmission gates before d_p can fall, "
-        "and a d_n driver that loses leaves the latch deaf to D while it is open."),
+        "This is the write the core resists most. When D falls, d_p falls through its own "
+        "first stage and writes X1 and X3, which turns off the pull-downs of X2 and X4 that "
+        "d_n must otherwise overcome through the open transmission gates."),
 }
 
 
