@@ -26,7 +26,7 @@ def landing(x, y, rules):
     return mcon, met1
 
 
-def _grid_values(low, high, offset, pitch):
+def grid_values(low, high, offset, pitch):
     first = offset + -(-(low - offset) // pitch) * pitch
     return list(range(first, high + 1, pitch))
 
@@ -55,9 +55,9 @@ def candidates(net, fixed, rules, width, offset=0):
         centre_x = (box.left + box.right) // 2
         centre_y = (box.bottom + box.top) // 2
         xs = [(x, "track" if (x - nm(t["li1_x_offset"])) % (2 * half_track) == 0 else "half-track")
-              for x in _grid_values(box.left, box.right, x_offset, half_track)]
+              for x in grid_values(box.left, box.right, x_offset, half_track)]
         xs.append((centre_x, "centre"))
-        ys = [(y, "row") for y in _grid_values(box.bottom, box.top, y_offset, y_pitch)]
+        ys = [(y, "row") for y in grid_values(box.bottom, box.top, y_offset, y_pitch)]
         ys.append((centre_y, "centre"))
         for x, x_kind in xs:
             for y, y_kind in ys:

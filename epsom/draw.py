@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from epsom import pcells
-from epsom.geometry import contact_strip, pad_upward, rails, row_extent
-from epsom.place import ROWS
+from epsom.geometry import (contact_strip, gate_positions, pad_upward, rails, row_extent,
+                            strips_with_regions)
 from epsom.rules import nm
 
 SUPPLY_PINS = {"VGND": 0, "VPWR": 1}
@@ -57,52 +57,44 @@ def _stacks(top, layout, placement, rules):
     length = nm(rules["devices"]["gate_length"])
     half = length // 2
     reach = rules.rule_nm("poly.7")
-    x_of = {}
-    for column in placement.columns:
-        for row, gate in column.gates():
-            x_of[id(gate)] = column.x
-    regions = {row: [r for r in placement.regions if r.row == row] for row in ROWS}
-    for row in ROWS:
-        cursor = 0
-        for strip in placement.strips[row]:
-            strip_regions = regions[row][cursor:cursor + len(strip) + 1]
-            cursor += len(strip) + 1
-            runs, start = [], 0
-            for index in range(1, len(strip) + 1):
-                if index == len(strip) or strip[index].width != strip[start].width:
-                    runs.append((start, index))
-                    start = index
-            for start, end in runs:
-                gates = strip[start:end]
-                width = gates[0].width
-                bottom, _ = row_extent(row, width, rules)
-                left_region, right_region = strip_regions[start], strip_regions[end]
-                left_x = x_of[id(gates[0])] - half
-                right_x = x_of[id(gates[-1])] + half
-                if start > 0 and strip[start - 1].width < width:
-                    left_edge, left_region = left_x - reach, None
-                else:
-                    left_edge = left_region.left
-                if end < len(strip) and strip[end].width < width:
-                    right_edge, right_region = right_x + reach, None
-                else:
-                    right_edge = right_region.right
-                widths = [left_x - left_edge]
-                for a, b in zip(gates, gates[1:]):
-                    widths.append(x_of[id(b)] - x_of[id(a)] - length)
-                widths.append(right_edge - right_x)
-                inner = strip_regions[start + 1:end]
-                starts = [left_edge] + [x_of[id(g)] + half for g in gates]
-                contacts = [_contact_parameters(r, rules, placement, x, bottom)
-                            for r, x in zip([left_region] + inner + [right_region], starts)]
-                parameters = {
-                    "device": rules["devices"][row], "width": width / 1000,
-                    "length": length / 1000, "gates": [g.net for g in gates],
-                    "regions": [w / 1000 for w in widths],
-                    "licons": [c[0] for c in contacts], "licon_x": [c[1] for c in contacts],
-                    "licon_y": [c[2] for c in contacts], "below": [c[3] for c in contacts],
-                    "above": [c[4] for c in contacts], "beside": [c[5] for c in contacts]}
-                _place(top, layout, "TransistorStack", parameters, left_edge, bottom)
+    x_of = gate_positions(placement.columns)
+    for row, strip, strip_regions in strips_with_regions(placement):
+        runs, start = [], 0
+        for index in range(1, len(strip) + 1):
+            if index == len(strip) or strip[index].width != strip[start].width:
+                runs.append((start, index))
+                start = index
+        for start, end in runs:
+            gates = strip[start:end]
+            width = gates[0].width
+            bottom, _ = row_extent(row, width, rules)
+            left_region, right_region = strip_regions[start], strip_regions[end]
+            left_x = x_of[id(gates[0])] - half
+            right_x = x_of[id(gates[-1])] + half
+            if start > 0 and strip[start - 1].width < width:
+                left_edge, left_region = left_x - reach, None
+            else:
+                left_edge = left_region.left
+            if end < len(strip) and strip[end].width < width:
+                right_edge, right_region = right_x + reach, None
+            else:
+                right_edge = right_region.right
+            widths = [left_x - left_edge]
+            for a, b in zip(gates, gates[1:]):
+                widths.append(x_of[id(b)] - x_of[id(a)] - length)
+            widths.append(right_edge - right_x)
+            inner = strip_regions[start + 1:end]
+            starts = [left_edge] + [x_of[id(g)] + half for g in gates]
+            contacts = [_contact_parameters(r, rules, placement, x, bottom)
+                        for r, x in zip([left_region] + inner + [right_region], starts)]
+            parameters = {
+                "device": rules["devices"][row], "width": width / 1000,
+                "length": length / 1000, "gates": [g.net for g in gates],
+                "regions": [w / 1000 for w in widths],
+                "licons": [c[0] for c in contacts], "licon_x": [c[1] for c in contacts],
+                "licon_y": [c[2] for c in contacts], "below": [c[3] for c in contacts],
+                "above": [c[4] for c in contacts], "beside": [c[5] for c in contacts]}
+            _place(top, layout, "TransistorStack", parameters, left_edge, bottom)
 
 
 def _gate_poly(top, layout, placement, rules):

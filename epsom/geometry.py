@@ -264,6 +264,21 @@ def route_levels(placement, rules):
     return sorted(levels)
 
 
+def gate_positions(columns):
+    """The x of every gate, by the gate's identity."""
+    return {id(gate): column.x for column in columns for _, gate in column.gates()}
+
+
+def strips_with_regions(placement):
+    """Each row's strips with their diffusion regions, one more region than gates."""
+    for row in ("lower", "upper"):
+        found = [r for r in placement.regions if r.row == row]
+        cursor = 0
+        for strip in placement.strips[row]:
+            yield row, strip, found[cursor:cursor + len(strip) + 1]
+            cursor += len(strip) + 1
+
+
 def diffusion_boxes(placement, rules):
     """The drawn source and drain diffusion of each net, as TransistorStack draws it.
 
@@ -272,33 +287,25 @@ def diffusion_boxes(placement, rules):
     """
     half = nm(rules["devices"]["gate_length"]) // 2
     reach = rules.rule_nm("poly.7")
-    x_of = {}
-    for column in placement.columns:
-        for _, gate in column.gates():
-            x_of[id(gate)] = column.x
+    x_of = gate_positions(placement.columns)
     boxes = {}
-    regions = {row: [r for r in placement.regions if r.row == row] for row in ("lower", "upper")}
-    for row, found in regions.items():
-        cursor = 0
-        for strip in placement.strips[row]:
-            strip_regions = found[cursor:cursor + len(strip) + 1]
-            cursor += len(strip) + 1
-            widths = [strip[0].width] + [min(a.width, b.width) for a, b in zip(strip, strip[1:])]
-            widths.append(strip[-1].width)
-            for index, region in enumerate(strip_regions):
-                bottom, top = row_extent(row, widths[index], rules)
-                net_boxes = boxes.setdefault(region.net, [])
-                net_boxes.append(Box("diff", region.left, bottom, region.right, top))
-                if 0 < index < len(strip):
-                    before, after = strip[index - 1], strip[index]
-                    if before.width > after.width:
-                        bottom, top = row_extent(row, before.width, rules)
-                        edge = x_of[id(before)] + half
-                        net_boxes.append(Box("diff", edge, bottom, edge + reach, top))
-                    elif after.width > before.width:
-                        bottom, top = row_extent(row, after.width, rules)
-                        edge = x_of[id(after)] - half
-                        net_boxes.append(Box("diff", edge - reach, bottom, edge, top))
+    for row, strip, regions in strips_with_regions(placement):
+        widths = [strip[0].width] + [min(a.width, b.width) for a, b in zip(strip, strip[1:])]
+        widths.append(strip[-1].width)
+        for index, region in enumerate(regions):
+            bottom, top = row_extent(row, widths[index], rules)
+            net_boxes = boxes.setdefault(region.net, [])
+            net_boxes.append(Box("diff", region.left, bottom, region.right, top))
+            if 0 < index < len(strip):
+                before, after = strip[index - 1], strip[index]
+                if before.width > after.width:
+                    bottom, top = row_extent(row, before.width, rules)
+                    edge = x_of[id(before)] + half
+                    net_boxes.append(Box("diff", edge, bottom, edge + reach, top))
+                elif after.width > before.width:
+                    bottom, top = row_extent(row, after.width, rules)
+                    edge = x_of[id(after)] - half
+                    net_boxes.append(Box("diff", edge - reach, bottom, edge, top))
     return boxes
 
 

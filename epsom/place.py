@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 from epsom import access, euler
-from epsom.geometry import fixed_shapes, separation
+from epsom.geometry import fixed_shapes, gate_positions, separation
 from epsom.netlist import fold
 from epsom.rules import nm
 
@@ -614,10 +614,7 @@ def orient_pads(columns, width, geometry):
 
 def diffusion_regions(columns, strips, use, geometry):
     g = geometry
-    x_of = {}
-    for column in columns:
-        for row, gate in column.gates():
-            x_of[id(gate)] = column.x
+    x_of = gate_positions(columns)
     regions = []
     for row in ROWS:
         for strip in strips[row]:

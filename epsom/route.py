@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from epsom.access import grid_values
 from epsom.geometry import Box, Spacing, contact_strip, fixed_shapes, route_levels
 from epsom.rules import nm
 
@@ -116,11 +117,10 @@ class Grid:
         pad_long = mcon_half + self.rules.rule_nm("met1.5")
         pad_short = mcon_half + self.rules.rule_nm("met1.4")
         met1_cost = router["met1_cost"]
-        levels = self.rows
         for x in self.xs:
             for y in self.ys:
                 self._add(("li1", x, y), [Box.around("li1", x, y, li_half, li_half)], 0.1)
-            for y in levels:
+            for y in self.rows:
                 self._add(("met1", x, y), [Box.around("met1", x, y, m1_half, m1_half)], 0.1)
                 self._add(("via", x, y), [Box.around("mcon", x, y, mcon_half, mcon_half),
                                           Box.around("met1", x, y, pad_long, pad_short)],
@@ -132,7 +132,7 @@ class Grid:
                 self._add(("li1v", x, y1, y2), [Box("li1", x - li_half, y1, x + li_half, y2)], length)
                 self._link(("li1", x, y1), ("li1v", x, y1, y2))
                 self._link(("li1v", x, y1, y2), ("li1", x, y2))
-            for y1, y2 in zip(levels, levels[1:]):
+            for y1, y2 in zip(self.rows, self.rows[1:]):
                 length = (y2 - y1) / 1000
                 self._add(("met1v", x, y1, y2), [Box("met1", x - m1_half, y1, x + m1_half, y2)],
                           length * met1_cost * 2)
@@ -219,9 +219,7 @@ def met1_rows(rules):
     pitch apart and on the rows of the pins' access points."""
     t = rules["tracks"]
     low, high = (nm(y) for y in (min(t["route_y"]), max(t["route_y"])))
-    offset, pitch = nm(t["met1_y_offset"]), nm(t["met1_y_pitch"])
-    first = offset + -(-(low - offset) // pitch) * pitch
-    return list(range(first, high + 1, pitch))
+    return grid_values(low, high, nm(t["met1_y_offset"]), nm(t["met1_y_pitch"]))
 
 
 def route(placement, rules):

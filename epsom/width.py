@@ -160,13 +160,14 @@ def cell_rows(folder, kit_lef, site):
     reports = sorted(folder.glob("*.json"))
     if not reports:
         raise ValueError("no synthesis reports")
-    rows = []
+    rows, lef = [], None
     for path in reports:
         report = json.loads(path.read_text())
         counterpart = COUNTERPARTS.get(report["cell"])
         kit = None
         if counterpart:
-            kit = kit_sites(Path(kit_lef).read_text(), counterpart, site)
+            lef = lef or Path(kit_lef).read_text()
+            kit = kit_sites(lef, counterpart, site)
             if kit is None:
                 raise ValueError(f"{KIT}__{counterpart} is not in {kit_lef}")
         rows.append(judged(report, "cell", None, kit))
