@@ -64,7 +64,7 @@ signoff: all
 
 signoff-gates: width
 	@mkdir -p $(BUILD)
-	signoff run signoff/gates.toml --only drc,lvs > $(BUILD)/signoff-gates.log 2>&1; status=$$?; \
+	signoff run signoff/gates.toml --only drc,lvs,abutment,lef > $(BUILD)/signoff-gates.log 2>&1; status=$$?; \
 	  cat $(BUILD)/signoff-gates.log; exit $$status
 
 check: test sizing signoff-gates signoff

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
+The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, and the review of the contact and column change findings 15 to 19. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -65,23 +65,48 @@ The design review of the first plan, held before any design work, found ten faul
    * - 11
      - A poly contact whose li1 is only as tall as its licon holds no mcon on the nearest met1 row, so no move in x gives its pin an access point and a placer that widens for access never ends.
      - high
-     - The pad's li1 takes li.5 on both sides in x and on the side away from its own row's diffusion, so a licon at y = 1.16 has li1 up to 1.325 and an mcon fits at 1.19. Upper-row diffusion contacts start li.3 above the highest pad. The placer moves or widens a placement only when a move gives a pin a point, and otherwise stops with an error that names the pin.
-     - tests/test_access.py (a pad that just holds the mcon, one a grid step short, a pin without li1, a landing at and just past the cell side); tests/test_place.py (a placement that needs no move, one moved, one widened, one whose pin no move serves); tests/test_geometry.py.
+     - The router places the contacts, and each pin's access points are li1 nodes on met1 rows that the router must reach, so a pin's point always holds its mcon. A contact's li1 takes li.5 above and below and joins the li1 nodes it covers. A pin with no candidate is a routing error that names it; the placer no longer moves or widens for access.
+     - tests/test_access.py (every pin's points on met1 rows, a pin without a candidate named in the error); tests/test_route.py (every pin of the CVSL NAND2 given a point).
    * - 12
      - Contact strips on neighbouring columns cannot both sit on a grid of li1 and met1 x tracks, and met1 x tracks are no access candidates in the platform.
      - high
-     - Access candidates are OpenROAD's: x on an li1 track, half-track or the shape's centre, y on a met1 row or the shape's centre. The mcon lies inside the pin's li1 and its L1M1_PR landing keeps met1.2 from the rails, the cell's sides and every other pin's landing, chosen for all pins together.
-     - tests/test_access.py (two strips 0.43 um apart both served; two pins whose only landings are a grid step under met1.2 apart, in both orders, and at met1.2); signoff drc and lvs on the synthesis cases in signoff/gates.toml.
+     - Access candidates are OpenROAD's: x on an li1 track, half-track or the centre of a vertical li1 piece, y on a met1 row. The L1M1_PR landing keeps met1.2 from the rails and half of met1.2 from the cell sides, and conflicts with other nets' met1 and mcon and with other pins' landings, so the router chooses all pins' points together.
+     - tests/test_access.py (a landing a grid step under met1.2 from another net's wire and one at met1.2, in both orders; landings clear of rails and sides; track points cheaper than half-tracks); signoff drc, lvs, abutment and lef on the synthesis cases in signoff/gates.toml.
    * - 13
      - With pads too close for li1 between them, the cell router takes a net down a column in met1 within met1.2 of an access point of the neighbouring pin. The cell passes DRC and LVS and fails only in the block.
      - high
-     - Each pin's chosen landing blocks the cell router's met1 and vias for every net. The router tries li1 alone before it offers met1. Where a net with contacts in both rows must cross the band of poly contacts, the compactor keeps the pads on either side li.3 from an li1 wire down one of that net's contact columns.
-     - tests/test_route.py (met1 of the CVSL NAND2 clear of every reserved landing, and the same placement routed without the reservation coming within met1.2 of one; the NAND2 routed in li1 alone); tests/test_place.py (the NAND2's pads by hand with and without its crossing).
+     - Each pin's access point is a routing terminal whose landing conflicts with other nets' met1 and vias, so in-cell met1 never comes within met1.2 of it, and the landing is never drawn. The router tries poly and li1 before it offers met1. With one contact level, where a net with contacts in both rows must cross the band, the compactor keeps the room for contacts on either side li.3 from an li1 wire down one of that net's contact columns.
+     - tests/test_route.py (met1 of the CVSL NAND2 clear of every other pin's landing, landings not drawn, the NAND2 routed without met1); tests/test_access.py (a landing's conflict with another net's met1 counted in both orders); tests/test_place.py (the NAND2's kept contacts by hand with and without its crossing).
    * - 14
      - Widths of the same function are not widths of the same circuit: the kit's mux2_1 is 12 transistors in 9 sites against our 6-transistor transmission-gate multiplexer, and a 12-transistor textbook XOR compacts to 10 sites against the kit's 10-transistor xor2_1 at 7.
      - medium
      - doc/width.md compares with the kit on the kit's own circuits, read from its CDL under $PDK_ROOT when the table is made and never copied. Circuits written here carry no kit width. The reader takes the kit's CDL as it stands, with special_nfet_01v8 in the lower row.
      - tests/test_width.py (a case beside a wider and a narrower kit cell, wider than its compaction or the kit's in both orders, a missing kit LEF, a kit cell not in the CDL, a case that does not synthesise); tests/test_netlist.py (a kit line with m and continuations, special_nfet_01v8, an unknown parameter); the `make width` run of doc/width.md, whose kit circuits that synthesise go through signoff's drc and lvs in signoff/gates.toml.
+   * - 15
+     - The DICE latch's D feeds only the transmission gates into X1 and X3, so the fewest trails pass X1, gate, D, gate, X3 in both rows and put X1 0.57 um from X3, and a placer that only orders and flips those trails meets no 1.5 um limit.
+     - high
+     - A separation pair is a forced break of the trails: arrangements cut between the near regions of each pair are tried first, and the placer measures every placement's pairs within and across rows and drops those under the limit.
+     - tests/test_place.py (a limit just met, just unmet, and met by no placement); tests/test_separation.py (the check against the synthesiser's figure). Synthesis of epsom_hd__dicep_1 with its pairs does not route yet (pending rows library:cell:epsom_hd__dicep_1 and epsom:spec:dice_separation).
+   * - 16
+     - A split column in the 0.60 um band between 1.00 um and 0.65 um fingers holds one contact level, so it can never be routed, yet a compactor that charges it nothing would return it in every placement.
+     - high
+     - No column holds gates of two nets yet, so no split column is charged nothing. When split columns come, one is split only where its band holds both connections.
+     - Not built yet: split columns are still to come.
+   * - 17
+     - npc drawn only around each contact ends 0.06 um from the cell side for a pad at x = 0.16, and an abutted kit cell's full-width npc is then closer than npc.2.
+     - high
+     - Every cell draws the full-width npc strip. A contact's npc within npc.2 of the strip is filled up to it, npc standing out of the strip within half of npc.2 of a side runs out to the side, an island near a side is refused, and gaps under npc.2 are closed.
+     - tests/test_route.py (contacts at the side and in the middle, in and above the strip, drawn with no npc.2 error and inside the cell); signoff abutment and drc on every case of signoff/gates.toml and on the library.
+   * - 18
+     - An exhaustive search that enumerates every order, flip and merge of a four-input gate meets 47 million placements, about 80 minutes of compaction before any routing proof.
+     - high
+     - The search will be a CP-SAT placement model that proves the least compacted width and yields the placements at that width with no-good cuts, each routed by an exact router.
+     - Not built yet: the exhaustive search is still to come (pending row library:study:optimality).
+   * - 19
+     - A search that routes each placement only at its own compacted width can miss a width that the synthesiser reaches by one more site.
+     - medium
+     - At each width the search will route every placement that compacts to that width or less, with the synthesiser's own widening rule.
+     - Not built yet: the exhaustive search is still to come (pending row library:study:optimality).
    * - C1
      - The clock gate's setup and hold bisection accepts a runt pulse on GCLK: with GATE falling 50 ps before CLK rises, GCLK starts to rise and falls again, yet reaches its final 0 within the stated time.
      - high

@@ -2,7 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-from epsom.access import AccessError
 from epsom.geometry import ContactError
 from epsom.lef import LefError, write_lef
 from epsom.netlist import NetlistError, read
@@ -11,8 +10,7 @@ from epsom.route import RouteError
 from epsom.rules import RuleError, load
 from epsom.synth import SynthesisError, synthesise
 
-ERRORS = (NetlistError, PlaceError, RouteError, RuleError, SynthesisError, LefError, ContactError,
-          AccessError)
+ERRORS = (NetlistError, PlaceError, RouteError, RuleError, SynthesisError, LefError, ContactError)
 
 
 def directions(netlist, cell, rules):

@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from epsom import pcells
-from epsom.geometry import (contact_strip, gate_positions, pad_upward, rails, row_extent,
-                            strips_with_regions)
+from epsom.geometry import contact_strip, gate_positions, rails, row_extent, strips_with_regions
+from epsom.route import contact_shapes, npc_drawn
 from epsom.rules import nm
 
 SUPPLY_PINS = {"VGND": 0, "VPWR": 1}
@@ -29,8 +29,6 @@ def _template(top, layout, rules, placement):
     _band(top, layout, rules, "nwell", *t["nwell"], -overhang, width + overhang)
     for name in ("hvtp", "nsdm", "psdm"):
         _band(top, layout, rules, name, *t[name], 0, width)
-    bottom, top_y = placement.npc
-    top.shapes(_layer(layout, rules, "npc")).insert(db.Box(0, bottom, width, top_y))
     top.shapes(_layer(layout, rules, "areaid_sc")).insert(db.Box(0, 0, width, nm(t["height"])))
     for net, boxes in rails(width, rules).items():
         for box in boxes:
@@ -97,25 +95,21 @@ def _stacks(top, layout, placement, rules):
             _place(top, layout, "TransistorStack", parameters, left_edge, bottom)
 
 
-def _gate_poly(top, layout, placement, rules):
-    poly = _layer(layout, rules, "poly")
-    half = nm(rules["devices"]["gate_length"]) // 2
-    pad_half = rules.rule_nm("licon.1") // 2 + rules.rule_nm("licon.8a")
-    for column in placement.columns:
-        y = placement.contact_y[column.pad_row]
-        for row, gate in column.gates():
-            bottom, top_y = row_extent(row, gate.width, rules)
-            if row == "lower":
-                box = db.Box(column.x - half, top_y, column.x + half, y + pad_half)
-            else:
-                box = db.Box(column.x - half, y - pad_half, column.x + half, bottom)
-            top.shapes(poly).insert(box)
-        top.shapes(poly).insert(db.Box(column.pad_left, y - pad_half, column.pad_right, y + pad_half))
-        if column.pad_joined:
-            continue
-        _place(top, layout, "PolyContact",
-               {"wide": column.pad_wide, "upward": pad_upward(placement, column.pad_row)},
-               column.pad_x, y)
+def _contacts(top, layout, rules, routing, placement):
+    """The router's poly contacts, and the npc strip with each contact's npc merged in.
+
+    Gaps and notches in npc narrower than npc.2 are filled, so that every contact's
+    npc joins the strip or stands npc.2 clear of it.
+    """
+    npc = db.Region(db.Box(0, placement.npc[0], placement.width, placement.npc[1]))
+    for _, x, y in routing.contacts:
+        _place(top, layout, "PolyContact", {}, x, y)
+        box = npc_drawn(contact_shapes(x, y, rules)[3], placement.npc, placement.width, rules)
+        npc.insert(db.Box(box.left, box.bottom, box.right, box.top))
+    half = rules.rule_nm("npc.2") // 2
+    closed = npc.merged().sized(half).sized(-half)
+    closed &= db.Region(db.Box(0, 0, placement.width, nm(rules["template"]["height"])))
+    top.shapes(_layer(layout, rules, "npc")).insert(closed)
 
 
 def _wires(top, layout, rules, routing):
@@ -135,7 +129,7 @@ def _pins(top, layout, rules, routing, placement):
     height = nm(t["height"])
     width = placement.width
     text_size = 100
-    for net, point in placement.access.items():
+    for net, point in routing.access.items():
         top.shapes(_layer(layout, rules, "li1_pin")).insert(routing.layers[net]["li1"])
         label = db.Text(net, db.Trans(point.x, point.y))
         label.size = text_size
@@ -160,7 +154,7 @@ def draw(name, placement, routing, rules, path):
     top = layout.create_cell(name)
     _template(top, layout, rules, placement)
     _stacks(top, layout, placement, rules)
-    _gate_poly(top, layout, placement, rules)
+    _contacts(top, layout, rules, routing, placement)
     _wires(top, layout, rules, routing)
     _pins(top, layout, rules, routing, placement)
     top.flatten(True)

@@ -41,8 +41,8 @@ class Spacing:
     """Least spacing of each routing layer, from the rule table."""
 
     def __init__(self, rules):
-        self.values = {"li1": rules.rule_nm("li.3"), "met1": rules.rule_nm("met1.2"),
-                       "mcon": rules.rule_nm("ct.2")}
+        self.values = {"poly": rules.rule_nm("poly.2"), "li1": rules.rule_nm("li.3"),
+                       "met1": rules.rule_nm("met1.2"), "mcon": rules.rule_nm("ct.2")}
 
     def conflict(self, a, b):
         if a.layer != b.layer or a.layer not in self.values:
@@ -72,14 +72,20 @@ def row_extent(row, width, rules):
     return top - width, top
 
 
+def kept_pads(placement, rules):
+    """The li1 of a contact at each place that the compactor kept for one."""
+    half = rules.rule_nm("licon.1") // 2
+    extension = rules.rule_nm("li.5")
+    return [Box.around("li1", column.pad_x, placement.contact_y[column.pad_row], half,
+                       half + extension)
+            for column in placement.columns if not column.pad_joined]
+
+
 def _pads_near(region, placement, rules):
-    """The poly contacts' li1 that a strip of this region's column could come within li.3 of."""
+    """The kept contacts' li1 that a strip of this region's column could come within li.3 of."""
     reach = rules.rule_nm("licon.1") + rules.rule_nm("li.3")
-    pads = []
-    for column in placement.columns:
-        if not column.pad_joined and abs(column.pad_x - region.contact_x) < reach:
-            pads.append(pad_shapes(column, placement, rules)[1])
-    return pads
+    return [pad for pad in kept_pads(placement, rules)
+            if abs((pad.left + pad.right) // 2 - region.contact_x) < reach]
 
 
 def contact_strip(region, rules, placement):
@@ -87,8 +93,9 @@ def contact_strip(region, rules, placement):
 
     A rail net's licons sit toward its rail and its strip runs into it. Any other
     net's licons sit toward the middle of the cell. The licons stop where their li1
-    would come within li.3 of a poly contact's li1 beside the column, of the rail
-    li1, or where they would reach into the npc band. A region that wide_strips
+    would come within li.3 of a contact at a place that the compactor kept for one
+    beside the column, of the rail li1, or where they would come within licon.4 of the
+    npc band. A region that wide_strips
     picks holds one licon toward its rail under li1 that takes li.5 in x, as the
     kit's contacts do, so that its li1 ends level with the licon and wires pass
     between it and the poly contacts.
@@ -149,7 +156,7 @@ def _licon_rows(region, rules, placement, toward_rail=False, extension=None):
     rows = [y for y in rows if y + size + clearance <= npc[0] or y - clearance >= npc[1]]
     if not rows:
         raise ContactError(f"{region.net}: no licon fits the {region.row} diffusion clear of the "
-                           f"rail, the poly contacts and the npc band")
+                           f"rail, the kept contacts and the npc band")
     if on_rail:
         keep = t["rail_licons"]
         rows = rows[-keep:] if region.row == "upper" else rows[:keep]
@@ -192,38 +199,6 @@ def wide_strips(placement, rules):
     return chosen
 
 
-def pad_li1(x, y, wide, upward, rules):
-    """The li1 of a poly contact.
-
-    A wide pad takes li.5 on both sides in x and on the side away from its own row,
-    so that it reaches the met1 row next to its licon and leaves the lower contacts
-    their licons. A narrow pad is as wide as its licon and takes li.5 above and below,
-    which lets pads stand at the poly pads' own pitch; the pad of a licon at y = 1.16
-    still reaches 1.325, which holds an mcon on the met1 row at 1.19.
-    """
-    half = rules.rule_nm("licon.1") // 2
-    extension = rules.rule_nm("li.5")
-    if not wide:
-        return Box("li1", x - half, y - half - extension, x + half, y + half + extension)
-    if upward:
-        return Box("li1", x - half - extension, y - half, x + half + extension, y + half + extension)
-    return Box("li1", x - half - extension, y - half - extension, x + half + extension, y + half)
-
-
-def pad_upward(placement, row):
-    """Every wide pad reaches up, but the upper row's of two, which reaches down."""
-    return row == "lower" or placement.contact_y["upper"] == placement.contact_y["lower"]
-
-
-def pad_shapes(column, placement, rules):
-    """The poly contact of a column: licon and li1 on its contact row."""
-    y = placement.contact_y[column.pad_row]
-    half = rules.rule_nm("licon.1") // 2
-    licon = Box.around("licon", column.pad_x, y, half, half)
-    upward = pad_upward(placement, column.pad_row)
-    return licon, pad_li1(column.pad_x, y, column.pad_wide, upward, rules)
-
-
 def rails(width, rules):
     t = rules["template"]
     height = nm(t["height"])
@@ -250,18 +225,28 @@ def fixed_shapes(placement, rules):
         if region.contacted:
             _, strip = contact_strip(region, rules, placement)
             shapes.setdefault(region.net, []).append(strip)
-    for column in placement.columns:
-        if not column.pad_joined:
-            _, li1 = pad_shapes(column, placement, rules)
-            shapes.setdefault(column.net, []).append(li1)
     return shapes
 
 
-def route_levels(placement, rules):
-    """Heights of the routing nodes: the rule table's levels and the poly contact rows."""
-    levels = {nm(y) for y in rules["tracks"]["route_y"]}
-    levels |= {placement.contact_y[column.pad_row] for column in placement.columns}
-    return sorted(levels)
+def route_levels(rules):
+    """Heights of the routing nodes: every li1 level whose wire keeps li.3 from the
+    rails' li1."""
+    t = rules["template"]
+    pitch = nm(rules["tracks"]["li1_level_pitch"])
+    clearance = nm(t["li1_rail_width"]) // 2 + rules.rule_nm("li.3") + rules.rule_nm("li.1") // 2
+    first = -(-clearance // pitch) * pitch
+    return list(range(first, nm(t["height"]) - clearance + 1, pitch))
+
+
+def gate_areas(placement, rules):
+    """The gate of every finger: its poly over its diffusion."""
+    half = nm(rules["devices"]["gate_length"]) // 2
+    boxes = []
+    for column in placement.columns:
+        for row, gate in column.gates():
+            bottom, top = row_extent(row, gate.width, rules)
+            boxes.append(Box("gate", column.x - half, bottom, column.x + half, top))
+    return boxes
 
 
 def gate_positions(columns):

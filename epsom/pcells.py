@@ -1,7 +1,6 @@
 import klayout.db as db
 
 from epsom import rules as rule_table
-from epsom.geometry import pad_li1
 from epsom.rules import nm
 
 LIBRARY = "EPSOM"
@@ -58,13 +57,11 @@ class DiffContact(db.PCellDeclarationHelper):
 
 
 class PolyContact(db.PCellDeclarationHelper):
-    """A licon on a poly pad with its li1, wide or narrow as geometry.pad_li1 draws
-    it. The origin is the licon centre."""
+    """A licon on a poly pad, under li1 as wide as the licon that takes li.5 above and
+    below. The origin is the licon centre."""
 
     def __init__(self):
         super().__init__()
-        self.param("wide", self.TypeBoolean, "li1 takes li.5 in x", default=True)
-        self.param("upward", self.TypeBoolean, "a wide pad's li1 reaches up", default=True)
 
     def display_text_impl(self):
         return "PolyContact"
@@ -76,8 +73,8 @@ class PolyContact(db.PCellDeclarationHelper):
         pad_y = half + r.rule_nm("licon.8a")
         _box(self.cell, self.layout, "licon", -half, -half, half, half)
         _box(self.cell, self.layout, "poly", -pad_x, -pad_y, pad_x, pad_y)
-        li1 = pad_li1(0, 0, self.wide, self.upward, r)
-        _box(self.cell, self.layout, "li1", li1.left, li1.bottom, li1.right, li1.top)
+        li1_y = half + r.rule_nm("li.5")
+        _box(self.cell, self.layout, "li1", -half, -li1_y, half, li1_y)
 
 
 class ViaStack(db.PCellDeclarationHelper):

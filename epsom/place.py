@@ -2,8 +2,8 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from epsom import access, euler
-from epsom.geometry import fixed_shapes, gate_positions, separation
+from epsom import euler
+from epsom.geometry import gate_positions, separation
 from epsom.netlist import fold
 from epsom.rules import nm
 
@@ -34,7 +34,6 @@ class Column:
     pad_row: str = "lower"
     pad_left: int = 0
     pad_right: int = 0
-    pad_wide: bool = False
     pad_joined: bool = False
     crossings: list = field(default_factory=list)
 
@@ -70,10 +69,7 @@ class Placement:
     npc: tuple = None
     contact_y: dict = None
     used_width: int = 0
-    offset: int = 0
-    widenings: list = field(default_factory=list)
-    access: dict = field(default_factory=dict)
-    narrow_pads: bool = False
+    sides: dict = field(default_factory=dict)
     gate_crossings: bool = False
     separations: list = field(default_factory=list)
     pins: frozenset = frozenset()
@@ -83,13 +79,8 @@ class Placement:
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
                 "contact_rows": self.contact_rows, "gate_crossings": self.gate_crossings,
-                "offset_um": self.offset / 1000,
-                "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}
-                           for pin, p in sorted(self.access.items())},
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
-                             "upper": c.upper.device.name if c.upper else None,
-                             "contact_x_um": c.pad_x / 1000, "contact_row": c.pad_row,
-                             "joined": c.pad_joined}
+                             "upper": c.upper.device.name if c.upper else None}
                             for c in self.columns]}
 
 
@@ -259,7 +250,7 @@ def separated(fingers, row, apart, fits, limit, budget):
 class Geometry:
     """Distances of the row template in nanometres."""
 
-    def __init__(self, rules, narrow_pads=True, gate_crossings=False):
+    def __init__(self, rules, gate_crossings=False):
         r = rules.rule_nm
         self.gate_crossings = gate_crossings
         t = rules["template"]
@@ -276,9 +267,8 @@ class Geometry:
         self.poly_space = r("poly.2")
         self.poly_to_edge = nm(t["poly_to_edge"])
         self.pad_half = (r("licon.1") + 2 * r("licon.8")) // 2
-        self.narrow_pad_half = r("licon.1") // 2
-        self.wide_pad_half = r("licon.1") // 2 + r("li.5")
-        self.li_pad_half = self.narrow_pad_half if narrow_pads else self.wide_pad_half
+        # The router draws every contact's li1 as wide as its licon.
+        self.li_pad_half = r("licon.1") // 2
         self.li_space = r("li.3")
         self.li_half = r("li.1") // 2
         self.grid = rules.grid_nm
@@ -287,8 +277,7 @@ class Geometry:
         two = [nm(y) for y in t["two_row_contact_y"]]
         self.contact_rows = {1: {"lower": one[0], "upper": one[0]},
                              2: {"lower": two[0], "upper": two[1]}}
-        self.npc = {1: tuple(nm(y) for y in t["npc_one_row"]),
-                    2: tuple(nm(y) for y in t["npc_two_rows"])}
+        self.npc = tuple(nm(y) for y in t["npc"])
         upper_licon_top = two[1] + r("licon.1") // 2
         self.two_row_width = nm(t["upper_diff_top"]) - upper_licon_top - r("licon.9")
 
@@ -580,38 +569,6 @@ def _keep(states, candidate, beam):
     del states[beam:]
 
 
-def orient_pads(columns, width, geometry):
-    """Widen every pad whose li1 can take li.5 in x.
-
-    Where the compactor spaced pads as wide ones, all are wide. Where it spaced them
-    as narrow ones, a pad is widened where the wide li1
-    keeps li.3 from its neighbours in the same contact row, half of li.3 from the
-    sides of the compacted width, and a crossing wire's width and li.3 from every
-    crossing column.
-    """
-    g = geometry
-    if g.li_pad_half == g.wide_pad_half:
-        for column in columns:
-            column.pad_wide = True
-        return
-    crossings = [c for column in columns for c in column.crossings]
-    wire = g.li_half + g.li_space
-    ordered = sorted((c for c in columns if not c.pad_joined), key=lambda c: c.pad_x)
-    for column in ordered:
-        column.pad_wide = False
-    for index, column in enumerate(ordered):
-        half = g.wide_pad_half
-        if column.pad_x - half < g.li_space // 2 or column.pad_x + half > width - g.li_space // 2:
-            continue
-        if any(abs(column.pad_x - c) < wire + half for c in crossings):
-            continue
-        neighbours = [other for other in ordered[:index] + ordered[index + 1:]
-                      if other.pad_row == column.pad_row]
-        if all(abs(column.pad_x - other.pad_x) >= half + g.li_space
-               + (g.wide_pad_half if other.pad_wide else g.narrow_pad_half) for other in neighbours):
-            column.pad_wide = True
-
-
 def diffusion_regions(columns, strips, use, geometry):
     g = geometry
     x_of = gate_positions(columns)
@@ -652,70 +609,15 @@ def _sites(width, geometry):
     return max(1, math.ceil(width / geometry.site))
 
 
-def shifted(placement, offset):
-    """The placement moved right by offset inside its outline."""
-    for column in placement.columns:
-        column.x += offset
-        column.pad_x += offset
-        column.pad_left += offset
-        column.pad_right += offset
-        column.crossings = [c + offset for c in column.crossings]
-    for region in placement.regions:
-        region.left += offset
-        region.right += offset
-        if region.contact_x is not None:
-            region.contact_x += offset
-    placement.offset += offset
-    return placement
-
-
-def with_access(placement, rules, pin_nets, sides, geometry):
-    """Give every pin an access point, moving or widening the placement only for that.
-
-    A placement whose pins are all served as placed is left alone. Otherwise it is
-    tried moved right a grid step at a time within its slack, then a site wider at a
-    time, up to the rule table's access_sites, and moved again. A pin that no move serves is an error
-    that names it.
-    """
-    fixed = fixed_shapes(placement, rules)
-    grid = rules.grid_nm
-    chosen, unserved = access.serve(fixed, pin_nets, rules, placement.width, sides)
-    if not unserved:
-        placement.access = chosen
-        return placement
-    first = unserved
-    for extra in range(rules["search"]["access_sites"] + 1):
-        width = placement.width + extra * geometry.site
-        for offset in range(0, width - placement.used_width + 1, grid):
-            chosen, unserved = access.serve(fixed, pin_nets, rules, width, sides, offset)
-            if unserved:
-                continue
-            if extra:
-                placement.widenings.append(
-                    f"pins {', '.join(first)} had no access point at {placement.sites} sites; "
-                    f"{extra} more site{'s give' if extra > 1 else ' gives'} one")
-                placement.sites += extra
-                placement.width = width
-            elif offset:
-                placement.widenings.append(
-                    f"pins {', '.join(first)} had no access point; moved right by "
-                    f"{offset / 1000:g} um")
-            shifted(placement, offset)
-            placement.access = chosen
-            return placement
-    raise PlaceError(f"pin {', '.join(unserved)} has no access point that any move in x gives: "
-                     f"no mcon fits its li1 at a candidate point with its met1 landing clear")
-
-
 def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
     """The best placements in order of sites, then of compacted width.
 
-    Where the upper fingers allow two contact rows, placements with one row are
-    kept too: two rows are narrower but leave no li1 channel across the middle.
-    Each is compacted twice, with pads spaced as narrow ones and as wide ones: a
-    narrow pad lets gates stand closer but cuts the li1 level below it. In one
-    contact row, gate nets that also cross between the rows are compacted both
-    through their own poly contacts and through gaps of their own.
+    The compactor keeps room for the poly contacts that the router places. Where the
+    upper fingers leave the band room for two contact levels, placements spaced for
+    two levels are kept beside those spaced for one: two are narrower but leave less
+    room for li1 across the middle. With one level, gate nets that also cross between
+    the rows are compacted both through their own contacts and through gaps of their
+    own.
 
     apart holds (net, net, least distance in nm) for the separation constraint: no
     placement whose diffusion of one net comes nearer the other's is returned.
@@ -737,19 +639,19 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
     rows = [2, 1] if Geometry(rules).two_rows(fingers) else [1]
     both = [{net for f in fingers if f.row == row for net in f.diffusion_nets()} for row in ROWS]
     gate_crossings = [False, True] if (both[0] & both[1] & use.gates) - set(RAILS) else [False]
-    modes = [(contact_rows, narrow, cross) for contact_rows in rows for narrow in (True, False)
+    modes = [(contact_rows, cross) for contact_rows in rows
              for cross in (gate_crossings if contact_rows == 1 else [False])]
     placements, errors = [], []
-    for number, (contact_rows, narrow, cross) in enumerate(modes):
+    for number, (contact_rows, cross) in enumerate(modes):
         share = -(-(keep - len(placements)) // (len(modes) - number))
-        geometry = Geometry(rules, narrow, cross)
+        geometry = Geometry(rules, cross)
         placements += _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets,
                                   sides or {}, share, errors, apart, preferred)
     if not placements:
         unmet = [e for e in errors if e.startswith("no placement meets the separation")]
         reason = (unmet or errors or ["no placement"])[0]
         raise PlaceError(f"{subcircuit.name}: {reason}")
-    placements.sort(key=lambda p: (p.sites, not p.gate_crossings, p.narrow_pads, p.used_width))
+    placements.sort(key=lambda p: (p.sites, not p.gate_crossings, p.used_width))
     return placements
 
 
@@ -759,7 +661,7 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
     with the narrowest of the other row and with those whose gate sequences share the
     most with them, so that a gate net takes one column in both rows where it can."""
     two_rows = contact_rows == 2
-    npc = geometry.npc[contact_rows]
+    npc = geometry.npc
     search = rules["search"]
     def width_of(row, strips):
         gates = [gate for strip in strips for gate in strip]
@@ -767,15 +669,19 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
         return compact(columns, {row: strips, _other(row): []}, use, geometry,
                        two_rows) if gates else 0
 
-    # Arrangements that keep the separation pairs apart on their own come first.
-    scored = {}
+    # Arrangements that keep the separation pairs apart on their own come first, then
+    # the narrowest of the others, which may meet the constraint once merged.
+    scored, count = {}, search["row_choices"]
     for row in ROWS:
         first = (preferred or {}).get(row, set())
         items = [(_arrangement_key(strips) not in first, width_of(row, strips), len(strips),
                   strips) for strips in found[row]]
         items.sort(key=lambda item: item[:3])
-        scored[row] = [(width, strips) for _, width, _, strips in items]
-    choices = {row: scored[row][:search["row_choices"]] for row in ROWS}
+        kept = [k for k, item in enumerate(items) if not item[0]][:count]
+        kept += [k for k, item in enumerate(items) if item[0]][:count]
+        order = kept + [k for k in range(len(items)) if k not in set(kept)]
+        scored[row] = [(items[k][1], items[k][3]) for k in order]
+    choices = {row: scored[row][:2 * count if preferred else count] for row in ROWS}
 
     # Arrangements of each row walked in the order of the other row's choices.
     for row in ROWS:
@@ -800,11 +706,9 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
             continue
         seen.add(key)
         sites = _sites(width, geometry)
-        orient_pads(columns, width, geometry)
         regions = diffusion_regions(columns, strips, use, geometry)
         placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
                               contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width,
-                              narrow_pads=geometry.li_pad_half == geometry.narrow_pad_half,
                               gate_crossings=geometry.gate_crossings, pins=frozenset(pin_nets))
         placement.separations = [(a, b, separation(placement, rules, a, b), least)
                                  for a, b, least in apart]
@@ -816,17 +720,13 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
                       if all(found >= least for _, _, found, least in item[2].separations)]
         if not candidates:
             errors.append(_unmet(every, apart))
-    counts = {"arrangements": {row: len(found[row]) for row in ROWS}, "merged": len(pairs),
-              "access_checked": min(len(candidates), search["access_checks"])}
+    counts = {"arrangements": {row: len(found[row]) for row in ROWS}, "merged": len(pairs)}
     placements = []
-    for _, _, placement in candidates[:search["access_checks"]]:
+    for _, _, placement in candidates[:keep]:
         placement.search = counts
-        try:
-            placements.append(with_access(placement, rules, pin_nets, sides, geometry))
-        except PlaceError as error:
-            errors.append(str(error))
-    placements.sort(key=lambda p: (p.sites, p.used_width))
-    return placements[:keep]
+        placement.sides = dict(sides)
+        placements.append(placement)
+    return placements
 
 
 def _row_separation(use, geometry, rules, apart):

@@ -63,7 +63,7 @@ def widened(placement, sites, rules):
     site = nm(rules["template"]["site_width"])
     regions = [replace(r) for r in placement.regions]
     return replace(placement, regions=regions, width=placement.width + sites * site,
-                   sites=placement.sites + sites, widenings=list(placement.widenings))
+                   sites=placement.sites + sites)
 
 
 def synthesise(netlist, cell, out, generator_path=None, rules=None):
@@ -75,8 +75,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
 
     placements = place.place(subcircuit, rules, pins, sides=options["sides"],
                              apart=options["apart"])
-    widenings = [{"placement": 1, "sites": placements[0].sites, "cause": cause}
-                 for cause in placements[0].widenings]
+    widenings = []
     routing = chosen = None
     attempts = [(p, 0) for p in placements] + [(placements[0], 1)]
     for number, (placement, extra) in enumerate(attempts, 1):
@@ -92,9 +91,6 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     if chosen is None:
         raise SynthesisError(f"{cell}: no placement could be routed; " +
                              "; ".join(w["cause"] for w in widenings))
-    if number > 1:
-        widenings += [{"placement": number, "sites": chosen.sites, "cause": cause}
-                      for cause in chosen.widenings]
     if attempts[number - 1][1]:
         widenings.append({"placement": number, "sites": chosen.sites,
                           "cause": "one more site after no placement could be routed"})
@@ -113,6 +109,10 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
+        "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}
+                   for pin, p in sorted(routing.access.items())},
+        "poly_contacts": [{"net": net, "x_um": x / 1000, "y_um": y / 1000}
+                          for net, x, y in routing.contacts],
         "search": {**chosen.search, "placements": len(placements), "routing_attempts": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,
                    "met1_grid": routing.met1_grid,

@@ -19,7 +19,7 @@ KIT = "sky130_fd_sc_hd"
 KIT_CELLS = ["inv_1", "nand2_1", "nand3_1", "nand4_1", "nor2_1", "nor3_1", "nor4_1", "a21oi_1",
              "a22oi_1", "a211oi_1", "o21ai_1", "o22ai_1", "o211ai_1", "xor2_1", "xnor2_1",
              "mux2_1", "and2_1", "or2_1", "inv_2", "inv_4", "nand2_2", "nand2_4", "a21oi_2",
-             "a21oi_4", "dlxtp_1", "dlclkp_1"]
+             "a21oi_4", "dlxtp_1", "dlclkp_1", "nand4bb_1"]
 # The kit cell that does each library cell's job, as the architecture's library table
 # names it. The DICE latch has none and is set beside the plain latch's for scale.
 COUNTERPARTS = {"epsom_hd__latp_1": "dlxtp_1", "epsom_hd__dicep_1": "dlxtp_1",

@@ -86,3 +86,14 @@ def synthesised(tmp_path_factory):
                                  CVSL_GENERATOR)
     assert len(routed) == 1
     return Synthesis(report, gds, *routed[0])
+
+
+@pytest.fixture(scope="session")
+def routed(synthesised):
+    """The placement, routing and routing grid that the synthesis of the CVSL NAND2 drew."""
+    return synthesised.placement, synthesised.routing, synthesised.grid
+
+
+@pytest.fixture(scope="session")
+def routed_grid(routed):
+    return routed[2]

@@ -1,143 +1,121 @@
+import copy
+import itertools
+
 import pytest
 
-from epsom import access
-from epsom.geometry import Box, rails
+from epsom import access, route
+from epsom.geometry import Box, Spacing
 from epsom.rules import nm
 
-WIDTH = 2760
 
-
-def cell(rules, **pins):
-    """Fixed shapes of a cell WIDTH wide: its rails and, for each pin, li1 boxes (nm)."""
-    fixed = {net: list(boxes) for net, boxes in rails(WIDTH, rules).items()}
-    for net, boxes in pins.items():
-        fixed[net] = [Box("li1", *box) for box in boxes]
-    return fixed
-
-
-def row(rules, j):
+def met1_row(rules, j):
     t = rules["tracks"]
     return nm(t["met1_y_offset"]) + j * nm(t["met1_y_pitch"])
 
 
-def mcon_half(rules):
-    return rules.rule_nm("ct.1") // 2
+def access_points(grid):
+    return [grid.resources[name] for name in grid.resources if name[0] == "access"]
 
 
-# ONE PIN
+# LANDINGS
 
-def test_pad_that_just_holds_an_mcon_has_an_access_point(rules):
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    fixed = cell(rules, A=[(940, y - half, 1270, y + half)])
-    points = access.candidates("A", fixed, rules, WIDTH)
-    assert points
-    assert all(p.y == y for p in points)
-
-
-def test_pad_a_grid_step_short_has_none(rules):
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    fixed = cell(rules, A=[(940, y - half, 1270, y + half - rules.grid_nm)])
-    assert access.candidates("A", fixed, rules, WIDTH) == []
-    chosen, unserved = access.serve(fixed, ["A"], rules, WIDTH)
-    assert unserved == ["A"] and chosen == {}
+def test_landing_is_an_mcon_under_met1_wide_in_x(rules):
+    mcon, met1 = access.landing(1000, 1190, rules)
+    half = rules.rule_nm("ct.1") // 2
+    assert (mcon.left, mcon.bottom, mcon.right, mcon.top) == (915, 1105, 1085, 1275)
+    assert met1.left == 1000 - half - rules.rule_nm("met1.5")
+    assert met1.top == 1190 + half + rules.rule_nm("met1.4")
 
 
-@pytest.mark.parametrize("wide", [True, False])
-def test_pad_of_a_poly_contact_at_1160_holds_an_mcon_on_the_1190_row(rules, wide):
-    from epsom.geometry import pad_li1
-    pad = pad_li1(1105, 1160, wide, True, rules)
-    assert pad.top >= 1275
-    points = access.candidates("A", cell(rules, A=[(pad.left, pad.bottom, pad.right, pad.top)]),
-                               rules, WIDTH)
-    assert 1190 in {p.y for p in points}
+@pytest.mark.parametrize("low, high, values", [
+    (450, 1200, [510, 850, 1190]), (510, 510, [510]), (511, 849, []), (0, 170, [170])])
+def test_grid_values_are_the_rows_between_two_heights(low, high, values):
+    assert access.grid_values(low, high, 170, 340) == values
 
 
-def test_pin_without_li1_is_not_served(rules):
-    chosen, unserved = access.serve(cell(rules), ["A"], rules, WIDTH)
-    assert unserved == ["A"]
+@pytest.mark.parametrize("gap, conflict", [(-5, True), (0, False)])
+@pytest.mark.parametrize("order", ["landing first", "wire first"])
+def test_landing_within_met1_2_of_another_wire_conflicts_in_both_orders(rules, gap, conflict,
+                                                                         order):
+    _, landing = access.landing(1000, 1190, rules)
+    left = landing.right + rules.rule_nm("met1.2") + gap
+    wire = Box("met1", left, 1120, left + 500, 1260)
+    pair = (landing, wire) if order == "landing first" else (wire, landing)
+    assert Spacing(rules).conflict(*pair) is conflict
 
 
-def test_landing_across_the_cell_side_is_refused(rules):
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    landing_half = half + rules.rule_nm("met1.5")
-    margin = rules.rule_nm("met1.2") // 2
-    inside = landing_half + margin
-    for x, served in ((inside, True), (inside - rules.grid_nm, False)):
-        fixed = cell(rules, A=[(x - half, y - half, x + half, y + half)])
-        assert bool(access.candidates("A", fixed, rules, WIDTH)) is served
+# ACCESS POINTS OF THE GRID
+
+def test_every_pin_has_access_points_on_met1_rows(routed_grid, cvsl_pins, rules):
+    rows = set(route.met1_rows(rules))
+    for pin in cvsl_pins:
+        names = routed_grid.access[pin]
+        assert names
+        assert {name[3] for name in names} <= rows
 
 
-def test_landing_near_a_rail_is_refused(rules):
-    half = mcon_half(rules)
-    y = row(rules, 1)
-    fixed = cell(rules, A=[(1000, 0 + 300, 1170, y + half)])
-    assert {p.y for p in access.candidates("A", fixed, rules, WIDTH)} == {y}
-    low = cell(rules, A=[(1000, row(rules, 0) - half, 1170, row(rules, 0) + half)])
-    assert access.candidates("A", low, rules, WIDTH) == []
+def test_landings_keep_met1_2_from_the_rails_and_half_from_the_sides(routed_grid, rules):
+    space = rules.rule_nm("met1.2")
+    width = routed_grid.placement.width
+    rails = [b for net in ("VGND", "VPWR") for b in routed_grid.fixed[net] if b.layer == "met1"]
+    for resource in access_points(routed_grid):
+        _, met1 = resource.shapes
+        assert met1.left >= space // 2 and met1.right <= width - space // 2
+        assert all(met1.distance(rail) >= space for rail in rails)
 
 
-# PINS TOGETHER
-
-def two_dots(rules, gap):
-    """Pins A and B, each an mcon-sized li1 dot on one met1 row, their landings gap apart."""
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    landing = 2 * (half + rules.rule_nm("met1.5"))
-    a = 600
-    b = a + landing + gap
-    return cell(rules, A=[(a - half, y - half, a + half, y + half)],
-                B=[(b - half, y - half, b + half, y + half)])
-
-
-@pytest.mark.parametrize("pins", [["A", "B"], ["B", "A"]])
-def test_pins_whose_only_points_are_too_close_are_not_both_served(rules, pins):
-    fixed = two_dots(rules, rules.rule_nm("met1.2") - rules.grid_nm)
-    chosen, unserved = access.serve(fixed, pins, rules, WIDTH)
-    assert len(chosen) == 1 and len(unserved) == 1
+def test_landing_conflicts_with_the_other_nets_met1_near_it(routed_grid):
+    usage_found = False
+    for resource in access_points(routed_grid):
+        near = [name for name in resource.conflicts if name[0] in ("met1", "met1h", "met1v", "via")]
+        for name in near:
+            assert resource.name in routed_grid.resources[name].conflicts
+            pin = resource.name[1]
+            other = "nokit"
+            assert route._others(routed_grid, resource.name, pin, {name: {other}}) == 1
+            assert route._others(routed_grid, name, other, {resource.name: {pin}}) == 1
+            usage_found = True
+    assert usage_found
 
 
-@pytest.mark.parametrize("pins", [["A", "B"], ["B", "A"]])
-def test_pins_at_met1_spacing_are_both_served(rules, pins):
-    fixed = two_dots(rules, rules.rule_nm("met1.2"))
-    chosen, unserved = access.serve(fixed, pins, rules, WIDTH)
-    assert sorted(chosen) == ["A", "B"] and unserved == []
+def test_points_on_an_li1_track_cost_less_than_half_tracks_and_centres(routed_grid, rules):
+    costs = {}
+    for resource in access_points(routed_grid):
+        kind = routed_grid.points[resource.name].kind
+        costs.setdefault(kind, set()).add(resource.cost)
+    order = [kind for kind in ("track row", "half-track row", "centre row") if kind in costs]
+    assert len(order) >= 2
+    for cheaper, dearer in zip(order, order[1:]):
+        assert max(costs[cheaper]) < min(costs[dearer])
 
 
-def test_neighbouring_contact_strips_are_both_served(rules):
-    half = mcon_half(rules)
-    pitch = rules.rule_nm("licon.11a") * 2 + rules.rule_nm("licon.1") + nm(rules["devices"]["gate_length"])
-    assert pitch == 420
-    strips = {net: [(x - half, 345, x + half, 935)] for net, x in (("Y", 690), ("Z", 690 + pitch))}
-    chosen, unserved = access.serve(cell(rules, **strips), ["Y", "Z"], rules, WIDTH)
-    assert unserved == []
-    assert chosen["Y"].x == 690 and chosen["Z"].x == 690 + pitch
-    assert chosen["Y"].y != chosen["Z"].y
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_a_pin_asked_on_one_side_costs_more_away_from_it(routed, rules, side):
+    placement, _, _ = routed
+    grid = route.Grid(placement, rules, met1=False)
+    pin = max(grid.access, key=lambda p: len({name[2] for name in grid.access[p]}))
+    asked = copy.deepcopy(placement)
+    asked.sides = {pin: side}
+    grid = route.Grid(asked, rules, met1=False)
+    points = [(name[2], grid.resources[name].cost) for name in grid.access[pin]
+              if grid.points[name].kind == "centre row"]
+    assert len({x for x, _ in points}) > 1
+    for (x1, cost1), (x2, cost2) in itertools.combinations(points, 2):
+        if x1 != x2:
+            nearer = x1 < x2 if side == "left" else x1 > x2
+            assert (cost1 < cost2) is nearer
 
 
-def test_a_pin_asked_on_one_side_takes_the_point_nearest_it(rules):
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    fixed = cell(rules, A=[(300, y - half, 2400, y + half)])
-    left, _ = access.serve(fixed, ["A"], rules, WIDTH, {"A": "left"})
-    right, _ = access.serve(fixed, ["A"], rules, WIDTH, {"A": "right"})
-    assert left["A"].x < right["A"].x
+def test_pin_without_an_access_point_is_a_routing_error_naming_it(routed, rules, monkeypatch):
+    placement, _, _ = routed
+    monkeypatch.setattr(route, "met1_rows", lambda table: [])
+    with pytest.raises(route.Unroutable, match="pin [A-Z_]+ has no access point"):
+        route.Grid(placement, rules, met1=False)
 
 
-def test_points_prefer_the_li1_track_to_the_centre(rules):
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    fixed = cell(rules, A=[(600, y - half, 1000, y + half)])
-    chosen, _ = access.serve(fixed, ["A"], rules, WIDTH)
-    assert chosen["A"].kind == "track row" and chosen["A"].x == 690
-
-
-def test_moved_shapes_move_their_points(rules):
-    y = row(rules, 3)
-    half = mcon_half(rules)
-    fixed = cell(rules, A=[(1000, y - half, 1170, y + half)])
-    still = {p.x for p in access.candidates("A", fixed, rules, WIDTH)}
-    moved = {p.x for p in access.candidates("A", fixed, rules, WIDTH, offset=50)}
-    assert moved == {x + 50 for x in still}
+def test_pin_with_nothing_in_the_cell_is_a_routing_error_naming_it(routed, rules):
+    placement, _, _ = routed
+    asked = copy.deepcopy(placement)
+    asked.pins = placement.pins | {"nokit"}
+    with pytest.raises(route.Unroutable, match="pin nokit has no contact or gate"):
+        route.Grid(asked, rules, met1=False)

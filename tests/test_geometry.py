@@ -1,9 +1,7 @@
-import copy
-
 import pytest
 
 from epsom import place
-from epsom.geometry import contact_strip, licon_rows, pad_shapes, row_extent, wide_strips
+from epsom.geometry import contact_strip, licon_rows, route_levels, row_extent, wide_strips
 from epsom.netlist import parse
 from epsom.place import Region
 from epsom.rules import nm
@@ -30,45 +28,6 @@ def test_rail_contact_keeps_the_licons_nearest_its_rail(cvsl_placements, rules, 
         assert li1.bottom == 0 and licons[0].bottom == min(b for b in all_rows(rules, row, width))
     else:
         assert li1.top == height
-
-
-@pytest.mark.parametrize("contact_rows", [1, 2])
-def test_signal_contacts_keep_li3_from_the_pads_beside_them(cvsl_placements, rules, contact_rows):
-    placement = copy.deepcopy(next(p for p in cvsl_placements if p.contact_rows == contact_rows))
-    column = placement.columns[0]
-    space = rules.rule_nm("li.3")
-    upper_width = 1000 if contact_rows == 1 else 420
-    for row, width in (("upper", upper_width), ("lower", 650)):
-        region = Region(row, "Y", 0, 400, True, width, contact_x=column.pad_x)
-        licons, li1 = contact_strip(region, rules, placement)
-        _, pad = pad_shapes(column, placement, rules)
-        assert li1.distance(pad) >= space
-
-
-def test_only_pads_beside_the_column_shorten_its_strip(cvsl_placements, rules):
-    placement = copy.deepcopy(next(p for p in cvsl_placements if p.contact_rows == 1))
-    column = placement.columns[0]
-    column.pad_wide = False
-    far = max(c.pad_x for c in placement.columns) + 2000
-    near = Region("lower", "Y", 0, 400, True, 650, contact_x=column.pad_x)
-    away = Region("lower", "Y", 0, 400, True, 650, contact_x=far)
-    _, beside = contact_strip(near, rules, placement)
-    _, alone = contact_strip(away, rules, placement)
-    placement.columns = []
-    _, bare = contact_strip(away, rules, placement)
-    assert alone == bare
-    assert beside.top < alone.top
-
-
-def test_pads_take_li5_above_and_below_and_reach_the_met1_row(cvsl_placements, rules):
-    placement = copy.deepcopy(next(p for p in cvsl_placements if p.contact_rows == 1))
-    column = placement.columns[0]
-    licon, li1 = pad_shapes(column, placement, rules)
-    extension = rules.rule_nm("li.5")
-    assert (licon.bottom, licon.top) == (1075, 1245)
-    assert (li1.bottom, li1.top) == (licon.bottom - extension, 1325)
-    assert (li1.left, li1.right) == (licon.left, licon.right)
-    assert li1.area >= rules.rule("li.6") * 1e6 - 1
 
 
 # WIDE STRIPS
@@ -117,3 +76,13 @@ def test_signal_strip_alone_is_wide_and_clear_of_the_rail(rules):
     rail_top = nm(rules["template"]["li1_rail_width"]) // 2
     assert li1.bottom - rail_top >= rules.rule_nm("li.3")
     assert (li1.bottom, li1.top) == (licons[0].bottom, licons[0].top)
+
+
+# LEVELS
+
+def test_li1_levels_run_every_half_pitch_clear_of_the_rails(rules):
+    levels = route_levels(rules)
+    assert levels[0] == 340 and levels[-1] == 2380
+    assert all(b - a == 170 for a, b in zip(levels, levels[1:]))
+    rail = nm(rules["template"]["li1_rail_width"]) // 2
+    assert levels[0] - rules.rule_nm("li.1") // 2 - rail >= rules.rule_nm("li.3")

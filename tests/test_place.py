@@ -64,60 +64,12 @@ def test_cvsl_covers_are_whole_and_joined(cvsl):
         assert all(a[2] == b[1] for a, b in zip(trail, trail[1:]))
 
 
-# PIN ACCESS
+# WIDTH
 
-def test_placements_give_every_pin_an_access_point(cvsl_placements, rules, cvsl_pins):
+def test_placements_fill_whole_sites(cvsl_placements, rules):
     site = nm(rules["template"]["site_width"])
     for placement in cvsl_placements:
-        assert sorted(placement.access) == sorted(cvsl_pins)
-        assert placement.width == placement.sites * site
-
-
-def test_placement_that_needs_no_move_is_not_moved(cvsl_placements, rules, cvsl_pins):
-    placement = copy.deepcopy(cvsl_placements[0])
-    placement.access = {}
-    before = (placement.sites, placement.width, placement.offset, list(placement.widenings))
-    result = place.with_access(placement, rules, cvsl_pins, {}, place.Geometry(rules))
-    assert (result.sites, result.width, result.offset, result.widenings) == before
-    assert sorted(result.access) == sorted(cvsl_pins)
-
-
-def served_from(offset=None, width=None):
-    """A stand-in for access.serve that serves pin A only from an offset or a width on."""
-    def serve(fixed, pins, rules, cell_width, sides=None, at=0):
-        if (offset is not None and at >= offset) or (width is not None and cell_width >= width):
-            return {pin: "point" for pin in pins}, []
-        return {pin: "point" for pin in pins if pin != "A"}, ["A"]
-    return serve
-
-
-def test_pin_served_by_a_move_is_moved_with_its_cause(monkeypatch, cvsl_placements, rules):
-    placement = copy.deepcopy(cvsl_placements[0])
-    placement.used_width = placement.width - 100
-    monkeypatch.setattr(place.access, "serve", served_from(offset=40))
-    result = place.with_access(placement, rules, ["A", "B"], {}, place.Geometry(rules))
-    assert result.offset == 40
-    assert result.sites == cvsl_placements[0].sites
-    assert result.widenings[-1] == "pins A had no access point; moved right by 0.04 um"
-
-
-def test_pin_served_by_one_more_site_is_widened_with_its_cause(monkeypatch, cvsl_placements,
-                                                                rules):
-    placement = copy.deepcopy(cvsl_placements[0])
-    sites = placement.sites
-    site = nm(rules["template"]["site_width"])
-    monkeypatch.setattr(place.access, "serve", served_from(width=placement.width + site))
-    result = place.with_access(placement, rules, ["A", "B"], {}, place.Geometry(rules))
-    assert result.sites == sites + 1
-    assert result.width == (sites + 1) * site
-    assert "pins A had no access point at" in result.widenings[-1]
-
-
-def test_pin_that_no_move_serves_is_an_error_naming_it(monkeypatch, cvsl_placements, rules):
-    placement = copy.deepcopy(cvsl_placements[0])
-    monkeypatch.setattr(place.access, "serve", served_from())
-    with pytest.raises(place.PlaceError, match="pin A has no access point"):
-        place.with_access(placement, rules, ["A", "B"], {}, place.Geometry(rules))
+        assert placement.width == placement.sites * site >= placement.used_width
 
 
 # GAPS AND ORDER
@@ -143,7 +95,7 @@ MN1 {middle} B VGND VNB nfet_01v8 w={second} l=0.15
 def test_two_gate_stack_is_spaced_by_its_gap(rules, first, second, middle, gap):
     best = place.place(stack(rules, first, second, middle), rules, ["A", "B", "Y"])[0]
     edge = nm(rules["gaps"]["edge"])
-    left, right = sorted(column.x - best.offset for column in best.columns)
+    left, right = sorted(column.x for column in best.columns)
     assert left == edge
     assert right - left == nm(rules["gaps"][gap])
     assert best.used_width == right + edge
@@ -169,7 +121,7 @@ def reversed_devices(text):
 
 def test_placements_come_narrowest_first(rules):
     placements = place.place(parse(AOI21, "aoi21", rules), rules, ["A1", "A2", "B1", "Y"], count=50)
-    widths = [(p.sites, p.narrow_pads, p.used_width) for p in placements]
+    widths = [(p.sites, not p.gate_crossings, p.used_width) for p in placements]
     assert widths == sorted(widths)
     assert len({sites for sites, _, _ in widths}) > 1
 
@@ -198,12 +150,13 @@ def test_nand2_pads_leave_y_its_crossing_by_hand(rules):
     rule = rules.rule_nm
     half_gate = nm(rules["devices"]["gate_length"]) // 2
     poly_pad = (rule("licon.1") + 2 * rule("licon.8")) // 2
-    li_pad = (rule("licon.1") + 2 * rule("li.5")) // 2
+    li_pad = rule("licon.1") // 2
     site = nm(rules["template"]["site_width"])
 
     # Both gates share a column with their pfet; Y is contacted between them above.
     first, second = gaps["edge"], gaps["edge"] + gaps["shared_contacted"]
-    first_pad = rule("li.3") // 2 + li_pad
+    # The first pad keeps poly_to_edge, which is further in than li.3 from the side.
+    first_pad = max(nm(rules["template"]["poly_to_edge"]) + poly_pad, rule("li.3") // 2 + li_pad)
     # Y crosses the band of poly contacts through a gap of li.3 + li.1 + li.3 right of
     # the first pad, so the second pad stands past it. Without Y it would sit at the
     # poly limit.
@@ -317,15 +270,15 @@ def test_crossing_gaps_stand_apart_and_clear_of_every_pad(rules, case):
     for placement in place.place(subcircuit, rules, pins):
         if placement.contact_rows != 1:
             continue
-        geometry_ = place.Geometry(rules, placement.narrow_pads)
-        clearance = geometry_.li_half + geometry_.li_space + geometry_.narrow_pad_half
+        geometry_ = place.Geometry(rules)
+        clearance = geometry_.li_half + geometry_.li_space + geometry_.li_pad_half
         gaps = sorted(x for column in placement.columns for x in column.crossings)
         assert all(b - a >= pitch for a, b in zip(gaps, gaps[1:]))
         pads = [c.pad_x for c in placement.columns if not c.pad_joined]
         assert all(abs(gap - pad) >= clearance for gap in gaps for pad in pads)
 
 
-def test_met1_rows_are_the_platform_rows_between_the_routing_levels(rules):
+def test_met1_rows_are_the_platform_rows_clear_of_the_rails(rules):
     assert route.met1_rows(rules) == [510, 850, 1190, 1530, 1870, 2210]
 
 

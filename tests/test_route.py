@@ -6,15 +6,9 @@ import pytest
 
 from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
 from epsom import place, route, synth
-from epsom.geometry import Box
+from epsom.geometry import Box, Spacing
 from epsom.netlist import read
 from epsom.rules import Rules, nm
-
-
-@pytest.fixture(scope="module")
-def routed(synthesised):
-    """The placement, routing and routing grid that the synthesis of the CVSL NAND2 drew."""
-    return synthesised.placement, synthesised.routing, synthesised.grid
 
 
 def with_router(rules, **values):
@@ -73,17 +67,6 @@ def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):
     assert routing.iterations > 1
     with pytest.raises(route.Unroutable):
         route.route(placement, with_router(rules, iterations=1))
-
-
-def test_blocked_poly_contact_is_an_error(routed, rules, cvsl_pins):
-    placement, _, _ = routed
-    blocked = copy.deepcopy(placement)
-    first, second = next((a, b) for a, b in zip(blocked.columns, blocked.columns[1:])
-                         if a.net != b.net and a.pad_row == b.pad_row)
-    # Moved half an li1 pitch from its neighbour, the contact's li1 overlaps the neighbour's.
-    second.pad_x = first.pad_x + li1_pitch(rules) // 2
-    with pytest.raises(route.Unroutable, match="blocked"):
-        route.route(blocked, rules)
 
 
 def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path, cvsl_placements):
@@ -216,33 +199,48 @@ def test_statistics_by_hand():
 
 # PIN ACCESS AND MET1
 
-def met1_near_landings(routing, landings, rules):
-    """met1 pieces of the routed nets that come within met1.2 of a pin's access landing."""
+def met1_near_landings(routing, rules):
+    """met1 of every net that comes within met1.2 of another pin's chosen access landing."""
     near = []
-    for net, layers in routing.layers.items():
-        if net in route.POWER_NETS:
-            continue
-        for landing in landings:
-            box = db.Region(db.Box(landing.left, landing.bottom, landing.right, landing.top))
+    for pin, point in routing.access.items():
+        box = db.Region(db.Box(point.met1.left, point.met1.bottom, point.met1.right, point.met1.top))
+        for net, layers in routing.layers.items():
+            if net in route.POWER_NETS or net == pin:
+                continue
             if (layers["met1"].separation_check(box, rules.rule_nm("met1.2")).count()
                     or not layers["met1"].interacting(box).is_empty()):
-                near.append((net, landing))
+                near.append((net, pin))
     return near
 
 
-def test_met1_keeps_clear_of_reserved_access_landings(routed, rules):
-    placement, routing, _ = routed
-    assert routing.met1_area > 0
-    landings = [point.met1 for point in placement.access.values()]
-    assert met1_near_landings(routing, landings, rules) == []
+def test_every_pin_has_a_chosen_access_point_clear_of_other_met1(routed, rules, cvsl_pins):
+    _, routing, _ = routed
+    assert sorted(routing.access) == sorted(cvsl_pins)
+    assert met1_near_landings(routing, rules) == []
 
 
-def test_without_the_reservation_met1_comes_near_a_landing(routed, rules):
-    placement, _, _ = routed
-    landings = [point.met1 for point in placement.access.values()]
-    bare = copy.deepcopy(placement)
-    bare.access = {}
-    assert met1_near_landings(route.route(bare, rules), landings, rules)
+def test_landings_are_never_drawn(routed):
+    # A pin whose access point carries no via of its own shows whether the landing was drawn.
+    _, routing, _ = routed
+    bare = [pin for pin, point in routing.access.items()
+            if ("via", point.x, point.y) not in routing.wires[pin]]
+    assert bare
+    for pin in bare:
+        point = routing.access[pin]
+        landing = db.Region(db.Box(point.met1.left, point.met1.bottom, point.met1.right,
+                                   point.met1.top))
+        assert (landing - routing.layers[pin]["met1"]).area() > 0
+
+
+def test_met1_and_mcon_keep_half_their_spacing_from_the_cell_sides(routed, rules):
+    _, _, grid = routed
+    width = grid.placement.width
+    half = {"met1": rules.rule_nm("met1.2") // 2, "mcon": rules.rule_nm("ct.2") // 2}
+    offered = [(name, box) for name, resource in grid.resources.items() if name[0] != "access"
+               for box in resource.shapes if box.layer in half]
+    assert offered
+    for name, box in offered:
+        assert box.left >= half[box.layer] and box.right <= width - half[box.layer], name
 
 
 def test_li1_alone_routes_where_it_can(rules):
@@ -298,17 +296,122 @@ def test_own_wiring_with_a_notch_or_neck_is_a_defect(rules, second, defective):
     assert bool(found) is defective
 
 
-# PADS AT THE KIT'S GATE PITCH
+# POLY CONTACTS
 
-@pytest.mark.parametrize("wide, fails", [(False, False), (True, True)])
-def test_pad_with_li5_above_and_below_stands_at_the_kit_gate_pitch(rules, wide, fails):
-    from epsom.geometry import pad_li1
-    pitch = nm(rules["gaps"]["shared_contacted"])
-    assert pitch == 420
-    pads = {net: pad_li1(x, 1160, wide, True, rules) for net, x in (("A", 1000), ("B", 1000 + pitch))}
-    routing = wiring(**{net: [("li1", p.left, p.bottom, p.right, p.top)] for net, p in pads.items()})
-    if fails:
-        with pytest.raises(route.RouteError, match=r"li\.3"):
-            route.measure(routing, rules)
-    else:
-        route.measure(routing, rules)
+@pytest.mark.parametrize("step, conflict", [(540, False), (535, True)])
+def test_two_contacts_stacked_in_one_column_at_the_least_legal_distance(rules, step, conflict):
+    lower = route.contact_shapes(1000, 1020, rules)
+    upper = route.contact_shapes(1000, 1020 + step, rules)
+    spacing = Spacing(rules)
+    found = any(spacing.conflict(a, b) for a in lower for b in upper)
+    assert found is conflict
+    assert any(spacing.conflict(b, a) for a in lower for b in upper) is conflict
+
+
+def test_no_contact_is_offered_within_licon_14_of_diffusion(routed, rules):
+    _, _, grid = routed
+    space = rules.rule_nm("licon.14")
+    offered = {(name[1], name[2]) for name in grid.resources if name[0] == "contact"}
+    assert offered
+    refused = 0
+    for x, y in grid.poly_nodes:
+        licon = route.contact_shapes(x, y, rules)[0]
+        close = any(licon.distance(d) < space for d in grid.diffusion)
+        if close:
+            assert (x, y) not in offered
+            refused += 1
+    assert refused
+
+
+def test_every_offered_contact_keeps_its_rules(routed, rules):
+    _, _, grid = routed
+    r = rules.rule_nm
+    for name in grid.resources:
+        if name[0] != "contact":
+            continue
+        licon, pad, _, npc = route.contact_shapes(name[1], name[2], rules)
+        assert all(pad.distance(d) >= r("poly.4") for d in grid.diffusion)
+        assert all(npc.distance(g) >= r("npc.4") for g in grid.gates)
+        assert all(npc.distance(c) >= r("licon.4") for c in grid.licons)
+
+
+class Stub:
+    def __init__(self, width, npc, contacts):
+        self.width = width
+        self.npc = npc
+        self.contacts = contacts
+
+
+def drawn_npc(rules, width, contacts):
+    from epsom import draw, pcells
+    pcells.register()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("nokit")
+    stub = Stub(width, (975, 1345), contacts)
+    draw._contacts(top, layout, rules, stub, stub)
+    layout.cleanup()
+    return db.Region(top.begin_shapes_rec(layout.find_layer(*rules.layer("npc")))).merged()
+
+
+@pytest.mark.parametrize("x, y", [(185, 1700), (600, 1700), (185, 1190), (600, 2050),
+                                  (2300 - 185 - 130, 1190), (2300 - 185 - 140, 1190)])
+def test_contact_npc_merges_with_the_strip_or_keeps_npc_2(rules, x, y):
+    npc = drawn_npc(rules, 2300, [("A", x, y)])
+    space = rules.rule_nm("npc.2")
+    assert npc.space_check(space).is_empty()
+    assert npc.bbox().left >= 0 and npc.bbox().right <= 2300
+    # The cell beside itself, as placed and mirrored, meets its neighbour's npc cleanly.
+    for mirrored in (False, True):
+        other = npc.transformed(db.Trans(db.Trans.M90, 4600, 0) if mirrored else db.Trans(2300, 0))
+        assert (npc + other).merged().space_check(space).is_empty(), mirrored
+
+
+def test_own_contacts_closer_than_licon_2_are_a_defect(rules):
+    # Pads 0.30 um apart merge, so only their licons, 0.13 um apart, are too close;
+    # a third contact stands well clear of both.
+    grid = Wiring(rules, (0, 0, 170, 1000))
+    names = [("contact", 3000, y) for y in (1160, 1460, 2460)]
+    for name in names:
+        grid.resources[name] = route.Resource(name, list(route.contact_shapes(3000, name[2], rules)), 1.0)
+    found = route._defects(grid, "A", names)
+    assert found == set(names[:2])
+
+
+def test_every_poly_jog_of_the_grid_is_drawn_clean(routed, rules):
+    _, _, grid = routed
+    jogs = [name for name in grid.resources if name[0] == "polyh"]
+    assert jogs
+    for name in jogs:
+        _, x1, x2, y = name
+        region = route._region(grid.resources[name].shapes + grid.resources[("poly", x1, y)].shapes
+                               + grid.resources[("poly", x2, y)].shapes, "poly")
+        narrow, close = route._narrow_and_close(region, "poly", rules)
+        assert narrow.is_empty() and close.is_empty(), name
+
+
+# THE KIT'S AOI21 AT ITS OWN WIDTH
+
+@pytest.fixture(scope="module")
+def kit_a21oi_1(tmp_path_factory, rules):
+    from epsom import width
+    folder = tmp_path_factory.mktemp("kit_a21oi_1")
+    kit_cdl, _ = width.kit_files()
+    body = width.kit_subcircuit(kit_cdl.read_text(), "a21oi_1")
+    netlist = folder / "kit_a21oi_1.cdl"
+    netlist.write_text(body.replace(f"{width.KIT}__a21oi_1", "kit_a21oi_1", 2) + "\n")
+    generator = width.generator_for(netlist, "kit_a21oi_1", rules)
+    report, _ = synth.synthesise(netlist, "kit_a21oi_1", folder / "out", generator, rules)
+    return report
+
+
+def test_kit_a21oi_1_circuit_routes_at_the_kits_four_sites(kit_a21oi_1):
+    assert kit_a21oi_1["width_sites"] == 4
+
+
+# A listed miss: at 4 sites every gate's contact stands on its own column at the one
+# height the band holds, 0.25 um apart in li1, and no place kept for a contact lies
+# poly.2 clear of the next column, so Y crosses on met1.
+@pytest.mark.xfail(reason="Y crosses between the rows on met1, not in li1", strict=False)
+def test_kit_a21oi_1_takes_y_across_the_rows_in_li1(kit_a21oi_1):
+    assert kit_a21oi_1["router"]["met1_area_um2"] == 0

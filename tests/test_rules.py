@@ -51,7 +51,7 @@ def test_unchanged_copy_loads(tmp_path):
 # BROKEN TABLES
 
 @pytest.mark.parametrize("section, key", [
-    ("layers", "areaid_sc"), ("template", "height"), ("template", "nwell"), ("tracks", "route_y"),
+    ("layers", "areaid_sc"), ("template", "height"), ("template", "nwell"), ("tracks", "li1_level_pitch"),
     ("tracks", "met1_y_pitch"), ("template", "rail_licons"),
     ("devices", "model_min_width"), ("rules", "licon.8"), ("rules", "poly.2"),
     ("router", "iterations"), ("gaps", "shared_step"),

@@ -1,7 +1,6 @@
 import pytest
 
 from conftest import CVSL
-from epsom import place
 from epsom.synth import SynthesisError, generator
 
 
@@ -55,20 +54,7 @@ def test_missing_generator_fails(tmp_path, cvsl):
         generator(tmp_path / "nokit.toml", cvsl)
 
 
-# PIN SIDES
-
-# A narrow pad holds a single point, so the input is asked on a placement of wide pads.
-@pytest.mark.parametrize("net", ["A", "Y"])
-def test_pin_side_moves_the_access_point(cvsl, rules, cvsl_pins, net):
-    left = next(p for p in place.place(cvsl, rules, cvsl_pins, sides={net: "left"})
-                if not p.narrow_pads)
-    right = next(p for p in place.place(cvsl, rules, cvsl_pins, sides={net: "right"})
-                 if not p.narrow_pads)
-    assert left.access[net].x - left.offset < right.access[net].x - right.offset
-
-
 def test_report_gives_the_search_counts_reached(synthesised, rules):
     search = synthesised.report["search"]
     assert 0 < search["arrangements"]["lower"] <= rules["search"]["arrangements"]
-    assert 0 < search["access_checked"] <= rules["search"]["access_checks"]
     assert 1 <= search["routing_attempts"] <= search["placements"] + 1

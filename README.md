@@ -17,7 +17,7 @@ Two commands do all the work on a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | builds the library: synthesis of every cell into build/gds/ and its LEF into build/lef/ |
-| `make check` | runs the unit tests, the schematic sizing benches, the width table's cases with signoff's drc and lvs on them (signoff/gates.toml), and `signoff run signoff/epsom.toml` on what `make` built |
+| `make check` | runs the unit tests, the schematic sizing benches, the width table's cases with signoff's drc, lvs, abutment and lef on them (signoff/gates.toml), and `signoff run signoff/epsom.toml` on what `make` built |
 
 `.ci/run` installs the Python packages of requirements.txt and then runs `make check`.
 
@@ -48,7 +48,7 @@ Where a named tool was replaced by the nearest one served:
 | `make views` | copies the built LEF files into lef/, where they are committed |
 | `make sizing` | the schematic sizing benches of every cell at both corners, the DICE latch's too |
 | `make width` | synthesises the kit's own circuits (read from $PDK_ROOT at run time) and the cases of tests/cases/gates into build/width/, writes doc/width.md and prints each width against its compaction and the kit's; a miss not on signoff/pending fails |
-| `make signoff-gates` | `signoff run signoff/gates.toml --only drc,lvs` on the cases, logged to build/signoff-gates.log |
+| `make signoff-gates` | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` on the cases, logged to build/signoff-gates.log |
 | `make test` | the unit tests |
 | `make signoff` | `signoff run signoff/epsom.toml` on the built library, logged to build/signoff.log |
 

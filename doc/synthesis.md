@@ -7,64 +7,66 @@ This note describes what `epsom` does today, where it follows the architecture a
 1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. It takes the kit's CDL as it stands: `m` gives that many devices, continuation lines are joined, and the layout parameters (sa, sb, sd, area, perim, topography, mult) are ignored by name. Only the named subcircuit's lines are read as devices, so the rest of a library file may hold devices that we do not draw. special_nfet_01v8 is a lower-row device from `drc_min_width` up to, not including, `model_min_width`, as in the kit's latches; Magic extracts an nfet of that width inside areaid.standardc by the same name. An unknown line, device, parameter, gate length or unmodelled width is an error that names the file and line.
 2. **Fold.** A device wider than its row's maximum is split into the fewest equal fingers that fit. Each finger is rounded to the grid, so a drawn total may differ from the schematic by half a grid step a finger. A width with no fold of at least the model minimum a finger is refused at its line.
 3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count. Given the other row's gate sequence, the walk takes edges in that sequence's order instead, so that the two rows' gates line up (the method of Uehara and van Cleemput).
-4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those whose gate sequences share the longest common subsequence with them. The few narrowest placements go on, each with an access point for every pin, moved or widened only where a pin has none. A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
-5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder), on li1 alone first and with met1 only if li1 fails, first on the platform's met1 rows and then on every routing level. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
-6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the gate poly and the routed wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
+4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those whose gate sequences share the longest common subsequence with them. The few narrowest placements go on to the router. A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
+5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
+6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the npc strip, the routed poly, contacts and wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
 If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
 
-## Columns and poly contacts
+## Columns and room for contacts
 
-A column holds at most one gate of each row. Every gate reaches a poly contact in the middle band, and every poly contact lies inside one full-width npc band. The rule table gives two arrangements of the band.
+A column holds at most one gate of each row. The router places every gate's poly contact (below), but the compactor still keeps room for one beside each column, in one of two arrangements of the band.
 
-| arrangement | contact rows | npc band | used when |
-|---|---|---|---|
-| one row | `one_row_contact_y` | `npc_one_row` | any upper finger is too wide for a second row |
-| two rows | `two_row_contact_y` | `npc_two_rows` | every upper finger leaves licon.9 clear below the upper row |
+| arrangement | room kept at | used when |
+|---|---|---|
+| one level | `one_row_contact_y` | any upper finger is too wide for a second level |
+| two levels | `two_row_contact_y` | every upper finger leaves licon.9 clear below the upper level |
 
-In one row every column's contact shares a single row, so two gates of different nets cannot share a column: their contacts would stand side by side in the same row. Gates on the same net share a column and one contact.
+With one level the contacts kept for two columns would stand side by side, so two gates of different nets cannot share a column. Gates on the same net share a column and one contact. This keeps the pads' 0.48 um pitch where the band holds a single contact level.
 
-Two rows are narrower but leave no li1 channel across the middle of the cell, so where the upper fingers allow two rows the placer keeps the best placements of each arrangement and the router tries them in order of width.
+With two levels a column with only an upper gate keeps its room on the upper level and any other column on the lower one, so columns of the two rows may stand closer, down to the diffusion pitch. Two levels are narrower but leave less room for li1 across the middle, so where the upper fingers allow them the placer keeps the best placements of each arrangement and the router tries them in order of width. Split columns, with two gates of different nets in one column, are not built yet.
 
-In two rows a column with only an upper gate takes its contact in the upper row, and any other column takes it in the lower row. A column can then hold an upper and a lower gate of different nets, with the poly cut between the rows. This is the column sharing of the architecture, and it is what makes two rows narrower.
+The compactor places columns left to right at the least x that the diffusion gaps (`[gaps]`), the poly spacing of the kept contacts (poly.2 between contact pads of licon.1 plus two licon.8) and the li1 spacing between their li1 (li.3) allow. The room for a contact may sit left or right of its gate; the merge search tries both for every column and keeps the states that no other state beats.
 
-The compactor places columns left to right at the least x that the diffusion gaps (`[gaps]`), the poly spacing in each contact row (poly.2 between contact pads of licon.1 plus two licon.8) and the li1 spacing between the contacts' li1 (li.3) allow. A contact may sit left or right of its gate with a poly jog; the merge search tries both for every column and keeps the states that no other state beats.
+A net with diffusion contacts in both rows must cross the band. With one level it crosses through a gap of li.3 + li.1 + li.3 between the two pads beside one of its contact columns, as the kit's nand4_1 takes Y between pads B and A, and reaches the gap along the levels above and below the pads. The gap's centre is a routing track of its own. With two levels it crosses down one of its own contact columns, so the compactor keeps the pads on either side of that column li.3 from an li1 wire there. The merge search chooses, for each such net, the column where this costs least, and keeps the merge that gives the most such nets a crossing, the narrowest among those.
 
-A net with diffusion contacts in both rows must cross the band of poly contacts. In one contact row it crosses through a gap of li.3 + li.1 + li.3 between the two pads beside one of its contact columns, as the kit's nand4_1 takes Y between pads B and A, and reaches the gap along the levels above and below the pads. The gap's centre is a routing track of its own. In two contact rows it crosses down one of its own contact columns, so the compactor keeps the pads on either side of that column li.3 from an li1 wire there. The merge search chooses, for each such net, the column where this costs least, and keeps the merge that gives the most such nets a crossing, the narrowest among those.
-
-In one contact row a gate net may instead cross through its own poly contact. That holds in simple gates but not in latches, where the gate nets' own contacts stand in other nets' way, so where a gate net also has diffusion contacts in both rows each placement is compacted a second time with gaps for the gate nets too. At equal width the placement with those gaps is tried first.
+With one level a gate net may instead cross through its own poly contact. That holds in simple gates but not in latches, where the gate nets' own contacts stand in other nets' way, so where a gate net also has diffusion contacts in both rows each placement is compacted a second time with gaps for the gate nets too. At equal width the placement with those gaps is tried first.
 
 Nets that cross at the same column take gaps side by side, li.1 + li.3 apart, and right of any gap given before. A gap right of a pad is only given to a net whose contact column lies at least li.3 and a wire's width right of that pad. Otherwise the net's wire would run from its contact round the pad to the gap and ring the pad in, and the pad's own net could not leave it.
 
-A gate on the net of the last poly contact in its contact row joins that contact's poly with a bar along the row and needs no contact of its own. Folded fingers of one device, and any run of gates on one net, so take a single poly contact, as the kit's nand2_4 joins its four A fingers. A bar never crosses another net's poly, since the compactor keeps a joined gate right of everything placed before it in that row.
+A gate on the net of the last kept contact on its level keeps no room of its own, since the router may join it to that contact with poly. Folded fingers of one device, and any run of gates on one net, so need a single contact, as the kit's nand2_4 joins its four A fingers.
 
-The contacted gap takes licon.11a, the licon-to-gate spacing inside areaid.standardc, which sets the contacted gate pitch at the kit's 0.42 um. The uncontacted shared gap takes the larger of poly.2 and poly.7, since Magic writes poly.7 as an overhang of diffusion beyond each gate. We have not drawn the narrower gap to learn whether Magic allows it between two gates in series. In the cells drawn so far the contact rows set the pitch, not this gap.
+The contacted gap takes licon.11a, the licon-to-gate spacing inside areaid.standardc, which sets the contacted gate pitch at the kit's 0.42 um. The uncontacted shared gap takes the larger of poly.2 and poly.7, since Magic writes poly.7 as an overhang of diffusion beyond each gate. We have not drawn the narrower gap to learn whether Magic allows it between two gates in series. In the cells drawn so far the room kept for contacts sets the pitch, not this gap.
 
-## Diffusion contacts and poly contacts
+## Diffusion contacts
 
 A contacted region gets a column of licons under an li1 strip with li.5 at both ends. Rail nets keep only the `rail_licons` licons nearest their rail and run the strip into it, which leaves room for li1 between the rail contact and the poly contacts. Other nets align toward the middle of the cell.
 
-A region whose strip holds a single licon either way may instead take li.5 on both sides in x, as the kit's contacts do. Its li1 then ends level with the licon, which sits as near its rail as li.3 from the rail li1 allows, and the levels at 0.74 and 0.80 pass above a lower contact and 1.58 and 1.87 below an upper one. Two such strips closer than a strip and li.3 would leave a notch or a short, so one of them stays narrow. Rail contacts are widened first, since a narrow one blocks every net where a narrow signal strip blocks only the others. A pin's strips stay narrow, because a short strip beside the rail holds no access point. A strip stops li.3 short of the li1 of any poly contact close enough in x to come within li.3 of it, and drops any licon that would bring it within li.3 of the rail li1. Upper-row licons also keep licon.4 from the npc band, which the two-row band can make the deciding rule.
+A region whose strip holds a single licon either way may instead take li.5 on both sides in x, as the kit's contacts do. Its li1 then ends level with the licon, which sits as near its rail as li.3 from the rail li1 allows, and li1 levels pass closer above a lower contact and below an upper one. Two such strips closer than a strip and li.3 would leave a notch or a short, so one of them stays narrow. Rail contacts are widened first, since a narrow one blocks every net where a narrow signal strip blocks only the others. A pin's strips stay narrow, because a short strip beside the rail holds no access point. A strip stops li.3 short of the li1 of a contact at the room kept beside it, and drops any licon that would bring it within li.3 of the rail li1. Licons also keep licon.4 from the npc strip.
 
-A poly contact's li1 is wide or narrow. A wide pad takes li.5 on both sides in x and on the side away from its own row's diffusion, as the kit's nand2_1 does for its pin A; a licon at y = 1.16 then has li1 from 1.075 to 1.325. A narrow pad is as wide as its licon and takes li.5 above and below, as the kit's nand4_1 pads do, from 0.995 to 1.325. Both hold an mcon on the met1 row at 1.19. Narrow pads can stand 0.34 um apart, which lets two pads stand at the poly pads' own 0.48 um pitch, but they cut the 0.80 level below them; `route_y` holds 0.74 for that, which passes under a narrow pad and clear of a rail contact that is not right beside it. Each placement is compacted twice, once with pads spaced as narrow ones and once as wide ones. In the first, every pad that has room is widened afterwards. At equal width the placement of wide pads is tried first.
+## Poly and contacts in the router
+
+The router's graph holds poly in the middle band. Each gate's poly runs from its diffusion to the first poly node of its column, or across the band where both gates of a column are on one net, and those nodes are the gate's terminal. Poly nodes stand on every li1 level of the gate columns and of the places kept for contacts, each keeping poly.4 from all diffusion. Poly runs along each gate column and jogs between neighbouring columns on any level. A jog shorter than a pad, poly.2 and a gate is drawn as tall as the pad, since a pad at its end would otherwise leave a notch beside the gate's poly. Poly costs more than li1 per length, so the router uses it for short jogs and joins runs of gates on one net with it.
+
+A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. Its li1 is as wide as its licon and takes li.5 above and below, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
+
+Every cell draws the full-width npc strip of `npc`, which merges with an abutted kit cell's. A contact's npc that comes within npc.2 of the strip is filled up to it, and npc that stands out of the strip within half of npc.2 of a cell side is run out to the side, so that it merges with an abutted cell's rather than facing it. Gaps and notches in npc under npc.2 are closed when it is drawn.
 
 ## Pins and access points
 
-A signal pin is its net's own li1: the poly contact pads of an input, the contact strips of an output, and whatever li1 the router adds. The LEF pin is all of it.
+A signal pin is its net's own li1: the contacts' li1 of an input, the contact strips of an output, and whatever li1 the router adds. The LEF pin is all of it.
 
-The block router reaches a pin through an mcon. The placer looks for such an access point on the pin's pads and strips before routing, with the candidates of OpenROAD's pin access in the sky130hd platform: x on an li1 track, an li1 half-track or the shape's centre, and y on a met1 row or the shape's centre. A point serves where the mcon lies inside the pin's li1 and its met1 landing (the platform's L1M1_PR, wide in x) keeps met1.2 from the rails and from the cell's sides. One point is chosen for each pin so that no two landings come closer than met1.2, preferring li1 tracks on met1 rows and the side that the generator file asks for.
-
-A placement whose pins are all served is left as it is. Otherwise it is tried moved right a grid step at a time within its slack, and then one or two sites wider. A pin that no move serves is an error that names it.
+The block router reaches a pin through an mcon. Each pin's candidate access points are a terminal of its net, and the router must reach one of them. The candidates follow OpenROAD's pin access in the sky130hd platform: x on an li1 track, an li1 half-track or the centre of a vertical li1 piece (any routing track), and y on a met1 row. A point carries the mcon and the platform's L1M1_PR met1 landing (wide in x), which keeps met1.2 from the rails and half of met1.2 from the cell sides and conflicts with other nets' met1 and mcon and with other pins' landings. The landing is never drawn. Points on an li1 track cost least, then half-tracks, then other tracks, and a side asked in the generator file adds the distance from that side. Only the point reached joins the net, so the others stay free. A pin with no candidate is a routing error that names it.
 
 ## Routing grid
 
-Vertical tracks are the contact columns, the poly contacts, the crossing gaps, the gate columns and the platform's li1 tracks. Routing heights are the rule table's `route_y` and the contact rows. `route_y` holds heights that pass li.3 clear of the poly contacts' li1 and over a rail contact, so that li1 can run across both rows of diffusion and over the gates, as in the kit's cells. At every track and height there is an li1 node, and li1 runs between neighbouring tracks and heights.
+Vertical tracks are the contact columns, the gate columns, the places kept for contacts, the crossing gaps and the platform's li1 tracks and half-tracks. li1 levels stand every `li1_level_pitch` between the rails, clear of their li1, which gives the kit latches' 8 to 13 levels. Where contacts stand off those levels, li1 also runs just clear below and above them (at 0.745 and 1.585 for a contact at 1.16), taken together where they stand within an li1 width of each other. At every track and level there is an li1 node, and li1 runs between neighbouring tracks and levels, over diffusion and gates in both rows.
 
-met1 is offered in two grids, tried in this order. In the first, met1 nodes, vias and met1 wires keep to the platform's met1 rows from 0.51 to 2.21, a met1 pitch apart and on the rows of the pins' access points, and these rows are routing heights for li1 too. A via on such a row clears the wire on the next row, which the levels at 0.74 and 0.80 did not. In the second, met1 nodes and vias stand at every routing height, where a terminal hemmed in by its neighbours may still reach met1, and rows closer than the met1 pitch exclude each other through their conflicts. Neither grid routes every case that the other does. The report names the grid that routed.
+met1 is offered in two grids, tried in this order. In the first, met1 nodes, vias and met1 wires keep to the platform's met1 rows that clear the rails, a met1 pitch apart and on the rows of the pins' access points. In the second, met1 nodes and vias stand at every li1 level, where a terminal hemmed in by its neighbours may still reach met1, and rows closer than the met1 pitch exclude each other through their conflicts. Neither grid routes every case that the other does. The report names the grid that routed. met1 and mcon keep half of met1.2 and of ct.2 from the cell sides, so every cell abuts every other and the kit's cells.
 
-Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, poly contacts) block every other net, and each pin's access landing blocks met1 and mcon for every net, so in-cell met1 never takes the block router's way in.
+Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, gate poly) block every other net.
 
-Every net is routed on li1 alone first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells that li1 cannot route. In each iteration a net's own wiring is measured against li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on li1, mcon and met1 and refuses the routing on any error.
+Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells that poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
 
 ## Separation constraint
 
