@@ -1,7 +1,6 @@
 from dataclasses import dataclass
 
 from epsom.geometry import Box
-from epsom.rules import nm
 
 
 @dataclass(frozen=True)

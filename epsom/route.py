@@ -52,6 +52,7 @@ class Grid:
     """The routing graph of one placement: poly in the middle band, li1 and met1, joined
     by poly contacts and mcons, and the pins' access points."""
 
+    # Side of the square bins (nm) in which conflicts and blockages are sought.
     BIN = 500
 
     def __init__(self, placement, rules, met1=True):
@@ -419,9 +420,6 @@ class Grid:
                         if box.distance(other_box) < space:
                             found.add(other)
             resource.conflicts = sorted(found)
-
-    def _close(self, first, second):
-        return any(self.spacing.conflict(a, b) for a in first for b in second)
 
     def _block(self):
         spacing = self.spacing.values

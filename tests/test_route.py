@@ -8,7 +8,7 @@ from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
 from epsom import place, route, synth
 from epsom.geometry import Box, Spacing
 from epsom.netlist import read
-from epsom.rules import Rules, nm
+from epsom.rules import Rules
 
 
 def with_router(rules, **values):
