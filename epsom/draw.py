@@ -1,8 +1,9 @@
 import klayout.db as db
 
 from epsom import pcells
-from epsom.geometry import contact_strip, gate_positions, rails, row_extent, strips_with_regions
-from epsom.route import contact_shapes, npc_drawn
+from epsom.geometry import (contact_shapes, contact_strip, gate_positions, rails, row_extent,
+                            strips_with_regions)
+from epsom.route import npc_drawn
 from epsom.rules import nm
 
 SUPPLY_PINS = {"VGND": 0, "VPWR": 1}

@@ -72,12 +72,19 @@ def row_extent(row, width, rules):
     return top - width, top
 
 
+def contact_shapes(x, y, rules):
+    """A poly contact's licon, poly pad, li1 and npc, as PolyContact draws them."""
+    r = rules.rule_nm
+    half = r("licon.1") // 2
+    return (Box.around("licon", x, y, half, half),
+            Box.around("poly", x, y, half + r("licon.8"), half + r("licon.8a")),
+            Box.around("li1", x, y, half, half + r("li.5")),
+            Box.around("npc", x, y, half + r("licon.15"), half + r("licon.15")))
+
+
 def kept_pads(placement, rules):
     """The li1 of a contact at each place that the compactor kept for one."""
-    half = rules.rule_nm("licon.1") // 2
-    extension = rules.rule_nm("li.5")
-    return [Box.around("li1", column.pad_x, placement.contact_y[column.pad_row], half,
-                       half + extension)
+    return [contact_shapes(column.pad_x, placement.contact_y[column.pad_row], rules)[2]
             for column in placement.columns if not column.pad_joined]
 
 

@@ -32,7 +32,6 @@ class Column:
     x: int = 0
     pad_x: int = 0
     pad_row: str = "lower"
-    pad_left: int = 0
     pad_right: int = 0
     pad_joined: bool = False
     crossings: list = field(default_factory=list)
@@ -443,10 +442,8 @@ class Compactor:
             start = max([self.gap_after(pad)] + [c + pitch for c in [reserved] + column.crossings])
             column.crossings += [start + k * pitch for k in range(len(ends))]
         if joined:
-            column.pad_left = previous_right - g.half_gate
             column.pad_right = x + g.half_gate
         else:
-            column.pad_left = min(x - g.half_gate, pad - g.pad_half)
             column.pad_right = max(x + g.half_gate, pad + g.pad_half)
         last = dict(last)
         for gate_row, gate in column.gates():

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from epsom.access import Point, grid_values, landing
-from epsom.geometry import (Box, Spacing, contact_strip, diffusion_boxes, fixed_shapes,
-                            gate_areas, route_levels, row_extent)
+from epsom.geometry import (Box, Spacing, contact_shapes, contact_strip, diffusion_boxes,
+                            fixed_shapes, gate_areas, route_levels, row_extent)
 from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
@@ -81,7 +81,7 @@ class Grid:
                         for x in self.poly_xs}
         # li1 also runs just clear below and above the contacts off the levels, taken
         # together where they stand within an li1 width of each other.
-        clear = (rules.rule_nm("licon.1") // 2 + rules.rule_nm("li.5") + rules.rule_nm("li.3")
+        clear = (contact_shapes(0, 0, rules)[2].top + rules.rule_nm("li.3")
                  + rules.rule_nm("li.1") // 2)
         extra = set()
         for low, high in _clusters(sorted({y for ys in self.heights.values() for y in ys}),
@@ -214,12 +214,8 @@ class Grid:
         neighbouring columns, each keeping poly.4 from all diffusion."""
         rules = self.rules
         half = rules.rule_nm("poly.1a") // 2
-        edge = nm(rules["template"]["poly_to_edge"])
         cost = rules["router"]["poly_cost"]
-        width = self.placement.width
         for x in self.poly_xs:
-            if x - half < edge or x + half > width - edge:
-                continue
             for y in sorted(set(self.ys) | set(self.heights[x])):
                 box = Box.around("poly", x, y, half, half)
                 if self._clear_of_diffusion(box, "poly.4"):
@@ -357,8 +353,9 @@ class Grid:
 
     def _access(self):
         """Each pin's access points: an mcon and the block router's met1 landing on an
-        li1 node at an li1 track or half-track and a met1 row, clear of the rails and
-        half of met1.2 from the cell sides. The landing is never drawn."""
+        li1 node on any routing track, as the centre of a vertical li1 piece, and a met1
+        row, clear of the rails and half of met1.2 from the cell sides. Points on li1
+        tracks cost least, then half-tracks. The landing is never drawn."""
         rules = self.rules
         t = rules["tracks"]
         half_track = nm(t["li1_x_pitch"]) // 2
@@ -392,51 +389,47 @@ class Grid:
                     self._link(("li1", x, y), name)
                     self.access.setdefault(pin, set()).add(name)
 
+    def _index(self, items):
+        """(owner, box) pairs by layer and square bin, each box in every bin within its
+        layer's spacing."""
+        spacing = self.spacing.values
+        index = {}
+        for owner, box in items:
+            if box.layer in spacing:
+                for key in self._bins(box, spacing[box.layer]):
+                    index.setdefault(key, []).append((owner, box))
+        return index
+
     def _bins(self, box, margin):
         size = self.BIN
         for i in range((box.left - margin) // size, (box.right + margin) // size + 1):
             for j in range((box.bottom - margin) // size, (box.top + margin) // size + 1):
                 yield box.layer, i, j
 
+    def _near(self, index, shapes):
+        """The owners in an index of every box closer to one of shapes than its layer's
+        spacing."""
+        spacing = self.spacing.values
+        found = set()
+        for box in shapes:
+            if box.layer not in spacing:
+                continue
+            for key in self._bins(box, 0):
+                for owner, other in index.get(key, ()):
+                    if owner not in found and box.distance(other) < spacing[box.layer]:
+                        found.add(owner)
+        return found
+
     def _conflicts(self):
         """Pairs of resources whose shapes on one layer come closer than its spacing."""
-        spacing = self.spacing.values
-        bins = {}
+        index = self._index((r.name, box) for r in self.resources.values() for box in r.shapes)
         for resource in self.resources.values():
-            for box in resource.shapes:
-                if box.layer in spacing:
-                    for key in self._bins(box, spacing[box.layer]):
-                        bins.setdefault(key, []).append((resource.name, box))
-        for resource in self.resources.values():
-            found = set()
-            for box in resource.shapes:
-                if box.layer not in spacing:
-                    continue
-                space = spacing[box.layer]
-                for key in self._bins(box, 0):
-                    for other, other_box in bins.get(key, ()):
-                        if other in found or other == resource.name:
-                            continue
-                        if box.distance(other_box) < space:
-                            found.add(other)
-            resource.conflicts = sorted(found)
+            resource.conflicts = sorted(self._near(index, resource.shapes) - {resource.name})
 
     def _block(self):
-        spacing = self.spacing.values
-        bins = {}
-        for net, boxes in self.fixed.items():
-            for box in boxes:
-                if box.layer in spacing:
-                    for key in self._bins(box, spacing[box.layer]):
-                        bins.setdefault(key, []).append((net, box))
+        index = self._index((net, box) for net, boxes in self.fixed.items() for box in boxes)
         for resource in self.resources.values():
-            for box in resource.shapes:
-                if box.layer not in spacing:
-                    continue
-                for key in self._bins(box, 0):
-                    for net, other in bins.get(key, ()):
-                        if net not in resource.blocked and box.distance(other) < spacing[box.layer]:
-                            resource.blocked.add(net)
+            resource.blocked |= self._near(index, resource.shapes)
 
     def usable(self, name, net):
         return self.resources[name].blocked <= {net}
@@ -479,16 +472,6 @@ class Grid:
         for net in POWER_NETS:
             groups.pop(net, None)
         return {net: found for net, found in groups.items() if len(found) > 1}
-
-
-def contact_shapes(x, y, rules):
-    """A poly contact's licon, poly pad, li1 and npc, as PolyContact draws them."""
-    r = rules.rule_nm
-    half = r("licon.1") // 2
-    return (Box.around("licon", x, y, half, half),
-            Box.around("poly", x, y, half + r("licon.8"), half + r("licon.8a")),
-            Box.around("li1", x, y, half, half + r("li.5")),
-            Box.around("npc", x, y, half + r("licon.15"), half + r("licon.15")))
 
 
 def _clusters(values, reach):

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
 from epsom import place, route, synth
-from epsom.geometry import Box, Spacing
+from epsom.geometry import Box, Spacing, contact_shapes
 from epsom.netlist import read
 from epsom.rules import Rules
 
@@ -300,8 +300,8 @@ def test_own_wiring_with_a_notch_or_neck_is_a_defect(rules, second, defective):
 
 @pytest.mark.parametrize("step, conflict", [(540, False), (535, True)])
 def test_two_contacts_stacked_in_one_column_at_the_least_legal_distance(rules, step, conflict):
-    lower = route.contact_shapes(1000, 1020, rules)
-    upper = route.contact_shapes(1000, 1020 + step, rules)
+    lower = contact_shapes(1000, 1020, rules)
+    upper = contact_shapes(1000, 1020 + step, rules)
     spacing = Spacing(rules)
     found = any(spacing.conflict(a, b) for a in lower for b in upper)
     assert found is conflict
@@ -315,7 +315,7 @@ def test_no_contact_is_offered_within_licon_14_of_diffusion(routed, rules):
     assert offered
     refused = 0
     for x, y in grid.poly_nodes:
-        licon = route.contact_shapes(x, y, rules)[0]
+        licon = contact_shapes(x, y, rules)[0]
         close = any(licon.distance(d) < space for d in grid.diffusion)
         if close:
             assert (x, y) not in offered
@@ -329,7 +329,7 @@ def test_every_offered_contact_keeps_its_rules(routed, rules):
     for name in grid.resources:
         if name[0] != "contact":
             continue
-        licon, pad, _, npc = route.contact_shapes(name[1], name[2], rules)
+        licon, pad, _, npc = contact_shapes(name[1], name[2], rules)
         assert all(pad.distance(d) >= r("poly.4") for d in grid.diffusion)
         assert all(npc.distance(g) >= r("npc.4") for g in grid.gates)
         assert all(npc.distance(c) >= r("licon.4") for c in grid.licons)
@@ -373,7 +373,7 @@ def test_own_contacts_closer_than_licon_2_are_a_defect(rules):
     grid = Wiring(rules, (0, 0, 170, 1000))
     names = [("contact", 3000, y) for y in (1160, 1460, 2460)]
     for name in names:
-        grid.resources[name] = route.Resource(name, list(route.contact_shapes(3000, name[2], rules)), 1.0)
+        grid.resources[name] = route.Resource(name, list(contact_shapes(3000, name[2], rules)), 1.0)
     found = route._defects(grid, "A", names)
     assert found == set(names[:2])
 
