@@ -354,8 +354,13 @@ def drawn_npc(rules, width, contacts):
     return db.Region(top.begin_shapes_rec(layout.find_layer(*rules.layer("npc")))).merged()
 
 
-@pytest.mark.parametrize("x, y", [(185, 1700), (600, 1700), (185, 1190), (600, 2050),
-                                  (2300 - 185 - 130, 1190), (2300 - 185 - 140, 1190)])
+# The npc of a contact at 1.19 stands 0.03 um out of the strip, one at 1.80 stands
+# npc.2 clear above it, one at 1.795 just under npc.2. Near the sides the cases
+# put the npc's edge at npc.2 and a grid step under it from either side.
+@pytest.mark.parametrize("x, y", [
+    (185, 1700), (600, 1700), (600, 2050),
+    (185 + 265, 1190), (185 + 270, 1190), (2300 - 185 - 265, 1190), (2300 - 185 - 270, 1190),
+    (1150, 1345 + 270 + 185), (1150, 1345 + 265 + 185)])
 def test_contact_npc_merges_with_the_strip_or_keeps_npc_2(rules, x, y):
     npc = drawn_npc(rules, 2300, [("A", x, y)])
     space = rules.rule_nm("npc.2")
@@ -415,3 +420,29 @@ def test_kit_a21oi_1_circuit_routes_at_the_kits_four_sites(kit_a21oi_1):
 @pytest.mark.xfail(reason="Y crosses between the rows on met1, not in li1", strict=False)
 def test_kit_a21oi_1_takes_y_across_the_rows_in_li1(kit_a21oi_1):
     assert kit_a21oi_1["router"]["met1_area_um2"] == 0
+
+
+@pytest.mark.parametrize("side_gap, reaches_side", [(270, False), (265, True)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_npc_out_of_the_strip_runs_to_a_side_under_npc_2(rules, side_gap, reaches_side, side):
+    npc = contact_shapes(1150, 1190, rules)[3]
+    half = (npc.right - npc.left) // 2
+    x = side_gap + half if side == "left" else 2300 - side_gap - half
+    drawn = route.npc_drawn(contact_shapes(x, 1190, rules)[3], (975, 1345), 2300, rules)
+    edge = drawn.left if side == "left" else 2300 - drawn.right
+    assert (edge == 0) is reaches_side
+
+
+@pytest.mark.parametrize("gap, filled", [(270, False), (265, True)])
+def test_npc_under_npc_2_above_the_strip_is_filled_to_it(rules, gap, filled):
+    npc = contact_shapes(1150, 0, rules)[3]
+    y = 1345 + gap + npc.top
+    drawn = route.npc_drawn(contact_shapes(1150, y, rules)[3], (975, 1345), 2300, rules)
+    assert (drawn.bottom == 1345) is filled
+
+
+def test_npc_island_near_a_side_cannot_be_drawn(rules):
+    npc = contact_shapes(0, 0, rules)[3]
+    y = 1345 + 270 + npc.top
+    assert route.npc_drawn(contact_shapes(npc.top + 100, y, rules)[3], (975, 1345), 2300,
+                           rules) is None
