@@ -72,17 +72,18 @@ def _length(text, where):
 def _row(model, width, where, name, rules):
     """The row of a device, and a width its model covers."""
     devices = rules["devices"]
-    if model == devices["narrow_lower"]:
+    narrow = {devices["narrow_lower"]: "lower", devices["narrow_upper"]: "upper"}
+    if model in narrow:
         least, below = nm(devices["drc_min_width"]), nm(devices["model_min_width"])
         if not least <= width < below:
             raise NetlistError(f"{where}: {name} is a {model} of {width / 1000:g} um; it is drawn "
                                f"from {least / 1000:g} um up to, not including, {below / 1000:g} um")
-        return "lower"
+        return narrow[model]
     rows = {devices["lower"]: "lower", devices["upper"]: "upper"}
     if model not in rows:
         raise NetlistError(f"{where}: {name} is a {model}, which the synthesiser does not draw "
-                           f"(only {devices['lower']}, {devices['narrow_lower']} and "
-                           f"{devices['upper']})")
+                           f"(only {devices['lower']}, {devices['narrow_lower']}, "
+                           f"{devices['upper']} and {devices['narrow_upper']})")
     return rows[model]
 
 
@@ -180,12 +181,17 @@ def parse(text, cell, rules, path="<netlist>"):
     return subcircuit
 
 
+def fingers(subcircuit, rules):
+    """Every device of a subcircuit folded to fit its row."""
+    return [finger for device in subcircuit.devices for finger in fold(device, rules)]
+
+
 def fold(device, rules):
     """Split a device into the fewest equal fingers that fit its row, each on the grid."""
     devices = rules["devices"]
     limit = nm(devices[f"{device.row}_max_width"])
     least = nm(devices["model_min_width"])
-    if device.model == devices["narrow_lower"]:
+    if device.model in (devices["narrow_lower"], devices["narrow_upper"]):
         least = nm(devices["drc_min_width"])
     grid = rules.grid_nm
     if device.width < least:

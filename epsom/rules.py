@@ -16,7 +16,7 @@ REQUIRED = {
                  "two_row_contact_y"],
     "tracks": ["li1_x_offset", "li1_x_pitch", "li1_y_offset", "li1_y_pitch",
                "met1_x_offset", "met1_x_pitch", "met1_y_offset", "met1_y_pitch", "li1_level_pitch"],
-    "devices": ["lower", "narrow_lower", "upper", "gate_length", "model_min_width", "drc_min_width",
+    "devices": ["lower", "narrow_lower", "upper", "narrow_upper", "gate_length", "model_min_width", "drc_min_width",
                 "lower_max_width", "upper_max_width", "unfoldable_lower"],
     "rules": ["difftap.1", "difftap.3", "diff/tap.8", "diff/tap.9", "poly.1a", "poly.2",
               "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.4", "licon.5a", "licon.5c",
@@ -30,7 +30,7 @@ REQUIRED = {
              "edge"],
 }
 
-TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "narrow_lower"),
+TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "narrow_lower"), ("devices", "narrow_upper"),
              ("devices", "upper")}
 INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("template", "rail_licons")}
 INTEGER_KEYS |= {("search", key) for key in REQUIRED["search"]}

@@ -190,17 +190,23 @@ def extract(gds, cell, rules):
     lower_diffusion, upper_diffusion = lower - poly, upper - poly
     upper_gate = upper & poly & polygons("hvtp")
 
-    # A lower gate narrower than the kit's nfet_01v8 models inside areaid.standardc is
-    # the kit's special_nfet_01v8, as Magic extracts it.
+    # A gate narrower than the kit's models inside areaid.standardc is the kit's
+    # special_nfet_01v8 or special_pfet_01v8_hvt, as Magic extracts it.
     devices = rules["devices"]
     least = devices["model_min_width"] / layout.dbu
     standard = polygons("areaid_sc")
-    wide_gate, narrow_gate = db.Region(), db.Region()
-    for gate in (lower & poly).each_merged():
-        alone = db.Region(gate)
-        narrow = (_gate_width(gate, lower_diffusion) < least - 1e-6
-                  and not alone.inside(standard).is_empty())
-        (narrow_gate if narrow else wide_gate).insert(gate)
+    gates = {}
+    for row, region, diffusion in (("lower", lower & poly, lower_diffusion),
+                                   ("upper", upper_gate, upper_diffusion)):
+        wide, narrow = db.Region(), db.Region()
+        for gate in region.each_merged():
+            alone = db.Region(gate)
+            below = (_gate_width(gate, diffusion) < least - 1e-6
+                     and not alone.inside(standard).is_empty())
+            (narrow if below else wide).insert(gate)
+        gates[row] = (wide, narrow)
+    wide_gate, narrow_gate = gates["lower"]
+    upper_gate, narrow_upper_gate = gates["upper"]
 
     # CONNECTIVITY
     extractor = db.LayoutToNetlist(cell, layout.dbu)
@@ -209,6 +215,7 @@ def extract(gds, cell, rules):
         "mcon": polygons("mcon"), "met1": polygons("met1"), "nwell": nwell, "pwell": pwell,
         "lower_diffusion": lower_diffusion, "upper_diffusion": upper_diffusion,
         "wide_gate": wide_gate, "narrow_gate": narrow_gate, "upper_gate": upper_gate,
+        "narrow_upper_gate": narrow_upper_gate,
     }
     for name, region in layers.items():
         extractor.register(region, name)
@@ -223,7 +230,8 @@ def extract(gds, cell, rules):
     for model, gate, diffusion, well in (
             (devices["lower"], wide_gate, lower_diffusion, pwell),
             (devices["narrow_lower"], narrow_gate, lower_diffusion, pwell),
-            (devices["upper"], upper_gate, upper_diffusion, nwell)):
+            (devices["upper"], upper_gate, upper_diffusion, nwell),
+            (devices["narrow_upper"], narrow_upper_gate, upper_diffusion, nwell)):
         extractor.extract_devices(db.DeviceExtractorMOS4Transistor(model),
                                   {"SD": diffusion, "G": gate, "P": poly, "W": well})
 

@@ -202,3 +202,15 @@ def test_other_subcircuits_of_a_library_file_are_not_read(rules):
     assert len(parse(other + KIT_STYLE, "kitnand", rules).devices) == 7
     with pytest.raises(NetlistError, match=r":2: .*l=0.18"):
         parse(other + KIT_STYLE, "other", rules)
+
+
+@pytest.mark.parametrize("width, error", [(0.36, None), (0.355, "under"), (0.42, "at")],
+                         ids=["0.36", "0.355", "the model minimum"])
+def test_special_pfet_is_an_upper_row_device_under_the_model_minimum(rules, width, error):
+    line = f"MMP1 Y A VPWR VPB special_pfet_01v8_hvt w={width} l=0.15"
+    if error:
+        with pytest.raises(NetlistError, match=r"^inv\.cdl:3: .*special_pfet_01v8_hvt"):
+            parse(inverter(line), "inv", rules, "inv.cdl")
+        return
+    device = next(d for d in parse(inverter(line), "inv", rules).devices if d.name == "MMP1")
+    assert (device.row, device.model, device.width) == ("upper", "special_pfet_01v8_hvt", 360)

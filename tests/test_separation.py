@@ -217,3 +217,12 @@ def test_synthesiser_and_check_agree_on_the_separation(tmp_path, rules):
     measured = run(gds, "pair", netlist, [("Y1", "Y2")], "pair_min_um", rules)["pair_min_um"]
     assert achieved >= 1.0
     assert abs(achieved - measured) <= rules["grid"]
+
+
+def test_narrow_pfets_map_as_special_pfets(tmp_path, rules):
+    netlist = tmp_path / "pair.cdl"
+    netlist.write_text(TWO_INVERTERS.replace("pfet_01v8_hvt w=0.42", "special_pfet_01v8_hvt w=0.36"))
+    (tmp_path / "pair.toml").write_text('cell = "pair"\npins = ["A", "B", "Y1", "Y2"]\n')
+    report, gds = synthesise(netlist, "pair", tmp_path / "out", rules=rules)
+    measured = run(gds, "pair", netlist, [("Y1", "Y2")], "pair_min_um", rules)["pair_min_um"]
+    assert measured > 0
