@@ -86,12 +86,12 @@ The design review of the first plan, held before any design work, found ten faul
      - The DICE latch's D feeds only the transmission gates into X1 and X3, so the fewest trails pass X1, gate, D, gate, X3 in both rows and put X1 0.57 um from X3, and a placer that only orders and flips those trails meets no 1.5 um limit.
      - high
      - A separation pair is a forced break of the trails: arrangements cut between the near regions of each pair are tried first, and the placer measures every placement's pairs within and across rows and drops those under the limit.
-     - tests/test_place.py (a limit just met, just unmet, and met by no placement); tests/test_separation.py (the check against the synthesiser's figure). Synthesis of epsom_hd__dicep_1 with its pairs does not route yet (pending rows library:cell:epsom_hd__dicep_1 and epsom:spec:dice_separation).
+     - tests/test_place.py (a limit just met, just unmet, and met by no placement; split columns that keep the pair apart; the DICE latch's trails cut between its pairs); tests/test_separation.py (the check against the synthesiser's figure). Synthesis of epsom_hd__dicep_1 with its pairs does not route yet (pending rows library:cell:epsom_hd__dicep_1 and epsom:spec:dice_separation).
    * - 16
      - A split column in the 0.60 um band between 1.00 um and 0.65 um fingers holds one contact level, so it can never be routed, yet a compactor that charges it nothing would return it in every placement.
      - high
-     - No column holds gates of two nets yet, so no split column is charged nothing. When split columns come, one is split only where its band holds both connections.
-     - Not built yet: split columns are still to come.
+     - A column is split only where its band, taken between the widest fingers at and beside it, holds two jogs. Where it holds two stacked contacts the split costs nothing, where it holds a contact and a passing jog one half may join the last contact, and otherwise the second contact is charged the pads' pitch. The heights come from the rule table and the router's own contact and jog shapes.
+     - tests/test_place.py (a split column in the 0.60 um band is never made; bands just holding and just missing two stacked contacts, free and charged; crossed inverters sharing split columns, and one order keeping one-net columns; ranking at equal width in both orders); the `make width` run of doc/width.md.
    * - 17
      - npc drawn only around each contact ends 0.06 um from the cell side for a pad at x = 0.16, and an abutted kit cell's full-width npc is then closer than npc.2.
      - high

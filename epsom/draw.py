@@ -103,9 +103,9 @@ def _contacts(top, layout, rules, routing, placement):
     npc joins the strip or stands npc.2 clear of it.
     """
     npc = db.Region(db.Box(0, placement.npc[0], placement.width, placement.npc[1]))
-    for _, x, y in routing.contacts:
-        _place(top, layout, "PolyContact", {}, x, y)
-        box = npc_drawn(contact_shapes(x, y, rules)[3], placement.npc, placement.width, rules)
+    for _, x, y, wide in routing.contacts:
+        _place(top, layout, "PolyContact", {"wide": wide}, x, y)
+        box = npc_drawn(contact_shapes(x, y, rules, wide)[3], placement.npc, placement.width, rules)
         npc.insert(db.Box(box.left, box.bottom, box.right, box.top))
     half = rules.rule_nm("npc.2") // 2
     closed = npc.merged().sized(half).sized(-half)

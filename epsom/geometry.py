@@ -72,20 +72,24 @@ def row_extent(row, width, rules):
     return top - width, top
 
 
-def contact_shapes(x, y, rules):
+def contact_shapes(x, y, rules, wide=False):
     """A poly contact's licon, poly pad, li1 and npc, as PolyContact draws them."""
     r = rules.rule_nm
     half = r("licon.1") // 2
+    pad = (half + r("licon.8"), half + r("licon.8a"))
+    li1 = (half, half + r("li.5"))
+    if wide:
+        pad, li1 = pad[::-1], li1[::-1]
     return (Box.around("licon", x, y, half, half),
-            Box.around("poly", x, y, half + r("licon.8"), half + r("licon.8a")),
-            Box.around("li1", x, y, half, half + r("li.5")),
+            Box.around("poly", x, y, *pad),
+            Box.around("li1", x, y, *li1),
             Box.around("npc", x, y, half + r("licon.15"), half + r("licon.15")))
 
 
 def kept_pads(placement, rules):
     """The li1 of a contact at each place that the compactor kept for one."""
-    return [contact_shapes(column.pad_x, placement.contact_y[column.pad_row], rules)[2]
-            for column in placement.columns if not column.pad_joined]
+    return [contact_shapes(x, placement.contact_y[row], rules)[2]
+            for column in placement.columns for x, row in column.pads]
 
 
 def _pads_near(region, placement, rules):

@@ -57,24 +57,27 @@ class DiffContact(db.PCellDeclarationHelper):
 
 
 class PolyContact(db.PCellDeclarationHelper):
-    """A licon on a poly pad, under li1 as wide as the licon that takes li.5 above and
-    below. The origin is the licon centre."""
+    """A licon on a poly pad under li1 as wide as the licon, the pad taking licon.8a and
+    the li1 li.5 above and below. A wide contact takes them left and right instead.
+    The origin is the licon centre."""
 
     def __init__(self):
         super().__init__()
+        self.param("wide", self.TypeBoolean, "pad and li1 long in x", default=False)
 
     def display_text_impl(self):
-        return "PolyContact"
+        return "PolyContact" + (" wide" if self.wide else "")
 
     def produce_impl(self):
         r = table()
         half = r.rule_nm("licon.1") // 2
-        pad_x = half + r.rule_nm("licon.8")
-        pad_y = half + r.rule_nm("licon.8a")
+        pad_x, pad_y = half + r.rule_nm("licon.8"), half + r.rule_nm("licon.8a")
+        li1_x, li1_y = half, half + r.rule_nm("li.5")
+        if self.wide:
+            pad_x, pad_y, li1_x, li1_y = pad_y, pad_x, li1_y, li1_x
         _box(self.cell, self.layout, "licon", -half, -half, half, half)
         _box(self.cell, self.layout, "poly", -pad_x, -pad_y, pad_x, pad_y)
-        li1_y = half + r.rule_nm("li.5")
-        _box(self.cell, self.layout, "li1", -half, -li1_y, half, li1_y)
+        _box(self.cell, self.layout, "li1", -li1_x, -li1_y, li1_x, li1_y)
 
 
 class ViaStack(db.PCellDeclarationHelper):

@@ -2,27 +2,15 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from epsom import euler
+from epsom.arrange import ROWS, Gate, arrangement_key, matched, sequence
 from epsom.geometry import gate_positions, separation
-from epsom.netlist import fold
 from epsom.rules import nm
 
-ROWS = ("lower", "upper")
 RAILS = ("VGND", "VPWR")
 
 
 class PlaceError(Exception):
     pass
-
-
-@dataclass
-class Gate:
-    device: object
-    row: str
-    net: str
-    left: str
-    right: str
-    width: int
 
 
 @dataclass
@@ -34,11 +22,17 @@ class Column:
     pad_row: str = "lower"
     pad_right: int = 0
     pad_joined: bool = False
+    pads: list = field(default_factory=list)
     crossings: list = field(default_factory=list)
 
     @property
     def net(self):
         return (self.lower or self.upper).net
+
+    @property
+    def split(self):
+        """Whether the column holds gates of two nets, its poly cut in the band."""
+        return bool(self.lower and self.upper and self.lower.net != self.upper.net)
 
     def gates(self):
         return [(row, gate) for row, gate in (("lower", self.lower), ("upper", self.upper)) if gate]
@@ -73,11 +67,17 @@ class Placement:
     separations: list = field(default_factory=list)
     pins: frozenset = frozenset()
     search: dict = field(default_factory=dict)
+    wire_estimate: int = 0
+
+    def split_columns(self):
+        return [column for column in self.columns if column.split]
 
     def summary(self):
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
                 "contact_rows": self.contact_rows, "gate_crossings": self.gate_crossings,
+                "split_columns": [{"x_um": c.x / 1000, "lower": c.lower.net, "upper": c.upper.net}
+                                  for c in self.split_columns()],
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
                              "upper": c.upper.device.name if c.upper else None}
                             for c in self.columns]}
@@ -86,8 +86,8 @@ class Placement:
 class NetUse:
     """How each net is used, which decides whether a shared diffusion needs a contact."""
 
-    def __init__(self, subcircuit, fingers):
-        self.ports = set(subcircuit.ports)
+    def __init__(self, ports, fingers):
+        self.ports = set(ports)
         self.gates = {d.gate for d in fingers}
         self.terminals = {}
         for device in fingers:
@@ -96,152 +96,6 @@ class NetUse:
 
     def needs_contact(self, net):
         return net in self.ports or net in self.gates or self.terminals.get(net, 0) != 2
-
-
-def fingers_of(subcircuit, rules):
-    result = []
-    for device in subcircuit.devices:
-        result.extend(fold(device, rules))
-    return result
-
-
-# ROW ARRANGEMENTS
-
-def _strips(trails, order, flips):
-    strips = []
-    for index, flip in zip(order, flips):
-        trail = trails[index]
-        if flip:
-            trail = [(d, b, a) for d, a, b in reversed(trail)]
-        strips.append([Gate(d, d.row, d.gate, a, b, d.width) for d, a, b in trail])
-    return strips
-
-
-def sequence(strips):
-    return [gate.net for strip in strips for gate in strip]
-
-
-def shared_gates(first, second):
-    """Length of the longest common subsequence of two gate sequences: how many
-    columns the two rows could share."""
-    previous = [0] * (len(second) + 1)
-    for a in first:
-        current = [0]
-        for index, b in enumerate(second):
-            current.append(previous[index] + 1 if a == b else max(previous[index + 1], current[-1]))
-        previous = current
-    return previous[-1]
-
-
-def matched(choices, others, count):
-    """For each arrangement of one row, the count arrangements of the other row whose
-    gate sequences share the most with it, narrowest first among equals."""
-    pairs = set()
-    for index, (_, strips) in enumerate(choices):
-        mine = sequence(strips)
-        ranked = sorted(range(len(others)),
-                        key=lambda k: (-shared_gates(mine, sequence(others[k][1])), others[k][0]))
-        pairs |= {(index, k) for k in ranked[:count]}
-    return pairs
-
-
-def _arrangement_key(strips):
-    return tuple(tuple((g.device.name, g.left) for g in strip) for strip in strips)
-
-
-def arrangements(fingers, row, limit, target=None):
-    devices = [d for d in fingers if d.row == row]
-    if not devices:
-        return [[]]
-    result, seen = [], set()
-    for trails in euler.trail_covers(devices, target=target):
-        for order in itertools.permutations(range(len(trails))):
-            for flips in itertools.product((False, True), repeat=len(trails)):
-                strips = _strips(trails, order, flips)
-                key = _arrangement_key(strips)
-                if key in seen:
-                    continue
-                seen.add(key)
-                result.append(strips)
-                if len(result) >= limit:
-                    return result
-    return result
-
-
-def _cuts(trails, most):
-    """Covers with up to most extra diffusion breaks, each at an inner net of a
-    trail, fewest breaks first."""
-    points = [(t, k) for t, trail in enumerate(trails) for k in range(1, len(trail))]
-    for count in range(most + 1):
-        for chosen in itertools.combinations(points, count):
-            result = []
-            for t, trail in enumerate(trails):
-                edges = [0] + sorted(k for u, k in chosen if u == t) + [len(trail)]
-                result += [trail[a:b] for a, b in zip(edges, edges[1:])]
-            yield result
-
-
-def _region_nets(trail):
-    return [trail[0][1]] + [right for _, _, right in trail]
-
-
-def _separating(trails, pairs, near=3):
-    """The cover with each trail cut between the regions of a separation pair that
-    stand within near regions of each other."""
-    pieces = []
-    for trail in trails:
-        queue = [trail]
-        while queue:
-            piece = queue.pop(0)
-            nets = _region_nets(piece)
-            close = [(i, j) for i in range(len(nets))
-                     for j in range(i + 2, min(len(nets), i + near + 1))
-                     if frozenset((nets[i], nets[j])) in pairs]
-            if not close:
-                pieces.append(piece)
-                continue
-            i, j = close[0]
-            cut = (i + j) // 2
-            queue[:0] = [piece[:cut], piece[cut:]]
-    return pieces
-
-
-def separated(fingers, row, apart, fits, limit, budget):
-    """Arrangements of one row whose own compaction keeps the separation pairs apart.
-
-    Merging with the other row only moves columns of one row further apart, so such
-    an arrangement keeps its pairs in the same row apart in every placement. Each
-    cover is first cut between the near regions of every pair, then at one or two
-    inner nets of any kind, and at most budget arrangements are tried.
-    """
-    devices = [d for d in fingers if d.row == row]
-    pairs = {frozenset((a, b)) for a, b, _ in apart}
-    covers = euler.trail_covers(devices)
-    result, seen, tried = [], set(), 0
-    candidates = itertools.chain((_separating(trails, pairs) for trails in covers),
-                                 (cut for trails in covers for cut in _cuts(trails, 2)))
-    # Each cover gets an equal share of the count, so that one cover of many trails
-    # cannot spend it all on its own orders.
-    share = max(1, budget // (2 * len(covers)))
-    for cover in candidates:
-        if tried >= budget or len(result) >= limit:
-            break
-        mine = 0
-        orders = itertools.product(itertools.permutations(range(len(cover))),
-                                   itertools.product((False, True), repeat=len(cover)))
-        for order, flips in orders:
-            if mine >= share or tried >= budget or len(result) >= limit:
-                break
-            strips = _strips(cover, order, flips)
-            key = _arrangement_key(strips)
-            if key in seen:
-                continue
-            seen.add(key)
-            tried += 1
-            mine += 1
-            if fits(row, strips):
-                result.append(strips)
-    return result[:limit]
 
 
 # GAPS AND COMPACTION
@@ -279,10 +133,32 @@ class Geometry:
         self.npc = tuple(nm(y) for y in t["npc"])
         upper_licon_top = two[1] + r("licon.1") // 2
         self.two_row_width = nm(t["upper_diff_top"]) - upper_licon_top - r("licon.9")
+        self.band_height = nm(t["upper_diff_top"]) - nm(t["lower_diff_bottom"])
+
+        # Band heights that a split column needs for both its connections: two stacked
+        # contacts, a contact and a jog passing it, or two jogs. The router stacks wide
+        # contacts, whose pad and li1 are long in x as the kit's are, but a contact keeps
+        # licon.9 from the upper row and a jog between neighbouring columns is drawn as
+        # tall as a tall pad, so each is our own figure.
+        half = r("licon.1") // 2
+        low = half + r("licon.14")
+        high = half + max(r("licon.14"), r("licon.9"))
+        pad = half + r("licon.8")
+        jog = half + r("licon.8a")
+        stack = max(2 * pad + r("poly.2"), 2 * half + r("li.3"), r("licon.1") + r("licon.2"))
+        self.split_stacked = low + stack + high
+        self.split_jog = min(low, high) + pad + r("poly.2") + 2 * jog + r("poly.4")
+        self.split_jogs = 2 * r("poly.4") + 4 * jog + r("poly.2")
+        self.pad_pitch = max(2 * self.pad_half + self.poly_space,
+                             2 * self.li_pad_half + self.li_space)
 
     def two_rows(self, fingers):
         """Whether every upper finger leaves room for poly contacts in an upper row."""
         return all(f.width <= self.two_row_width for f in fingers if f.row == "upper")
+
+    def band(self, lower_width, upper_width):
+        """Height of the middle band between fingers of these widths."""
+        return self.band_height - lower_width - upper_width
 
     def gap(self, a, b, contacted):
         if a.right != b.left:
@@ -296,8 +172,9 @@ class Compactor:
     """Least x of each column and poly contact, placed left to right.
 
     With two contact rows, a column that has only an upper gate takes its poly
-    contact in the upper row; every other column takes it in the lower row, and a
-    column with both gates runs its poly through the upper row.
+    contact in the upper row; every other column takes it in the lower row, a column
+    with both gates on one net runs its poly through the upper row, and a split column
+    takes a contact in each row.
     """
 
     def __init__(self, strips, use, geometry, two_rows):
@@ -306,10 +183,14 @@ class Compactor:
         self.two_rows = two_rows
         self.strip_of = {}
         self.ends = set()
+        self.reach = {}
         contacted = {}
         for row in ROWS:
             nets = contacted.setdefault(row, set())
             for number, strip in enumerate(strips.get(row, [])):
+                for index, gate in enumerate(strip):
+                    beside = strip[max(0, index - 1):index + 2]
+                    self.reach[id(gate)] = max(other.width for other in beside)
                 nets |= {strip[0].left, strip[-1].right}
                 nets |= {gate.right for gate in strip[:-1] if use.needs_contact(gate.right)}
                 for gate in strip:
@@ -346,23 +227,83 @@ class Compactor:
     def can_cross(self, state, column):
         return bool(self.crossings(state, column, 0) or self.right_ends(state, column))
 
+    def can_pair(self, lower, upper):
+        """Whether two gates may share a column: on one net always, on two nets where the
+        band holds a connection for each half. Two contact rows always do."""
+        if lower.net == upper.net or self.two_rows:
+            return True
+        return self.band(lower, upper) >= self.g.split_jogs
+
+    def band(self, lower, upper):
+        """Height of the band at a column of these gates. A wider finger beside either
+        gate in its strip reaches poly.7 into the shared region, within licon.14 of a
+        contact on the column, so the widest of the three sets each side."""
+        return self.g.band(self.reach[id(lower)], self.reach[id(upper)])
+
     def start(self):
         g = self.g
-        empty = (g.poly_to_edge - g.poly_space, None, None)
+        empty = (g.poly_to_edge - g.poly_space, None, ())
         return ({"lower": None, "upper": None}, {"lower": empty, "upper": empty}, frozenset(),
                 -10**9)
 
     def contact_row(self, column):
         return "upper" if self.two_rows and column.lower is None else "lower"
 
-    def step(self, state, column, mode="right", cross=False):
-        """The state after one more column; sets the column's x and poly contact.
+    def places(self, contacts, column):
+        """The contact rows of a column, each with the nets of its gates there from the
+        bottom up, the nets that join the last contact of that row and the places for
+        new contacts, each a set of nets; and the rows that its poly runs through.
 
-        In mode "right" the poly contact sits as far left as it can, which may still
-        be right of the gate. In mode "left" the gate moves right if it must so that
-        the contact sits at or left of it, which keeps the contact row clear for the
-        next column. With cross, the crossing nets whose contacts lie beside this
-        column cross the band of poly contacts there.
+        A split column in one contact row stacks its two contacts where the band holds
+        them, lets a half join the last contact through a jog where the band holds the
+        jog beside the other connection, and otherwise takes a second place beside the
+        first, charged the pads' own pitch, which its halves reach by two jogs.
+        """
+        if not column.split:
+            row = self.contact_row(column)
+            through = [r for r in ROWS if r != row and self.two_rows and column.lower
+                       and column.upper]
+            net = column.net
+            previous = contacts[row][2]
+            # A gate of one row reaches a stacked pair only at the contact on its side.
+            if column.lower and column.upper:
+                joins = net in previous
+            else:
+                joins = bool(previous) and previous[0 if column.lower else -1] == net
+            if joins:
+                return {row: ([net], [net], [])}, through
+            return {row: ([net], [], [frozenset((net,))])}, through
+        nets = [column.lower.net, column.upper.net]
+        if self.two_rows:
+            found = {}
+            for row, net in zip(ROWS, nets):
+                joined = [net] if net in contacts[row][2] else []
+                found[row] = ([net], joined, [] if joined else [frozenset((net,))])
+            return found, []
+        band = self.band(column.lower, column.upper)
+        previous = contacts["lower"][2]
+        joined = [net for net in nets if net in previous]
+        # Two jogs to a stacked pair in the other order would cross.
+        if len(joined) == 2 and (tuple(nets) != previous or band < self.g.split_jogs):
+            joined = joined[:1]
+        if len(joined) == 1 and band < self.g.split_jog:
+            joined = []
+        left = [net for net in nets if net not in joined]
+        if len(left) == 2 and band < self.g.split_stacked:
+            places = [frozenset((net,)) for net in left]
+        else:
+            places = [frozenset(left)] if left else []
+        return {"lower": (nets, joined, places)}, []
+
+    def step(self, state, column, mode="right", cross=False):
+        """The state after one more column; sets the column's x and the places kept
+        for its poly contacts.
+
+        In mode "right" a contact sits as far left as it can, which may still be right
+        of the gate. In mode "left" the gate moves right if it must so that the contact
+        sits at or left of it, which keeps the contact row clear for the next column.
+        With cross, the crossing nets whose contacts lie beside this column cross the
+        band of poly contacts there.
         """
         g = self.g
         last, contacts, crossed, reserved = state
@@ -377,22 +318,24 @@ class Compactor:
             else:
                 gap = g.gap(before, gate, self.use.needs_contact(gate.left))
             x = max(x, before_x + gap)
+        demands, through = self.places(contacts, column)
         row = self.contact_row(column)
-        through = [r for r in ROWS if r != row and self.two_rows and column.lower and column.upper]
         # A gate on the net of the last poly contact in its row joins that contact's
         # poly, as folded fingers do, and needs no contact of its own.
-        joined = contacts[row][2] == column.net
-        for other in through if joined else [row] + through:
+        for other in through:
             x = max(x, contacts[other][0] + g.poly_space + g.half_gate)
-        if joined:
-            x = max(x, contacts[row][0] - g.half_gate)
+        for other, (_, joined, places) in demands.items():
+            if places:
+                x = max(x, contacts[other][0] + g.poly_space + g.half_gate)
+            elif joined:
+                x = max(x, contacts[other][0] - g.half_gate)
         # With two contact rows a net crosses the band of poly contacts in li1 down one
         # of its own contact columns, so the pads on either side keep li.3 from that
         # wire. With one row it crosses through a gap of li.3 + li.1 + li.3 between the
         # pads next to its contact column, reached along the levels above and below.
         clearance = g.li_half + g.li_space + g.li_pad_half
         crossings, ends = [], set()
-        previous_right, previous_pad, _ = contacts[row]
+        previous_pad = contacts[row][1]
         if cross and self.two_rows:
             for _, other_pad, _ in contacts.values():
                 for _, crossing, slope in self.crossings(state, column, x):
@@ -410,27 +353,34 @@ class Compactor:
                            if previous_pad is None or contact >= previous_pad + clearance})
             crossings = [(net, start + k * pitch, 0) for k, net in enumerate(nets)]
             ends = self.right_ends(state, column)
-        if joined:
-            pad = previous_pad
-        else:
-            least_pad = max(previous_right + g.poly_space + g.pad_half,
+        overhang = g.pad_half - g.half_gate
+        least = {}
+        for other, (_, _, places) in demands.items():
+            if not places:
+                continue
+            right_before, pad_before, _ = contacts[other]
+            least_pad = max(right_before + g.poly_space + g.pad_half,
                             g.li_space // 2 + g.li_pad_half)
-            if previous_pad is not None:
-                least_pad = max(least_pad, previous_pad + 2 * g.li_pad_half + g.li_space)
+            if pad_before is not None:
+                least_pad = max(least_pad, pad_before + 2 * g.li_pad_half + g.li_space)
             for crossing in [reserved] + [c for _, c, _ in crossings]:
                 least_pad = max(least_pad, crossing + clearance)
-            overhang = g.pad_half - g.half_gate
+            least[other] = least_pad
             if mode == "left" and not crossings:
                 x = max(x, least_pad + overhang)
-                pad = least_pad
-            else:
-                pad = max(least_pad, x - overhang)
+        pads = {}
+        for other, least_pad in least.items():
+            first = least_pad if mode == "left" and not crossings else max(least_pad, x - overhang)
+            count = len(demands[other][2])
+            pads[other] = [first + k * g.pad_pitch for k in range(count)]
+        pad = pads[row][-1] if row in pads else previous_pad
         if ends and self.two_rows:
             x = max(x, pad + clearance - g.half_gate - g.end_inset)
         column.x = x
-        column.pad_x = pad
+        column.pad_x = pads[row][0] if row in pads else previous_pad
         column.pad_row = row
-        column.pad_joined = joined
+        column.pad_joined = not pads
+        column.pads = [(place, other) for other in ROWS for place in pads.get(other, [])]
         if crossings and self.two_rows:
             crossings = self.crossings(state, column, x)
         column.crossings = [c for _, c, _ in crossings]
@@ -441,17 +391,21 @@ class Compactor:
             pitch = 2 * g.li_half + g.li_space
             start = max([self.gap_after(pad)] + [c + pitch for c in [reserved] + column.crossings])
             column.crossings += [start + k * pitch for k in range(len(ends))]
-        if joined:
-            column.pad_right = x + g.half_gate
-        else:
-            column.pad_right = max(x + g.half_gate, pad + g.pad_half)
+        column.pad_right = x + g.half_gate
+        if row in pads:
+            column.pad_right = max(column.pad_right, pads[row][-1] + g.pad_half)
         last = dict(last)
         for gate_row, gate in column.gates():
             last[gate_row] = (gate, x)
         contacts = dict(contacts)
-        contacts[row] = (column.pad_right, pad, column.net)
+        for other, (nets, _, _) in demands.items():
+            right = x + g.half_gate
+            if other in pads:
+                right = max(right, pads[other][-1] + g.pad_half)
+            contacts[other] = (right, pads[other][-1] if other in pads else contacts[other][1],
+                               tuple(nets))
         for other in through:
-            contacts[other] = (x + g.half_gate, contacts[other][1], None)
+            contacts[other] = (x + g.half_gate, contacts[other][1], ())
         crossed = crossed | {net for net, _, _ in crossings} | ends
         reserved = max([reserved] + column.crossings)
         return last, contacts, crossed, reserved
@@ -496,15 +450,16 @@ def compact(columns, strips, use, geometry, two_rows, moves=None):
     return compactor.width(state)
 
 
-def best_merge(strips, use, geometry, two_rows, beam=6):
-    """Columns of both rows in the order of least width.
+def best_merge(strips, use, geometry, two_rows, beam=6, split=True):
+    """Columns of both rows in the order of least width: an alignment of the two rows'
+    gate sequences, where a column holds a gate of one row, or one of each on one net,
+    or one of each on two nets with its poly cut in the band.
 
-    A column holds one gate of each row at most, and two only when they are on the
-    same net: the poly between the rows cannot be cut, since a cut column would need
-    two poly contacts side by side in one contact row. The merge is a search over
-    interleavings that keeps, for each pair of row positions, the few states that no
-    other state beats in every coordinate. Each crossing net is given one crossing
-    where the search finds it cheapest; the merge that gives the most is preferred.
+    The merge is a search over alignments that keeps, for each pair of row positions,
+    the few states that no other state beats in every coordinate. Each crossing net is
+    given one crossing where the search finds it cheapest; the merge that gives the
+    most is preferred, then the narrowest, then the one with the fewest split columns,
+    since a column of one net saves a contact. Without split, columns hold one net.
     """
     lower = [g for s in strips["lower"] for g in s]
     upper = [g for s in strips["upper"] for g in s]
@@ -517,7 +472,8 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
             j = total - i
             for state, chain in frontier.pop((i, j), []):
                 moves = []
-                if i < len(lower) and j < len(upper) and lower[i].net == upper[j].net:
+                if (i < len(lower) and j < len(upper) and compactor.can_pair(lower[i], upper[j])
+                        and (split or lower[i].net == upper[j].net)):
                     moves.append((i + 1, j + 1, (lower[i], upper[j])))
                 if i < len(lower):
                     moves.append((i + 1, j, (lower[i], None)))
@@ -531,7 +487,8 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
                             _keep(frontier.setdefault((ni, nj), []),
                                   (new, chain + ((a, b, mode, cross),)), beam)
     finals = frontier.get((len(lower), len(upper)), [])
-    best = min(finals, key=lambda item: (-len(item[0][2]), compactor.width(item[0])))
+    best = min(finals, key=lambda item: (-len(item[0][2]), compactor.width(item[0]),
+                                         _splits(item[1])))
     columns = [Column(a, b) for a, b, _, _ in best[1]]
     moves = [(mode, cross) for _, _, mode, cross in best[1]]
     width = compact(columns, strips, use, geometry, two_rows, moves)
@@ -539,30 +496,43 @@ def best_merge(strips, use, geometry, two_rows, beam=6):
 
 
 def _paired(columns):
-    """Columns with a joined gate of the other row at the same x made one column."""
+    """A gate of one row and a gate of the other at the same x made one column: a
+    joined gate on the column's net, or a gate of another net, which splits it."""
     result = []
     for column in columns:
         before = result[-1] if result else None
-        if (before and column.pad_joined and column.x == before.x and column.net == before.net
-                and not (before.lower and column.lower) and not (before.upper and column.upper)):
+        if (before and column.x == before.x and not (before.lower and column.lower)
+                and not (before.upper and column.upper)
+                and (column.net != before.net or column.pad_joined)):
             before.lower = before.lower or column.lower
             before.upper = before.upper or column.upper
+            before.pads += column.pads
+            before.pad_joined = before.pad_joined and column.pad_joined
             before.crossings += column.crossings
             continue
         result.append(column)
     return result
 
 
+def _splits(chain):
+    return sum(1 for a, b, _, _ in chain if a and b and a.net != b.net)
+
+
 def _keep(states, candidate, beam):
-    key = Compactor.key(candidate[0])
+    """Adds a candidate (state, chain) unless a kept one beats it in every coordinate,
+    the count of split columns among them, and drops those that it beats."""
+    def key(item):
+        return Compactor.key(item[0]) + (_splits(item[1]),)
+
+    mine = key(candidate)
     crossed = candidate[0][2]
-    for state, _ in states:
-        if state[2] >= crossed and all(o <= k for o, k in zip(Compactor.key(state), key)):
+    for item in states:
+        if item[0][2] >= crossed and all(o <= k for o, k in zip(key(item), mine)):
             return
-    states[:] = [(s, c) for s, c in states
-                 if not (crossed >= s[2] and all(k <= o for k, o in zip(key, Compactor.key(s))))]
+    states[:] = [item for item in states
+                 if not (crossed >= item[0][2] and all(k <= o for k, o in zip(mine, key(item))))]
     states.append(candidate)
-    states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0]))))
+    states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0])), _splits(item[1])))
     del states[beam:]
 
 
@@ -606,7 +576,7 @@ def _sites(width, geometry):
     return max(1, math.ceil(width / geometry.site))
 
 
-def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
+def place(trails, name, ports, rules, pin_nets, count=None, sides=None, apart=()):
     """The best placements in order of sites, then of compacted width.
 
     The compactor keeps room for the poly contacts that the router places. Where the
@@ -619,20 +589,20 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
     apart holds (net, net, least distance in nm) for the separation constraint: no
     placement whose diffusion of one net comes nearer the other's is returned.
     """
-    fingers = fingers_of(subcircuit, rules)
-    use = NetUse(subcircuit, fingers)
+    fingers = trails.fingers
+    use = NetUse(ports, fingers)
     keep = count or rules["router"]["placements"]
     limit = rules["search"]["arrangements"]
-    found = {row: arrangements(fingers, row, limit) for row in ROWS}
+    found = dict(trails.found)
     preferred = {}
     if apart:
         fits = _row_separation(use, Geometry(rules), rules, apart)
         for row in ROWS:
-            apart_alone = separated(fingers, row, apart, fits, limit,
-                                    rules["search"]["separation_arrangements"])
-            preferred[row] = {_arrangement_key(strips) for strips in apart_alone}
+            kept = (strips for strips in trails.separating(row) if fits(row, strips))
+            apart_alone = list(itertools.islice(kept, limit))
+            preferred[row] = {arrangement_key(strips) for strips in apart_alone}
             found[row] = apart_alone + [strips for strips in found[row]
-                                        if _arrangement_key(strips) not in preferred[row]]
+                                        if arrangement_key(strips) not in preferred[row]]
     rows = [2, 1] if Geometry(rules).two_rows(fingers) else [1]
     both = [{net for f in fingers if f.row == row for net in f.diffusion_nets()} for row in ROWS]
     gate_crossings = [False, True] if (both[0] & both[1] & use.gates) - set(RAILS) else [False]
@@ -642,17 +612,17 @@ def place(subcircuit, rules, pin_nets, count=None, sides=None, apart=()):
     for number, (contact_rows, cross) in enumerate(modes):
         share = -(-(keep - len(placements)) // (len(modes) - number))
         geometry = Geometry(rules, cross)
-        placements += _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets,
+        placements += _placements(trails, found, use, geometry, rules, contact_rows, pin_nets,
                                   sides or {}, share, errors, apart, preferred)
     if not placements:
         unmet = [e for e in errors if e.startswith("no placement meets the separation")]
         reason = (unmet or errors or ["no placement"])[0]
-        raise PlaceError(f"{subcircuit.name}: {reason}")
-    placements.sort(key=lambda p: (p.sites, not p.gate_crossings, p.used_width))
+        raise PlaceError(f"{name}: {reason}")
+    placements.sort(key=rank)
     return placements
 
 
-def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, sides, keep,
+def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sides, keep,
                 errors, apart=(), preferred=None):
     """Placements of one contact-row mode. Each row's narrowest arrangements are merged
     with the narrowest of the other row and with those whose gate sequences share the
@@ -671,7 +641,7 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
     scored, count = {}, search["row_choices"]
     for row in ROWS:
         first = (preferred or {}).get(row, set())
-        items = [(_arrangement_key(strips) not in first, width_of(row, strips), len(strips),
+        items = [(arrangement_key(strips) not in first, width_of(row, strips), len(strips),
                   strips) for strips in found[row]]
         items.sort(key=lambda item: item[:3])
         kept = [k for k, item in enumerate(items) if not item[0]][:count]
@@ -682,11 +652,11 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
 
     # Arrangements of each row walked in the order of the other row's choices.
     for row in ROWS:
-        seen = {_arrangement_key(strips) for _, strips in scored[row]}
+        seen = {arrangement_key(strips) for _, strips in scored[row]}
         for _, strips in choices[_other(row)]:
-            for guided in arrangements(fingers, row, search["matches"], sequence(strips)):
-                if _arrangement_key(guided) not in seen:
-                    seen.add(_arrangement_key(guided))
+            for guided in trails.guided(row, sequence(strips), search["matches"]):
+                if arrangement_key(guided) not in seen:
+                    seen.add(arrangement_key(guided))
                     scored[row].append((width_of(row, guided), guided))
 
     pairs = {(i, k) for i in range(len(choices["lower"])) for k in range(len(choices["upper"]))}
@@ -696,34 +666,59 @@ def _placements(fingers, found, use, geometry, rules, contact_rows, pin_nets, si
     candidates, seen = [], set()
     for i, k in sorted(pairs):
         strips = {"lower": scored["lower"][i][1], "upper": scored["upper"][k][1]}
-        columns, width = best_merge(strips, use, geometry, two_rows)
-        key = tuple((c.lower.device.name if c.lower else "", c.upper.device.name if c.upper else "",
-                     c.x) for c in columns)
-        if key in seen:
-            continue
-        seen.add(key)
-        sites = _sites(width, geometry)
-        regions = diffusion_regions(columns, strips, use, geometry)
-        placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
-                              contact_rows, npc, dict(geometry.contact_rows[contact_rows]), width,
-                              gate_crossings=geometry.gate_crossings, pins=frozenset(pin_nets))
-        placement.separations = [(a, b, separation(placement, rules, a, b), least)
-                                 for a, b, least in apart]
-        candidates.append((sites, width, placement))
-    candidates.sort(key=lambda item: (item[0], item[1]))
+        for split in (True, False):
+            columns, width = best_merge(strips, use, geometry, two_rows, split=split)
+            key = tuple((c.lower.device.name if c.lower else "",
+                         c.upper.device.name if c.upper else "", c.x) for c in columns)
+            if key in seen:
+                continue
+            seen.add(key)
+            sites = _sites(width, geometry)
+            regions = diffusion_regions(columns, strips, use, geometry)
+            placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
+                                  contact_rows, npc, dict(geometry.contact_rows[contact_rows]),
+                                  width, gate_crossings=geometry.gate_crossings,
+                                  pins=frozenset(pin_nets))
+            placement.separations = [(a, b, separation(placement, rules, a, b), least)
+                                     for a, b, least in apart]
+            placement.wire_estimate = wire_estimate(placement)
+            candidates.append(placement)
+    candidates.sort(key=rank)
     if apart:
         every = candidates
         candidates = [item for item in every
-                      if all(found >= least for _, _, found, least in item[2].separations)]
+                      if all(found >= least for _, _, found, least in item.separations)]
         if not candidates:
             errors.append(_unmet(every, apart))
+    # Half the places go to placements without split columns, so that a cell whose
+    # split placements all fail to route still has the placements of one-net columns.
+    whole = [p for p in candidates if not p.split_columns()]
+    chosen = candidates[:keep - min(len(whole), keep // 2)]
+    taken = {id(p) for p in chosen}
+    chosen += [p for p in whole if id(p) not in taken][:keep - len(chosen)]
     counts = {"arrangements": {row: len(found[row]) for row in ROWS}, "merged": len(pairs)}
-    placements = []
-    for _, _, placement in candidates[:keep]:
+    for placement in chosen:
         placement.search = counts
         placement.sides = dict(sides)
-        placements.append(placement)
-    return placements
+    return sorted(chosen, key=rank)
+
+
+def rank(placement):
+    """Width in sites, then columns that need two contacts, then estimated wire."""
+    return (placement.sites, len(placement.split_columns()), placement.wire_estimate,
+            placement.used_width)
+
+
+def wire_estimate(placement):
+    """Sum over signal nets of the x extent of their contacted regions and gates."""
+    xs = {}
+    for region in placement.regions:
+        if region.contacted:
+            xs.setdefault(region.net, []).append(region.contact_x)
+    for column in placement.columns:
+        for _, gate in column.gates():
+            xs.setdefault(gate.net, []).append(column.x)
+    return sum(max(found) - min(found) for net, found in xs.items() if net not in RAILS)
 
 
 def _row_separation(use, geometry, rules, apart):
@@ -747,7 +742,7 @@ def _unmet(candidates, apart):
     words = []
     for index, (a, b, least) in enumerate(apart):
         if candidates:
-            best = max(item[2].separations[index][2] for item in candidates)
+            best = max(item.separations[index][2] for item in candidates)
             reached = f"the best of {len(candidates)} placements reaches {best / 1000:.3f} um"
         else:
             reached = "no placement was compacted to measure"

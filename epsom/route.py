@@ -94,6 +94,7 @@ class Grid:
             self.rows = self.ys if met1 else []
         self.poly_nodes = {}
         self.gate_nodes = []
+        self.npc = {}
         self._build()
         self._poly()
         self._gate_poly()
@@ -118,7 +119,7 @@ class Grid:
         edge = rules.rule_nm("li.3") // 2 + near
         t = rules["tracks"]
         xs = {r.contact_x for r in self.placement.regions if r.contacted}
-        xs |= {c.pad_x for c in self.placement.columns if not c.pad_joined}
+        xs |= {x for c in self.placement.columns for x, _ in c.pads}
         # A crossing sits li.3 from the places kept for contacts on either side, so no
         # other track may stand in.
         xs |= {x for c in self.placement.columns for x in c.crossings}
@@ -140,7 +141,7 @@ class Grid:
         half = self.rules.rule_nm("poly.1a") // 2
         edge = nm(self.rules["template"]["poly_to_edge"]) + half
         xs = {c.x for c in self.placement.columns}
-        xs |= {c.pad_x for c in self.placement.columns if not c.pad_joined}
+        xs |= {x for c in self.placement.columns for x, _ in c.pads}
         return sorted(x for x in xs if edge <= x <= self.placement.width - edge)
 
     # RESOURCES
@@ -210,8 +211,9 @@ class Grid:
         return all(box.distance(d) >= space for d in self.diffusion)
 
     def _poly(self):
-        """Poly nodes in the band, poly along each gate column and jogs between
-        neighbouring columns, each keeping poly.4 from all diffusion."""
+        """Poly nodes in the band, poly along each gate column and each place kept for a
+        contact, and jogs between neighbouring columns, each keeping poly.4 from all
+        diffusion."""
         rules = self.rules
         half = rules.rule_nm("poly.1a") // 2
         cost = rules["router"]["poly_cost"]
@@ -221,7 +223,7 @@ class Grid:
                 if self._clear_of_diffusion(box, "poly.4"):
                     self.poly_nodes[(x, y)] = box
                     self._add(("poly", x, y), [box], 0.1)
-        for x in {c.x for c in self.placement.columns}:
+        for x in self.poly_xs:
             column = sorted(y for px, y in self.poly_nodes if px == x)
             for y1, y2 in zip(column, column[1:]):
                 box = Box("poly", x - half, y1, x + half, y2)
@@ -248,7 +250,9 @@ class Grid:
     def _gate_poly(self):
         """Each gate's poly from its diffusion to the first poly node of its column, or
         across the band where both rows' gates of a column are on one net. The nodes it
-        reaches are the gate's terminal."""
+        reaches are the gate's terminal. A split column's two halves each reach their
+        own node, and the poly between them is free for either net as far as poly.2
+        allows."""
         half = self.rules.rule_nm("poly.1a") // 2
         for column in self.placement.columns:
             gates = dict(column.gates())
@@ -259,17 +263,24 @@ class Grid:
             if not band:
                 raise Unroutable(f"gate of {column.net} at x = {column.x / 1000} um has no "
                                  f"poly node in the band")
-            if lower is not None and upper is not None:
-                bottom, top, members = lower, upper, band
+            if column.split:
+                if band[-1] - band[0] < self.rules.rule_nm("poly.2") + 2 * half:
+                    raise Unroutable(f"split column at x = {column.x / 1000} um has no room "
+                                     f"in the band for its cut")
+                stubs = [(gates["lower"].net, lower, band[0], band[:1]),
+                         (gates["upper"].net, band[-1], upper, band[-1:])]
+            elif lower is not None and upper is not None:
+                stubs = [(column.net, lower, upper, band)]
             elif lower is not None:
-                bottom, top, members = lower, band[0], band[:1]
+                stubs = [(column.net, lower, band[0], band[:1])]
             else:
-                bottom, top, members = band[-1], upper, band[-1:]
-            self.fixed.setdefault(column.net, []).append(
-                Box("poly", column.x - half, bottom, column.x + half, top))
-            self.gate_nodes.append((column.net, {("poly", column.x, y) for y in members}))
+                stubs = [(column.net, band[-1], upper, band[-1:])]
+            for net, bottom, top, members in stubs:
+                self.fixed.setdefault(net, []).append(
+                    Box("poly", column.x - half, bottom, column.x + half, top))
+                self.gate_nodes.append((net, {("poly", column.x, y) for y in members}))
 
-    def _contact_fits(self, x, y):
+    def _contact_fits(self, x, y, wide=False):
         """The contact's drawn npc where a contact at (x, y) keeps its rules, else None:
         its licon licon.14 from diffusion and licon.9 from the upper row's, its pad
         poly.4 from diffusion and poly_to_edge from the sides, and its npc npc.4 from
@@ -278,7 +289,7 @@ class Grid:
         r = rules.rule_nm
         width = self.placement.width
         edge = nm(rules["template"]["poly_to_edge"])
-        licon, pad, _, npc = contact_shapes(x, y, rules)
+        licon, pad, _, npc = contact_shapes(x, y, rules, wide)
         if pad.left < edge or pad.right > width - edge:
             return None
         if not (self._clear_of_diffusion(licon, "licon.14")
@@ -328,28 +339,33 @@ class Grid:
                 heights |= {low, high}
             elif low <= high:
                 heights.add(low + (high - low) // 2 // grid * grid)
-        return sorted(y for y in heights if self._contact_fits(x, y) is not None)
+        return sorted(y for y in heights if self._contact_fits(x, y) is not None
+                      or self._contact_fits(x, y, wide=True) is not None)
 
     def _contacts(self):
-        """A poly contact at every poly node where one fits. It joins the li1 nodes that
-        its li1 covers."""
+        """A poly contact at every poly node where one fits, tall or wide. It joins the
+        li1 nodes that its li1 covers. A wide contact's pad and li1 are lower, so two
+        stack closer in a split column, as the kit's do."""
         rules = self.rules
         r = rules.rule_nm
         cost = rules["router"]["contact_cost"]
         reach = r("li.5")
         for (x, y) in sorted(self.poly_nodes):
-            npc = self._contact_fits(x, y)
-            if npc is None:
-                continue
-            licon, pad, li1, _ = contact_shapes(x, y, rules)
-            lis = [("li1", x, level) for level in self.ys
-                   if abs(level - y) <= reach and ("li1", x, level) in self.resources]
-            if not lis:
-                continue
-            name = ("contact", x, y)
-            self._add(name, [licon, pad, li1, npc], cost)
-            for other in [("poly", x, y)] + lis:
-                self._link(other, name)
+            for wide in (False, True):
+                npc = self._contact_fits(x, y, wide)
+                if npc is None:
+                    continue
+                licon, pad, li1, _ = contact_shapes(x, y, rules, wide)
+                lis = [("li1", x, level) for level in self.ys
+                       if abs(level - y) <= (0 if wide else reach)
+                       and ("li1", x, level) in self.resources]
+                if not lis:
+                    continue
+                name = ("contact", x, y, "wide") if wide else ("contact", x, y)
+                self._add(name, [licon, pad, li1, npc], cost)
+                self.npc[name] = npc
+                for other in [("poly", x, y)] + lis:
+                    self._link(other, name)
 
     def _access(self):
         """Each pin's access points: an mcon and the block router's met1 landing on an
@@ -421,10 +437,14 @@ class Grid:
         return found
 
     def _conflicts(self):
-        """Pairs of resources whose shapes on one layer come closer than its spacing."""
+        """Pairs of resources whose shapes on one layer come closer than its spacing, and
+        pairs of contacts whose npc would close into a piece narrower than npc.1."""
         index = self._index((r.name, box) for r in self.resources.values() for box in r.shapes)
         for resource in self.resources.values():
             resource.conflicts = sorted(self._near(index, resource.shapes) - {resource.name})
+        for a, b in npc_clashes(self.npc, self.placement.npc, self.rules):
+            self.resources[a].conflicts.append(b)
+            self.resources[b].conflicts.append(a)
 
     def _block(self):
         index = self._index((net, box) for net, boxes in self.fixed.items() for box in boxes)
@@ -483,6 +503,31 @@ def _clusters(values, reach):
         else:
             runs.append((value, value))
     return runs
+
+
+def npc_clashes(npc, strip, rules):
+    """Pairs among contacts (name to drawn npc) whose npc the drawing would close into
+    a piece narrower than npc.1: npc within npc.2 of another's beside it but overlapping
+    it by less than npc.1, or within npc.2 across a corner. npc joined to the strip is
+    joined through it."""
+    space, least = rules.rule_nm("npc.2"), rules.rule_nm("npc.1")
+    bottom, top = strip
+    items = sorted(npc.items(), key=lambda item: item[1].left)
+    found = []
+    for i, (a, first) in enumerate(items):
+        for b, second in items[i + 1:]:
+            if second.left - first.right >= space:
+                break
+            joined = [box.bottom <= top and box.top >= bottom for box in (first, second)]
+            if all(joined):
+                continue
+            dx = max(second.left - first.right, first.left - second.right)
+            dy = max(second.bottom - first.top, first.bottom - second.top)
+            if dx >= space or dy >= space or (dx <= 0 and dy <= 0):
+                continue
+            if (dx > 0 and dy > 0) or (dx > 0 and -dy < least) or (dy > 0 and -dx < least):
+                found.append((a, b))
+    return found
 
 
 def npc_drawn(npc, strip, width, rules):
@@ -680,12 +725,15 @@ def _defects(grid, net, names):
         narrow, close = _narrow_and_close(_region(boxes, layer), layer, rules)
         markers += [(layer, pair.bbox()) for pair in narrow.each()]
         markers += [(layer, pair.bbox()) for pair in close.each()]
-    # Two contacts of one net closer than licon.2, or overlapping, are a defect too.
+    # Two contacts of one net closer than licon.2, or overlapping, are a defect too, and
+    # so are two whose npc would close into a narrow piece.
     contacts = [name for name in names if name[0] == "contact"]
     space = rules.rule_nm("licon.2")
     close = {name for a, b in itertools.combinations(contacts, 2)
              if grid.resources[a].shapes[0].distance(grid.resources[b].shapes[0]) < space
              for name in (a, b)}
+    pairs = npc_clashes({c: grid.npc[c] for c in contacts}, grid.placement.npc, rules)
+    close |= {name for pair in pairs for name in pair}
     if not markers:
         return close
     found = set()
@@ -720,8 +768,8 @@ def _finish(grid, wires, iterations):
         points = sorted(name for name in names if name[0] == "access")
         if points:
             access[points[0][1]] = grid.points[points[0]]
-    contacts = sorted((net, name[1], name[2]) for net, names in wires.items() for name in names
-                      if name[0] == "contact")
+    contacts = sorted((net, name[1], name[2], len(name) > 3) for net, names in wires.items()
+                      for name in names if name[0] == "contact")
     routing = Routing(layers, iterations, met1_segments, length, wires, met1_area,
                       bool(grid.met1), grid.met1 or None, access, contacts)
     measure(routing, rules)
@@ -803,7 +851,7 @@ def measure(routing, rules):
                 if not touching.is_empty() or not per_net[a].interacting(per_net[b]).is_empty():
                     errors.append(f"short on {layer} between {a} and {b} near "
                                   f"{per_net[a].interacting(per_net[b]).bbox().center()}")
-    licons = [(net, contact_shapes(x, y, rules)[0]) for net, x, y in routing.contacts]
+    licons = [(net, contact_shapes(x, y, rules)[0]) for net, x, y, _ in routing.contacts]
     for (a, first), (b, second) in itertools.combinations(licons, 2):
         if first.distance(second) < rules.rule_nm("licon.2"):
             errors.append(f"licon.2: poly contacts of {a} and {b} closer than "

@@ -3,8 +3,8 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from epsom import draw, place, route
-from epsom.netlist import read
+from epsom import arrange, draw, place, route
+from epsom.netlist import fingers, read
 from epsom.rules import load, nm
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -66,6 +66,14 @@ def widened(placement, sites, rules):
                    sites=placement.sites + sites)
 
 
+def placements(subcircuit, rules, pins, count=None, sides=None, apart=()):
+    """Fold, trails and placement, in that order: the best placements first."""
+    folded = fingers(subcircuit, rules)
+    trails = arrange.Trails(folded, rules, apart)
+    return place.place(trails, subcircuit.name, subcircuit.ports, rules, pins, count=count,
+                       sides=sides, apart=apart)
+
+
 def synthesise(netlist, cell, out, generator_path=None, rules=None):
     rules = rules or load()
     subcircuit = read(netlist, cell, rules)
@@ -73,11 +81,10 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     options = generator(generator_path, subcircuit)
     pins = options["pins"]
 
-    placements = place.place(subcircuit, rules, pins, sides=options["sides"],
-                             apart=options["apart"])
+    found = placements(subcircuit, rules, pins, sides=options["sides"], apart=options["apart"])
     widenings = []
     routing = chosen = None
-    attempts = [(p, 0) for p in placements] + [(placements[0], 1)]
+    attempts = [(p, 0) for p in found] + [(found[0], 1)]
     for number, (placement, extra) in enumerate(attempts, 1):
         candidate = widened(placement, extra, rules) if extra else placement
         try:
@@ -103,17 +110,20 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "cell": cell,
         "width_sites": chosen.sites,
         "width_um": round(chosen.width / 1000, 3),
-        "compacted_sites": placements[0].compacted_sites,
+        "compacted_sites": found[0].compacted_sites,
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
         "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
+        "placements": [{"number": number, "sites": p.sites, "compacted_um": p.used_width / 1000,
+                        "split_columns": [c.x / 1000 for c in p.split_columns()]}
+                       for number, p in enumerate(found, 1)],
         "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}
                    for pin, p in sorted(routing.access.items())},
-        "poly_contacts": [{"net": net, "x_um": x / 1000, "y_um": y / 1000}
-                          for net, x, y in routing.contacts],
-        "search": {**chosen.search, "placements": len(placements), "routing_attempts": number},
+        "poly_contacts": [{"net": net, "x_um": x / 1000, "y_um": y / 1000, "wide": wide}
+                          for net, x, y, wide in routing.contacts],
+        "search": {**chosen.search, "placements": len(found), "routing_attempts": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,
                    "met1_grid": routing.met1_grid,
                    "met1_segments": routing.met1_segments,

@@ -8,7 +8,7 @@ import time
 from multiprocessing import Pool
 from pathlib import Path
 
-from epsom import place
+from epsom.synth import placements
 from epsom.__main__ import ERRORS, directions
 from epsom.lef import write_lef
 from epsom.netlist import read
@@ -19,7 +19,11 @@ KIT = "sky130_fd_sc_hd"
 KIT_CELLS = ["inv_1", "nand2_1", "nand3_1", "nand4_1", "nor2_1", "nor3_1", "nor4_1", "a21oi_1",
              "a22oi_1", "a211oi_1", "o21ai_1", "o22ai_1", "o211ai_1", "xor2_1", "xnor2_1",
              "mux2_1", "and2_1", "or2_1", "inv_2", "inv_4", "nand2_2", "nand2_4", "a21oi_2",
-             "a21oi_4", "dlxtp_1", "dlclkp_1", "nand4bb_1"]
+             "a21oi_4", "dlxtp_1", "dlclkp_1", "nand4bb_1", "dlxtn_1", "dlrtp_1", "dlclkp_2",
+             "dlclkp_4", "sdlclkp_1"]
+# Benchmark of one synthesis on one core, in seconds. A slower case is listed, never
+# failed.
+BENCHMARK_SECONDS = 60
 # The kit cell that does each library cell's job, as the architecture's library table
 # names it. The DICE latch has none and is set beside the plain latch's for scale.
 COUNTERPARTS = {"epsom_hd__latp_1": "dlxtp_1", "epsom_hd__dicep_1": "dlxtp_1",
@@ -126,7 +130,7 @@ def run_case(job):
         if subcircuit is not None:
             pins = [p for p in subcircuit.ports if p not in SUPPLIES]
             try:
-                row["compacted_sites"] = place.place(subcircuit, rules, pins)[0].compacted_sites
+                row["compacted_sites"] = placements(subcircuit, rules, pins)[0].compacted_sites
             except ERRORS:
                 pass
         row["seconds"] = round(time.process_time() - start, 1)
@@ -224,7 +228,16 @@ def table(rows, run):
     misses = [r for r in rows if r["status"] != "pass"]
     lines += ["", "## Wider cases and errors", ""]
     lines += [f"- {r['case']}: {r['cause']}" for r in misses] or ["None."]
+    lines += ["", "## Cases slower than the benchmark", "",
+              f"One synthesis should take under {BENCHMARK_SECONDS} s of processor time.", ""]
+    lines += [f"- {r['case']}: {r['seconds']} s" for r in slow(rows)] or ["None."]
     return "\n".join(lines) + "\n"
+
+
+def slow(rows):
+    """Rows over the benchmark, slowest first."""
+    found = [r for r in rows if r.get("seconds") is not None and r["seconds"] > BENCHMARK_SECONDS]
+    return sorted(found, key=lambda r: -r["seconds"])
 
 
 def _run_note():
@@ -282,6 +295,8 @@ def main(argv=None):
         copy = out / "cdl" / netlist.name
         copy.write_text(netlist.read_text())
         jobs.append(("case", netlist.stem, copy, netlist.with_suffix(".toml"), None, out))
+    # Larger netlists first, since they take longest, so that the pool ends together.
+    jobs.sort(key=lambda job: -Path(job[2]).stat().st_size)
     with Pool(max(1, arguments.workers)) as pool:
         rows += pool.map(run_case, jobs, chunksize=1)
     order = {name: index for index, name in enumerate(f"kit_{c}" for c in KIT_CELLS)}

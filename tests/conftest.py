@@ -5,10 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from epsom import place, route
+from epsom import route
 from epsom.netlist import read
 from epsom.rules import load
-from epsom.synth import synthesise
+from epsom.synth import placements, synthesise
 
 ROOT = Path(__file__).resolve().parent.parent
 CVSL = "epsom_hd__cvslnand2_1"
@@ -59,7 +59,7 @@ def cvsl_pins():
 
 @pytest.fixture(scope="session")
 def cvsl_placements(cvsl, rules, cvsl_pins):
-    return place.place(cvsl, rules, cvsl_pins)
+    return placements(cvsl, rules, cvsl_pins)
 
 
 # The synthesis takes seconds, so the session runs it once and keeps the placement,

@@ -1,10 +1,13 @@
+import klayout.db as db
 import pytest
 
-from epsom import place
-from epsom.geometry import contact_strip, licon_rows, route_levels, row_extent, wide_strips
+from epsom import pcells
+from epsom.geometry import (Spacing, contact_shapes, contact_strip, licon_rows, route_levels,
+                            row_extent, wide_strips)
 from epsom.netlist import parse
 from epsom.place import Region
 from epsom.rules import nm
+from epsom.synth import placements
 
 
 def strip(placement, rules, row, net, width):
@@ -41,7 +44,7 @@ MN1 M B VGND VNB nfet_01v8 w=0.42 l=0.15
 
 @pytest.fixture(scope="module")
 def stack_placement(rules):
-    return place.place(parse(STACK, "stack", rules), rules, ["A", "B", "Y"])[0]
+    return placements(parse(STACK, "stack", rules), rules, ["A", "B", "Y"])[0]
 
 
 def region_of(placement, net):
@@ -69,7 +72,7 @@ def test_pin_contact_stays_narrow(stack_placement, rules):
 
 
 def test_signal_strip_alone_is_wide_and_clear_of_the_rail(rules):
-    placement = place.place(parse(STACK, "stack", rules), rules, ["A", "B", "M"])[0]
+    placement = placements(parse(STACK, "stack", rules), rules, ["A", "B", "M"])[0]
     region = region_of(placement, "Y")
     licons, li1 = contact_strip(region, rules, placement)
     assert id(region) in wide_strips(placement, rules)
@@ -86,3 +89,25 @@ def test_li1_levels_run_every_half_pitch_clear_of_the_rails(rules):
     assert all(b - a == 170 for a, b in zip(levels, levels[1:]))
     rail = nm(rules["template"]["li1_rail_width"]) // 2
     assert levels[0] - rules.rule_nm("li.1") // 2 - rail >= rules.rule_nm("li.3")
+
+
+@pytest.mark.parametrize("wide", [False, True], ids=["tall", "wide"])
+def test_poly_contact_is_drawn_as_its_shapes(rules, wide):
+    pcells.register()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("PolyContact", pcells.LIBRARY, {"wide": wide})
+    for box in contact_shapes(0, 0, rules, wide)[:3]:
+        drawn = db.Region(cell.begin_shapes_rec(layout.find_layer(*rules.layer(box.layer))))
+        assert drawn.bbox() == db.Box(box.left, box.bottom, box.right, box.top)
+
+
+@pytest.mark.parametrize("wide, apart, clear", [
+    (True, 480, True), (True, 475, False), (False, 540, True), (False, 535, False)],
+    ids=["wide at 0.48", "wide under 0.48", "tall at 0.54", "tall under 0.54"])
+def test_stacked_contacts_of_two_nets_keep_their_spacing(rules, wide, apart, clear):
+    spacing = Spacing(rules)
+    below = contact_shapes(0, 1000, rules, wide)
+    above = contact_shapes(0, 1000 + apart, rules, wide)
+    conflict = any(spacing.conflict(a, b) for a in below for b in above)
+    assert conflict is not clear

@@ -1,11 +1,13 @@
+import itertools
 import math
 
 import pytest
 
 from conftest import CVSL, CVSL_NETLIST, ROOT, TWO_INVERTERS
-from epsom import euler, geometry, place, route
-from epsom.netlist import Device, parse, read
+from epsom import arrange, euler, geometry, place, route
+from epsom.netlist import Device, fingers, parse, read
 from epsom.rules import nm
+from epsom.synth import placements
 
 
 def devices(*pairs):
@@ -92,7 +94,7 @@ MN1 {middle} B VGND VNB nfet_01v8 w={second} l=0.15
     (0.42, 0.42, "M", "shared_contacted"),
 ])
 def test_two_gate_stack_is_spaced_by_its_gap(rules, first, second, middle, gap):
-    best = place.place(stack(rules, first, second, middle), rules, ["A", "B", "Y"])[0]
+    best = placements(stack(rules, first, second, middle), rules, ["A", "B", "Y"])[0]
     edge = nm(rules["gaps"]["edge"])
     left, right = sorted(column.x for column in best.columns)
     assert left == edge
@@ -119,10 +121,10 @@ def reversed_devices(text):
 
 
 def test_placements_come_narrowest_first(rules):
-    placements = place.place(parse(AOI21, "aoi21", rules), rules, ["A1", "A2", "B1", "Y"], count=50)
-    widths = [(p.sites, not p.gate_crossings, p.used_width) for p in placements]
-    assert widths == sorted(widths)
-    assert len({sites for sites, _, _ in widths}) > 1
+    found = placements(parse(AOI21, "aoi21", rules), rules, ["A1", "A2", "B1", "Y"], count=50)
+    ranks = [place.rank(p) for p in found]
+    assert ranks == sorted(ranks)
+    assert len({rank[0] for rank in ranks}) > 1
 
 
 @pytest.mark.parametrize("text, cell, pins", [
@@ -133,8 +135,8 @@ def test_device_order_of_the_schematic_does_not_change_the_best_width(rules, tex
     forward = parse(text, cell, rules)
     backward = parse(reversed_devices(text), cell, rules)
     assert [d.name for d in backward.devices] == [d.name for d in forward.devices][::-1]
-    first = place.place(forward, rules, pins)[0]
-    second = place.place(backward, rules, pins)[0]
+    first = placements(forward, rules, pins)[0]
+    second = placements(backward, rules, pins)[0]
     assert (second.sites, second.used_width) == (first.sites, first.used_width)
 
 
@@ -144,7 +146,7 @@ NAND2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
 
 
 def test_nand2_pads_leave_y_its_crossing_by_hand(rules):
-    placement = place.place(read(NAND2, "nand2", rules), rules, ["A", "B", "Y"])[0]
+    placement = placements(read(NAND2, "nand2", rules), rules, ["A", "B", "Y"])[0]
     gaps = {key: nm(value) for key, value in rules["gaps"].items()}
     rule = rules.rule_nm
     half_gate = nm(rules["devices"]["gate_length"]) // 2
@@ -187,16 +189,32 @@ NAND4 = "\n".join(
 
 
 def test_four_input_nand_lines_its_parallel_row_up_with_the_series_row(rules):
-    placement = place.place(parse(NAND4, "nand4", rules), rules, ["A", "B", "C", "D", "Y"])[0]
+    placement = placements(parse(NAND4, "nand4", rules), rules, ["A", "B", "C", "D", "Y"])[0]
     assert len(placement.columns) == 4
     assert all(c.lower and c.upper and c.lower.net == c.upper.net for c in placement.columns)
 
 
-@pytest.mark.parametrize("first, second, shared", [
-    ("ABCD", "ABCD", 4), ("ABCD", "DCBA", 1), ("ABCD", "BADC", 2), ("BADC", "ABCD", 2),
-    ("AB", "ABCD", 2), ("", "AB", 0)])
-def test_shared_gates_count_the_longest_common_order(first, second, shared):
-    assert place.shared_gates(list(first), list(second)) == shared
+def row_gates(row, nets):
+    return [arrange.Gate(None, row, net, "", "", 420) for net in nets]
+
+
+@pytest.mark.parametrize("first, second, columns", [
+    ("ABCD", "ABCD", 4), ("ABCD", "DCBA", 7), ("ABCD", "BADC", 6), ("BADC", "ABCD", 6),
+    ("AB", "ABCD", 4), ("", "AB", 2)])
+def test_alignment_of_one_net_columns_shares_the_longest_common_order(first, second, columns):
+    found, contacts, _ = arrange.align(row_gates("lower", first), row_gates("upper", second),
+                                       lambda a, b: False)
+    assert found == contacts == columns
+
+
+def test_alignment_with_split_columns_by_hand(rules):
+    # Lower A B C against upper B A C: splitting the first two columns gives three
+    # columns and five contacts, one-net columns alone give four columns and four.
+    lower, upper = row_gates("lower", "ABC"), row_gates("upper", "BAC")
+    columns, contacts, pairs = arrange.align(lower, upper)
+    assert (columns, contacts) == (3, 5)
+    assert [(a.net, b.net) for a, b in pairs] == [("A", "B"), ("B", "A"), ("C", "C")]
+    assert arrange.align(lower, upper, lambda a, b: False)[:2] == (4, 4)
 
 
 # FOLDED DEVICES
@@ -209,13 +227,13 @@ MP0 Y A VPWR VPB pfet_01v8_hvt w=4.0 l=0.15
 
 
 def test_fingers_of_one_gate_share_one_poly_contact(rules):
-    placement = place.place(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
+    placement = placements(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
     assert sum(1 for c in placement.columns if not c.pad_joined) == 1
     assert len(placement.columns) == 4
 
 
 def test_four_fingers_route_with_their_shared_regions_joined(rules):
-    placement = place.place(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
+    placement = placements(parse(FOLDED, "inv4", rules), rules, ["A", "Y"])[0]
     routing = route.route(placement, rules)
     contacts = [r for r in placement.regions if r.net == "Y" and r.contacted]
     assert len(contacts) >= 4
@@ -227,9 +245,9 @@ def test_four_fingers_route_with_their_shared_regions_joined(rules):
 def test_separation_just_met_keeps_the_best_placement(rules):
     subcircuit = parse(TWO_INVERTERS, "pair", rules)
     pins = ["A", "B", "Y1", "Y2"]
-    best = place.place(subcircuit, rules, pins)[0]
+    best = placements(subcircuit, rules, pins)[0]
     reached = math.floor(geometry.separation(best, rules, "Y1", "Y2"))
-    met = place.place(subcircuit, rules, pins, apart=[("Y1", "Y2", reached)])[0]
+    met = placements(subcircuit, rules, pins, apart=[("Y1", "Y2", reached)])[0]
     assert met.sites == best.sites
     assert met.separations[0][2] >= reached
 
@@ -237,10 +255,12 @@ def test_separation_just_met_keeps_the_best_placement(rules):
 def test_separation_just_unmet_by_the_best_placement_moves_the_nets_apart(rules):
     subcircuit = parse(TWO_INVERTERS, "pair", rules)
     pins = ["A", "B", "Y1", "Y2"]
-    best = place.place(subcircuit, rules, pins)[0]
+    best = placements(subcircuit, rules, pins)[0]
     least = math.floor(geometry.separation(best, rules, "Y1", "Y2")) + rules.grid_nm
-    found = place.place(subcircuit, rules, pins, apart=[("Y1", "Y2", least)])
+    found = placements(subcircuit, rules, pins, apart=[("Y1", "Y2", least)])
     assert found
+    # Placements with a split column are among them and keep the limit too.
+    assert any(placement.split_columns() for placement in found)
     for placement in found:
         assert geometry.separation(placement, rules, "Y1", "Y2") >= least
         assert placement.separations == [("Y1", "Y2", placement.separations[0][2], least)]
@@ -249,11 +269,11 @@ def test_separation_just_unmet_by_the_best_placement_moves_the_nets_apart(rules)
 def test_separation_no_placement_meets_is_an_error_naming_the_pair(rules):
     subcircuit = parse(TWO_INVERTERS, "pair", rules)
     with pytest.raises(place.PlaceError, match="separation of Y1 and Y2 at least 50 um"):
-        place.place(subcircuit, rules, ["A", "B", "Y1", "Y2"], apart=[("Y1", "Y2", 50000)])
+        placements(subcircuit, rules, ["A", "B", "Y1", "Y2"], apart=[("Y1", "Y2", 50000)])
 
 
 def test_diffusion_boxes_of_unequal_fingers_reach_poly7_into_the_region(rules):
-    best = place.place(stack(rules, 0.65, 0.42, "n1"), rules, ["A", "B", "Y"])[0]
+    best = placements(stack(rules, 0.65, 0.42, "n1"), rules, ["A", "B", "Y"])[0]
     boxes = geometry.diffusion_boxes(best, rules)["n1"]
     reach = rules.rule_nm("poly.7")
     assert sorted(box.right - box.left for box in boxes)[0] == reach
@@ -266,7 +286,7 @@ def test_crossing_gaps_stand_apart_and_clear_of_every_pad(rules, case):
     subcircuit = read(netlist, case, rules)
     pins = [p for p in subcircuit.ports if p not in ("VGND", "VNB", "VPB", "VPWR")]
     pitch = rules.rule_nm("li.1") + rules.rule_nm("li.3")
-    for placement in place.place(subcircuit, rules, pins):
+    for placement in placements(subcircuit, rules, pins):
         if placement.contact_rows != 1:
             continue
         geometry_ = place.Geometry(rules)
@@ -283,7 +303,7 @@ def test_met1_rows_are_the_platform_rows_clear_of_the_rails(rules):
 
 def test_met1_runs_along_its_rows_only_on_the_rows_grid(rules):
     nand2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
-    placement = place.place(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
+    placement = placements(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
     rows = route.Grid(placement, rules, met1="rows")
     levels = route.Grid(placement, rules, met1="levels")
     assert {name[3] for name in rows.resources if name[0] == "met1h"} == set(route.met1_rows(rules))
@@ -291,5 +311,112 @@ def test_met1_runs_along_its_rows_only_on_the_rows_grid(rules):
 
 
 def test_separation_of_a_net_without_diffusion_is_unbounded(rules):
-    best = place.place(parse(TWO_INVERTERS, "pair", rules), rules, ["A", "B", "Y1", "Y2"])[0]
+    best = placements(parse(TWO_INVERTERS, "pair", rules), rules, ["A", "B", "Y1", "Y2"])[0]
     assert geometry.separation(best, rules, "Y1", "nokit") == math.inf
+
+
+# SPLIT COLUMNS
+
+def inverter_strips(upper_order, lower_width=420, upper_width=420):
+    """Two inverters on A and B, the lower row in the order A, B and the upper row in
+    the order given, each row one strip through its rail."""
+    lower = [Device("MN0", "lower", "nfet_01v8", "Y1", "A", "VGND", "VNB", lower_width, 150, 1),
+             Device("MN1", "lower", "nfet_01v8", "Y2", "B", "VGND", "VNB", lower_width, 150, 2)]
+    upper = {"A": Device("MP0", "upper", "pfet_01v8_hvt", "Y1", "A", "VPWR", "VPB", upper_width,
+                         150, 3),
+             "B": Device("MP1", "upper", "pfet_01v8_hvt", "Y2", "B", "VPWR", "VPB", upper_width,
+                         150, 4)}
+    first, second = (upper[net] for net in upper_order)
+    strips = {"lower": [[arrange.Gate(lower[0], "lower", "A", "Y1", "VGND", lower_width),
+                         arrange.Gate(lower[1], "lower", "B", "VGND", "Y2", lower_width)]],
+              "upper": [[arrange.Gate(first, "upper", first.gate, first.drain, "VPWR", upper_width),
+                         arrange.Gate(second, "upper", second.gate, "VPWR", second.drain,
+                                      upper_width)]]}
+    use = place.NetUse(["A", "B", "Y1", "Y2", "VGND", "VNB", "VPB", "VPWR"],
+                       lower + list(upper.values()))
+    return strips, use
+
+
+def test_inverters_in_crossed_order_share_split_columns(rules):
+    strips, use = inverter_strips("BA")
+    geometry_ = place.Geometry(rules)
+    columns, width = place.best_merge(strips, use, geometry_, True)
+    _, whole = place.best_merge(strips, use, geometry_, True, split=False)
+    assert len(columns) == 2
+    assert all(column.split for column in columns)
+    assert width < whole
+
+
+def test_inverters_in_one_order_keep_columns_of_one_net(rules):
+    strips, use = inverter_strips("AB")
+    geometry_ = place.Geometry(rules)
+    columns, width = place.best_merge(strips, use, geometry_, True)
+    assert not any(column.split for column in columns)
+    assert width == place.best_merge(strips, use, geometry_, True, split=False)[1]
+
+
+def merged_width(rules, lower_net, upper_net, lower_width, upper_width):
+    strips, use = inverter_strips("AB", lower_width, upper_width)
+    lower = strips["lower"][0][0 if lower_net == "A" else 1]
+    upper = strips["upper"][0][0 if upper_net == "A" else 1]
+    alone = {"lower": [[lower]], "upper": [[upper]]}
+    column = place.Column(lower, upper)
+    return place.compact([column], alone, use, place.Geometry(rules), False), column
+
+
+@pytest.mark.parametrize("lower_width, upper_width, free", [
+    (420, 420, True), (650, 640, False), (420, 755, True), (420, 760, False)],
+    ids=["band 1.41", "band 0.96", "band 1.075 just holds two contacts", "band 1.07"])
+def test_split_column_is_free_only_where_its_band_holds_two_contacts(rules, lower_width,
+                                                                     upper_width, free):
+    geometry_ = place.Geometry(rules)
+    split, column = merged_width(rules, "A", "B", lower_width, upper_width)
+    whole, _ = merged_width(rules, "A", "A", lower_width, upper_width)
+    assert (geometry_.band(lower_width, upper_width) >= geometry_.split_stacked) == free
+    assert (split == whole) == free
+    if not free:
+        assert len(column.pads) == 2
+
+
+def test_split_column_in_a_band_of_0_60_um_is_never_made(rules):
+    geometry_ = place.Geometry(rules)
+    strips, use = inverter_strips("BA", 650, 1000)
+    compactor = place.Compactor(strips, use, geometry_, False)
+    assert compactor.band(strips["lower"][0][0], strips["upper"][0][0]) == 600
+    assert not compactor.can_pair(strips["lower"][0][0], strips["upper"][0][0])
+    columns, _ = place.best_merge(strips, use, geometry_, False)
+    assert not any(column.split for column in columns)
+    assert len(columns) == 3
+
+
+def test_equal_widths_rank_the_split_placement_after_in_both_orders(rules):
+    geometry_ = place.Geometry(rules)
+    found = []
+    for order, two_rows, split in (("BA", True, True), ("AB", False, False)):
+        strips, use = inverter_strips(order)
+        columns, width = place.best_merge(strips, use, geometry_, two_rows, split=split)
+        regions = place.diffusion_regions(columns, strips, use, geometry_)
+        found.append(place.Placement(strips, columns, regions, 5 * geometry_.site, 5, 5,
+                                     used_width=width))
+    with_split, without = found
+    assert with_split.split_columns() and not without.split_columns()
+    # The split placement is given the shorter wire, so that only its split column
+    # ranks it after.
+    with_split.wire_estimate, without.wire_estimate = 1000, 2000
+    assert sorted([with_split, without], key=place.rank) == [without, with_split]
+    assert sorted([without, with_split], key=place.rank) == [without, with_split]
+
+
+def test_dice_trails_break_between_its_pairs(rules):
+    path = ROOT / "cells" / "epsom_hd__dicep_1.cdl"
+    subcircuit = read(path, "epsom_hd__dicep_1", rules)
+    apart = [("X1", "X3", 1500), ("X2", "X4", 1500)]
+    trails = arrange.Trails(fingers(subcircuit, rules), rules, apart)
+    pairs = {frozenset(pair[:2]) for pair in apart}
+    for row in arrange.ROWS:
+        first = next(trails.separating(row))
+        for strip in first:
+            nets = [strip[0].left] + [gate.right for gate in strip]
+            for i, j in itertools.combinations(range(len(nets)), 2):
+                if j - i <= 3:
+                    assert frozenset((nets[i], nets[j])) not in pairs

@@ -1,14 +1,16 @@
 import copy
 import itertools
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
 from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
-from epsom import place, route, synth
+from epsom import route, synth
 from epsom.geometry import Box, Spacing, contact_shapes
 from epsom.netlist import read
 from epsom.rules import Rules
+from epsom.synth import placements
 
 
 def with_router(rules, **values):
@@ -245,7 +247,7 @@ def test_met1_and_mcon_keep_half_their_spacing_from_the_cell_sides(routed, rules
 
 def test_li1_alone_routes_where_it_can(rules):
     nand2 = ROOT / "tests" / "cases" / "gates" / "nand2.cdl"
-    placement = place.place(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
+    placement = placements(read(nand2, "nand2", rules), rules, ["A", "B", "Y"])[0]
     routing = route.route(placement, rules)
     assert not routing.met1_offered
     assert routing.met1_area == 0 and routing.met1_segments == 0
@@ -257,8 +259,8 @@ def test_aoi22_that_the_own_check_refused_now_routes(rules):
     # case ended in the router's check with li1 narrower than li.1.
     aoi22 = ROOT / "tests" / "cases" / "gates" / "aoi22.cdl"
     pins = ["A1", "A2", "B1", "B2", "Y"]
-    placements = place.place(read(aoi22, "aoi22", rules), rules, pins)
-    routing = next(r for r in (try_route(p, rules) for p in placements) if r)
+    found = placements(read(aoi22, "aoi22", rules), rules, pins)
+    routing = next(r for r in (try_route(p, rules) for p in found) if r)
     route.measure(routing, rules)
 
 
@@ -277,6 +279,8 @@ class Wiring:
     def __init__(self, rules, second):
         self.rules = rules
         self.fixed = {}
+        self.npc = {}
+        self.placement = SimpleNamespace(npc=(975, 1345))
         self.resources = {
             "first": route.Resource("first", [Box("li1", 0, 0, 170, 1000)], 1.0),
             "second": route.Resource("second", [Box("li1", *second)], 1.0)}
@@ -362,7 +366,7 @@ def drawn_npc(rules, width, contacts):
     (185 + 265, 1190), (185 + 270, 1190), (2300 - 185 - 265, 1190), (2300 - 185 - 270, 1190),
     (1150, 1345 + 270 + 185), (1150, 1345 + 265 + 185)])
 def test_contact_npc_merges_with_the_strip_or_keeps_npc_2(rules, x, y):
-    npc = drawn_npc(rules, 2300, [("A", x, y)])
+    npc = drawn_npc(rules, 2300, [("A", x, y, False)])
     space = rules.rule_nm("npc.2")
     assert npc.space_check(space).is_empty()
     assert npc.bbox().left >= 0 and npc.bbox().right <= 2300
@@ -379,6 +383,7 @@ def test_own_contacts_closer_than_licon_2_are_a_defect(rules):
     names = [("contact", 3000, y) for y in (1160, 1460, 2460)]
     for name in names:
         grid.resources[name] = route.Resource(name, list(contact_shapes(3000, name[2], rules)), 1.0)
+        grid.npc[name] = contact_shapes(3000, name[2], rules)[3]
     found = route._defects(grid, "A", names)
     assert found == set(names[:2])
 
@@ -446,3 +451,27 @@ def test_npc_island_near_a_side_cannot_be_drawn(rules):
     y = 1345 + 270 + npc.top
     assert route.npc_drawn(contact_shapes(npc.top + 100, y, rules)[3], (975, 1345), 2300,
                            rules) is None
+
+
+def npc_pairs(rules, first, second):
+    return route.npc_clashes({"a": first, "b": second}, (975, 1345), rules)
+
+
+# Boxes 370 nm square above the npc strip; the second stands beside the first, 110 nm
+# clear in x, lifted by the given height, or across its corner.
+@pytest.mark.parametrize("lift, gap, clash", [
+    (0, 110, False), (100, 110, False), (105, 110, True), (370 + 100, 110, True),
+    (370 + 270, 0, False), (100, 270, False)],
+    ids=["level", "overlap of npc.1", "overlap under npc.1", "across a corner",
+         "npc.2 above", "npc.2 beside"])
+def test_npc_that_would_close_into_a_narrow_piece_clashes(rules, lift, gap, clash):
+    first = Box("npc", 0, 1700, 370, 2070)
+    second = Box("npc", 370 + gap, 1700 + lift, 740 + gap, 2070 + lift)
+    assert bool(npc_pairs(rules, first, second)) == clash
+    assert bool(npc_pairs(rules, second, first)) == clash
+
+
+def test_npc_joined_to_the_strip_never_clashes(rules):
+    first = Box("npc", 0, 1000, 370, 1370)
+    second = Box("npc", 480, 1200, 850, 1570)
+    assert npc_pairs(rules, first, second) == []

@@ -197,3 +197,14 @@ def test_counterpart_missing_from_the_kit_lef_fails(tmp_path):
     lef.write_text("MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.38 BY 2.72 ;\nEND\n")
     with pytest.raises(ValueError, match="dlxtp_1 is not in"):
         width.cell_rows(tmp_path / "gds", lef, 0.46)
+
+
+@pytest.mark.parametrize("order", ["slow first", "slow last"])
+def test_cases_over_the_benchmark_are_listed_slowest_first(order):
+    rows = [{"case": "quick", "seconds": width.BENCHMARK_SECONDS},
+            {"case": "slow", "seconds": width.BENCHMARK_SECONDS + 0.1},
+            {"case": "slower", "seconds": width.BENCHMARK_SECONDS + 5},
+            {"case": "cell", "seconds": None}]
+    if order == "slow last":
+        rows.reverse()
+    assert [r["case"] for r in width.slow(rows)] == ["slower", "slow"]

@@ -4,14 +4,16 @@ This note describes what `epsom` does today, where it follows the architecture a
 
 ## Flow
 
-1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. It takes the kit's CDL as it stands: `m` gives that many devices, continuation lines are joined, and the layout parameters (sa, sb, sd, area, perim, topography, mult) are ignored by name. Only the named subcircuit's lines are read as devices, so the rest of a library file may hold devices that we do not draw. special_nfet_01v8 is a lower-row device from `drc_min_width` up to, not including, `model_min_width`, as in the kit's latches; Magic extracts an nfet of that width inside areaid.standardc by the same name. An unknown line, device, parameter, gate length or unmodelled width is an error that names the file and line.
+1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. It takes the kit's CDL as it stands: `m` gives that many devices, continuation lines are joined, and the layout parameters (sa, sb, sd, area, perim, topography, mult) are ignored by name. Only the named subcircuit's lines are read as devices, so the rest of a library file may hold devices that we do not draw. special_nfet_01v8 and special_pfet_01v8_hvt are lower-row and upper-row devices from `drc_min_width` up to, not including, `model_min_width`, as in the kit's latches; Magic extracts a finger of that width inside areaid.standardc by the same name, and so does `epsom.separation`. An unknown line, device, parameter, gate length or unmodelled width is an error that names the file and line.
 2. **Fold.** A device wider than its row's maximum is split into the fewest equal fingers that fit. Each finger is rounded to the grid, so a drawn total may differ from the schematic by half a grid step a finger. A width with no fold of at least the model minimum a finger is refused at its line.
-3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count. Given the other row's gate sequence, the walk takes edges in that sequence's order instead, so that the two rows' gates line up (the method of Uehara and van Cleemput).
-4. **Place.** `epsom.place` orders and flips the trails of each row, merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those whose gate sequences share the longest common subsequence with them. The few narrowest placements go on to the router. A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
+3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count. Given the other row's gate sequence, the walk takes edges in that sequence's order instead, so that the two rows' gates line up (the method of Uehara and van Cleemput). `epsom.arrange` orders and flips each cover's trails into a row of strips, and holds the alignment of two rows' gate sequences.
+4. **Place.** `epsom.place` merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those that align with them in the fewest columns and then the fewest contacts. The few best placements go on to the router. A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
+
+`epsom.synth` calls these steps in this order: fold, trails, placement, routing and drawing.
 5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the npc strip, the routed poly, contacts and wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
-If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
+Placements are ranked by width in sites, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every placement with its split columns, every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
 
 ## Columns and room for contacts
 
@@ -22,9 +24,26 @@ A column holds at most one gate of each row. The router places every gate's poly
 | one level | `one_row_contact_y` | any upper finger is too wide for a second level |
 | two levels | `two_row_contact_y` | every upper finger leaves licon.9 clear below the upper level |
 
-With one level the contacts kept for two columns would stand side by side, so two gates of different nets cannot share a column. Gates on the same net share a column and one contact. This keeps the pads' 0.48 um pitch where the band holds a single contact level.
+Gates on the same net share a column and one contact. With one level, neighbouring contacts keep the pads' 0.48 um pitch (`pad_pitch`, the larger of a pad and poly.2 and a contact's li1 and li.3).
 
-With two levels a column with only an upper gate keeps its room on the upper level and any other column on the lower one, so columns of the two rows may stand closer, down to the diffusion pitch. Two levels are narrower but leave less room for li1 across the middle, so where the upper fingers allow them the placer keeps the best placements of each arrangement and the router tries them in order of width. Split columns, with two gates of different nets in one column, are not built yet.
+With two levels a column with only an upper gate keeps its room on the upper level and any other column on the lower one, so columns of the two rows may stand closer, down to the diffusion pitch. Two levels are narrower but leave less room for li1 across the middle, so where the upper fingers allow them the placer keeps the best placements of each arrangement and the router tries them in order of width.
+
+## Split columns
+
+A column may hold an upper and a lower gate of different nets, as two columns of the kit's dlxtp_1 do. Its poly is cut in the band and each half needs its own connection. The merge is an alignment of the two rows' gate sequences, where a column is a gate of one row, two gates of one net, or two gates of two nets. It keeps the merges that give the most crossing nets a crossing, then the narrowest, then the one with the fewest split columns, since a column of one net saves a contact. Each arrangement pair is also merged without split columns, and both merges are kept.
+
+Whether a split column costs width depends on the height of its band, the upper diffusion's bottom less the lower diffusion's top at that column.
+
+| band holds | height | compactor keeps |
+|---|---|---|
+| two stacked contacts | `split_stacked`, 1.075 um | one place for both contacts |
+| a contact and a jog passing it to the last contact | `split_jog`, 1.025 um | one place, the other half joined to the last contact |
+| two jogs | `split_jogs`, 1.02 um | two places side by side, the pads' pitch apart |
+| none of these | under 1.02 um | no split column |
+
+The architecture gives 1.03, 0.85 and 0.66 um. Our heights are derived in `place.Geometry` from the rule table for the router's own shapes: stacked contacts are wide ones (below), a contact keeps licon.9 from the upper row, and the router draws a jog between neighbouring columns as tall as a tall pad, which makes the two jog heights larger than the architecture's. The band at a column is taken between the widest fingers of its gate and the gates beside it in its strip, since a wider finger reaches poly.7 into the shared region, within licon.14 of a contact on the column. The 0.60 um band between 1.00 um and 0.65 um fingers holds none, and the clocked stages of a latch between 0.42 um and 0.36 um fingers (1.47 um) hold all three. With two contact levels both halves take the level of their own row, which the two levels' spacing always allows.
+
+A stacked pair is kept in order from the bottom up. A later half joins it only at the contact on its own side, and two later halves join it only in the same order, since two jogs to the pair in the other order would cross.
 
 The compactor places columns left to right at the least x that the diffusion gaps (`[gaps]`), the poly spacing of the kept contacts (poly.2 between contact pads of licon.1 plus two licon.8) and the li1 spacing between their li1 (li.3) allow. The room for a contact may sit left or right of its gate; the merge search tries both for every column and keeps the states that no other state beats.
 
@@ -46,11 +65,11 @@ A region whose strip holds a single licon either way may instead take li.5 on bo
 
 ## Poly and contacts in the router
 
-The router's graph holds poly in the middle band. Each gate's poly runs from its diffusion to the first poly node of its column, or across the band where both gates of a column are on one net, and those nodes are the gate's terminal. Poly nodes stand on every li1 level of the gate columns and of the places kept for contacts, each keeping poly.4 from all diffusion. Poly runs along each gate column and jogs between neighbouring columns on any level. A jog shorter than a pad, poly.2 and a gate is drawn as tall as the pad, since a pad at its end would otherwise leave a notch beside the gate's poly. Poly costs more than li1 per length, so the router uses it for short jogs and joins runs of gates on one net with it.
+The router's graph holds poly in the middle band. Each gate's poly runs from its diffusion to the first poly node of its column, or across the band where both gates of a column are on one net, and those nodes are the gate's terminal. In a split column the lower gate's poly ends at the lowest node and the upper gate's at the highest; the nodes between are free for either net as far as poly.2 allows, and a split column whose two ends stand closer than poly.2 is a routing error. Poly nodes stand on every li1 level of the gate columns and of the places kept for contacts, each keeping poly.4 from all diffusion. Poly runs along each gate column and each place kept for a contact, and jogs between neighbouring columns on any level. A jog shorter than a pad, poly.2 and a gate is drawn as tall as the pad, since a pad at its end would otherwise leave a notch beside the gate's poly. Poly costs more than li1 per length, so the router uses it for short jogs and joins runs of gates on one net with it.
 
-A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. Its li1 is as wide as its licon and takes li.5 above and below, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
+A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. A tall contact's pad takes licon.8a and its li1 li.5 above and below, with li1 as wide as the licon, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. A wide contact takes them left and right instead, and joins only the li1 level at its own height. Two wide contacts stack in a split column 0.48 um apart, where tall ones need 0.54 um. The router offers both at every node that fits them. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
 
-Every cell draws the full-width npc strip of `npc`, which merges with an abutted kit cell's. A contact's npc that comes within npc.2 of the strip is filled up to it, and npc that stands out of the strip within half of npc.2 of a cell side is run out to the side, so that it merges with an abutted cell's rather than facing it. Gaps and notches in npc under npc.2 are closed when it is drawn.
+Every cell draws the full-width npc strip of `npc`, which merges with an abutted kit cell's. A contact's npc that comes within npc.2 of the strip is filled up to it, and npc that stands out of the strip within half of npc.2 of a cell side is run out to the side, so that it merges with an abutted cell's rather than facing it. Gaps and notches in npc under npc.2 are closed when it is drawn. Two contacts out of the strip whose npc would close into a piece narrower than npc.1 (within npc.2 beside each other but overlapping by less than npc.1, or within npc.2 across a corner) conflict, and two of one net count as overused.
 
 ## Pins and access points
 
@@ -79,5 +98,7 @@ Row arrangements that keep the pairs apart on their own are tried first. Merging
 ## Width table
 
 `make width` synthesises two sets into build/width/ and writes doc/width.md (a generated file). The first set is the kit's own circuits for a named list of its cells (`KIT_CELLS` in epsom.width), read from the kit's CDL under $PDK_ROOT and renamed kit_CELL, beside the width of the kit's cell from its LEF. They are never copied into the repository. The second is tests/cases/gates, circuits written here that carry no kit width, and the library's cells are judged from their own reports. Each row gives the compacted width, the synthesised width, the in-cell met1 area and the processor time of one synthesis on one core.
+
+The cases run in a process pool, the largest netlists first. A synthesis slower than a minute of processor time is listed below the table as a benchmark figure, never failed.
 
 A case that does not synthesise, or is wider than its compaction or the kit's cell, is a miss. A missing kit file, a kit cell not in the CDL and a failed synthesis each give an error row. A miss stands on signoff/pending under synthesis:kit:NAME, synthesis:case:NAME or synthesis:cell:NAME with its cause and does not fail the build; a miss not listed there, or a listed case that now passes, does. signoff/gates.toml puts every case that synthesises, ours and the kit's, through signoff's drc and lvs.
