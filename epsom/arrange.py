@@ -88,13 +88,13 @@ def align(first, second, free_split=lambda a, b: True):
     return best[n][m]
 
 
-def matched(choices, others, count, free_split=lambda a, b: True):
+def matched(choices, others, count):
     """For each arrangement of one row, the count arrangements of the other row that
     align with it in the fewest columns and contacts, narrowest first among equals."""
     pairs = set()
     for index, (_, strips) in enumerate(choices):
         mine = row_gates(strips)
-        scores = [align(mine, row_gates(strips_other), free_split)[:2] + (width,)
+        scores = [align(mine, row_gates(strips_other))[:2] + (width,)
                   for width, strips_other in others]
         ranked = sorted(range(len(others)), key=lambda k: scores[k])
         pairs |= {(index, k) for k in ranked[:count]}

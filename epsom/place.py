@@ -19,8 +19,6 @@ class Column:
     upper: Gate = None
     x: int = 0
     pad_x: int = 0
-    pad_row: str = "lower"
-    pad_right: int = 0
     pad_joined: bool = False
     pads: list = field(default_factory=list)
     crossings: list = field(default_factory=list)
@@ -378,7 +376,6 @@ class Compactor:
             x = max(x, pad + clearance - g.half_gate - g.end_inset)
         column.x = x
         column.pad_x = pads[row][0] if row in pads else previous_pad
-        column.pad_row = row
         column.pad_joined = not pads
         column.pads = [(place, other) for other in ROWS for place in pads.get(other, [])]
         if crossings and self.two_rows:
@@ -391,9 +388,6 @@ class Compactor:
             pitch = 2 * g.li_half + g.li_space
             start = max([self.gap_after(pad)] + [c + pitch for c in [reserved] + column.crossings])
             column.crossings += [start + k * pitch for k in range(len(ends))]
-        column.pad_right = x + g.half_gate
-        if row in pads:
-            column.pad_right = max(column.pad_right, pads[row][-1] + g.pad_half)
         last = dict(last)
         for gate_row, gate in column.gates():
             last[gate_row] = (gate, x)
