@@ -1,6 +1,6 @@
 PYTHON ?= python3
-CELLS := epsom_hd__cvslnand2_1 epsom_hd__latp_1
-# The DICE latch has its schematic and sizing bench, but no placement of it routes yet.
+CELLS := epsom_hd__cvslnand2_1 epsom_hd__icg_1 epsom_hd__latp_1
+# The DICE latch has its schematic and sizing bench, but no placement of it routes.
 SIZED := $(CELLS) epsom_hd__dicep_1
 BUILD := build
 

@@ -105,6 +105,25 @@ def _latch(storage, pulse_contest, setup_contest):
     ]
 
 
+def _clock_gate():
+    """Bounds of a clock gate whose latch is open while CLK is low, from its sizing bench."""
+    return [
+        Bound("gclk_settle_error", None, SETTLE,
+              "worst distance of GCLK from its rail at the end of each of the seven phases, "
+              "over the supply"),
+        Bound("enable_settle_error", None, SETTLE, "the same for the latched enable"),
+        Bound("gclk_hold_error", None, SETTLE,
+              "worst excursion of GCLK, over the supply, while GATE turns over in a CLK high "
+              "phase: the enabled pulse must not sag and the stopped clock must not rise"),
+        Bound("clk_to_gclk_rise_ps", 0, DELAY_PS,
+              "GCLK rise delay in ps from the midpoint of CLK rising with the clock enabled. "
+              "The crossing must fall early in the phase, long before the settle check at its "
+              "end."),
+        Bound("clk_to_gclk_fall_ps", 0, DELAY_PS,
+              "GCLK fall delay in ps from the midpoint of CLK falling, with the same bound."),
+    ]
+
+
 BOUNDS = {
     "epsom_hd__cvslnand2_1": [
         Bound("y_stack_fraction", None, CONTEST,
@@ -141,6 +160,7 @@ BOUNDS = {
         "clocked input stage, and m_n must follow, before the keeper closes on them.",
         "D must pass the input inverter and the clocked input stage, and the feedback inverter "
         "must follow, before the keeper closes on m."),
+    "epsom_hd__icg_1": _clock_gate(),
     "epsom_hd__dicep_1": _latch(
         "the storage nodes X1 to X4, so that all four are written and not X2 alone",
         "The transmission gates must overturn all four nodes of the interlocked core before "

@@ -177,3 +177,38 @@ def test_latch_without_a_margin_figure_fails(cell):
     text += "\nsizing: D turning over the longest setup before GATE falls is not kept\n"
     failed = [v for v in assess(BOUNDS[cell], text, 0) if not v.passed]
     assert [(v.figure, v.problem) for v in failed] == [("shortest_setup_ps", "missing")]
+
+
+# CLOCK GATE
+CLOCK_GATE = "epsom_hd__icg_1"
+
+
+def test_clock_gate_figures_are_printed_by_its_bench():
+    bench = (ROOT / "cells" / "sizing" / f"{CLOCK_GATE}.sp").read_text()
+    for bound in BOUNDS[CLOCK_GATE]:
+        assert bound.figure.removesuffix("_ps") in bench, bound.figure
+
+
+def test_clock_gate_figures_are_all_bounded_and_distinct():
+    figures = [bound.figure for bound in BOUNDS[CLOCK_GATE]]
+    assert len(figures) == len(set(figures))
+    assert all(bound.high is not None for bound in BOUNDS[CLOCK_GATE])
+
+
+def test_clock_gate_inside_passes():
+    assert [v for v in assess(BOUNDS[CLOCK_GATE], latch_output(CLOCK_GATE), 0)
+            if not v.passed] == []
+
+
+@pytest.mark.parametrize("figure", ["gclk_settle_error", "enable_settle_error", "gclk_hold_error"])
+def test_clock_gate_error_just_past_the_settle_limit_fails(figure):
+    text = latch_output(CLOCK_GATE, {figure: math.nextafter(SETTLE, math.inf)})
+    failed = [v for v in assess(BOUNDS[CLOCK_GATE], text, 0) if not v.passed]
+    assert [(v.figure, v.problem) for v in failed] == [(figure, f"above {SETTLE:g}")]
+
+
+def test_clock_gate_without_its_hold_figure_fails():
+    lines = latch_output(CLOCK_GATE).splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("gclk_hold_error"))
+    failed = [v for v in assess(BOUNDS[CLOCK_GATE], text, 0) if not v.passed]
+    assert [(v.figure, v.problem) for v in failed] == [("gclk_hold_error", "missing")]

@@ -8,7 +8,8 @@ The cells are drawn by our own synthesiser, the Python package `epsom`. It takes
 |---|---|---|
 | epsom_hd__cvslnand2_1 | CVSL NAND2, one differential pair in and out | drawn |
 | epsom_hd__latp_1 | D latch, transparent while GATE is high | drawn |
-| epsom_hd__dicep_1 | D latch on a DICE core, transparent while GATE is high | schematic and sizing bench; no placement routes yet |
+| epsom_hd__icg_1 | clock gate, GCLK = CLK and GATE latched while CLK is low | drawn |
+| epsom_hd__dicep_1 | D latch on a DICE core, transparent while GATE is high | schematic and sizing bench; no placement routes, since its nets need more tracks than the template has |
 
 ## Setting up
 
