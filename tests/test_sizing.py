@@ -200,11 +200,22 @@ def test_clock_gate_inside_passes():
             if not v.passed] == []
 
 
-@pytest.mark.parametrize("figure", ["gclk_settle_error", "enable_settle_error", "gclk_hold_error"])
-def test_clock_gate_error_just_past_the_settle_limit_fails(figure):
-    text = latch_output(CLOCK_GATE, {figure: math.nextafter(SETTLE, math.inf)})
+@pytest.mark.parametrize("bound, side", [(bound, side) for bound in BOUNDS[CLOCK_GATE]
+                                         for side in ("low", "high")
+                                         if getattr(bound, side) is not None],
+                         ids=lambda item: item if isinstance(item, str) else item.figure)
+def test_clock_gate_figure_just_past_its_bound_fails(bound, side):
+    limit = getattr(bound, side)
+    value = math.nextafter(limit, math.inf if side == "high" else -math.inf)
+    text = latch_output(CLOCK_GATE, {bound.figure: value})
     failed = [v for v in assess(BOUNDS[CLOCK_GATE], text, 0) if not v.passed]
-    assert [(v.figure, v.problem) for v in failed] == [(figure, f"above {SETTLE:g}")]
+    word = "above" if side == "high" else "below"
+    assert [(v.figure, v.problem) for v in failed] == [(bound.figure, f"{word} {limit:g}")]
+
+
+def test_clock_gate_errors_share_the_settle_limit():
+    errors = [bound for bound in BOUNDS[CLOCK_GATE] if bound.figure.endswith("_error")]
+    assert len(errors) == 3 and all(bound.high == SETTLE for bound in errors)
 
 
 def test_clock_gate_without_its_hold_figure_fails():
