@@ -1,6 +1,6 @@
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from epsom.arrange import ROWS, Gate, arrangement_key, matched, sequence
 from epsom.geometry import gate_positions, separation
@@ -746,3 +746,60 @@ def _unmet(candidates, apart):
 
 def _other(row):
     return "upper" if row == "lower" else "lower"
+
+
+# SPARE ROOM
+
+def spare_room(placement):
+    """The room within the placement's sites that its columns do not use, in nm."""
+    return placement.width - placement.used_width
+
+
+def with_room(placement, index, room, rules):
+    """The placement with room added before its column of this index, every column
+    from there on moved right, and a diffusion region across the cut lengthened.
+    Index 0 moves the whole placement right; the last index adds nothing."""
+    columns = placement.columns
+    if not 0 <= index <= len(columns):
+        raise PlaceError(f"no column {index} in a placement of {len(columns)}")
+    if room < 0 or room > spare_room(placement):
+        raise PlaceError(f"room of {room} nm exceeds the spare room of "
+                         f"{spare_room(placement)} nm")
+    if index == len(columns) or room == 0:
+        return placement
+    cut = columns[index].x if index == 0 else (columns[index - 1].x + columns[index].x) // 2
+    moved = []
+    for number, column in enumerate(columns):
+        shift = room if number >= index else 0
+        moved.append(replace(column, x=column.x + shift, pad_x=column.pad_x + shift,
+                             pads=[(x + shift, row) for x, row in column.pads],
+                             crossings=[x + shift for x in column.crossings]))
+    grid = rules.grid_nm
+    regions = []
+    for region in placement.regions:
+        if region.left >= cut:
+            regions.append(replace(region, left=region.left + room, right=region.right + room,
+                                   contact_x=None if region.contact_x is None
+                                   else region.contact_x + room))
+        elif region.right <= cut:
+            regions.append(replace(region))
+        else:
+            right = region.right + room
+            middle = None if region.contact_x is None else region.left + _on_grid(
+                (right - region.left) // 2, grid)
+            regions.append(replace(region, right=right, contact_x=middle))
+    spread = replace(placement, columns=moved, regions=regions,
+                     used_width=placement.used_width + room)
+    spread.separations = [(a, b, separation(spread, rules, a, b), least)
+                          for a, b, _, least in placement.separations]
+    spread.wire_estimate = wire_estimate(spread)
+    return spread
+
+
+def room_layouts(placement, rules):
+    """The placement with all its spare room at each column in turn, as (index,
+    placement); the synthesiser's repair chooses among them and an exhaustive search
+    routes every one."""
+    room = spare_room(placement)
+    for index in range(len(placement.columns) + 1):
+        yield index, with_room(placement, index, room, rules)

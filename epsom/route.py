@@ -21,7 +21,33 @@ class RouteError(Exception):
 
 
 class Unroutable(RouteError):
+    """A routing that did not close. shared counts the resources still overused in the
+    iteration that came closest, places gives the x of each, and grid names the
+    grid that came closest among those tried."""
+
+    def __init__(self, message, shared=None, places=(), grid=None):
+        super().__init__(message)
+        self.shared = shared
+        self.places = list(places)
+        self.grid = grid
+
+
+class RunLimit(RouteError):
     pass
+
+
+class Runs:
+    """The routing runs spent on one cell, PathFinder runs and repair steps alike,
+    against the rule table's count."""
+
+    def __init__(self, rules):
+        self.limit = rules["router"]["routing_runs"]
+        self.used = 0
+
+    def spend(self):
+        if self.used >= self.limit:
+            raise RunLimit(f"reached the count of {self.limit} routing runs")
+        self.used += 1
 
 
 @dataclass
@@ -562,21 +588,32 @@ def met1_rows(rules):
                        nm(t["met1_y_pitch"]))
 
 
-def route(placement, rules):
+GRIDS = ((False, "on li1"), ("rows", "with met1 on its rows"),
+         ("levels", "with met1 on every level"))
+
+
+def route(placement, rules, runs=None, grids=GRIDS):
     """Negotiated-congestion routing (PathFinder) of every signal net of a placement.
 
     The nets are routed on li1 alone first. Only if that fails within the iteration
     count is met1 offered, so met1 appears only where li1 cannot route: first on the
-    platform's met1 rows, then on every li1 level.
+    platform's met1 rows, then on every li1 level. Each grid tried spends one of runs.
+    A failure carries the sharing of the grid that came closest.
     """
-    causes = []
-    for met1, words in ((False, "on li1"), ("rows", "with met1 on its rows"),
-                        ("levels", "with met1 on every level")):
+    causes, closest = [], None
+    for met1, words in grids:
+        if runs is not None:
+            runs.spend()
         try:
             return _negotiate(Grid(placement, rules, met1=met1), rules)
         except Unroutable as error:
             causes.append(f"{words}: {error}")
-    raise Unroutable("; ".join(causes))
+            if error.shared is not None and (closest is None or error.shared < closest.shared):
+                closest = error
+                closest.grid = (met1, words)
+    if closest is None:
+        raise Unroutable("; ".join(causes))
+    raise Unroutable("; ".join(causes), closest.shared, closest.places, closest.grid)
 
 
 def _negotiate(grid, rules):
@@ -588,6 +625,8 @@ def _negotiate(grid, rules):
         return _finish(grid, {}, 0)
     usage = Usage(grid)
     paths = {}
+    defects = {}
+    closest = None
     for iteration in range(1, router["iterations"] + 1):
         # The order of the nets turns each pass so that no pair settles into taking turns.
         turn = (iteration - 1) % len(nets)
@@ -595,18 +634,27 @@ def _negotiate(grid, rules):
         for net in again:
             for name in paths.get(net, ()):
                 usage.remove(name, net)
-            paths[net] = _route_net(grid, net, usage, history, present)
+            paths[net] = _route_net(grid, net, usage, history, present, defects.get(net, ()))
             for name in paths[net]:
                 usage.add(name, net)
-        overused = _overused(grid, paths, usage)
+        shared, defects = _overused(grid, paths, usage)
+        overused = shared.union(*defects.values())
         if not overused:
             wires = {net: sorted(names) for net, names in paths.items()}
             return _finish(grid, wires, iteration)
+        if closest is None or len(overused) < len(closest):
+            closest = overused
         for name in overused:
             history[name] += router["history_factor"]
         present *= router["present_growth"]
+    places = sorted(_centre_x(grid.resources[name]) for name in closest)
     raise Unroutable(f"{len(overused)} routing resources still shared after "
-                     f"{router['iterations']} iterations")
+                     f"{router['iterations']} iterations", len(closest), places)
+
+
+def _centre_x(resource):
+    box = resource.shapes[0]
+    return (box.left + box.right) // 2
 
 
 class Usage(dict):
@@ -645,10 +693,14 @@ def _others(grid, name, net, usage):
     return len(nets)
 
 
-def _route_net(grid, net, usage, history, present):
+def _route_net(grid, net, usage, history, present, defects=()):
     """The resources that join a net's terminal groups. Searches start from every member
     of a group already joined, but only the resources on a path are used, so a strip's
-    other nodes and a pin's other access points stay free."""
+    other nodes and a pin's other access points stay free.
+
+    defects are the resources where the net's own wiring left a notch, a neck or a
+    clash in the last pass. They cost the net as another net's use would, so that it
+    pays more for them as the present factor grows and does not keep them to the end."""
     # A pin's access points are never the start, since only the one reached joins.
     groups = sorted(grid.terminals[net], key=lambda group: not group[1])
     sources = set(groups[0][0])
@@ -659,7 +711,7 @@ def _route_net(grid, net, usage, history, present):
         for index, (members, _) in enumerate(remaining):
             for name in members:
                 targets.setdefault(name, index)
-        reached, path = _search(grid, net, sources, targets, usage, history, present)
+        reached, path = _search(grid, net, sources, targets, usage, history, present, defects)
         if reached is None:
             raise Unroutable(f"{net} cannot reach all its terminals")
         used |= path
@@ -670,7 +722,7 @@ def _route_net(grid, net, usage, history, present):
     return used
 
 
-def _search(grid, net, sources, targets, usage, history, present):
+def _search(grid, net, sources, targets, usage, history, present, defects=()):
     distance = {}
     previous = {}
     queue = []
@@ -693,7 +745,7 @@ def _search(grid, net, sources, targets, usage, history, present):
             if not grid.usable(other, net):
                 continue
             resource = grid.resources[other]
-            crowd = _others(grid, other, net, usage)
+            crowd = _others(grid, other, net, usage) + (other in defects)
             step = resource.cost * (1 + history[other]) * (1 + present * crowd)
             total = cost + step
             if total < distance.get(other, float("inf")):
@@ -704,15 +756,17 @@ def _search(grid, net, sources, targets, usage, history, present):
 
 
 def _overused(grid, paths, usage):
-    """Resources shared with another net, and those where a net's own wiring would leave a
-    notch, a neck or two vias too close."""
-    overused = set()
+    """Resources shared with another net, and by net those where the net's own wiring
+    would leave a notch, a neck or two vias too close."""
+    shared, defects = set(), {}
     for net, names in paths.items():
         for name in names:
             if _others(grid, name, net, usage):
-                overused.add(name)
-        overused |= _defects(grid, net, names)
-    return overused
+                shared.add(name)
+        found = _defects(grid, net, names)
+        if found:
+            defects[net] = found
+    return shared, defects
 
 
 def _defects(grid, net, names):

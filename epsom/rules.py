@@ -24,7 +24,8 @@ REQUIRED = {
               "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4",
               "met1.5", "met1.6", "nsd.psd.5"],
     "router": ["iterations", "present_factor", "present_growth", "history_factor",
-               "via_cost", "met1_cost", "poly_cost", "contact_cost", "placements"],
+               "via_cost", "met1_cost", "poly_cost", "contact_cost", "placements",
+               "routing_runs"],
     "search": ["arrangements", "row_choices", "matches", "separation_arrangements"],
     "gaps": ["shared_uncontacted", "shared_contacted", "shared_step", "diffusion_break",
              "edge"],
@@ -32,7 +33,8 @@ REQUIRED = {
 
 TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "narrow_lower"), ("devices", "narrow_upper"),
              ("devices", "upper")}
-INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("template", "rail_licons")}
+INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("router", "routing_runs"),
+                ("template", "rail_licons")}
 INTEGER_KEYS |= {("search", key) for key in REQUIRED["search"]}
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -66,6 +67,77 @@ def widened(placement, sites, rules):
                    sites=placement.sites + sites)
 
 
+def attempts(found, rules, failures):
+    """The placements in the order they are routed, as (number, placement, failure).
+
+    Every placement of the least width comes first. One site more, the least-width
+    placements follow widened by a site, those that came closest to routing first,
+    each with the failure it met at the least width, so that its room goes straight to
+    where that sharing stayed. The wider placements follow in their own order.
+    failures maps a placement number to its failure and fills as attempts are made.
+    """
+    least = found[0].sites
+    numbered = list(enumerate(found, 1))
+    for number, placement in numbered:
+        if placement.sites == least:
+            yield number, placement, None
+    narrowest = [item for item in numbered if item[1].sites == least]
+    narrowest.sort(key=lambda item: (_shared(failures.get(item[0])), item[0]))
+    for number, placement in narrowest:
+        yield number, widened(placement, 1, rules), failures.get(number)
+    for number, placement in numbered:
+        if placement.sites > least:
+            yield number, placement, None
+
+
+def _shared(failure):
+    return math.inf if failure is None or failure.shared is None else failure.shared
+
+
+def sharing_column(placement, places):
+    """The index of the column nearest most of the places where sharing stayed, and
+    whether most of them lie left of it."""
+    xs = [column.x for column in placement.columns]
+    near = {}
+    for x in places:
+        index = min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k))
+        near.setdefault(index, []).append(x - xs[index])
+    index = max(sorted(near), key=lambda k: len(near[k]))
+    return index, sum(near[index]) < 0
+
+
+def repair(placement, failure, rules, runs):
+    """The placement's spare room moved to the column where sharing stayed, on the side
+    where most of it lies and then on the other, each routed again on the grid that
+    came closest. Returns (placement, routing or None, steps for the report)."""
+    room = place.spare_room(placement)
+    least = rules.rule_nm("li.1") + rules.rule_nm("li.3")
+    if room < least:
+        return placement, None, [{"room_um": room / 1000,
+                                  "result": f"no repair: the spare room is under the li1 "
+                                            f"pitch of {least / 1000:g} um"}]
+    if failure.shared is None or not failure.places:
+        return placement, None, [{"room_um": room / 1000,
+                                  "result": f"no repair: no sharing to locate ({failure})"}]
+    index, left = sharing_column(placement, failure.places)
+    steps = []
+    for cut in (index, index + 1) if left else (index + 1, index):
+        spread = place.with_room(placement, cut, room, rules)
+        step = {"column": index + 1, "x_um": placement.columns[index].x / 1000,
+                "side": "left" if cut == index else "right", "room_um": room / 1000,
+                "grid": failure.grid[1]}
+        try:
+            routing = route.route(spread, rules, runs, grids=[failure.grid])
+        except route.Unroutable as error:
+            step["result"] = f"not routed: {error}"
+            steps.append(step)
+            continue
+        step["result"] = "routed"
+        steps.append(step)
+        return spread, routing, steps
+    return placement, None, steps
+
+
 def placements(subcircuit, rules, pins, count=None, sides=None, apart=()):
     """Fold, trails and placement, in that order: the best placements first."""
     folded = fingers(subcircuit, rules)
@@ -82,25 +154,41 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     pins = options["pins"]
 
     found = placements(subcircuit, rules, pins, sides=options["sides"], apart=options["apart"])
-    widenings = []
+    runs = route.Runs(rules)
+    widenings, repairs, failures = [], [], {}
     routing = chosen = None
-    attempts = [(p, 0) for p in found] + [(found[0], 1)]
-    for number, (placement, extra) in enumerate(attempts, 1):
-        candidate = widened(placement, extra, rules) if extra else placement
-        try:
-            routing = route.route(candidate, rules)
-        except route.Unroutable as error:
-            widenings.append({"placement": number, "sites": candidate.sites,
-                              "cause": f"not routed: {error}"})
-            continue
-        chosen = candidate
-        break
+    tried = 0
+    try:
+        for number, candidate, earlier in attempts(found, rules, failures):
+            tried += 1
+            if earlier is not None and earlier.shared is not None:
+                failure = earlier
+            else:
+                try:
+                    routing = route.route(candidate, rules, runs)
+                except route.Unroutable as error:
+                    failure = error
+                    widenings.append({"placement": number, "sites": candidate.sites,
+                                      "cause": f"not routed: {error}"})
+                    if candidate.sites == found[number - 1].sites:
+                        failures[number] = error
+                else:
+                    chosen = candidate
+                    break
+            candidate, routing, steps = repair(candidate, failure, rules, runs)
+            repairs += [{"placement": number, "sites": candidate.sites, **step} for step in steps]
+            if routing is not None:
+                chosen = candidate
+                break
+    except route.RunLimit as limit:
+        raise SynthesisError(f"{cell}: {limit}; " + "; ".join(w["cause"] for w in widenings))
     if chosen is None:
         raise SynthesisError(f"{cell}: no placement could be routed; " +
                              "; ".join(w["cause"] for w in widenings))
-    if attempts[number - 1][1]:
+    if chosen.sites > found[number - 1].sites:
         widenings.append({"placement": number, "sites": chosen.sites,
-                          "cause": "one more site after no placement could be routed"})
+                          "cause": "one more site after no placement of the least width "
+                                   "could be routed"})
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -113,6 +201,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "compacted_sites": found[0].compacted_sites,
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
+        "repairs": repairs,
         "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
@@ -123,7 +212,8 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                    for pin, p in sorted(routing.access.items())},
         "poly_contacts": [{"net": net, "x_um": x / 1000, "y_um": y / 1000, "wide": wide}
                           for net, x, y, wide in routing.contacts],
-        "search": {**chosen.search, "placements": len(found), "routing_attempts": number},
+        "search": {**chosen.search, "placements": len(found), "routing_attempts": tried,
+                   "routing_runs": runs.used, "chosen_placement": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,
                    "met1_grid": routing.met1_grid,
                    "met1_segments": routing.met1_segments,

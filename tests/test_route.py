@@ -74,14 +74,17 @@ def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):
 def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path, cvsl_placements):
     tried = []
 
-    def unroutable(placement, rules):
+    def unroutable(placement, rules, runs=None, grids=route.GRIDS):
         tried.append(placement.sites)
         raise route.Unroutable("no free track")
 
     monkeypatch.setattr(synth.route, "route", unroutable)
     with pytest.raises(synth.SynthesisError, match="no free track"):
         synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
-    assert tried == [p.sites for p in cvsl_placements] + [cvsl_placements[0].sites + 1]
+    least = cvsl_placements[0].sites
+    narrowest = [p.sites for p in cvsl_placements if p.sites == least]
+    wider = [p.sites for p in cvsl_placements if p.sites > least]
+    assert tried == narrowest + [least + 1] * len(narrowest) + wider
     assert list(tmp_path.iterdir()) == []
 
 
@@ -89,7 +92,7 @@ def test_placement_that_does_not_route_is_reported(monkeypatch, tmp_path, cvsl_p
                                                    synthesised):
     tried = []
 
-    def first_fails(placement, rules):
+    def first_fails(placement, rules, runs=None, grids=route.GRIDS):
         tried.append(placement)
         if len(tried) == 1:
             raise route.Unroutable("no free track")

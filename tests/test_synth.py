@@ -57,7 +57,8 @@ def test_missing_generator_fails(tmp_path, cvsl):
 def test_report_gives_the_search_counts_reached(synthesised, rules):
     search = synthesised.report["search"]
     assert 0 < search["arrangements"]["lower"] <= rules["search"]["arrangements"]
-    assert 1 <= search["routing_attempts"] <= search["placements"] + 1
+    assert 1 <= search["routing_attempts"] <= 2 * search["placements"]
+    assert 1 <= search["routing_runs"] <= rules["router"]["routing_runs"]
 
 
 def test_report_gives_each_placement_with_its_split_columns(synthesised):
@@ -65,7 +66,5 @@ def test_report_gives_each_placement_with_its_split_columns(synthesised):
     listed = report["placements"]
     assert len(listed) == report["search"]["placements"]
     assert [p["number"] for p in listed] == list(range(1, len(listed) + 1))
-    # One attempt past the placements is the first placement with one more site.
-    attempt = report["search"]["routing_attempts"]
-    chosen = listed[attempt - 1 if attempt <= len(listed) else 0]
+    chosen = listed[report["search"]["chosen_placement"] - 1]
     assert chosen["split_columns"] == [c["x_um"] for c in report["placement"]["split_columns"]]

@@ -1,0 +1,168 @@
+import copy
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
+from epsom import place, route, synth
+from epsom.rules import Rules
+
+
+def with_router(rules, **values):
+    table = copy.deepcopy(rules.table)
+    table["router"].update(values)
+    return Rules(rules.path, table)
+
+
+@pytest.fixture
+def spacious(cvsl_placements, rules):
+    """The best CVSL placement with one more site, so that it has room to move."""
+    return synth.widened(cvsl_placements[0], 1, rules)
+
+
+# SPARE ROOM
+
+def test_room_moves_every_column_from_the_cut(spacious, rules):
+    room = place.spare_room(spacious)
+    assert room > 0
+    for index in range(len(spacious.columns) + 1):
+        moved = place.with_room(spacious, index, room, rules)
+        assert moved.width == spacious.width
+        assert place.spare_room(moved) == 0 or index == len(spacious.columns)
+        for number, (before, after) in enumerate(zip(spacious.columns, moved.columns)):
+            assert after.x - before.x == (room if number >= index else 0)
+
+
+def test_room_lengthens_the_region_across_the_cut(spacious, rules):
+    room = place.spare_room(spacious)
+    index = len(spacious.columns) // 2
+    cut = (spacious.columns[index - 1].x + spacious.columns[index].x) // 2
+    moved = place.with_room(spacious, index, room, rules)
+    for before, after in zip(spacious.regions, moved.regions):
+        if before.left < cut < before.right:
+            assert after.right - after.left == before.right - before.left + room
+            assert after.left < after.contact_x < after.right if after.contacted else True
+        else:
+            assert after.right - after.left == before.right - before.left
+
+
+def test_each_column_in_turn_is_one_layout(spacious, rules):
+    layouts = list(place.room_layouts(spacious, rules))
+    assert [index for index, _ in layouts] == list(range(len(spacious.columns) + 1))
+    assert layouts[-1][1] is spacious
+
+
+@pytest.mark.parametrize("index, extra", [(-1, 0), (99, 0), (0, 5)])
+def test_room_outside_the_placement_is_an_error(spacious, rules, index, extra):
+    with pytest.raises(place.PlaceError):
+        place.with_room(spacious, index, place.spare_room(spacious) + extra, rules)
+
+
+# SHARING COLUMN
+
+def test_sharing_column_takes_the_larger_cluster_in_both_orders(spacious):
+    xs = [column.x for column in spacious.columns]
+    many = [xs[1] - 10, xs[1] - 20, xs[1] + 5]
+    few = [xs[-1] + 10, xs[-1] + 20]
+    assert synth.sharing_column(spacious, many + few) == (1, True)
+    assert synth.sharing_column(spacious, few + many) == (1, True)
+    few = [xs[-1] + 10, xs[-1] + 20, xs[-1] + 30, xs[-1] + 40]
+    assert synth.sharing_column(spacious, many + few) == (len(xs) - 1, False)
+
+
+# REPAIR
+
+def cured_by_room(placement, column, rules):
+    """A router that routes only a placement whose gap before the given column is at
+    least an li1 width wider than in the one given, and otherwise reports sharing
+    just left of that column."""
+    gap = placement.columns[column].x - placement.columns[column - 1].x
+    growth = rules.rule_nm("li.1")
+
+    def fake(placement, rules, runs=None, grids=route.GRIDS):
+        columns = placement.columns
+        if columns[column].x - columns[column - 1].x >= gap + growth:
+            return SimpleNamespace(name="routed")
+        raise route.Unroutable("3 routing resources still shared", 3,
+                               [columns[column].x - 10] * 3, (False, "on li1"))
+
+    return fake
+
+
+def test_sharing_cured_by_the_spare_room_routes_after_the_repair(spacious, rules, monkeypatch):
+    monkeypatch.setattr(synth.route, "route", cured_by_room(spacious, 2, rules))
+    with pytest.raises(route.Unroutable) as failure:
+        synth.route.route(spacious, rules)
+    placement, routing, steps = synth.repair(spacious, failure.value, rules, route.Runs(rules))
+    assert routing is not None and routing.name == "routed"
+    assert [step["result"] for step in steps] == ["routed"]
+    assert steps[0]["column"] == 3 and steps[0]["side"] == "left"
+    assert place.spare_room(placement) == 0
+
+
+def test_no_spare_room_goes_on_to_the_next_placement_of_the_same_width(
+        monkeypatch, tmp_path, cvsl_placements, synthesised, rules):
+    least = cvsl_placements[0].sites
+    narrowest = [p for p in cvsl_placements if p.sites == least]
+    tried = []
+
+    def fails_until_widened(placement, rules, runs=None, grids=route.GRIDS):
+        tried.append(placement)
+        if placement.sites == least:
+            raise route.Unroutable("2 routing resources still shared", 2,
+                                   [placement.columns[0].x], (False, "on li1"))
+        return synthesised.routing
+
+    monkeypatch.setattr(synth.route, "route", fails_until_widened)
+    monkeypatch.setattr(synth.draw, "draw", lambda *arguments: None)
+    room = place.spare_room
+    monkeypatch.setattr(synth.place, "spare_room",
+                        lambda placement: 0 if placement.sites == least else room(placement))
+    report, _ = synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+    assert [p.sites for p in tried] == [least] * len(narrowest) + [least + 1]
+    assert report["width_sites"] == least + 1
+    refused = [r for r in report["repairs"] if r["sites"] == least]
+    assert len(refused) == len(narrowest)
+    assert all(r["result"].startswith("no repair: the spare room is under") for r in refused)
+
+
+# COUNT OF ROUTING RUNS
+
+def test_runs_refuse_one_past_the_count(rules):
+    runs = route.Runs(with_router(rules, routing_runs=2))
+    runs.spend()
+    runs.spend()
+    with pytest.raises(route.RunLimit, match="count of 2 routing runs"):
+        runs.spend()
+
+
+def test_cell_that_reaches_the_count_is_a_miss_that_names_it(monkeypatch, tmp_path, rules):
+    def never(placement, rules, runs=None, grids=route.GRIDS):
+        for _ in grids:
+            runs.spend()
+        raise route.Unroutable("5 routing resources still shared", 5, [0], grids[-1])
+
+    monkeypatch.setattr(synth.route, "route", never)
+    with pytest.raises(synth.SynthesisError, match="reached the count of 4 routing runs"):
+        synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR,
+                         with_router(rules, routing_runs=4))
+    assert list(tmp_path.iterdir()) == []
+
+
+# OWN-NET DEFECTS
+
+def test_a_net_pays_for_its_own_defects_while_it_negotiates():
+    """Two equal ways from a to b; the first is the net's own defect and costs it."""
+    names = ["a", "first", "second", "b"]
+    resources = {name: route.Resource(name, [], 1.0) for name in names}
+    for middle in ("first", "second"):
+        resources["a"].neighbours.append(middle)
+        resources[middle].neighbours.append("b")
+    grid = SimpleNamespace(resources=resources, usable=lambda name, net: True)
+    history = {name: 0.0 for name in names}
+    found = {}
+    for defects in ((), ("first",), ("second",)):
+        _, path = route._search(grid, "A", {"a"}, {"b": 0}, {}, history, 1.0, set(defects))
+        found[defects] = path
+    assert "second" in found[("first",)] and "first" not in found[("first",)]
+    assert "first" in found[("second",)] and "second" not in found[("second",)]
