@@ -1,9 +1,8 @@
 import klayout.db as db
 
 from epsom import pcells
-from epsom.geometry import (contact_shapes, contact_strip, gate_positions, rails, row_extent,
-                            strips_with_regions)
-from epsom.route import npc_drawn
+from epsom.geometry import (contact_shapes, contact_strip, gate_positions, npc_drawn, rails,
+                            row_extent, strips_with_regions)
 from epsom.rules import nm
 
 SUPPLY_PINS = {"VGND": 0, "VPWR": 1}

@@ -86,6 +86,128 @@ def contact_shapes(x, y, rules, wide=False):
             Box.around("npc", x, y, half + r("licon.15"), half + r("licon.15")))
 
 
+def npc_drawn(npc, strip, width, rules):
+    """A contact's npc as it is drawn, or None where it cannot be.
+
+    npc closer to the strip than npc.2 is filled up to it, and npc that stands out of
+    the strip within npc.2 of a cell side is run out to that side, so that it merges
+    with an abutted cell's npc there instead of facing it. An island of npc near a side
+    cannot be drawn.
+    """
+    space = rules.rule_nm("npc.2")
+    bottom, top = strip
+    gap = max(bottom - npc.top, npc.bottom - top)
+    if 0 < gap < space:
+        npc = Box("npc", npc.left, min(npc.bottom, top), npc.right, max(npc.top, bottom))
+    elif gap > 0:
+        return None if npc.left < space or npc.right > width - space else npc
+    if npc.top > top or npc.bottom < bottom:
+        left = 0 if npc.left < space else npc.left
+        right = width if npc.right > width - space else npc.right
+        npc = Box("npc", left, npc.bottom, right, npc.top)
+    return npc if npc.left >= 0 and npc.right <= width else None
+
+
+def npc_clashes(npc, strip, rules):
+    """Pairs among contacts (name to drawn npc) whose npc the drawing would close into
+    a piece narrower than npc.1: npc within npc.2 of another's beside it but overlapping
+    it by less than npc.1, or within npc.2 across a corner. npc joined to the strip is
+    joined through it."""
+    space, least = rules.rule_nm("npc.2"), rules.rule_nm("npc.1")
+    bottom, top = strip
+    items = sorted(npc.items(), key=lambda item: item[1].left)
+    found = []
+    for i, (a, first) in enumerate(items):
+        for b, second in items[i + 1:]:
+            if second.left - first.right >= space:
+                break
+            joined = [box.bottom <= top and box.top >= bottom for box in (first, second)]
+            if all(joined):
+                continue
+            dx = max(second.left - first.right, first.left - second.right)
+            dy = max(second.bottom - first.top, first.bottom - second.top)
+            if dx >= space or dy >= space or (dx <= 0 and dy <= 0):
+                continue
+            if (dx > 0 and dy > 0) or (dx > 0 and -dy < least) or (dy > 0 and -dx < least):
+                found.append((a, b))
+    return found
+
+
+def clear_of(box, boxes, space):
+    return all(box.distance(other) >= space for other in boxes)
+
+
+def poly_contacts(x, levels, diffusion, gates, licons, npc, width, rules):
+    """The poly contacts that keep their rules at x, tall and wide, by (y, wide), each
+    with the npc that it draws.
+
+    A contact keeps its licon licon.14 from diffusion and licon.9 from the upper row's,
+    its pad poly.4 from diffusion and poly_to_edge from the sides, and its npc npc.4
+    from every gate and licon.4 from every diffusion licon. Contacts are tried on every
+    one of levels and at the lowest and highest height of each stretch of the column
+    between the first and last level where one fits, since a band between wide fingers
+    may hold a contact only off the levels.
+    """
+    r = rules.rule_nm
+    edge = nm(rules["template"]["poly_to_edge"])
+    middle = nm(rules["template"]["height"]) // 2
+    upper = [box for box in diffusion if box.bottom > middle]
+
+    def fits(y, wide):
+        licon, pad, _, drawn = contact_shapes(x, y, rules, wide)
+        if pad.left < edge or pad.right > width - edge:
+            return None
+        if not (clear_of(licon, diffusion, r("licon.14")) and clear_of(pad, diffusion, r("poly.4"))
+                and clear_of(licon, upper, r("licon.9"))):
+            return None
+        drawn = npc_drawn(drawn, npc, width, rules)
+        if drawn is None:
+            return None
+        if not (clear_of(drawn, gates, r("npc.4")) and clear_of(drawn, licons, r("licon.4"))):
+            return None
+        return drawn
+
+    # Free stretches of the column
+    half = r("licon.1") // 2
+    pad = (half + r("licon.8"), half + r("licon.8a"))
+    reach = half + r("licon.15")
+    limits = [((half, half), diffusion, r("licon.14")),
+              ((half, half), upper, r("licon.9")),
+              (pad, diffusion, r("poly.4")),
+              ((reach, reach), gates, r("npc.4")),
+              ((reach, reach), licons, r("licon.4"))]
+    free = [(levels[0], levels[-1])]
+    for (half_x, half_y), boxes, rule in limits:
+        for box in boxes:
+            gap = max(box.left - (x + half_x), (x - half_x) - box.right, 0)
+            if gap >= rule:
+                continue
+            rise = math.sqrt(rule * rule - gap * gap)
+            low, high = box.bottom - half_y - rise, box.top + half_y + rise
+            free = [piece for a, b in free
+                    for piece in ((a, min(b, low)), (max(a, high), b)) if piece[0] <= piece[1]]
+
+    # Two contacts of one stretch closer than a licon and licon.2 could not both be
+    # used, so a short stretch gives its middle only.
+    grid = rules.grid_nm
+    apart = r("licon.1") + r("licon.2")
+    heights = set(levels)
+    for a, b in free:
+        low, high = math.ceil(a / grid) * grid, math.floor(b / grid) * grid
+        if high - low >= apart:
+            heights |= {low, high}
+        elif low <= high:
+            heights.add(low + (high - low) // 2 // grid * grid)
+
+    found = {}
+    for y in sorted(heights):
+        for wide in (False, True):
+            drawn = fits(y, wide)
+            if drawn is not None:
+                found[(y, wide)] = drawn
+    return found
+
+
 def kept_pads(placement, rules):
     """The li1 of a contact at each place that the compactor kept for one."""
     return [contact_shapes(x, placement.contact_y[row], rules)[2]

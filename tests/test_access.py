@@ -3,7 +3,7 @@ import itertools
 
 import pytest
 
-from epsom import access, route
+from epsom import access, graph, route
 from epsom.geometry import Box, Spacing
 from epsom.rules import nm
 
@@ -108,7 +108,7 @@ def test_a_pin_asked_on_one_side_costs_more_away_from_it(routed, rules, side):
 
 def test_pin_without_an_access_point_is_a_routing_error_naming_it(routed, rules, monkeypatch):
     placement, _, _ = routed
-    monkeypatch.setattr(route, "met1_rows", lambda table: [])
+    monkeypatch.setattr(graph, "met1_rows", lambda table: [])
     with pytest.raises(route.Unroutable, match="pin [A-Z_]+ has no access point"):
         route.Grid(placement, rules, met1=False)
 

@@ -10,7 +10,7 @@ This note describes what `epsom` does today, where it follows the architecture a
 4. **Place.** `epsom.place` merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those that align with them in the fewest columns and then the fewest contacts. The few best placements go on to the router. A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
 
 `epsom.synth` calls these steps in this order: fold, trails, placement, routing and drawing.
-5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
+5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell. We build the routing graph that it negotiates on in `epsom.graph`, and `epsom.geometry.poly_contacts` gives the places where a poly contact fits at a column, from the diffusion, gates, diffusion licons and npc strip alone, so that the placer can ask the same question without a graph.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the npc strip, the routed poly, contacts and wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
 Placements are ranked by width in sites, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every placement with its split columns, every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
