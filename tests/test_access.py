@@ -3,7 +3,7 @@ import itertools
 
 import pytest
 
-from epsom import access, route
+from epsom import access, graph, route
 from epsom.geometry import Box, Spacing
 from epsom.rules import nm
 
@@ -78,15 +78,18 @@ def test_landing_conflicts_with_the_other_nets_met1_near_it(routed_grid):
     assert usage_found
 
 
-def test_points_on_an_li1_track_cost_less_than_half_tracks_and_centres(routed_grid, rules):
-    costs = {}
-    for resource in access_points(routed_grid):
-        kind = routed_grid.points[resource.name].kind
-        costs.setdefault(kind, set()).add(resource.cost)
-    order = [kind for kind in ("track row", "half-track row", "centre row") if kind in costs]
-    assert len(order) >= 2
-    for cheaper, dearer in zip(order, order[1:]):
-        assert max(costs[cheaper]) < min(costs[dearer])
+def test_points_on_an_li1_track_cost_less_than_half_tracks_and_centres(cvsl_placements, rules):
+    compared = 0
+    for placement in cvsl_placements:
+        grid = route.Grid(placement, rules, met1=False)
+        costs = {}
+        for resource in access_points(grid):
+            costs.setdefault(grid.points[resource.name].kind, set()).add(resource.cost)
+        order = [kind for kind in ("track row", "half-track row", "centre row") if kind in costs]
+        for cheaper, dearer in zip(order, order[1:]):
+            assert max(costs[cheaper]) < min(costs[dearer])
+            compared += 1
+    assert compared
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -108,7 +111,7 @@ def test_a_pin_asked_on_one_side_costs_more_away_from_it(routed, rules, side):
 
 def test_pin_without_an_access_point_is_a_routing_error_naming_it(routed, rules, monkeypatch):
     placement, _, _ = routed
-    monkeypatch.setattr(route, "met1_rows", lambda table: [])
+    monkeypatch.setattr(graph, "met1_rows", lambda table: [])
     with pytest.raises(route.Unroutable, match="pin [A-Z_]+ has no access point"):
         route.Grid(placement, rules, met1=False)
 
