@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, and the review of the contact and column change findings 15 to 19. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
+The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, the review of the contact and column change findings 15 to 19, and the review of the contact room and DICE change findings 20 to 23. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,26 @@ The design review of the first plan, held before any design work, found ten faul
      - medium
      - At each width the search will route every placement that compacts to that width or less, with the synthesiser's own widening rule.
      - Not built yet: the exhaustive search is still to come (pending row library:study:optimality).
+   * - 20
+     - A repair that widened one grid step at a time spent the whole spare room of the kit's dlxtp_1 circuit (5 nm in 12 sites) in one step and then added a site, while five other 12-site placements were never routed.
+     - high
+     - The synthesiser routes every placement of the least width before it adds a site, and a repair never adds one. The repair moves all the spare room in one step to the column where sharing stayed, and a placement with less spare room than the li1 pitch gets none.
+     - tests/test_repair.py (sharing cured by moving the room routes after the repair; with no spare room every placement of the same width is routed before one is widened, and the report says so; room moved from each cut, a region across the cut lengthened, room beyond the spare room refused; the larger cluster of sharing chosen in both orders; a clocked inverter routed one site wider after its room moved); the `make width` run of doc/width.md.
+   * - 21
+     - Ranking by the busiest column after width only reorders placements already chosen for width, so the planned DICE netlist's twelve narrowest placements all carry 8 or 9 nets across one column, against about 7 free tracks.
+     - high
+     - BUSIEST_FIX
+     - BUSIEST_COVER
+   * - 22
+     - The width table had no budget row and took 3068 s of processor time, and a repair that routes again multiplies the failing cases.
+     - high
+     - Each cell's routing runs, PathFinder runs on every grid and repair steps together, are bounded by `routing_runs` in the rule table. A cell that reaches the count stops with an error that names it and is a listed miss. Cases over two minutes of processor time are listed below the width table.
+     - tests/test_repair.py (runs refused one past the count; a cell that reaches the count fails with the count named and writes no GDS); doc/budget.md, with the width table measured on two cores.
+   * - 23
+     - With the spare room fixed at one place, a search that proves the 4-site AOI21 unroutable would not cover a layout that the synthesiser routes after moving its room, and could report an optimum wider than the synthesiser's.
+     - medium
+     - `place.room_layouts` gives the placement with its spare room at each column in turn, the one set of layouts from which the synthesiser's repair chooses. The exhaustive search is to route every member.
+     - tests/test_repair.py (one layout for each column and the last one unchanged). The exhaustive search is not built yet (pending row library:study:optimality).
    * - C1
      - The clock gate's setup and hold bisection accepts a runt pulse on GCLK: with GATE falling 50 ps before CLK rises, GCLK starts to rise and falls again, yet reaches its final 0 within the stated time.
      - high

@@ -23,7 +23,7 @@ KIT_CELLS = ["inv_1", "nand2_1", "nand3_1", "nand4_1", "nor2_1", "nor3_1", "nor4
              "dlclkp_4", "sdlclkp_1"]
 # Benchmark of one synthesis on one core, in seconds. A slower case is listed, never
 # failed.
-BENCHMARK_SECONDS = 60
+BENCHMARK_SECONDS = 120
 # The kit cell that does each library cell's job, as the architecture's library table
 # names it. The DICE latch has none and is set beside the plain latch's for scale.
 COUNTERPARTS = {"epsom_hd__latp_1": "dlxtp_1", "epsom_hd__dicep_1": "dlxtp_1",
@@ -190,6 +190,8 @@ def table(rows, run):
     compact = sum(1 for r in kit if r["compacted_sites"] is not None
                   and r["compacted_sites"] <= r["kit_sites"])
     synthesised = sum(1 for r in kit if r["sites"] is not None and r["sites"] <= r["kit_sites"])
+    reached = sum(1 for r in kit if r["sites"] is not None and r["compacted_sites"] is not None
+                  and r["sites"] <= r["compacted_sites"])
     lines = [
         "# Synthesised width",
         "",
@@ -203,7 +205,7 @@ def table(rows, run):
         "synthesis on one core.",
         "",
         f"Of {len(kit)} kit circuits, {compact} compact and {synthesised} synthesise at or under "
-        f"the kit's width.",
+        f"the kit's width, and {reached} synthesise at their compaction.",
         "",
         "## The kit's circuits",
         "",

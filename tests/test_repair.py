@@ -166,3 +166,44 @@ def test_a_net_pays_for_its_own_defects_while_it_negotiates():
         found[defects] = path
     assert "second" in found[("first",)] and "first" not in found[("first",)]
     assert "first" in found[("second",)] and "second" not in found[("second",)]
+
+
+# A CLOCKED INVERTER
+
+# Its 3-site placement splits the clocked column, and the cell routes one site wider
+# once the repair moves the spare room.
+CLOCKED_INVERTER = """.SUBCKT clocked A CLK CLK_N Y VGND VNB VPB VPWR
+MP0 p A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MP1 Y CLK_N p VPB pfet_01v8_hvt w=0.42 l=0.15
+MN1 Y CLK n VNB nfet_01v8 w=0.42 l=0.15
+MN0 n A VGND VNB nfet_01v8 w=0.42 l=0.15
+.ENDS clocked
+"""
+
+
+@pytest.fixture(scope="module")
+def clocked(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clocked")
+    netlist = folder / "clocked.cdl"
+    netlist.write_text(CLOCKED_INVERTER)
+    (folder / "clocked.toml").write_text('cell = "clocked"\npins = ["A", "CLK", "CLK_N", "Y"]\n')
+    report, _ = synth.synthesise(netlist, "clocked", folder / "out")
+    return report
+
+
+def test_split_column_contacted_one_above_the_other_routes(clocked):
+    assert clocked["placement"]["split_columns"]
+    for column in clocked["placement"]["split_columns"]:
+        heights = {}
+        for contact in clocked["poly_contacts"]:
+            if abs(contact["x_um"] - column["x_um"]) < 0.1:
+                heights[contact["net"]] = contact["y_um"]
+        assert heights[column["lower"]] < heights[column["upper"]]
+
+
+def test_clocked_inverter_routes_after_its_room_is_moved(clocked):
+    steps = clocked["repairs"]
+    assert steps[0]["sites"] == 3 and steps[0]["result"].startswith("no repair")
+    assert steps[-1]["sites"] == 4 and steps[-1]["result"] == "routed"
+    assert clocked["width_sites"] == 4
+    assert clocked["router"]["met1_area_um2"] == 0

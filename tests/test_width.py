@@ -103,6 +103,7 @@ def test_case_against_a_wider_and_a_narrower_kit_cell(folder, tmp_path, one_kit_
     text = (tmp_path / "width.md").read_text()
     assert "| kit_nand2_1 | 4 | " + str(kit) + " | 3 | 3 |" in text
     assert f"{1 if kit == 3 else 0} synthesise at or under" in text
+    assert "and 1 synthesise at their compaction" in text
 
 
 @pytest.mark.parametrize("sites, compacted, kit, status", [

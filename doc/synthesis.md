@@ -13,7 +13,7 @@ This note describes what `epsom` does today, where it follows the architecture a
 5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell. We build the routing graph that it negotiates on in `epsom.graph`, and `epsom.geometry.poly_contacts` gives the places where a poly contact fits at a column, from the diffusion, gates, diffusion licons and npc strip alone, so that the placer can ask the same question without a graph.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the npc strip, the routed poly, contacts and wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
-Placements are ranked by width in sites, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every placement with its split columns, every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
+Placements are ranked by width in sites, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. The order in which placements are routed, the repair of sharing and the count of routing runs are described below under Routing order and repair. The report lists every placement with its split columns, every widening and every repair with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
 
 ## Columns and room for contacts
 
@@ -85,7 +85,17 @@ met1 is offered in two grids, tried in this order. In the first, met1 nodes, via
 
 Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, gate poly) block every other net.
 
-Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells that poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
+Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells that poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. They also cost the net itself in the next pass as another net's use of them would, so that a net pays more for its own notch as the present factor grows instead of keeping it to the end. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
+
+## Routing order and repair
+
+The synthesiser routes every placement of the least width first, in rank order. Only then does it add a site: each least-width placement, widened by one site, is routed again, the one whose routing came closest first. The placements that are wider of their own follow in rank order. A repair never adds a site.
+
+When PathFinder leaves sharing, the routing reports how many resources the closest of its iterations left overused, where they stand in x, and which grid came closest. The repair takes the placement's spare room, its sites' width less its compacted width, to the column nearest most of that sharing, in one step. Every column from the cut on moves right by the room, and a diffusion region across the cut grows by it. The cell is then routed again on the grid that came closest, with the room on the side of the column where most of the sharing lies and then on the other side. A widened placement goes straight to this repair with the sharing it met at the least width. A placement whose spare room is under the li1 pitch (li.1 and li.3) gets no repair, since no more li1 fits there, and the report says so.
+
+`place.room_layouts` gives the placement with all its spare room at each column in turn. The repair chooses one or two of these layouts, and an exhaustive search is to route every one. The report lists each repair with its placement, sites, column, side, room, grid and result.
+
+Every PathFinder run on one grid, in a first routing or in a repair, spends one of the cell's `routing_runs` in the rule table. A cell that reaches the count stops with an error that names it, which the width table lists as a miss, so that no cell can hold the CI budget.
 
 ## Separation constraint
 
@@ -99,6 +109,6 @@ Row arrangements that keep the pairs apart on their own are tried first. Merging
 
 `make width` synthesises two sets into build/width/ and writes doc/width.md (a generated file). The first set is the kit's own circuits for a named list of its cells (`KIT_CELLS` in epsom.width), read from the kit's CDL under $PDK_ROOT and renamed kit_CELL, beside the width of the kit's cell from its LEF. They are never copied into the repository. The second is tests/cases/gates, circuits written here that carry no kit width, and the library's cells are judged from their own reports. Each row gives the compacted width, the synthesised width, the in-cell met1 area and the processor time of one synthesis on one core.
 
-The cases run in a process pool, the largest netlists first. A synthesis slower than a minute of processor time is listed below the table as a benchmark figure, never failed.
+The cases run in a process pool, the largest netlists first. A synthesis slower than two minutes of processor time is listed below the table as a benchmark figure, never failed.
 
 A case that does not synthesise, or is wider than its compaction or the kit's cell, is a miss. A missing kit file, a kit cell not in the CDL and a failed synthesis each give an error row. A miss stands on signoff/pending under synthesis:kit:NAME, synthesis:case:NAME or synthesis:cell:NAME with its cause and does not fail the build; a miss not listed there, or a listed case that now passes, does. signoff/gates.toml puts every case that synthesises, ours and the kit's, through signoff's drc and lvs.
