@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from epsom.geometry import Box
+from epsom.geometry import Box, grid_values
 
 
 @dataclass(frozen=True)
@@ -19,8 +19,3 @@ def landing(x, y, rules):
     mcon = Box.around("mcon", x, y, half, half)
     met1 = Box.around("met1", x, y, half + rules.rule_nm("met1.5"), half + rules.rule_nm("met1.4"))
     return mcon, met1
-
-
-def grid_values(low, high, offset, pitch):
-    first = offset + -(-(low - offset) // pitch) * pitch
-    return list(range(first, high + 1, pitch))

@@ -239,6 +239,57 @@ def fixed_shapes(placement, rules):
     return shapes
 
 
+def grid_values(low, high, offset, pitch):
+    first = offset + -(-(low - offset) // pitch) * pitch
+    return list(range(first, high + 1, pitch))
+
+
+def met1_rows(rules):
+    """The platform's met1 rows whose wires keep met1.2 from the rails, a met1 pitch
+    apart and on the rows of the pins' access points."""
+    t, template = rules["tracks"], rules["template"]
+    clearance = (nm(template["met1_rail_width"]) // 2 + rules.rule_nm("met1.2")
+                 + rules.rule_nm("met1.1") // 2)
+    return grid_values(clearance, nm(template["height"]) - clearance, nm(t["met1_y_offset"]),
+                       nm(t["met1_y_pitch"]))
+
+
+class FreeTracks:
+    """The tracks that nets may take across a cut between two columns: every met1 row,
+    and each li1 level whose wire lies inside the middle band there and keeps li.3
+    from the li1 of a poly contact on every contact level that the compactor keeps.
+
+    The band at a cut runs from the top of the wider lower finger of its two columns
+    to the bottom of the wider upper finger, the part of both columns' bands that
+    neither column's diffusion takes.
+    """
+
+    def __init__(self, rules, contact_levels):
+        if not contact_levels:
+            raise ValueError("free tracks need the contact levels that the compactor keeps")
+        t = rules["template"]
+        self.bottom = nm(t["lower_diff_bottom"])
+        self.top = nm(t["upper_diff_top"])
+        self.half = rules.rule_nm("li.1") // 2
+        self.met1 = len(met1_rows(rules))
+        space = rules.rule_nm("li.3")
+        pads = [contact_shapes(0, y, rules)[2] for y in sorted(contact_levels)]
+        self.levels = [y for y in route_levels(rules)
+                       if all(Box("li1", pad.left, y - self.half, pad.right, y + self.half)
+                              .distance(pad) >= space for pad in pads)]
+        self.known = {}
+
+    def free(self, lower_width, upper_width):
+        """Free tracks at a cut whose widest fingers have these widths, zero for a row
+        with no diffusion there."""
+        key = (lower_width, upper_width)
+        if key not in self.known:
+            low = self.bottom + lower_width + self.half
+            high = self.top - upper_width - self.half
+            self.known[key] = self.met1 + sum(1 for y in self.levels if low <= y <= high)
+        return self.known[key]
+
+
 def route_levels(rules):
     """Heights of the routing nodes: every li1 level whose wire keeps li.3 from the
     rails' li1."""

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 from epsom.arrange import ROWS, Gate, arrangement_key, matched, sequence
-from epsom.geometry import gate_positions, separation
+from epsom.geometry import FreeTracks, gate_positions, separation, strips_with_regions
 from epsom.rules import nm
 
 RAILS = ("VGND", "VPWR")
@@ -66,6 +66,7 @@ class Placement:
     pins: frozenset = frozenset()
     search: dict = field(default_factory=dict)
     wire_estimate: int = 0
+    busiest: int = None
 
     def split_columns(self):
         return [column for column in self.columns if column.split]
@@ -74,6 +75,7 @@ class Placement:
         order = {row: [[g.device.name for g in strip] for strip in self.strips[row]] for row in ROWS}
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
                 "contact_rows": self.contact_rows, "gate_crossings": self.gate_crossings,
+                "busiest_column": self.busiest,
                 "split_columns": [{"x_um": c.x / 1000, "lower": c.lower.net, "upper": c.upper.net}
                                   for c in self.split_columns()],
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
@@ -149,6 +151,15 @@ class Geometry:
         self.split_jogs = 2 * r("poly.4") + 4 * jog + r("poly.2")
         self.pad_pitch = max(2 * self.pad_half + self.poly_space,
                              2 * self.li_pad_half + self.li_space)
+        self.free_tracks = {}
+
+    def tracks(self, two_rows):
+        """Free tracks at a cut, with the contact levels of one or of two contact rows."""
+        rows = 2 if two_rows else 1
+        if rows not in self.free_tracks:
+            levels = set(self.contact_rows[rows].values())
+            self.free_tracks[rows] = FreeTracks(self.rules, levels)
+        return self.free_tracks[rows]
 
     def two_rows(self, fingers):
         """Whether every upper finger leaves room for poly contacts in an upper row."""
@@ -444,7 +455,7 @@ def compact(columns, strips, use, geometry, two_rows, moves=None):
     return compactor.width(state)
 
 
-def best_merge(strips, use, geometry, two_rows, beam=6, split=True):
+def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True):
     """Columns of both rows in the order of least width: an alignment of the two rows'
     gate sequences, where a column holds a gate of one row, or one of each on one net,
     or one of each on two nets with its poly cut in the band.
@@ -452,19 +463,26 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True):
     The merge is a search over alignments that keeps, for each pair of row positions,
     the few states that no other state beats in every coordinate. Each crossing net is
     given one crossing where the search finds it cheapest; the merge that gives the
-    most is preferred, then the narrowest, then the one with the fewest split columns,
-    since a column of one net saves a contact. Without split, columns hold one net.
+    most is preferred, then the fewest sites, the fewest nets across its busiest cut,
+    the narrowest, and the one with the fewest split columns, since a column of one net
+    saves a contact. Without split, columns hold one net.
+
+    The nets across the cut after a pair of row positions depend on those positions
+    alone, so when bounded no column is added beside a cut that carries more nets than
+    it has free tracks, and None is returned where every merge meets such a cut.
     """
     lower = [g for s in strips["lower"] for g in s]
     upper = [g for s in strips["upper"] for g in s]
     if not lower and not upper:
         return [], 0
     compactor = Compactor(strips, use, geometry, two_rows)
-    frontier = {(0, 0): [(compactor.start(), ())]}
+    crossings = Crossings(strips, _contacted_by_use(strips, use))
+    tracks = geometry.tracks(two_rows)
+    frontier = {(0, 0): [(compactor.start(), (), 0)]}
     for total in range(len(lower) + len(upper)):
         for i in range(max(0, total - len(upper)), min(total, len(lower)) + 1):
             j = total - i
-            for state, chain in frontier.pop((i, j), []):
+            for state, chain, busiest in frontier.pop((i, j), []):
                 moves = []
                 if (i < len(lower) and j < len(upper) and compactor.can_pair(lower[i], upper[j])
                         and (split or lower[i].net == upper[j].net)):
@@ -474,15 +492,31 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True):
                 if j < len(upper):
                     moves.append((i, j + 1, (None, upper[j])))
                 for ni, nj, (a, b) in moves:
+                    most = busiest
+                    if chain:
+                        before = chain[-1]
+                        count = crossings.count(i, j)
+                        free = tracks.free(
+                            max(crossings.width("lower", before[0], i), crossings.width("lower", a, i)),
+                            max(crossings.width("upper", before[1], j), crossings.width("upper", b, j)))
+                        if bounded and count > free:
+                            continue
+                        most = max(most, count)
                     crosses = (False, True) if compactor.can_cross(state, Column(a, b)) else (False,)
                     for mode in ("right", "left"):
                         for cross in crosses:
                             new = compactor.step(state, Column(a, b), mode, cross)
                             _keep(frontier.setdefault((ni, nj), []),
-                                  (new, chain + ((a, b, mode, cross),)), beam)
+                                  (new, chain + ((a, b, mode, cross),), most), beam)
     finals = frontier.get((len(lower), len(upper)), [])
-    best = min(finals, key=lambda item: (-len(item[0][2]), compactor.width(item[0]),
-                                         _splits(item[1])))
+    if not finals:
+        return None
+
+    def order(item):
+        width = compactor.width(item[0])
+        return (-len(item[0][2]), _sites(width, geometry), item[2], width, _splits(item[1]))
+
+    best = min(finals, key=order)
     columns = [Column(a, b) for a, b, _, _ in best[1]]
     moves = [(mode, cross) for _, _, mode, cross in best[1]]
     width = compact(columns, strips, use, geometry, two_rows, moves)
@@ -513,20 +547,28 @@ def _splits(chain):
 
 
 def _keep(states, candidate, beam):
-    """Adds a candidate (state, chain) unless a kept one beats it in every coordinate,
-    the count of split columns among them, and drops those that it beats."""
+    """Adds a candidate (state, chain, busiest cut so far) unless a kept one beats it in
+    every coordinate and the count of split columns among them, and drops those that it
+    beats. Of two states equal in all of these the one with the smaller busiest cut is
+    kept. The busiest cut is no coordinate of its own, since states that differ only
+    there would crowd narrower ones out of the beam."""
     def key(item):
         return Compactor.key(item[0]) + (_splits(item[1]),)
 
-    mine = key(candidate)
-    crossed = candidate[0][2]
+    def beats(item, other):
+        if not (item[0][2] >= other[0][2] and all(a <= b for a, b in zip(key(item), key(other)))):
+            return False
+        if item[0][2] == other[0][2] and key(item) == key(other):
+            return item[2] <= other[2]
+        return True
+
     for item in states:
-        if item[0][2] >= crossed and all(o <= k for o, k in zip(key(item), mine)):
+        if beats(item, candidate):
             return
-    states[:] = [item for item in states
-                 if not (crossed >= item[0][2] and all(k <= o for k, o in zip(mine, key(item))))]
+    states[:] = [item for item in states if not beats(candidate, item)]
     states.append(candidate)
-    states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0])), _splits(item[1])))
+    states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0])), _splits(item[1]),
+                                  item[2]))
     del states[beam:]
 
 
@@ -610,7 +652,8 @@ def place(trails, name, ports, rules, pin_nets, count=None, sides=None, apart=()
                                   sides or {}, share, errors, apart, preferred)
     if not placements:
         unmet = [e for e in errors if e.startswith("no placement meets the separation")]
-        reason = (unmet or errors or ["no placement"])[0]
+        crowded = [e for e in errors if "busiest column" in e]
+        reason = (unmet or crowded or errors or ["no placement"])[0]
         raise PlaceError(f"{name}: {reason}")
     placements.sort(key=rank)
     return placements
@@ -620,23 +663,43 @@ def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sid
                 errors, apart=(), preferred=None):
     """Placements of one contact-row mode. Each row's narrowest arrangements are merged
     with the narrowest of the other row and with those whose gate sequences share the
-    most with them, so that a gate net takes one column in both rows where it can."""
+    most with them, so that a gate net takes one column in both rows where it can.
+
+    An arrangement that alone puts more nets across a cut than any merge could leave
+    tracks free there is dropped, and so is every placement with a cut over its free
+    tracks."""
     two_rows = contact_rows == 2
     npc = geometry.npc
     search = rules["search"]
+    tracks = geometry.tracks(two_rows)
+    narrowest = {row: min((f.width for f in trails.fingers if f.row == row), default=0)
+                 for row in ROWS}
+    refused = {row: [] for row in ROWS}
+
     def width_of(row, strips):
         gates = [gate for strip in strips for gate in strip]
         columns = [Column(**{row: gate}) for gate in gates]
         return compact(columns, {row: strips, _other(row): []}, use, geometry,
                        two_rows) if gates else 0
 
+    def crowding(row, strips):
+        """Whether an arrangement may still keep within the free tracks once merged."""
+        worst = _row_crossings(row, strips, use, tracks, narrowest[_other(row)])
+        if worst[0] > worst[1]:
+            refused[row].append(worst)
+            return False
+        return True
+
     # Arrangements that keep the separation pairs apart on their own come first, then
     # the narrowest of the others, which may meet the constraint once merged.
     scored, count = {}, search["row_choices"]
     for row in ROWS:
         first = (preferred or {}).get(row, set())
+        # The row's own count does not order arrangements of equal width. The merge adds
+        # the other row's terminals, and ordering by it lost the kit's a21oi_2 circuit its
+        # 7-site placements.
         items = [(arrangement_key(strips) not in first, width_of(row, strips), len(strips),
-                  strips) for strips in found[row]]
+                  strips) for strips in found[row] if crowding(row, strips)]
         items.sort(key=lambda item: item[:3])
         kept = [k for k, item in enumerate(items) if not item[0]][:count]
         kept += [k for k, item in enumerate(items) if item[0]][:count]
@@ -651,34 +714,61 @@ def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sid
             for guided in trails.guided(row, sequence(strips), search["matches"]):
                 if arrangement_key(guided) not in seen:
                     seen.add(arrangement_key(guided))
-                    scored[row].append((width_of(row, guided), guided))
+                    if crowding(row, guided):
+                        scored[row].append((width_of(row, guided), guided))
 
     pairs = {(i, k) for i in range(len(choices["lower"])) for k in range(len(choices["upper"]))}
     pairs |= matched(choices["lower"], scored["upper"], search["matches"])
     pairs |= {(i, k) for k, i in matched(choices["upper"], scored["lower"], search["matches"])}
 
-    candidates, seen = [], set()
+    candidates, over, blocked, seen = [], [], [], set()
+
+    def admit(strips, columns, width):
+        key = tuple((c.lower.device.name if c.lower else "",
+                     c.upper.device.name if c.upper else "", c.x) for c in columns)
+        if key in seen:
+            return
+        seen.add(key)
+        sites = _sites(width, geometry)
+        regions = diffusion_regions(columns, strips, use, geometry)
+        placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
+                              contact_rows, npc, dict(geometry.contact_rows[contact_rows]),
+                              width, gate_crossings=geometry.gate_crossings,
+                              pins=frozenset(pin_nets))
+        measured = cuts(placement, rules, tracks)
+        placement.busiest = max((nets for nets, _ in measured), default=0)
+        # Pairing columns at one x may narrow the band beside them, so the merge's own
+        # bound does not settle this.
+        worst = _worst(measured) if measured else None
+        if worst and worst[0] > worst[1]:
+            over.append((placement, worst))
+            return
+        placement.separations = [(a, b, separation(placement, rules, a, b), least)
+                                 for a, b, least in apart]
+        placement.wire_estimate = wire_estimate(placement)
+        candidates.append(placement)
+
     for i, k in sorted(pairs):
         strips = {"lower": scored["lower"][i][1], "upper": scored["upper"][k][1]}
         for split in (True, False):
-            columns, width = best_merge(strips, use, geometry, two_rows, split=split)
-            key = tuple((c.lower.device.name if c.lower else "",
-                         c.upper.device.name if c.upper else "", c.x) for c in columns)
-            if key in seen:
-                continue
-            seen.add(key)
-            sites = _sites(width, geometry)
-            regions = diffusion_regions(columns, strips, use, geometry)
-            placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
-                                  contact_rows, npc, dict(geometry.contact_rows[contact_rows]),
-                                  width, gate_crossings=geometry.gate_crossings,
-                                  pins=frozenset(pin_nets))
-            placement.separations = [(a, b, separation(placement, rules, a, b), least)
-                                     for a, b, least in apart]
-            placement.wire_estimate = wire_estimate(placement)
-            candidates.append(placement)
+            merged = best_merge(strips, use, geometry, two_rows, split=split)
+            if merged is None:
+                blocked.append((strips, split))
+            else:
+                admit(strips, *merged)
+    if not candidates:
+        # Merges over the bound are made only when nothing else is found. They give the
+        # message, and pairing may still bring one of them within the bound.
+        for strips, split in blocked:
+            admit(strips, *best_merge(strips, use, geometry, two_rows, split=split,
+                                      bounded=False))
+        empty = [row for row in ROWS if not scored[row]]
+        if over and not candidates:
+            errors.append(_crowded(over))
+        elif empty:
+            errors.append(_crowded_row(empty[0], refused[empty[0]]))
     candidates.sort(key=rank)
-    if apart:
+    if apart and candidates:
         every = candidates
         candidates = [item for item in every
                       if all(found >= least for _, _, found, least in item.separations)]
@@ -698,9 +788,12 @@ def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sid
 
 
 def rank(placement):
-    """Width in sites, then columns that need two contacts, then estimated wire."""
-    return (placement.sites, len(placement.split_columns()), placement.wire_estimate,
-            placement.used_width)
+    """Width in sites, then nets across the busiest cut, then columns that need two
+    contacts, then estimated wire."""
+    if placement.busiest is None:
+        raise PlaceError("a placement whose busiest column is not counted cannot be ranked")
+    return (placement.sites, placement.busiest, len(placement.split_columns()),
+            placement.wire_estimate, placement.used_width)
 
 
 def wire_estimate(placement):
@@ -713,6 +806,182 @@ def wire_estimate(placement):
         for _, gate in column.gates():
             xs.setdefault(gate.net, []).append(column.x)
     return sum(max(found) - min(found) for net, found in xs.items() if net not in RAILS)
+
+
+# BUSIEST COLUMN
+
+class Crossings:
+    """The signal nets across each cut of a merge of two rows, a cut standing after i
+    gates of the lower row and j of the upper one.
+
+    A net crosses a cut where it has a terminal on each side. Its terminals are its
+    gates and its contacted diffusion regions, and its pin is not one. A strip's end
+    region stands at its gate, and a region between two gates stands between their
+    columns, so a cut between those columns has it on neither side. contacted(row,
+    strip, region) says whether a region of a strip, counted from its left end, is
+    contacted.
+    """
+
+    def __init__(self, strips, contacted):
+        self.gates = {row: [gate for strip in strips[row] for gate in strip] for row in ROWS}
+        self.strip_of = {id(gate): number for row in ROWS
+                         for number, strip in enumerate(strips[row]) for gate in strip}
+        self.sides = {}
+        for row in ROWS:
+            count = len(self.gates[row])
+            left = [set() for _ in range(count + 1)]
+            right = [set() for _ in range(count + 1)]
+            for net, first, last in _terminals(row, strips[row], contacted):
+                for k in range(last + 1, count + 1):
+                    left[k].add(net)
+                for k in range(first + 1):
+                    right[k].add(net)
+            self.sides[row] = (left, right)
+        self.known = {}
+
+    def count(self, i, j):
+        if (i, j) not in self.known:
+            (lower_left, lower_right), (upper_left, upper_right) = (self.sides[r] for r in ROWS)
+            crossing = (lower_left[i] | upper_left[j]) & (lower_right[i] | upper_right[j])
+            self.known[(i, j)] = len(crossing)
+        return self.known[(i, j)]
+
+    def width(self, row, gate, consumed):
+        """The width of one row's diffusion at a column: its gate's, or where the column
+        holds no gate of that row, the narrower of the two gates of one strip that the
+        region running past it lies between, else none."""
+        if gate is not None:
+            return gate.width
+        gates = self.gates[row]
+        if 0 < consumed < len(gates):
+            before, after = gates[consumed - 1], gates[consumed]
+            if self.strip_of[id(before)] == self.strip_of[id(after)]:
+                return min(before.width, after.width)
+        return 0
+
+
+def _terminals(row, strips, contacted):
+    """One row's signal terminals as (net, first gate, last gate), gates counted along
+    the row."""
+    found, start = [], 0
+    for number, strip in enumerate(strips):
+        last = start + len(strip) - 1
+        nets = [strip[0].left] + [gate.right for gate in strip]
+        for index, net in enumerate(nets):
+            if not contacted(row, number, index):
+                continue
+            if index == 0:
+                found.append((net, start, start))
+            elif index == len(strip):
+                found.append((net, last, last))
+            else:
+                found.append((net, start + index - 1, start + index))
+        found += [(gate.net, start + k, start + k) for k, gate in enumerate(strip)]
+        start = last + 1
+    return [item for item in found if item[0] not in RAILS]
+
+
+def _contacted_by_use(strips, use):
+    """Whether a region is contacted, as diffusion_regions decides it."""
+    def contacted(row, number, index):
+        strip = strips[row][number]
+        return index in (0, len(strip)) or use.needs_contact(strip[index].left)
+    return contacted
+
+
+def cuts(placement, rules, tracks=None):
+    """Each cut between neighbouring columns, left to right, as (signal nets across it,
+    free tracks there). The band at a cut is taken between the wider fingers of its two
+    columns in each row."""
+    if not placement.columns:
+        raise PlaceError("a placement without columns has no cuts to count")
+    if not placement.contact_y:
+        raise PlaceError("a placement without contact levels has no free tracks to count")
+    tracks = tracks or FreeTracks(rules, set(placement.contact_y.values()))
+    flags, numbers = {}, {row: 0 for row in ROWS}
+    for row, strip, regions in strips_with_regions(placement):
+        nets = [strip[0].left] + [gate.right for gate in strip]
+        if [region.net for region in regions] != nets:
+            raise PlaceError(f"the {row} regions of a placement do not follow its strips")
+        flags[(row, numbers[row])] = [region.contacted for region in regions]
+        numbers[row] += 1
+    if len(placement.regions) != sum(len(f) for f in flags.values()):
+        raise PlaceError("a placement holds regions outside its strips")
+    crossings = Crossings(placement.strips, lambda row, number, index: flags[(row, number)][index])
+
+    consumed = {row: 0 for row in ROWS}
+    widths, after = [], []
+    for column in placement.columns:
+        if not column.gates():
+            raise PlaceError(f"the column at x = {column.x} holds no gate")
+        widths.append({row: crossings.width(row, getattr(column, row), consumed[row])
+                       for row in ROWS})
+        for row, gate in column.gates():
+            gates = crossings.gates[row]
+            if consumed[row] >= len(gates) or gates[consumed[row]] is not gate:
+                raise PlaceError(f"the column at x = {column.x} holds a {row} gate out of "
+                                 f"its row's order")
+            consumed[row] += 1
+        after.append((consumed["lower"], consumed["upper"]))
+    if any(consumed[row] != len(crossings.gates[row]) for row in ROWS):
+        raise PlaceError("a gate of the placement's strips stands in no column")
+    return [(crossings.count(*after[k]),
+             tracks.free(*(max(widths[k][row], widths[k + 1][row]) for row in ROWS)))
+            for k in range(len(widths) - 1)]
+
+
+def _worst(found):
+    """The cut furthest over its free tracks, the busiest first among equals."""
+    return max(found, key=lambda cut: (cut[0] - cut[1], cut[0]))
+
+
+def _row_crossings(row, strips, use, tracks, narrowest):
+    """The cut of a row arranged alone that is furthest over the most tracks any merge
+    could leave free there, as (nets, tracks).
+
+    Merging only adds the other row's terminals to either side, so a cut of the merge
+    between two gates of this row carries at least the nets that the row alone puts
+    there. Where the merge stands both gates beside that cut, the wider of them bounds
+    its band. Otherwise one column beside it holds only a gate of the other row, no
+    narrower than that row's narrowest finger, while this row's diffusion there is the
+    region between the two gates, or none at a diffusion break.
+    """
+    other = _other(row)
+    crossings = Crossings({row: strips, other: []}, _contacted_by_use({row: strips}, use))
+    gates = crossings.gates[row]
+
+    def free(this, that):
+        return tracks.free(this, that) if row == "lower" else tracks.free(that, this)
+
+    found = []
+    for k in range(1, len(gates)):
+        before, after = gates[k - 1], gates[k]
+        joined = crossings.strip_of[id(before)] == crossings.strip_of[id(after)]
+        least = min(before.width, after.width) if joined else 0
+        most = max(free(least, narrowest), free(max(before.width, after.width), 0))
+        found.append((crossings.count(k, 0) if row == "lower" else crossings.count(0, k), most))
+    return _worst(found) if found else (0, free(0, 0))
+
+
+def _crowded(over):
+    """Why no placement keeps within the free tracks: the best one's cut furthest over."""
+    best = min(over, key=lambda item: (item[1][0] - item[1][1], item[0].busiest))
+    count, free = best[1]
+    return (f"no placement keeps its busiest column within the free tracks (the best of "
+            f"{len(over)} placements carries {_nets(count)} across a cut where {free} tracks "
+            f"are free)")
+
+
+def _crowded_row(row, refused):
+    """Why no arrangement of a row is kept: the one least over its free tracks."""
+    count, free = min(refused, key=lambda cut: (cut[0] - cut[1], cut[0]))
+    return (f"no {row} row arrangement keeps its busiest column within the free tracks (the "
+            f"best of {len(refused)} carries {_nets(count)} across a cut where at most {free} "
+            f"tracks are free)")
+
+
+def _nets(count):
+    return f"{count} net" if count == 1 else f"{count} nets"
 
 
 def _row_separation(use, geometry, rules, apart):

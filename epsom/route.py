@@ -553,13 +553,9 @@ def npc_drawn(npc, strip, width, rules):
 
 
 def met1_rows(rules):
-    """The platform's met1 rows whose wires keep met1.2 from the rails, a met1 pitch
-    apart and on the rows of the pins' access points."""
-    t, template = rules["tracks"], rules["template"]
-    clearance = (nm(template["met1_rail_width"]) // 2 + rules.rule_nm("met1.2")
-                 + rules.rule_nm("met1.1") // 2)
-    return grid_values(clearance, nm(template["height"]) - clearance, nm(t["met1_y_offset"]),
-                       nm(t["met1_y_pitch"]))
+    """The platform's met1 rows clear of the rails, as the placer counts them too."""
+    from epsom import geometry
+    return geometry.met1_rows(rules)
 
 
 def route(placement, rules):

@@ -117,6 +117,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
         "placements": [{"number": number, "sites": p.sites, "compacted_um": p.used_width / 1000,
+                        "busiest_column": p.busiest,
                         "split_columns": [c.x / 1000 for c in p.split_columns()]}
                        for number, p in enumerate(found, 1)],
         "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}

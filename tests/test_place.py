@@ -1,3 +1,4 @@
+import copy
 import itertools
 import math
 
@@ -6,7 +7,7 @@ import pytest
 from conftest import CVSL, CVSL_NETLIST, ROOT, TWO_INVERTERS
 from epsom import arrange, euler, geometry, place, route
 from epsom.netlist import Device, fingers, parse, read
-from epsom.rules import nm
+from epsom.rules import Rules, nm
 from epsom.synth import placements
 
 
@@ -400,8 +401,9 @@ def test_equal_widths_rank_the_split_placement_after_in_both_orders(rules):
                                      used_width=width))
     with_split, without = found
     assert with_split.split_columns() and not without.split_columns()
-    # The split placement is given the shorter wire, so that only its split column
-    # ranks it after.
+    # Both are given one busiest count and the split placement the shorter wire, so
+    # that only its split column ranks it after.
+    with_split.busiest = without.busiest = 4
     with_split.wire_estimate, without.wire_estimate = 1000, 2000
     assert sorted([with_split, without], key=place.rank) == [without, with_split]
     assert sorted([without, with_split], key=place.rank) == [without, with_split]
@@ -420,3 +422,75 @@ def test_dice_trails_break_between_its_pairs(rules):
             for i, j in itertools.combinations(range(len(nets)), 2):
                 if j - i <= 3:
                     assert frozenset((nets[i], nets[j])) not in pairs
+
+
+# BUSIEST COLUMN
+
+def with_tracks(rules, **values):
+    table = copy.deepcopy(rules.table)
+    table["tracks"].update(values)
+    return Rules(rules.path, table)
+
+
+def inverter_placement(rules, order, two_rows):
+    geometry_ = place.Geometry(rules)
+    strips, use = inverter_strips(order)
+    columns, width = place.best_merge(strips, use, geometry_, two_rows)
+    regions = place.diffusion_regions(columns, strips, use, geometry_)
+    rows = 2 if two_rows else 1
+    return place.Placement(strips, columns, regions, 5 * geometry_.site, 5, 5, rows,
+                           geometry_.npc, dict(geometry_.contact_rows[rows]), width)
+
+
+def test_free_tracks_by_hand(rules):
+    # Beside the six met1 rows, 0.42 um fingers leave the li1 levels at 1.70 and 1.87 um
+    # li.3 clear of a contact's li1 at 1.16. Two contact levels, or 1.00 um and 0.65 um
+    # fingers, leave none.
+    one = geometry.FreeTracks(rules, {1160})
+    two = geometry.FreeTracks(rules, {1190, 1730})
+    assert (one.free(420, 420), two.free(420, 420), one.free(650, 1000)) == (8, 6, 6)
+
+
+def test_crossed_inverters_carry_every_signal_net_across_their_cut(rules):
+    # Each of A, B, Y1 and Y2 has a gate or an end region at both columns, so all four
+    # cross. In one order each net keeps to its own column.
+    crossed = inverter_placement(rules, "BA", True)
+    assert len(crossed.split_columns()) == 2
+    assert place.cuts(crossed, rules) == [(4, 6)]
+    assert place.cuts(inverter_placement(rules, "AB", False), rules) == [(0, 8)]
+
+
+def test_busiest_cut_at_its_bound_is_kept_and_one_over_is_refused(rules):
+    # Between 0.65 um and 1.00 um fingers no li1 level is free, so the met1 rows alone
+    # bound the cut that Y crosses.
+    subcircuit = parse(NAND4, "nand4", rules)
+    pins = ["A", "B", "C", "D", "Y"]
+    one, none = with_tracks(rules, met1_y_pitch=2.0), with_tracks(rules, met1_y_pitch=10.0)
+    assert len(route.met1_rows(one)) == 1 and route.met1_rows(none) == []
+    kept = placements(subcircuit, one, pins)
+    assert kept[0].busiest == 1
+    assert (1, 1) in place.cuts(kept[0], one)
+    assert all(nets <= free for p in kept for nets, free in place.cuts(p, one))
+    with pytest.raises(place.PlaceError, match="carries 1 net across a cut where 0 tracks"):
+        placements(subcircuit, none, pins)
+
+
+def test_equal_widths_rank_the_smaller_busiest_column_first_in_both_orders(rules):
+    quiet, busy = inverter_placement(rules, "BA", True), inverter_placement(rules, "AB", True)
+    # The quieter placement has the split columns, the longer wire and the larger
+    # width, so that only its count ranks it first.
+    quiet.busiest, busy.busiest = 3, 4
+    quiet.wire_estimate, busy.wire_estimate = 2000, 1000
+    quiet.used_width, busy.used_width = busy.used_width + 1, busy.used_width
+    assert quiet.split_columns() and not busy.split_columns()
+    assert sorted([quiet, busy], key=place.rank) == [quiet, busy]
+    assert sorted([busy, quiet], key=place.rank) == [quiet, busy]
+
+
+def test_placement_without_columns_is_an_error_not_an_empty_count(rules):
+    garbled = inverter_placement(rules, "AB", False)
+    garbled.columns = []
+    with pytest.raises(place.PlaceError, match="without columns"):
+        place.cuts(garbled, rules)
+    with pytest.raises(place.PlaceError, match="not counted"):
+        place.rank(garbled)

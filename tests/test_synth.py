@@ -69,3 +69,12 @@ def test_report_gives_each_placement_with_its_split_columns(synthesised):
     attempt = report["search"]["routing_attempts"]
     chosen = listed[attempt - 1 if attempt <= len(listed) else 0]
     assert chosen["split_columns"] == [c["x_um"] for c in report["placement"]["split_columns"]]
+
+
+def test_report_gives_each_placement_its_busiest_column(synthesised):
+    report = synthesised.report
+    listed = report["placements"]
+    attempt = report["search"]["routing_attempts"]
+    chosen = listed[attempt - 1 if attempt <= len(listed) else 0]
+    assert all(isinstance(p["busiest_column"], int) for p in listed)
+    assert report["placement"]["busiest_column"] == chosen["busiest_column"] > 0

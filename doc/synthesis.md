@@ -7,13 +7,13 @@ This note describes what `epsom` does today, where it follows the architecture a
 1. **Read.** `epsom.netlist` reads SPICE or CDL subcircuits with M or X lines and the kit's device names, with or without the `sky130_fd_pr__` prefix. It takes the kit's CDL as it stands: `m` gives that many devices, continuation lines are joined, and the layout parameters (sa, sb, sd, area, perim, topography, mult) are ignored by name. Only the named subcircuit's lines are read as devices, so the rest of a library file may hold devices that we do not draw. special_nfet_01v8 and special_pfet_01v8_hvt are lower-row and upper-row devices from `drc_min_width` up to, not including, `model_min_width`, as in the kit's latches; Magic extracts a finger of that width inside areaid.standardc by the same name, and so does `epsom.separation`. An unknown line, device, parameter, gate length or unmodelled width is an error that names the file and line.
 2. **Fold.** A device wider than its row's maximum is split into the fewest equal fingers that fit. Each finger is rounded to the grid, so a drawn total may differ from the schematic by half a grid step a finger. A width with no fold of at least the model minimum a finger is refused at its line.
 3. **Trails.** `epsom.euler` covers each row's diffusion graph with the fewest trails (networkx Euler paths after pairing odd vertices). Walks started from turned edge orders give other covers of the same count. Given the other row's gate sequence, the walk takes edges in that sequence's order instead, so that the two rows' gates line up (the method of Uehara and van Cleemput). `epsom.arrange` orders and flips each cover's trails into a row of strips, and holds the alignment of two rows' gate sequences.
-4. **Place.** `epsom.place` merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those that align with them in the fewest columns and then the fewest contacts. The few best placements go on to the router. A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
+4. **Place.** `epsom.place` merges the two rows' gates into columns and compacts them from left to right (below). The rows' orders are chosen together. Each row's narrowest arrangements are merged with the other row's narrowest, with the arrangements walked in their gate order, and with those that align with them in the fewest columns and then the fewest contacts. The few best placements go on to the router. A placement whose busiest column carries more nets than the template leaves tracks free there is never returned (below). A separation constraint of the generator file removes every placement that does not meet it (below). Every search is bounded by the counts of the rule table's `[search]`, and the report gives the counts reached.
 
 `epsom.synth` calls these steps in this order: fold, trails, placement, routing and drawing.
 5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the npc strip, the routed poly, contacts and wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
-Placements are ranked by width in sites, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every placement with its split columns, every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
+Placements are ranked by width in sites, then by the nets across their busiest column, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. If the best placement cannot be routed within the router's iteration count, the next placement is tried, and then the best one with one more site. The report lists every placement with its busiest column and its split columns, every widening with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
 
 ## Columns and room for contacts
 
@@ -86,6 +86,30 @@ met1 is offered in two grids, tried in this order. In the first, met1 nodes, via
 Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, gate poly) block every other net.
 
 Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells that poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
+
+## Busiest column
+
+Nets that cross the cell between two columns share the few tracks that the template leaves there. The placer therefore bounds the crossings at every cut inside its search, and never returns a placement over that bound. A placement within the bound may still fail to route.
+
+A signal net (any net but VGND and VPWR) crosses the cut between two neighbouring columns when it has a terminal on each side of it. Its terminals are its gates and its contacted diffusion regions, taken by their place in the order of the merged columns, and its pin is not one. A strip's end region is taken at its gate's column. A region between two gates of a strip lies between their columns, so a cut between those columns has it on neither side. The count of a placement is the most nets across any one of its cuts, and we call that cut its busiest column.
+
+The free tracks of a cut are the platform's met1 rows (`geometry.met1_rows`, which `route.met1_rows` returns as well) and the li1 levels of `route_levels` that lie inside the middle band there with their li.1 wire and keep li.3 from the li1 of a poly contact on each level that the compactor keeps. Those levels are `one_row_contact_y`, or both `two_row_contact_y` where the placement keeps two. The band at a cut runs from the top of the wider lower finger of its two columns to the bottom of the wider upper finger. A column with no gate in one row takes the narrower of the two gates whose region runs past it, or no diffusion at a diffusion break.
+
+| fingers at the cut, lower and upper | contact levels | met1 rows | free li1 levels | free tracks |
+|---|---|---|---|---|
+| 0.42 and 0.42 um | one | 6 | 1.70 and 1.87 um | 8 |
+| 0.42 and 0.42 um | two | 6 | none | 6 |
+| 0.65 and 1.00 um | one | 6 | none | 6 |
+
+The bound acts in three places.
+
+- When row arrangements are chosen, an arrangement alone already puts nets across each cut between two of its gates, and the merge only adds the other row's terminals. We drop an arrangement where that count exceeds the most tracks that any merge could leave free there, which is the larger of two figures. One takes this row's region between the two gates (none at a diffusion break) with the other row's narrowest finger, and the other takes this row's wider gate with no diffusion in the other row. The row's own count does not order arrangements of equal width, since the merge adds the other row's terminals. Ordering by it lost the kit's a21oi_2 circuit its 7-site placements and kit_o22ai_1 its 5-site routing.
+- The merge is a search over (i, j), the gates taken from the lower and the upper row. The nets across the cut after (i, j) depend on (i, j) and the two rows alone, so the search adds no column beside a cut over its bound. Each state carries its busiest count so far, and of two states that are otherwise equal the smaller count is kept. Among finished merges the same number of sites prefers the smaller count.
+- After the merge, columns of the two rows at one x are joined into one column, which may narrow the band beside it. Every compacted placement is therefore counted again and dropped when one of its cuts is over.
+
+When no placement keeps within the bound, the placer fails with an error that gives the best placement's count and the free tracks at its cut furthest over. Only then are the merges over the bound made, for that message. The report gives every placement's count as `busiest_column`.
+
+On the plain latch every placement carries 4 nets across its busiest column, where 8 or 9 tracks are free. The DICE latch's narrowest placements carry 8 across a cut where 8 are free.
 
 ## Separation constraint
 
