@@ -1,9 +1,9 @@
 from dataclasses import dataclass, field
 
-from epsom.access import Point, grid_values, landing
+from epsom.access import Point, landing
 from epsom.geometry import (Box, Spacing, clear_of, contact_shapes, contact_strip, diffusion_boxes,
-                            fixed_shapes, gate_areas, npc_clashes, poly_contacts, route_levels,
-                            row_extent)
+                            fixed_shapes, gate_areas, met1_rows, npc_clashes, poly_contacts,
+                            route_levels, row_extent)
 from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
@@ -168,16 +168,6 @@ def _clusters(values, reach):
         else:
             runs.append((value, value))
     return runs
-
-
-def met1_rows(rules):
-    """The platform's met1 rows whose wires keep met1.2 from the rails, a met1 pitch
-    apart and on the rows of the pins' access points."""
-    t, template = rules["tracks"], rules["template"]
-    clearance = (nm(template["met1_rail_width"]) // 2 + rules.rule_nm("met1.2")
-                 + rules.rule_nm("met1.1") // 2)
-    return grid_values(clearance, nm(template["height"]) - clearance, nm(t["met1_y_offset"]),
-                       nm(t["met1_y_pitch"]))
 
 
 # LI1 AND MET1
