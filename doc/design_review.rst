@@ -115,8 +115,8 @@ The design review of the first plan, held before any design work, found ten faul
    * - 21
      - Ranking by the busiest column after width only reorders placements already chosen for width, so the planned DICE netlist's twelve narrowest placements all carry 8 or 9 nets across one column, against about 7 free tracks.
      - high
-     - BUSIEST_FIX
-     - BUSIEST_COVER
+     - The most nets across any cut between two columns is bounded inside the search by the cut's free tracks, the platform's met1 rows and the li1 levels of its band clear of the kept contacts. Row arrangements over the bound are dropped, the merge adds no column beside a cut over it, and every compacted placement is counted again. A placement over the bound is never returned, and equal widths rank by the count before split columns and wire.
+     - tests/test_place.py (free tracks of 0.42 and 0.65 by 1.00 um columns by hand; a hand count on crossed and in-line inverters; a NAND4 whose busiest cut is at its bound returned and one net over refused with the count named; equal widths with unequal counts ranked alike in both input orders; a placement with no columns refused). Synthesis of epsom_hd__dicep_1 with the bound is still to come (pending row library:cell:epsom_hd__dicep_1).
    * - 22
      - The width table had no budget row and took 3068 s of processor time, and a repair that routes again multiplies the failing cases.
      - high
