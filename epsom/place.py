@@ -1036,7 +1036,7 @@ def with_room(placement, index, room, rules):
                          f"{spare_room(placement)} nm")
     if index == len(columns) or room == 0:
         return placement
-    cut = columns[index].x if index == 0 else (columns[index - 1].x + columns[index].x) // 2
+    cut = 0 if index == 0 else (columns[index - 1].x + columns[index].x) // 2
     moved = []
     for number, column in enumerate(columns):
         shift = room if number >= index else 0

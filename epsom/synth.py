@@ -98,6 +98,8 @@ def sharing_column(placement, places):
     """The index of the column nearest most of the places where sharing stayed, and
     whether most of them lie left of it."""
     xs = [column.x for column in placement.columns]
+    if not xs or not places:
+        raise SynthesisError("no column or no place of sharing to locate the repair at")
     near = {}
     for x in places:
         index = min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k))

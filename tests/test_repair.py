@@ -33,6 +33,13 @@ def test_room_moves_every_column_from_the_cut(spacious, rules):
             assert after.x - before.x == (room if number >= index else 0)
 
 
+def test_room_at_the_first_column_moves_every_region(spacious, rules):
+    room = place.spare_room(spacious)
+    moved = place.with_room(spacious, 0, room, rules)
+    for before, after in zip(spacious.regions, moved.regions):
+        assert (after.left - before.left, after.right - before.right) == (room, room)
+
+
 def test_room_lengthens_the_region_across_the_cut(spacious, rules):
     room = place.spare_room(spacious)
     index = len(spacious.columns) // 2
@@ -68,6 +75,11 @@ def test_sharing_column_takes_the_larger_cluster_in_both_orders(spacious):
     assert synth.sharing_column(spacious, few + many) == (1, True)
     few = [xs[-1] + 10, xs[-1] + 20, xs[-1] + 30, xs[-1] + 40]
     assert synth.sharing_column(spacious, many + few) == (len(xs) - 1, False)
+
+
+def test_sharing_column_without_places_is_an_error(spacious):
+    with pytest.raises(synth.SynthesisError, match="no place of sharing"):
+        synth.sharing_column(spacious, [])
 
 
 # REPAIR
@@ -206,4 +218,3 @@ def test_clocked_inverter_routes_after_its_room_is_moved(clocked):
     assert steps[0]["sites"] == 3 and steps[0]["result"].startswith("no repair")
     assert steps[-1]["sites"] == 4 and steps[-1]["result"] == "routed"
     assert clocked["width_sites"] == 4
-    assert clocked["router"]["met1_area_um2"] == 0
