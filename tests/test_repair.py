@@ -112,6 +112,32 @@ def test_sharing_cured_by_the_spare_room_routes_after_the_repair(spacious, rules
     assert place.spare_room(placement) == 0
 
 
+@pytest.mark.parametrize("short, repaired", [(5, False), (0, True)])
+def test_repair_needs_spare_room_of_the_li1_pitch(spacious, rules, monkeypatch, short, repaired):
+    pitch = rules.rule_nm("li.1") + rules.rule_nm("li.3")
+    left = place.with_room(spacious, 0, place.spare_room(spacious) - pitch + short, rules)
+    assert place.spare_room(left) == pitch - short
+    monkeypatch.setattr(synth.route, "route", cured_by_room(left, 2, rules))
+    failure = route.Unroutable("3 routing resources still shared", 3,
+                               [left.columns[2].x - 10], (False, "on li1"))
+    _, _, steps = synth.repair(left, failure, rules, route.Runs(rules))
+    assert ("column" in steps[0]) is repaired
+    assert steps[0]["result"].startswith("no repair") is not repaired
+
+
+@pytest.mark.parametrize("first, second, order", [(5, 3, [2, 1]), (3, 5, [1, 2]),
+                                                  (None, 3, [2, 1]), (3, None, [1, 2])])
+def test_widened_placements_follow_the_least_sharing_first(cvsl_placements, rules, first,
+                                                           second, order):
+    found = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
+    assert len(found) == 2
+    failures = {number: route.Unroutable("shared", shared, [0], (False, "on li1"))
+                for number, shared in ((1, first), (2, second)) if shared is not None}
+    made = list(synth.attempts(found, rules, failures))
+    assert [number for number, _, _ in made] == [1, 2] + order
+    assert [p.sites for _, p, _ in made[2:]] == [found[0].sites + 1] * 2
+
+
 def test_no_spare_room_goes_on_to_the_next_placement_of_the_same_width(
         monkeypatch, tmp_path, cvsl_placements, synthesised, rules):
     least = cvsl_placements[0].sites
