@@ -167,51 +167,77 @@ def poly_contacts(x, levels, diffusion, gates, licons, npc, width, rules):
             return None
         return drawn
 
-    # Free stretches of the column
+    # Free stretches of the column, for tall pads and for wide ones, whose pads are
+    # lower and so reach nearer the diffusion above and below
     half = r("licon.1") // 2
-    pad = (half + r("licon.8"), half + r("licon.8a"))
     reach = half + r("licon.15")
-    limits = [((half, half), diffusion, r("licon.14")),
-              ((half, half), upper, r("licon.9")),
-              (pad, diffusion, r("poly.4")),
-              ((reach, reach), gates, r("npc.4")),
-              ((reach, reach), licons, r("licon.4"))]
-    free = [(levels[0], levels[-1])]
-    for (half_x, half_y), boxes, rule in limits:
-        for box in boxes:
-            gap = max(box.left - (x + half_x), (x - half_x) - box.right, 0)
-            if gap >= rule:
-                continue
-            rise = math.sqrt(rule * rule - gap * gap)
-            low, high = box.bottom - half_y - rise, box.top + half_y + rise
-            free = [piece for a, b in free
-                    for piece in ((a, min(b, low)), (max(a, high), b)) if piece[0] <= piece[1]]
-
-    # Two contacts of one stretch closer than a licon and licon.2 could not both be
-    # used, so a short stretch gives its middle only.
     grid = rules.grid_nm
     apart = r("licon.1") + r("licon.2")
-    heights = set(levels)
-    for a, b in free:
-        low, high = math.ceil(a / grid) * grid, math.floor(b / grid) * grid
-        if high - low >= apart:
-            heights |= {low, high}
-        elif low <= high:
-            heights.add(low + (high - low) // 2 // grid * grid)
+    heights = {False: set(levels), True: set(levels)}
+    for wide in (False, True):
+        pad = (half + r("licon.8"), half + r("licon.8a"))
+        pad = pad[::-1] if wide else pad
+        limits = [((half, half), diffusion, r("licon.14")),
+                  ((half, half), upper, r("licon.9")),
+                  (pad, diffusion, r("poly.4")),
+                  ((reach, reach), gates, r("npc.4")),
+                  ((reach, reach), licons, r("licon.4"))]
+        free = [(levels[0], levels[-1])]
+        for (half_x, half_y), boxes, rule in limits:
+            for box in boxes:
+                gap = max(box.left - (x + half_x), (x - half_x) - box.right, 0)
+                if gap >= rule:
+                    continue
+                rise = math.sqrt(rule * rule - gap * gap)
+                low, high = box.bottom - half_y - rise, box.top + half_y + rise
+                free = [piece for a, b in free
+                        for piece in ((a, min(b, low)), (max(a, high), b)) if piece[0] <= piece[1]]
+
+        # Two contacts of one stretch closer than a licon and licon.2 could not both be
+        # used, so a short stretch gives its middle only.
+        for a, b in free:
+            low, high = math.ceil(a / grid) * grid, math.floor(b / grid) * grid
+            if high - low >= apart:
+                heights[wide] |= {low, high}
+            elif low <= high:
+                heights[wide].add(low + (high - low) // 2 // grid * grid)
 
     found = {}
-    for y in sorted(heights):
-        for wide in (False, True):
+    for wide in (False, True):
+        for y in sorted(heights[wide]):
             drawn = fits(y, wide)
             if drawn is not None:
                 found[(y, wide)] = drawn
-    return found
+    return dict(sorted(found.items()))
+
+
+def stagger_level(rules):
+    """The staggered contact level of one contact row, and the widest upper finger
+    beside which a contact there keeps its rules, in nm.
+
+    A contact on the level clears one on the row by poly.2 between tall pads and li.3
+    between their li1, and keeps licon.14, licon.9 and npc.4 from the upper gate.
+    """
+    r = rules.rule_nm
+    t = rules["template"]
+    grid = rules.grid_nm
+    half = r("licon.1") // 2
+    rise = max(2 * (half + r("licon.8a")) + r("poly.2"), 2 * (half + r("li.5")) + r("li.3"))
+    level = -(-(nm(t["one_row_contact_y"][0]) + rise) // grid) * grid
+    widest = nm(t["upper_diff_top"]) - level - half - max(
+        r("licon.14"), r("licon.9"), r("licon.15") + r("npc.4"))
+    return level, widest // grid * grid
+
+
+def kept_places(placement):
+    """Each place that the compactor kept for a poly contact, as (x, y)."""
+    return [(x, placement.contact_y[row]) for column in placement.columns
+            for x, row in column.pads]
 
 
 def kept_pads(placement, rules):
     """The li1 of a contact at each place that the compactor kept for one."""
-    return [contact_shapes(x, placement.contact_y[row], rules)[2]
-            for column in placement.columns for x, row in column.pads]
+    return [contact_shapes(x, y, rules)[2] for x, y in kept_places(placement)]
 
 
 def _pads_near(region, placement, rules):

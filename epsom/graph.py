@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 from epsom.access import Point, landing
 from epsom.geometry import (Box, Spacing, clear_of, contact_shapes, contact_strip, diffusion_boxes,
-                            fixed_shapes, gate_areas, met1_rows, npc_clashes, poly_contacts,
-                            route_levels, row_extent)
+                            fixed_shapes, gate_areas, kept_places, met1_rows, npc_clashes,
+                            poly_contacts, route_levels, row_extent)
 from epsom.rules import nm
 
 POWER_NETS = ("VGND", "VPWR")
@@ -69,7 +69,11 @@ class Grid:
         self.poly_xs = poly_tracks(placement, rules)
         self.xs = vertical_tracks(placement, rules, self.poly_xs)
         levels = route_levels(rules)
-        self.heights = {x: sorted({y for y, _ in poly_contacts(x, levels, *room)} - set(levels))
+        # The levels that the compactor kept room on are tried at every column, so that
+        # each kept place is a candidate wherever it fits.
+        kept = {y for _, y in kept_places(placement)}
+        self.heights = {x: sorted({y for y, _ in poly_contacts(x, sorted(set(levels) | kept),
+                                                                *room)} - set(levels))
                         for x in self.poly_xs}
         self.ys = li1_levels(levels, self.heights, rules)
         # On "rows", met1 and its vias keep to the platform's rows, a met1 pitch apart.
@@ -91,7 +95,8 @@ class Grid:
             self.gate_nodes.append((net, nodes))
         # Contacts are sought again on the li1 laid around the ones off the levels, since
         # one may fit there too.
-        candidates = {x: poly_contacts(x, self.ys, *room) for x in self.poly_xs}
+        candidates = {x: poly_contacts(x, sorted(set(self.ys) | kept), *room)
+                      for x in self.poly_xs}
         self.npc = contacts(self.resources, candidates, self.ys, rules)
         self.access, self.points = access_points(self.resources, placement, self.xs, self.fixed,
                                                  rules)

@@ -3,7 +3,8 @@ import math
 from dataclasses import dataclass, field, replace
 
 from epsom.arrange import ROWS, Gate, arrangement_key, matched, sequence
-from epsom.geometry import FreeTracks, gate_positions, separation, strips_with_regions
+from epsom.geometry import (FreeTracks, gate_positions, separation, stagger_level,
+                            strips_with_regions)
 from epsom.rules import nm
 
 RAILS = ("VGND", "VPWR")
@@ -76,6 +77,9 @@ class Placement:
         return {"sites": self.sites, "width_um": self.width / 1000, "rows": order,
                 "contact_rows": self.contact_rows, "gate_crossings": self.gate_crossings,
                 "busiest_column": self.busiest,
+                "staggered_contacts": [x / 1000 for column in self.columns
+                                       for x, row in column.pads
+                                       if self.contact_rows == 1 and row == "upper"],
                 "split_columns": [{"x_um": c.x / 1000, "lower": c.lower.net, "upper": c.upper.net}
                                   for c in self.split_columns()],
                 "columns": [{"x_um": c.x / 1000, "lower": c.lower.device.name if c.lower else None,
@@ -128,7 +132,8 @@ class Geometry:
         self.end_inset = r("licon.11a") + r("licon.1") // 2
         one = [nm(y) for y in t["one_row_contact_y"]]
         two = [nm(y) for y in t["two_row_contact_y"]]
-        self.contact_rows = {1: {"lower": one[0], "upper": one[0]},
+        self.stagger_y, self.stagger_width = stagger_level(rules)
+        self.contact_rows = {1: {"lower": one[0], "upper": self.stagger_y},
                              2: {"lower": two[0], "upper": two[1]}}
         self.npc = tuple(nm(y) for y in t["npc"])
         upper_licon_top = two[1] + r("licon.1") // 2
@@ -154,10 +159,13 @@ class Geometry:
         self.free_tracks = {}
 
     def tracks(self, two_rows):
-        """Free tracks at a cut, with the contact levels of one or of two contact rows."""
+        """Free tracks at a cut, with the contact levels of one or of two contact rows.
+        The staggered level of one row is left out, since only some columns use it, and
+        the placer counts a placement's cuts again with it where it is used."""
         rows = 2 if two_rows else 1
         if rows not in self.free_tracks:
-            levels = set(self.contact_rows[rows].values())
+            levels = set(self.contact_rows[rows].values()) if two_rows else {
+                self.contact_rows[1]["lower"]}
             self.free_tracks[rows] = FreeTracks(self.rules, levels)
         return self.free_tracks[rows]
 
@@ -184,12 +192,18 @@ class Compactor:
     contact in the upper row; every other column takes it in the lower row, a column
     with both gates on one net runs its poly through the upper row, and a split column
     takes a contact in each row.
+
+    With one contact row and stagger, a column that has only an upper gate may take its
+    contact on the staggered level above the row where its fingers leave room, and then
+    neither its poly nor its pad comes near the row. Every other upper gate runs its
+    poly through the staggered level.
     """
 
-    def __init__(self, strips, use, geometry, two_rows):
+    def __init__(self, strips, use, geometry, two_rows, stagger=False):
         self.use = use
         self.g = geometry
         self.two_rows = two_rows
+        self.stagger = stagger and not two_rows and geometry.stagger_width > 0
         self.strip_of = {}
         self.ends = set()
         self.reach = {}
@@ -255,10 +269,17 @@ class Compactor:
         return ({"lower": None, "upper": None}, {"lower": empty, "upper": empty}, frozenset(),
                 -10**9)
 
-    def contact_row(self, column):
-        return "upper" if self.two_rows and column.lower is None else "lower"
+    def contact_row(self, column, level=None):
+        if self.two_rows:
+            return "upper" if column.lower is None else "lower"
+        return level or "lower"
 
-    def places(self, contacts, column):
+    def can_stagger(self, column):
+        """Whether a column may take its contact on the staggered level of one row."""
+        return (self.stagger and column.lower is None and column.upper is not None
+                and self.reach[id(column.upper)] <= self.g.stagger_width)
+
+    def places(self, contacts, column, row="lower"):
         """The contact rows of a column, each with the nets of its gates there from the
         bottom up, the nets that join the last contact of that row and the places for
         new contacts, each a set of nets; and the rows that its poly runs through.
@@ -268,10 +289,9 @@ class Compactor:
         jog beside the other connection, and otherwise takes a second place beside the
         first, charged the pads' own pitch, which its halves reach by two jogs.
         """
+        levels = self.two_rows or self.stagger
         if not column.split:
-            row = self.contact_row(column)
-            through = [r for r in ROWS if r != row and self.two_rows and column.lower
-                       and column.upper]
+            through = ["upper"] if levels and row == "lower" and column.upper else []
             net = column.net
             previous = contacts[row][2]
             # A gate of one row reaches a stacked pair only at the contact on its side.
@@ -289,6 +309,7 @@ class Compactor:
                 joined = [net] if net in contacts[row][2] else []
                 found[row] = ([net], joined, [] if joined else [frozenset((net,))])
             return found, []
+        through = ["upper"] if levels else []
         band = self.band(column.lower, column.upper)
         previous = contacts["lower"][2]
         joined = [net for net in nets if net in previous]
@@ -302,9 +323,9 @@ class Compactor:
             places = [frozenset((net,)) for net in left]
         else:
             places = [frozenset(left)] if left else []
-        return {"lower": (nets, joined, places)}, []
+        return {"lower": (nets, joined, places)}, through
 
-    def step(self, state, column, mode="right", cross=False):
+    def step(self, state, column, mode="right", cross=False, level=None):
         """The state after one more column; sets the column's x and the places kept
         for its poly contacts.
 
@@ -312,7 +333,8 @@ class Compactor:
         of the gate. In mode "left" the gate moves right if it must so that the contact
         sits at or left of it, which keeps the contact row clear for the next column.
         With cross, the crossing nets whose contacts lie beside this column cross the
-        band of poly contacts there.
+        band of poly contacts there. level "upper" puts the contact of a column that
+        can_stagger on the staggered level.
         """
         g = self.g
         last, contacts, crossed, reserved = state
@@ -327,8 +349,14 @@ class Compactor:
             else:
                 gap = g.gap(before, gate, self.use.needs_contact(gate.left))
             x = max(x, before_x + gap)
-        demands, through = self.places(contacts, column)
-        row = self.contact_row(column)
+        # Columns stand left to right. Contacts on two levels leave the rows' gates free
+        # of each other, and a column of one row could otherwise stand left of the last.
+        x = max([x] + [last[row][1] for row in ROWS if last[row] is not None])
+        if level == "upper" and not self.can_stagger(column):
+            raise PlaceError("a column that cannot stagger its contact was given the "
+                             "staggered level")
+        row = self.contact_row(column, level)
+        demands, through = self.places(contacts, column, row)
         # A gate on the net of the last poly contact in its row joins that contact's
         # poly, as folded fingers do, and needs no contact of its own.
         for other in through:
@@ -345,6 +373,11 @@ class Compactor:
         clearance = g.li_half + g.li_space + g.li_pad_half
         crossings, ends = [], set()
         previous_pad = contacts[row][1]
+        # A crossing wire runs through both levels of one row, so it passes the last pad
+        # of either.
+        if self.stagger:
+            previous_pad = max((pad for _, pad, _ in contacts.values() if pad is not None),
+                               default=None)
         if cross and self.two_rows:
             for _, other_pad, _ in contacts.values():
                 for _, crossing, slope in self.crossings(state, column, x):
@@ -383,6 +416,8 @@ class Compactor:
             count = len(demands[other][2])
             pads[other] = [first + k * g.pad_pitch for k in range(count)]
         pad = pads[row][-1] if row in pads else previous_pad
+        if self.stagger and previous_pad is not None:
+            pad = max(pad, previous_pad)
         if ends and self.two_rows:
             x = max(x, pad + clearance - g.half_gate - g.end_inset)
         column.x = x
@@ -410,7 +445,11 @@ class Compactor:
             contacts[other] = (right, pads[other][-1] if other in pads else contacts[other][1],
                                tuple(nets))
         for other in through:
-            contacts[other] = (x + g.half_gate, contacts[other][1], ())
+            right = x + g.half_gate
+            # The upper contact of a split column may stand as high as the staggered level.
+            if column.split and not self.two_rows and "lower" in pads:
+                right = max(right, pads["lower"][-1] + g.pad_half)
+            contacts[other] = (right, contacts[other][1], ())
         crossed = crossed | {net for net, _, _ in crossings} | ends
         reserved = max([reserved] + column.crossings)
         return last, contacts, crossed, reserved
@@ -446,16 +485,17 @@ class Compactor:
         return key + (reserved,)
 
 
-def compact(columns, strips, use, geometry, two_rows, moves=None):
-    compactor = Compactor(strips, use, geometry, two_rows)
+def compact(columns, strips, use, geometry, two_rows, moves=None, stagger=False):
+    compactor = Compactor(strips, use, geometry, two_rows, stagger)
     state = compactor.start()
     for index, column in enumerate(columns):
-        mode, cross = moves[index] if moves else ("right", False)
-        state = compactor.step(state, column, mode, cross)
+        mode, cross, level = moves[index] if moves else ("right", False, None)
+        state = compactor.step(state, column, mode, cross, level)
     return compactor.width(state)
 
 
-def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True):
+def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True,
+               stagger=False):
     """Columns of both rows in the order of least width: an alignment of the two rows'
     gate sequences, where a column holds a gate of one row, or one of each on one net,
     or one of each on two nets with its poly cut in the band.
@@ -465,7 +505,8 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True
     given one crossing where the search finds it cheapest; the merge that gives the
     most is preferred, then the fewest sites, the fewest nets across its busiest cut,
     the narrowest, and the one with the fewest split columns, since a column of one net
-    saves a contact. Without split, columns hold one net.
+    saves a contact, then the fewest contacts on the staggered level. Without split,
+    columns hold one net, and without stagger every contact stands on its row.
 
     The nets across the cut after a pair of row positions depend on those positions
     alone, so when bounded no column is added beside a cut that carries more nets than
@@ -475,7 +516,7 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True
     upper = [g for s in strips["upper"] for g in s]
     if not lower and not upper:
         return [], 0
-    compactor = Compactor(strips, use, geometry, two_rows)
+    compactor = Compactor(strips, use, geometry, two_rows, stagger)
     crossings = Crossings(strips, _contacted_by_use(strips, use))
     tracks = geometry.tracks(two_rows)
     frontier = {(0, 0): [(compactor.start(), (), 0)]}
@@ -503,23 +544,24 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True
                             continue
                         most = max(most, count)
                     crosses = (False, True) if compactor.can_cross(state, Column(a, b)) else (False,)
-                    for mode in ("right", "left"):
-                        for cross in crosses:
-                            new = compactor.step(state, Column(a, b), mode, cross)
-                            _keep(frontier.setdefault((ni, nj), []),
-                                  (new, chain + ((a, b, mode, cross),), most), beam)
+                    levels = (None, "upper") if compactor.can_stagger(Column(a, b)) else (None,)
+                    for mode, cross, level in itertools.product(("right", "left"), crosses, levels):
+                        new = compactor.step(state, Column(a, b), mode, cross, level)
+                        _keep(frontier.setdefault((ni, nj), []),
+                              (new, chain + ((a, b, mode, cross, level),), most), beam)
     finals = frontier.get((len(lower), len(upper)), [])
     if not finals:
         return None
 
     def order(item):
         width = compactor.width(item[0])
-        return (-len(item[0][2]), _sites(width, geometry), item[2], width, _splits(item[1]))
+        return (-len(item[0][2]), _sites(width, geometry), item[2], width, _splits(item[1]),
+                _staggered(item[1]))
 
     best = min(finals, key=order)
-    columns = [Column(a, b) for a, b, _, _ in best[1]]
-    moves = [(mode, cross) for _, _, mode, cross in best[1]]
-    width = compact(columns, strips, use, geometry, two_rows, moves)
+    columns = [Column(a, b) for a, b, _, _, _ in best[1]]
+    moves = [move[2:] for move in best[1]]
+    width = compact(columns, strips, use, geometry, two_rows, moves, stagger)
     return _paired(columns), width
 
 
@@ -543,7 +585,11 @@ def _paired(columns):
 
 
 def _splits(chain):
-    return sum(1 for a, b, _, _ in chain if a and b and a.net != b.net)
+    return sum(1 for a, b, *_ in chain if a and b and a.net != b.net)
+
+
+def _staggered(chain):
+    return sum(1 for *_, level in chain if level)
 
 
 def _keep(states, candidate, beam):
@@ -735,7 +781,7 @@ def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sid
                               contact_rows, npc, dict(geometry.contact_rows[contact_rows]),
                               width, gate_crossings=geometry.gate_crossings,
                               pins=frozenset(pin_nets))
-        measured = cuts(placement, rules, tracks)
+        measured = cuts(placement, rules)
         placement.busiest = max((nets for nets, _ in measured), default=0)
         # Pairing columns at one x may narrow the band beside them, so the merge's own
         # bound does not settle this.
@@ -750,11 +796,20 @@ def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sid
 
     for i, k in sorted(pairs):
         strips = {"lower": scored["lower"][i][1], "upper": scored["upper"][k][1]}
-        for split in (True, False):
-            merged = best_merge(strips, use, geometry, two_rows, split=split)
+        narrow = any(gate.width <= geometry.stagger_width for strip in strips["upper"]
+                     for gate in strip)
+        staggers = (False, True) if narrow and not two_rows else (False,)
+        for split, stagger in itertools.product((True, False), staggers):
+            merged = best_merge(strips, use, geometry, two_rows, split=split, stagger=stagger)
             if merged is None:
-                blocked.append((strips, split))
-            else:
+                if not stagger:
+                    blocked.append((strips, split))
+            elif not stagger:
+                admit(strips, *merged)
+            # Contacts on two levels let a column of each row stand at one x, which makes
+            # a split column, so a merge without split keeps none of those.
+            elif (any(row == "upper" for column in merged[0] for _, row in column.pads)
+                  and (split or not any(column.split for column in merged[0]))):
                 admit(strips, *merged)
     if not candidates:
         # Merges over the bound are made only when nothing else is found. They give the
@@ -892,12 +947,19 @@ def _contacted_by_use(strips, use):
 def cuts(placement, rules, tracks=None):
     """Each cut between neighbouring columns, left to right, as (signal nets across it,
     free tracks there). The band at a cut is taken between the wider fingers of its two
-    columns in each row."""
+    columns in each row, and a contact level that any column uses is taken at every
+    cut."""
     if not placement.columns:
         raise PlaceError("a placement without columns has no cuts to count")
     if not placement.contact_y:
         raise PlaceError("a placement without contact levels has no free tracks to count")
-    tracks = tracks or FreeTracks(rules, set(placement.contact_y.values()))
+    if tracks is None:
+        levels = {placement.contact_y["lower"]}
+        levels |= {placement.contact_y[row] for column in placement.columns
+                   for _, row in column.pads}
+        if placement.contact_rows == 2:
+            levels |= set(placement.contact_y.values())
+        tracks = FreeTracks(rules, levels)
     flags, numbers = {}, {row: 0 for row in ROWS}
     for row, strip, regions in strips_with_regions(placement):
         nets = [strip[0].left] + [gate.right for gate in strip]

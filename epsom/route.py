@@ -169,7 +169,8 @@ def _route_net(grid, net, usage, history, present, defects=()):
         for index, (members, _) in enumerate(remaining):
             for name in members:
                 targets.setdefault(name, index)
-        reached, path = _search(grid, net, sources, targets, usage, history, present, defects)
+        reached, path = _search(grid, net, sources, targets, usage, history, present, defects,
+                                used)
         if reached is None:
             raise Unroutable(f"{net} cannot reach all its terminals")
         used |= path
@@ -180,14 +181,25 @@ def _route_net(grid, net, usage, history, present, defects=()):
     return used
 
 
-def _search(grid, net, sources, targets, usage, history, present, defects=()):
+def _search(grid, net, sources, targets, usage, history, present, defects=(), used=()):
+    """The cheapest path from sources to a target, as (target reached, resources).
+
+    A source that the net does not use yet pays for itself as any step does, since a
+    terminal node that another net needs would otherwise never cost the net anything
+    and the two would share it to the end."""
     distance = {}
     previous = {}
     queue = []
+
+    def step(name):
+        resource = grid.resources[name]
+        crowd = _others(grid, name, net, usage) + (name in defects)
+        return resource.cost * (1 + history[name]) * (1 + present * crowd)
+
     for name in sorted(sources):
         if grid.usable(name, net):
-            distance[name] = 0.0
-            heapq.heappush(queue, (0.0, name))
+            distance[name] = 0.0 if name in used else step(name)
+            heapq.heappush(queue, (distance[name], name))
     while queue:
         cost, name = heapq.heappop(queue)
         if cost > distance.get(name, float("inf")):
@@ -202,10 +214,7 @@ def _search(grid, net, sources, targets, usage, history, present, defects=()):
         for other in grid.resources[name].neighbours:
             if not grid.usable(other, net):
                 continue
-            resource = grid.resources[other]
-            crowd = _others(grid, other, net, usage) + (other in defects)
-            step = resource.cost * (1 + history[other]) * (1 + present * crowd)
-            total = cost + step
+            total = cost + step(other)
             if total < distance.get(other, float("inf")):
                 distance[other] = total
                 previous[other] = name

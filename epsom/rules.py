@@ -25,7 +25,7 @@ REQUIRED = {
               "met1.5", "met1.6", "nsd.psd.5"],
     "router": ["iterations", "present_factor", "present_growth", "history_factor",
                "via_cost", "met1_cost", "poly_cost", "contact_cost", "placements",
-               "routing_runs"],
+               "routing_runs", "widened_repairs"],
     "search": ["arrangements", "row_choices", "matches", "separation_arrangements"],
     "gaps": ["shared_uncontacted", "shared_contacted", "shared_step", "diffusion_break",
              "edge"],
@@ -34,7 +34,7 @@ REQUIRED = {
 TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "narrow_lower"), ("devices", "narrow_upper"),
              ("devices", "upper")}
 INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("router", "routing_runs"),
-                ("template", "rail_licons")}
+                ("router", "widened_repairs"), ("template", "rail_licons")}
 INTEGER_KEYS |= {("search", key) for key in REQUIRED["search"]}
 
 

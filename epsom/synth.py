@@ -70,23 +70,24 @@ def widened(placement, sites, rules):
 def attempts(found, rules, failures):
     """The placements in the order they are routed, as (number, placement, failure).
 
-    Every placement of the least width comes first. One site more, the least-width
-    placements follow widened by a site, those that came closest to routing first,
-    each with the failure it met at the least width, so that its room goes straight to
-    where that sharing stayed. The wider placements follow in their own order.
-    failures maps a placement number to its failure and fills as attempts are made.
+    Every placement of the least width comes first, then those compacted to one site
+    more. The least-width placements that came closest to routing follow widened by a
+    site, as many as the rule table's widened_repairs, each with the failure it met at
+    the least width, so that its room goes straight to where that sharing stayed. The wider placements follow
+    in their own order. failures maps a placement number to its failure and fills as
+    attempts are made.
     """
     least = found[0].sites
     numbered = list(enumerate(found, 1))
     for number, placement in numbered:
-        if placement.sites == least:
+        if placement.sites in (least, least + 1):
             yield number, placement, None
     narrowest = [item for item in numbered if item[1].sites == least]
     narrowest.sort(key=lambda item: (_shared(failures.get(item[0])), item[0]))
-    for number, placement in narrowest:
+    for number, placement in narrowest[:rules["router"]["widened_repairs"]]:
         yield number, widened(placement, 1, rules), failures.get(number)
     for number, placement in numbered:
-        if placement.sites > least:
+        if placement.sites > least + 1:
             yield number, placement, None
 
 
@@ -166,8 +167,11 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
             if earlier is not None and earlier.shared is not None:
                 failure = earlier
             else:
+                # Every placement of the least width has failed on li1 alone before a
+                # wider one is routed, so the wider ones go straight to met1.
+                grids = route.GRIDS if candidate.sites == found[0].sites else route.GRIDS[1:]
                 try:
-                    routing = route.route(candidate, rules, runs)
+                    routing = route.route(candidate, rules, runs, grids)
                 except route.Unroutable as error:
                     failure = error
                     widenings.append({"placement": number, "sites": candidate.sites,

@@ -2,8 +2,8 @@ import klayout.db as db
 import pytest
 
 from epsom import pcells
-from epsom.geometry import (Spacing, contact_shapes, contact_strip, licon_rows, route_levels,
-                            row_extent, wide_strips)
+from epsom.geometry import (Box, Spacing, contact_shapes, contact_strip, licon_rows, poly_contacts,
+                            route_levels, row_extent, stagger_level, wide_strips)
 from epsom.netlist import parse
 from epsom.place import Region
 from epsom.rules import nm
@@ -111,3 +111,23 @@ def test_stacked_contacts_of_two_nets_keep_their_spacing(rules, wide, apart, cle
     above = contact_shapes(0, 1000 + apart, rules, wide)
     conflict = any(spacing.conflict(a, b) for a in below for b in above)
     assert conflict is not clear
+
+
+def test_staggered_level_by_hand(rules):
+    # Tall pads 0.33 um high and poly.2 set the level 0.54 um above the row at 1.16 um.
+    # A contact there keeps licon.9 of 0.235 um from the upper diffusion, whose bottom is
+    # then 1.70 + 0.085 + 0.235 = 2.02 um, 0.465 um under its top at 2.485 um.
+    assert stagger_level(rules) == (1700, 465)
+
+
+@pytest.mark.parametrize("width, fits", [(465, True), (470, False)],
+                         ids=["widest upper finger", "a grid step wider"])
+def test_contact_fits_the_staggered_level_beside_the_widest_upper_finger(rules, width, fits):
+    level, _ = stagger_level(rules)
+    bottom, top = row_extent("upper", width, rules)
+    diffusion = [Box("diff", 0, bottom, 2000, top)]
+    gates = [Box("poly", 925, bottom, 1075, top)]
+    npc = tuple(nm(y) for y in rules["template"]["npc"])
+    found = poly_contacts(1000, [1160, level], diffusion, gates, [], npc, 2000, rules)
+    assert ((level, False) in found) is fits
+    assert (1160, False) in found

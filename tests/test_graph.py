@@ -1,4 +1,4 @@
-from epsom.geometry import poly_contacts
+from epsom.geometry import kept_places, poly_contacts
 
 
 def test_router_offers_the_contacts_that_fit_where_their_li1_meets_a_level(routed_grid, rules):
@@ -6,8 +6,9 @@ def test_router_offers_the_contacts_that_fit_where_their_li1_meets_a_level(route
     placement = grid.placement
     reach = rules.rule_nm("li.5")
     fitting = {}
+    levels = sorted(set(grid.ys) | {y for _, y in kept_places(placement)})
     for x in grid.poly_xs:
-        found = poly_contacts(x, grid.ys, grid.diffusion, grid.gates, grid.licons, placement.npc,
+        found = poly_contacts(x, levels, grid.diffusion, grid.gates, grid.licons, placement.npc,
                               placement.width, rules)
         for (y, wide), npc in found.items():
             # A wide contact's li1 ends level with its licon, so it meets li1 only on a level.

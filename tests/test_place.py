@@ -494,3 +494,99 @@ def test_placement_without_columns_is_an_error_not_an_empty_count(rules):
         place.cuts(garbled, rules)
     with pytest.raises(place.PlaceError, match="not counted"):
         place.rank(garbled)
+
+
+# STAGGERED CONTACTS
+
+def pullup_strips(width):
+    """Four parallel pfets on A to D in one upper strip, VPWR and Y alternating between
+    them, so that every region is contacted and the gates stand 0.42 um apart."""
+    nets = ["VPWR", "Y", "VPWR", "Y", "VPWR"]
+    devices_ = [Device(f"MP{k}", "upper", "pfet_01v8_hvt", nets[k], gate, nets[k + 1], "VPB",
+                       width, 150, k + 1) for k, gate in enumerate("ABCD")]
+    strip = [arrange.Gate(d, "upper", d.gate, d.drain, d.source, width) for d in devices_]
+    use = place.NetUse(["A", "B", "C", "D", "Y", "VGND", "VNB", "VPB", "VPWR"], devices_)
+    return {"lower": [], "upper": [strip]}, use
+
+
+@pytest.mark.parametrize("width, staggered", [(465, True), (470, False)],
+                         ids=["band just holds the stagger", "a grid step shorter"])
+def test_neighbouring_contacts_stagger_where_the_band_holds_them(rules, width, staggered):
+    # Unstaggered, each pad keeps the pads' pitch from the last, and the fourth gate
+    # moves right to clear the third one's pad.
+    geometry_ = place.Geometry(rules)
+    assert geometry_.stagger_width == 465
+    strips, use = pullup_strips(width)
+    _, plain = place.best_merge(strips, use, geometry_, False)
+    columns, found = place.best_merge(strips, use, geometry_, False, stagger=True)
+    steps = [b.x - a.x for a, b in zip(columns, columns[1:])]
+    levels = {row for column in columns for _, row in column.pads}
+    pitch = nm(rules["gaps"]["shared_contacted"])
+    if staggered:
+        assert steps == [pitch] * 3
+        assert levels == {"lower", "upper"}
+        assert found == plain - 60
+    else:
+        assert steps[-1] > pitch
+        assert levels == {"lower"}
+        own = [x for column in columns for x, _ in column.pads]
+        assert min(b - a for a, b in zip(own, own[1:])) == geometry_.pad_pitch
+        assert found == plain
+
+
+def test_staggered_level_is_refused_to_a_column_that_cannot_take_it(rules):
+    strips, use = pullup_strips(470)
+    compactor = place.Compactor(strips, use, place.Geometry(rules), False, stagger=True)
+    column = place.Column(None, strips["upper"][0][0])
+    assert not compactor.can_stagger(column)
+    with pytest.raises(place.PlaceError, match="staggered level"):
+        compactor.step(compactor.start(), column, level="upper")
+
+
+NARROW_NAND4 = NAND4.replace("w=1.0", "w=0.42").replace("w=0.65", "w=0.42")
+
+
+def test_every_kept_contact_place_is_a_router_candidate(rules):
+    found = placements(parse(NARROW_NAND4, "nand4", rules), rules, ["A", "B", "C", "D", "Y"])
+    staggered = [p for p in found if p.summary()["staggered_contacts"]]
+    assert staggered
+    for placement in staggered[:2] + [p for p in found if p.contact_rows == 2][:1]:
+        grid = route.Grid(placement, rules)
+        candidates = {name[1:3] for name in grid.resources if name[0] == "contact"}
+        kept = set(geometry.kept_places(placement))
+        assert {y for _, y in kept} >= {1160, 1700} or placement.contact_rows == 2
+        assert kept <= candidates
+
+
+def test_staggered_pair_fed_by_a_jog_routes(rules):
+    # The split column at the left takes N low and M high. K's upper gate stands a pad
+    # and poly.2 right of M's contact on the staggered level, and N's lower gate a
+    # shared step right of the split column, 0.075 um from K, as the kit's dlxtp_1 pair
+    # at 3.07 and 3.145 um stands. N's lower gate joins its contact through a jog.
+    geometry_ = place.Geometry(rules)
+
+    def gate(name, row, left, net, right, width):
+        model = "nfet_01v8" if row == "lower" else "pfet_01v8_hvt"
+        device = Device(name, row, model, left, net, right, "VNB" if row == "lower" else "VPB",
+                        width, 150, 1)
+        return arrange.Gate(device, row, net, left, right, width)
+
+    lower = [gate("MN0", "lower", "VGND", "N", "x", 420), gate("MN1", "lower", "x", "N", "Y", 640)]
+    upper = [gate("MP0", "upper", "VPWR", "M", "q", 420), gate("MP1", "upper", "q", "K", "Y", 420)]
+    strips = {"lower": [lower], "upper": [upper]}
+    use = place.NetUse(["K", "M", "N", "Y", "VGND", "VNB", "VPB", "VPWR"],
+                       [g.device for g in lower + upper])
+    columns = [place.Column(lower[0], upper[0]), place.Column(None, upper[1]),
+               place.Column(lower[1], None)]
+    moves = [("right", False, None), ("right", False, "upper"), ("right", False, None)]
+    width = place.compact(columns, strips, use, geometry_, False, moves, stagger=True)
+    split, high, low = columns
+    assert low.x - high.x == 75
+    assert low.pad_joined and [row for _, row in high.pads] == ["upper"]
+    sites = math.ceil(width / geometry_.site)
+    regions = place.diffusion_regions(columns, strips, use, geometry_)
+    placement = place.Placement(strips, columns, regions, sites * geometry_.site, sites, sites, 1,
+                                geometry_.npc, dict(geometry_.contact_rows[1]), width,
+                                pins=frozenset(["K", "M", "N", "Y"]))
+    routing = route.route(placement, rules)
+    assert {net for net, *_ in routing.contacts} == {"K", "M", "N"}

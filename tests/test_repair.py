@@ -96,7 +96,7 @@ def cured_by_room(placement, column, rules):
         if columns[column].x - columns[column - 1].x >= gap + growth:
             return SimpleNamespace(name="routed")
         raise route.Unroutable("3 routing resources still shared", 3,
-                               [columns[column].x - 10] * 3, (False, "on li1"))
+                               [columns[column].x - 5] * 3, (False, "on li1"))
 
     return fake
 
@@ -136,6 +136,26 @@ def test_widened_placements_follow_the_least_sharing_first(cvsl_placements, rule
     made = list(synth.attempts(found, rules, failures))
     assert [number for number, _, _ in made] == [1, 2] + order
     assert [p.sites for _, p, _ in made[2:]] == [found[0].sites + 1] * 2
+
+
+def test_placements_of_one_site_more_come_before_the_widened_ones(cvsl_placements, rules):
+    narrowest = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
+    found = narrowest + [synth.widened(narrowest[0], 1, rules),
+                         synth.widened(narrowest[0], 2, rules)]
+    made = list(synth.attempts(found, rules, {}))
+    assert [number for number, _, _ in made] == [1, 2, 3, 1, 2, 4]
+    assert [p.sites - found[0].sites for _, p, _ in made] == [0, 0, 1, 1, 1, 2]
+
+
+@pytest.mark.parametrize("first, second, kept", [(5, 3, 2), (3, 5, 1)])
+def test_only_the_closest_placements_are_widened_and_repaired(cvsl_placements, rules, first,
+                                                                second, kept):
+    found = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
+    failures = {1: route.Unroutable("shared", first, [0], (False, "on li1")),
+                2: route.Unroutable("shared", second, [0], (False, "on li1"))}
+    made = list(synth.attempts(found, with_router(rules, widened_repairs=1), failures))
+    assert [number for number, _, _ in made] == [1, 2, kept]
+    assert made[-1][2] is failures[kept]
 
 
 def test_no_spare_room_goes_on_to_the_next_placement_of_the_same_width(
@@ -208,8 +228,8 @@ def test_a_net_pays_for_its_own_defects_while_it_negotiates():
 
 # A CLOCKED INVERTER
 
-# Its 3-site placement splits the clocked column, and the cell routes one site wider
-# once the repair moves the spare room.
+# Its 3-site placement splits the clocked column. The router takes CLK on the kept row
+# and CLK_N on the staggered level above it, so the cell routes at its compaction.
 CLOCKED_INVERTER = """.SUBCKT clocked A CLK CLK_N Y VGND VNB VPB VPWR
 MP0 p A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 MP1 Y CLK_N p VPB pfet_01v8_hvt w=0.42 l=0.15
@@ -239,8 +259,8 @@ def test_split_column_contacted_one_above_the_other_routes(clocked):
         assert heights[column["lower"]] < heights[column["upper"]]
 
 
-def test_clocked_inverter_routes_after_its_room_is_moved(clocked):
-    steps = clocked["repairs"]
-    assert steps[0]["sites"] == 3 and steps[0]["result"].startswith("no repair")
-    assert steps[-1]["sites"] == 4 and steps[-1]["result"] == "routed"
-    assert clocked["width_sites"] == 4
+def test_clocked_inverter_routes_at_its_compaction_without_a_repair(clocked):
+    assert clocked["width_sites"] == clocked["compacted_sites"] == 3
+    assert clocked["repairs"] == [] and clocked["widenings"] == []
+    heights = {c["net"]: c["y_um"] for c in clocked["poly_contacts"] if c["x_um"] == 0.89}
+    assert heights == {"CLK": 1.16, "CLK_N": 1.7}

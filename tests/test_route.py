@@ -71,7 +71,8 @@ def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):
         route.route(placement, with_router(rules, iterations=1))
 
 
-def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path, cvsl_placements):
+def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path, cvsl_placements,
+                                                           rules):
     tried = []
 
     def unroutable(placement, rules, runs=None, grids=route.GRIDS):
@@ -83,9 +84,29 @@ def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path
         synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
     least = cvsl_placements[0].sites
     narrowest = [p.sites for p in cvsl_placements if p.sites == least]
-    wider = [p.sites for p in cvsl_placements if p.sites > least]
-    assert tried == narrowest + [least + 1] * len(narrowest) + wider
+    next_width = [p.sites for p in cvsl_placements if p.sites == least + 1]
+    wider = [p.sites for p in cvsl_placements if p.sites > least + 1]
+    widened = min(len(narrowest), rules["router"]["widened_repairs"])
+    assert next_width and wider
+    assert tried == narrowest + next_width + [least + 1] * widened + wider
     assert list(tmp_path.iterdir()) == []
+
+
+def test_placements_wider_than_the_least_are_offered_met1_at_once(monkeypatch, tmp_path,
+                                                                 cvsl_placements):
+    offered = []
+
+    def unroutable(placement, rules, runs=None, grids=route.GRIDS):
+        offered.append((placement.sites, [met1 for met1, _ in grids]))
+        raise route.Unroutable("no free track")
+
+    monkeypatch.setattr(synth.route, "route", unroutable)
+    with pytest.raises(synth.SynthesisError):
+        synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+    least = cvsl_placements[0].sites
+    assert {sites for sites, _ in offered} > {least}
+    for sites, grids in offered:
+        assert grids == ([False, "rows", "levels"] if sites == least else ["rows", "levels"])
 
 
 def test_placement_that_does_not_route_is_reported(monkeypatch, tmp_path, cvsl_placements,
@@ -478,3 +499,22 @@ def test_npc_joined_to_the_strip_never_clashes(rules):
     first = Box("npc", 0, 1000, 370, 1370)
     second = Box("npc", 480, 1200, 850, 1570)
     assert npc_pairs(rules, first, second) == []
+
+
+# TERMINALS THAT OTHER NETS NEED
+
+@pytest.mark.parametrize("crowded, start", [("first", "second"), ("second", "first")])
+def test_a_terminal_node_that_another_net_uses_costs_the_net(crowded, start):
+    """Two nodes of one terminal, each a step from b; another net uses one of them."""
+    names = ["first", "second", "b"]
+    resources = {name: route.Resource(name, [], 1.0) for name in names}
+    for node in ("first", "second"):
+        resources[node].neighbours.append("b")
+    grid = SimpleNamespace(resources=resources, usable=lambda name, net: True)
+    history = {name: 0.0 for name in names}
+    usage = {crowded: {"B"}}
+    _, path = route._search(grid, "A", {"first", "second"}, {"b": 0}, usage, history, 1.0)
+    assert path == {start, "b"}
+    _, used = route._search(grid, "A", {"first", "second"}, {"b": 0}, usage, history, 1.0,
+                            used={crowded})
+    assert used == {crowded, "b"}

@@ -22,9 +22,25 @@ A column holds at most one gate of each row. The router places every gate's poly
 | arrangement | room kept at | used when |
 |---|---|---|
 | one level | `one_row_contact_y` | any upper finger is too wide for a second level |
+| one level, staggered | `one_row_contact_y`, and the staggered level above it for some upper-only columns | an upper gate's fingers leave room for the staggered level |
 | two levels | `two_row_contact_y` | every upper finger leaves licon.9 clear below the upper level |
 
 Gates on the same net share a column and one contact. With one level, neighbouring contacts keep the pads' 0.48 um pitch (`pad_pitch`, the larger of a pad and poly.2 and a contact's li1 and li.3).
+
+### Staggered contacts
+
+With one level, a column that holds only an upper gate may keep its room on the staggered level instead, as the kit's dlxtp_1 contacts its narrow upper gates at 1.52 to 1.74 um. `geometry.stagger_level` derives the level and the widest upper finger beside which it fits.
+
+| figure | derivation | value |
+|---|---|---|
+| staggered level | `one_row_contact_y` + the larger of two tall pads and poly.2, and two contact li1 and li.3 | 1.16 + 0.54 = 1.70 um |
+| widest upper finger | `upper_diff_top` less the level, half a licon and the largest of licon.14, licon.9, and licon.15 with npc.4 | 2.485 - 1.70 - 0.085 - 0.235 = 0.465 um |
+
+A contact on the staggered level and one on the row clear each other at any x, so a gate contacted on one level passes the other's pads only with its poly. An upper gate contacted on the row runs its poly through the staggered level and keeps poly.2 from the pads there, and a lower gate contacted on the row never reaches it. Neighbouring contacts that alternate between the levels may therefore stand at the contacted diffusion pitch of 0.42 um, where the pads' pitch moves every second gate right. A crossing net's wire runs through both levels, so it keeps its gap right of the last pad of either.
+
+With both levels in use the two rows' gates no longer hold each other apart, so a column never stands left of the last one. A lower and an upper gate of two nets may stand a little apart, as the kit's pair at 3.07 and 3.145 um does, or at one x, where they make a split column whose upper contact sits on the staggered level. Such a split column keeps the staggered level clear up to its pad, since its upper contact may stand that high.
+
+Each arrangement pair is merged without staggering, as before, and again with it where an upper finger allows the level. A staggered merge is kept only when it uses the level, and a merge without split columns only when staggering made none. Among merges of equal rank the one with fewer staggered contacts is preferred. A placement that keeps room on the staggered level counts that level as taken at every cut when its busiest column is measured.
 
 With two levels a column with only an upper gate keeps its room on the upper level and any other column on the lower one, so columns of the two rows may stand closer, down to the diffusion pitch. Two levels are narrower but leave less room for li1 across the middle, so where the upper fingers allow them the placer keeps the best placements of each arrangement and the router tries them in order of width.
 
@@ -67,7 +83,7 @@ A region whose strip holds a single licon either way may instead take li.5 on bo
 
 The router's graph holds poly in the middle band. Each gate's poly runs from its diffusion to the first poly node of its column, or across the band where both gates of a column are on one net, and those nodes are the gate's terminal. In a split column the lower gate's poly ends at the lowest node and the upper gate's at the highest; the nodes between are free for either net as far as poly.2 allows, and a split column whose two ends stand closer than poly.2 is a routing error. Poly nodes stand on every li1 level of the gate columns and of the places kept for contacts, each keeping poly.4 from all diffusion. Poly runs along each gate column and each place kept for a contact, and jogs between neighbouring columns on any level. A jog shorter than a pad, poly.2 and a gate is drawn as tall as the pad, since a pad at its end would otherwise leave a notch beside the gate's poly. Poly costs more than li1 per length, so the router uses it for short jogs and joins runs of gates on one net with it.
 
-A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. A tall contact's pad takes licon.8a and its li1 li.5 above and below, with li1 as wide as the licon, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. A wide contact takes them left and right instead, and joins only the li1 level at its own height. Two wide contacts stack in a split column 0.48 um apart, where tall ones need 0.54 um. The router offers both at every node that fits them. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
+A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. A tall contact's pad takes licon.8a and its li1 li.5 above and below, with li1 as wide as the licon, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. A wide contact takes them left and right instead, and joins only the li1 level at its own height. Two wide contacts stack in a split column 0.48 um apart, where tall ones need 0.54 um. The router offers both at every node that fits them. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. Those heights are found for tall and for wide pads apart, since a wide pad reaches further in x toward diffusion beside the column. Every level on which the compactor kept room for a contact (`geometry.kept_places`) is tried at every column as well, so that each kept place is a candidate wherever a contact fits there, 1.16 um among them, which is no li1 level. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
 
 Every cell draws the full-width npc strip of `npc`, which merges with an abutted kit cell's. A contact's npc that comes within npc.2 of the strip is filled up to it, and npc that stands out of the strip within half of npc.2 of a cell side is run out to the side, so that it merges with an abutted cell's rather than facing it. Gaps and notches in npc under npc.2 are closed when it is drawn. Two contacts out of the strip whose npc would close into a piece narrower than npc.1 (within npc.2 beside each other but overlapping by less than npc.1, or within npc.2 across a corner) conflict, and two of one net count as overused.
 
@@ -85,11 +101,11 @@ met1 is offered in two grids, tried in this order. In the first, met1 nodes, via
 
 Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, gate poly) block every other net.
 
-Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells that poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. They also cost the net itself in the next pass as another net's use of them would, so that a net pays more for its own notch as the present factor grows instead of keeping it to the end. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
+Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells whose least-width placements poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. A start that the net does not use yet pays for itself as any step does. A strip's node that reaches past the strip, where another net's contact needs the room, once cost its own net nothing, so the two shared it to the end, as the output Q of the kit's dlxtp_1 circuit did with the contact of the first column. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. They also cost the net itself in the next pass as another net's use of them would, so that a net pays more for its own notch as the present factor grows instead of keeping it to the end. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
 
 ## Routing order and repair
 
-The synthesiser routes every placement of the least width first, in rank order. Only then does it add a site: each least-width placement, widened by one site, is routed again, the one whose routing came closest first. The placements that are wider of their own follow in rank order. A repair never adds a site.
+The synthesiser routes every placement of the least width first, in rank order, and then those compacted to one site more. Only then does it widen placements: the least-width placements whose routing came closest, as many as `widened_repairs` in the rule table, are widened by one site and routed again, the closest first. The placements that are wider of their own follow in rank order. A repair never adds a site. A placement wider than the least is offered met1 at once, since every placement of the least width has by then failed on li1 alone, and a latch's placements leave hundreds of resources shared there. We route the placements of one site more before the widened ones because each of them was compacted for that width, and because a cell with many placements of the least width would otherwise spend its count of routing runs on widened ones.
 
 When PathFinder leaves sharing, the routing reports how many resources the closest of its iterations left overused, where they stand in x, and which grid came closest. The repair takes the placement's spare room, its sites' width less its compacted width, to the column nearest most of that sharing, in one step. Every column from the cut on moves right by the room, and a diffusion region across the cut grows by it. The cell is then routed again on the grid that came closest, with the room on the side of the column where most of the sharing lies and then on the other side. A widened placement goes straight to this repair with the sharing it met at the least width. A placement whose spare room is under the li1 pitch (li.1 and li.3) gets no repair, since no more li1 fits there, and the report says so.
 
@@ -103,7 +119,7 @@ Nets that cross the cell between two columns share the few tracks that the templ
 
 A signal net (any net but VGND and VPWR) crosses the cut between two neighbouring columns when it has a terminal on each side of it. Its terminals are its gates and its contacted diffusion regions, taken by their place in the order of the merged columns, and its pin is not one. A strip's end region is taken at its gate's column. A region between two gates of a strip lies between their columns, so a cut between those columns has it on neither side. The count of a placement is the most nets across any one of its cuts, and we call that cut its busiest column.
 
-The free tracks of a cut are the platform's met1 rows (`geometry.met1_rows`, which `route.met1_rows` returns as well) and the li1 levels of `route_levels` that lie inside the middle band there with their li.1 wire and keep li.3 from the li1 of a poly contact on each level that the compactor keeps. Those levels are `one_row_contact_y`, or both `two_row_contact_y` where the placement keeps two. The band at a cut runs from the top of the wider lower finger of its two columns to the bottom of the wider upper finger. A column with no gate in one row takes the narrower of the two gates whose region runs past it, or no diffusion at a diffusion break.
+The free tracks of a cut are the platform's met1 rows (`geometry.met1_rows`, which `route.met1_rows` returns as well) and the li1 levels of `route_levels` that lie inside the middle band there with their li.1 wire and keep li.3 from the li1 of a poly contact on each level that the compactor keeps. Those levels are `one_row_contact_y`, with the staggered level where a column keeps room there, or both `two_row_contact_y` where the placement keeps two. The merge's own bound leaves the staggered level out, since only some columns use it. The band at a cut runs from the top of the wider lower finger of its two columns to the bottom of the wider upper finger. A column with no gate in one row takes the narrower of the two gates whose region runs past it, or no diffusion at a diffusion break.
 
 | fingers at the cut, lower and upper | contact levels | met1 rows | free li1 levels | free tracks |
 |---|---|---|---|---|
