@@ -111,7 +111,7 @@ The design review of the first plan, held before any design work, found ten faul
      - A repair that widened one grid step at a time spent the whole spare room of the kit's dlxtp_1 circuit (5 nm in 12 sites) in one step and then added a site, while five other 12-site placements were never routed.
      - high
      - The synthesiser routes every placement of the least width before it adds a site, and a repair never adds one. The repair moves all the spare room in one step to the column where sharing stayed, and a placement with less spare room than the li1 pitch gets none. Placements compacted to one site more are routed before the least-width ones are widened, and only the `widened_repairs` closest of those are widened.
-     - tests/test_repair.py (sharing cured by moving the room routes after the repair; with no spare room every placement of the same width is routed before one is widened, and the report says so; placements of one site more come before the widened ones; only the closest are widened, in both orders of their sharing; room moved from each cut, a region across the cut lengthened, room beyond the spare room refused; the larger cluster of sharing chosen in both orders); the `make width` run of doc/width.md. The clocked inverter that a repair once routed one site wider now routes at its 3-site compaction without one, so no unit test routes a real circuit through the repair. In the `make width` run of doc/width.md, epsom_hd__latp_1 and the kit's dlrtp_1 circuit route through it.
+     - tests/test_repair.py (sharing cured by moving the room routes after the repair; with no spare room every placement of the same width is routed before one is widened, and the report says so; placements of one site more come before the widened ones; only the closest are widened, in both orders of their sharing; room moved from each cut, a region across the cut lengthened, room beyond the spare room refused; the larger cluster of sharing chosen in both orders); the `make width` run behind the width table, where epsom_hd__latp_1 and the kit's dlrtp_1 circuit route through the repair. The clocked inverter that a repair once routed one site wider now routes at its 3-site compaction without one, so no unit test routes a real circuit through the repair.
    * - 21
      - Ranking by the busiest column after width only reorders placements already chosen for width, so the planned DICE netlist's twelve narrowest placements all carry 8 or 9 nets across one column, against about 7 free tracks.
      - high

@@ -4,17 +4,17 @@ CI must finish `.ci/run` within 60 minutes on two cores. We keep here the time e
 
 ## Measured
 
-We ran the library's synthesis, the width table and the sign-off of its cases on a clean clone at commit e225efb under `taskset -c 0,1`, one step after the other, while another job ran on the other six cores. The library held epsom_hd__cvslnand2_1, epsom_hd__icg_1 and epsom_hd__latp_1. The width table held the kit's 32 circuits and the nine cases of tests/cases/gates, and signoff/gates.toml the 38 of them that synthesise.
+We ran the whole `.ci/run` on a clean clone at commit 4c8a272, with an empty HOME and under `taskset -c 0,1`, while other synthesis runs of ours took the other six cores. It passed in 2623 s, of which `make check` took 2620 s. The library held epsom_hd__cvslnand2_1, epsom_hd__icg_1 and epsom_hd__latp_1. The width table held the kit's 32 circuits and the nine cases of tests/cases/gates, and signoff/gates.toml the 38 of them that synthesise. The log has no time stamp for each step, so the steps below are the times that the tools report.
 
 | step | command | time on 2 cores |
 |---|---|---|
-| synthesis of the library | `make all` | 609 s |
-| width table | `make width` | 1785 s |
-| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` | 20 s (drc 8 s, lvs 15 s, abutment 19 s, lef 1 s as signoff reported them) |
+| whole CI | `.ci/run` | 2623 s |
+| unit tests | `pytest -q tests` | 236 s, as pytest reported it |
+| width table | `make width` after `make all` | not timed alone; its cases took 3186 s of processor time on two workers, so at least 1593 s |
+| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` | drc 6 s, lvs 14 s, abutment 17 s, lef 1 s as signoff reported them |
+| sign-off of the library | `signoff run signoff/epsom.toml` | faults 94 s, the other checks 16 s as signoff reported them |
 
-The width table's row in the budget is 10 minutes with its sign-off, and it takes 30 minutes. A width run at the same commit on the other six cores took 3664 s of processor time. Three kit circuits that route at no width, sdlclkp_1, dlrtp_1 and dlclkp_1, spend the whole count of 40 routing runs and took about 1800 s of it. The kit's other latch and clock-gate circuits took 1467 s, most of it in placements with split columns that do not route, first at their own width and then widened by a site with their room moved. doc/width.md comes from a later run at commit c729558 on eight cores, after room at the first column was made to move the strips' left ends too. It gives the same widths and 3971 s of processor time, which counts the eight workers' contention for the cores.
-
-The whole `.ci/run` was last timed on two cores at commit 7483d8a, where `make check` took 2069 s. It was not timed on two cores again. Adding the steps above to that run's unit tests (132 s), sizing benches and `signoff run` gives 45 to 50 minutes, which we have not measured.
+The width table's row in the budget is 10 minutes with its sign-off, and it takes at least 27 minutes. Of its 3186 s of processor time, the kit's sdlclkp_1, dlclkp_1 and dlrtp_1 circuits took 1810 s, and the first two route at no width. The width table, Synthesised width, comes from this run.
 
 ## Not yet measured
 
