@@ -590,3 +590,15 @@ def test_staggered_pair_fed_by_a_jog_routes(rules):
                                 pins=frozenset(["K", "M", "N", "Y"]))
     routing = route.route(placement, rules)
     assert {net for net, *_ in routing.contacts} == {"K", "M", "N"}
+
+
+@pytest.mark.parametrize("order", ["AB", "BA"])
+def test_equal_widths_keep_contacts_off_the_staggered_level_in_both_orders(rules, order):
+    # Two gates a contacted pitch apart fit the pads' pitch as narrowly as a stagger.
+    geometry_ = place.Geometry(rules)
+    strips, use = pullup_strips(420)
+    gates = {gate.net: gate for gate in strips["upper"][0][:2]}
+    two = {"lower": [], "upper": [[gates[net] for net in order]]}
+    columns, width = place.best_merge(two, use, geometry_, False, stagger=True)
+    assert width == place.best_merge(two, use, geometry_, False)[1]
+    assert {row for column in columns for _, row in column.pads} == {"lower"}
