@@ -602,3 +602,56 @@ def test_equal_widths_keep_contacts_off_the_staggered_level_in_both_orders(rules
     columns, width = place.best_merge(two, use, geometry_, False, stagger=True)
     assert width == place.best_merge(two, use, geometry_, False)[1]
     assert {row for column in columns for _, row in column.pads} == {"lower"}
+
+
+@pytest.mark.parametrize("lower_pad, upper_pad", [(100, 200), (200, 100)])
+def test_crossing_keeps_clear_of_the_last_pad_on_either_level(rules, lower_pad, upper_pad):
+    # A state with the last pads of the two levels at unequal x; Y crosses the band
+    # beside the next column and must pass right of both.
+    geometry_ = place.Geometry(rules)
+
+    def gate(name, row, left, net, right):
+        model = "nfet_01v8" if row == "lower" else "pfet_01v8_hvt"
+        device = Device(name, row, model, left, net, right, "VNB" if row == "lower" else "VPB",
+                        420, 150, 1)
+        return arrange.Gate(device, row, net, left, right, 420)
+
+    lower, upper = gate("MN0", "lower", "Y", "A", "VGND"), gate("MP0", "upper", "VPWR", "B", "Y")
+    strips = {"lower": [[lower]], "upper": [[upper]]}
+    use = place.NetUse(["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"], [lower.device, upper.device])
+    compactor = place.Compactor(strips, use, geometry_, False, stagger=True)
+    state = ({"lower": None, "upper": (upper, 1000)},
+             {"lower": (300, lower_pad, ("C",)), "upper": (300, upper_pad, ("B",))},
+             frozenset(), -10**9)
+    column = place.Column(lower, None)
+    compactor.step(state, column, "right", cross=True)
+    assert column.crossings == [max(lower_pad, upper_pad) + compactor.gap_after(0)]
+
+
+@pytest.mark.parametrize("before, mode", [(600, "right"), (None, "left")],
+                         ids=["pad right of the gate", "pad left of the gate"])
+def test_split_column_keeps_the_staggered_level_clear_to_its_pad(rules, before, mode):
+    geometry_ = place.Geometry(rules)
+    strips, use = inverter_strips("BA")
+    compactor = place.Compactor(strips, use, geometry_, False, stagger=True)
+    state = compactor.start()
+    if before is not None:
+        state = (state[0], {**state[1], "lower": (before, None, ())}, state[2], state[3])
+    column = place.Column(strips["lower"][0][0], strips["upper"][0][0])
+    assert column.split
+    after = compactor.step(state, column, mode)
+    pad = column.pads[0][0]
+    assert (pad > column.x) is (before is not None)
+    assert after[1]["upper"][0] == max(column.x + geometry_.half_gate, pad + geometry_.pad_half)
+
+
+@pytest.mark.parametrize("upper_x, expected", [(1000, 1000), (100, 470)])
+def test_column_of_one_row_never_stands_left_of_the_last(rules, upper_x, expected):
+    geometry_ = place.Geometry(rules)
+    strips, use = inverter_strips("AB")
+    compactor = place.Compactor(strips, use, geometry_, False, stagger=True)
+    start = compactor.start()
+    state = ({"lower": None, "upper": (strips["upper"][0][0], upper_x)}, *start[1:])
+    column = place.Column(strips["lower"][0][0], None)
+    compactor.step(state, column)
+    assert column.x == expected == max(upper_x, geometry_.edge)
