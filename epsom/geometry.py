@@ -167,48 +167,45 @@ def poly_contacts(x, levels, diffusion, gates, licons, npc, width, rules):
             return None
         return drawn
 
-    # Free stretches of the column, for tall pads and for wide ones, whose pads are
-    # lower and so reach nearer the diffusion above and below
+    # Free stretches of the column
     half = r("licon.1") // 2
+    pad = (half + r("licon.8"), half + r("licon.8a"))
     reach = half + r("licon.15")
+    limits = [((half, half), diffusion, r("licon.14")),
+              ((half, half), upper, r("licon.9")),
+              (pad, diffusion, r("poly.4")),
+              ((reach, reach), gates, r("npc.4")),
+              ((reach, reach), licons, r("licon.4"))]
+    free = [(levels[0], levels[-1])]
+    for (half_x, half_y), boxes, rule in limits:
+        for box in boxes:
+            gap = max(box.left - (x + half_x), (x - half_x) - box.right, 0)
+            if gap >= rule:
+                continue
+            rise = math.sqrt(rule * rule - gap * gap)
+            low, high = box.bottom - half_y - rise, box.top + half_y + rise
+            free = [piece for a, b in free
+                    for piece in ((a, min(b, low)), (max(a, high), b)) if piece[0] <= piece[1]]
+
+    # Two contacts of one stretch closer than a licon and licon.2 could not both be
+    # used, so a short stretch gives its middle only.
     grid = rules.grid_nm
     apart = r("licon.1") + r("licon.2")
-    heights = {False: set(levels), True: set(levels)}
-    for wide in (False, True):
-        pad = (half + r("licon.8"), half + r("licon.8a"))
-        pad = pad[::-1] if wide else pad
-        limits = [((half, half), diffusion, r("licon.14")),
-                  ((half, half), upper, r("licon.9")),
-                  (pad, diffusion, r("poly.4")),
-                  ((reach, reach), gates, r("npc.4")),
-                  ((reach, reach), licons, r("licon.4"))]
-        free = [(levels[0], levels[-1])]
-        for (half_x, half_y), boxes, rule in limits:
-            for box in boxes:
-                gap = max(box.left - (x + half_x), (x - half_x) - box.right, 0)
-                if gap >= rule:
-                    continue
-                rise = math.sqrt(rule * rule - gap * gap)
-                low, high = box.bottom - half_y - rise, box.top + half_y + rise
-                free = [piece for a, b in free
-                        for piece in ((a, min(b, low)), (max(a, high), b)) if piece[0] <= piece[1]]
-
-        # Two contacts of one stretch closer than a licon and licon.2 could not both be
-        # used, so a short stretch gives its middle only.
-        for a, b in free:
-            low, high = math.ceil(a / grid) * grid, math.floor(b / grid) * grid
-            if high - low >= apart:
-                heights[wide] |= {low, high}
-            elif low <= high:
-                heights[wide].add(low + (high - low) // 2 // grid * grid)
+    heights = set(levels)
+    for a, b in free:
+        low, high = math.ceil(a / grid) * grid, math.floor(b / grid) * grid
+        if high - low >= apart:
+            heights |= {low, high}
+        elif low <= high:
+            heights.add(low + (high - low) // 2 // grid * grid)
 
     found = {}
-    for wide in (False, True):
-        for y in sorted(heights[wide]):
+    for y in sorted(heights):
+        for wide in (False, True):
             drawn = fits(y, wide)
             if drawn is not None:
                 found[(y, wide)] = drawn
-    return dict(sorted(found.items()))
+    return found
 
 
 def stagger_level(rules):

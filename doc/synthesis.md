@@ -83,7 +83,7 @@ A region whose strip holds a single licon either way may instead take li.5 on bo
 
 The router's graph holds poly in the middle band. Each gate's poly runs from its diffusion to the first poly node of its column, or across the band where both gates of a column are on one net, and those nodes are the gate's terminal. In a split column the lower gate's poly ends at the lowest node and the upper gate's at the highest; the nodes between are free for either net as far as poly.2 allows, and a split column whose two ends stand closer than poly.2 is a routing error. Poly nodes stand on every li1 level of the gate columns and of the places kept for contacts, each keeping poly.4 from all diffusion. Poly runs along each gate column and each place kept for a contact, and jogs between neighbouring columns on any level. A jog shorter than a pad, poly.2 and a gate is drawn as tall as the pad, since a pad at its end would otherwise leave a notch beside the gate's poly. Poly costs more than li1 per length, so the router uses it for short jogs and joins runs of gates on one net with it.
 
-A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. A tall contact's pad takes licon.8a and its li1 li.5 above and below, with li1 as wide as the licon, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. A wide contact takes them left and right instead, and joins only the li1 level at its own height. Two wide contacts stack in a split column 0.48 um apart, where tall ones need 0.54 um. The router offers both at every node that fits them. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. Those heights are found for tall and for wide pads apart, since a wide pad reaches further in x toward diffusion beside the column. Every level on which the compactor kept room for a contact (`geometry.kept_places`) is tried at every column as well, so that each kept place is a candidate wherever a contact fits there, 1.16 um among them, which is no li1 level. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
+A poly contact (licon, poly pad, npc and li1, one resource) may stand at any poly node where its licon keeps licon.14 from diffusion and licon.9 from the upper row's, its pad poly.4 from diffusion, and its npc npc.4 from every gate and licon.4 from every diffusion licon. A tall contact's pad takes licon.8a and its li1 li.5 above and below, with li1 as wide as the licon, as the kit's nand4_1 pads do, which lets pads stand at the kit's 0.42 um gate pitch. A wide contact takes them left and right instead, and joins only the li1 level at its own height. Two wide contacts stack in a split column 0.48 um apart, where tall ones need 0.54 um. The router offers both at every node that fits them. Between wide fingers the band may hold a contact only off the li1 levels, as it holds one only at y = 1.16 between 0.65 um and 1.00 um fingers, so the lowest and highest heights where a contact fits in each column are poly levels of that column too. Every level on which the compactor kept room for a contact (`geometry.kept_places`) is tried at every column as well, so that each kept place is a candidate wherever a contact fits there, 1.16 um among them, which is no li1 level. A stretch shorter than a licon and licon.2 gives its middle only, since two contacts of one net closer than licon.2 count as overused. A contact joins the li1 nodes that its li1 covers.
 
 Every cell draws the full-width npc strip of `npc`, which merges with an abutted kit cell's. A contact's npc that comes within npc.2 of the strip is filled up to it, and npc that stands out of the strip within half of npc.2 of a cell side is run out to the side, so that it merges with an abutted cell's rather than facing it. Gaps and notches in npc under npc.2 are closed when it is drawn. Two contacts out of the strip whose npc would close into a piece narrower than npc.1 (within npc.2 beside each other but overlapping by less than npc.1, or within npc.2 across a corner) conflict, and two of one net count as overused.
 
