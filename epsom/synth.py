@@ -73,9 +73,9 @@ def attempts(found, rules, failures):
     Every placement of the least width comes first, then those compacted to one site
     more. The least-width placements that came closest to routing follow widened by a
     site, as many as the rule table's widened_repairs, each with the failure it met at
-    the least width, so that its room goes straight to where that sharing stayed. The wider placements follow
-    in their own order. failures maps a placement number to its failure and fills as
-    attempts are made.
+    the least width, so that its room goes straight to where that sharing stayed. The
+    wider placements follow in their own order. failures maps a placement number to
+    its failure and fills as attempts are made.
     """
     least = found[0].sites
     numbered = list(enumerate(found, 1))
