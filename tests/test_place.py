@@ -498,14 +498,22 @@ def test_placement_without_columns_is_an_error_not_an_empty_count(rules):
 
 # STAGGERED CONTACTS
 
+def device_gate(name, row, left, net, right, width=420):
+    """A gate of its own device in one row, its diffusion nets left and right."""
+    model = "nfet_01v8" if row == "lower" else "pfet_01v8_hvt"
+    device = Device(name, row, model, left, net, right, "VNB" if row == "lower" else "VPB",
+                    width, 150, 1)
+    return arrange.Gate(device, row, net, left, right, width)
+
+
 def pullup_strips(width):
     """Four parallel pfets on A to D in one upper strip, VPWR and Y alternating between
     them, so that every region is contacted and the gates stand 0.42 um apart."""
     nets = ["VPWR", "Y", "VPWR", "Y", "VPWR"]
-    devices_ = [Device(f"MP{k}", "upper", "pfet_01v8_hvt", nets[k], gate, nets[k + 1], "VPB",
-                       width, 150, k + 1) for k, gate in enumerate("ABCD")]
-    strip = [arrange.Gate(d, "upper", d.gate, d.drain, d.source, width) for d in devices_]
-    use = place.NetUse(["A", "B", "C", "D", "Y", "VGND", "VNB", "VPB", "VPWR"], devices_)
+    strip = [device_gate(f"MP{k}", "upper", nets[k], gate, nets[k + 1], width)
+             for k, gate in enumerate("ABCD")]
+    use = place.NetUse(["A", "B", "C", "D", "Y", "VGND", "VNB", "VPB", "VPWR"],
+                       [gate.device for gate in strip])
     return {"lower": [], "upper": [strip]}, use
 
 
@@ -550,11 +558,17 @@ def test_every_kept_contact_place_is_a_router_candidate(rules):
     found = placements(parse(NARROW_NAND4, "nand4", rules), rules, ["A", "B", "C", "D", "Y"])
     staggered = [p for p in found if p.summary()["staggered_contacts"]]
     assert staggered
-    for placement in staggered[:2] + [p for p in found if p.contact_rows == 2][:1]:
+    two_rows = [p for p in found if p.contact_rows == 2]
+    assert two_rows
+    for placement in staggered[:2] + two_rows[:1]:
         grid = route.Grid(placement, rules)
         candidates = {name[1:3] for name in grid.resources if name[0] == "contact"}
         kept = set(geometry.kept_places(placement))
-        assert {y for _, y in kept} >= {1160, 1700} or placement.contact_rows == 2
+        levels = {y for _, y in kept}
+        if placement.contact_rows == 2:
+            assert levels <= {1190, 1730}
+        else:
+            assert levels == {1160, 1700}
         assert kept <= candidates
 
 
@@ -565,14 +579,10 @@ def test_staggered_pair_fed_by_a_jog_routes(rules):
     # at 3.07 and 3.145 um stands. N's lower gate joins its contact through a jog.
     geometry_ = place.Geometry(rules)
 
-    def gate(name, row, left, net, right, width):
-        model = "nfet_01v8" if row == "lower" else "pfet_01v8_hvt"
-        device = Device(name, row, model, left, net, right, "VNB" if row == "lower" else "VPB",
-                        width, 150, 1)
-        return arrange.Gate(device, row, net, left, right, width)
-
-    lower = [gate("MN0", "lower", "VGND", "N", "x", 420), gate("MN1", "lower", "x", "N", "Y", 640)]
-    upper = [gate("MP0", "upper", "VPWR", "M", "q", 420), gate("MP1", "upper", "q", "K", "Y", 420)]
+    lower = [device_gate("MN0", "lower", "VGND", "N", "x"),
+             device_gate("MN1", "lower", "x", "N", "Y", 640)]
+    upper = [device_gate("MP0", "upper", "VPWR", "M", "q"),
+             device_gate("MP1", "upper", "q", "K", "Y")]
     strips = {"lower": [lower], "upper": [upper]}
     use = place.NetUse(["K", "M", "N", "Y", "VGND", "VNB", "VPB", "VPWR"],
                        [g.device for g in lower + upper])
@@ -609,14 +619,8 @@ def test_crossing_keeps_clear_of_the_last_pad_on_either_level(rules, lower_pad, 
     # A state with the last pads of the two levels at unequal x; Y crosses the band
     # beside the next column and must pass right of both.
     geometry_ = place.Geometry(rules)
-
-    def gate(name, row, left, net, right):
-        model = "nfet_01v8" if row == "lower" else "pfet_01v8_hvt"
-        device = Device(name, row, model, left, net, right, "VNB" if row == "lower" else "VPB",
-                        420, 150, 1)
-        return arrange.Gate(device, row, net, left, right, 420)
-
-    lower, upper = gate("MN0", "lower", "Y", "A", "VGND"), gate("MP0", "upper", "VPWR", "B", "Y")
+    lower = device_gate("MN0", "lower", "Y", "A", "VGND")
+    upper = device_gate("MP0", "upper", "VPWR", "B", "Y")
     strips = {"lower": [[lower]], "upper": [[upper]]}
     use = place.NetUse(["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"], [lower.device, upper.device])
     compactor = place.Compactor(strips, use, geometry_, False, stagger=True)

@@ -54,7 +54,7 @@ def test_unchanged_copy_loads(tmp_path):
     ("layers", "areaid_sc"), ("template", "height"), ("template", "nwell"), ("tracks", "li1_level_pitch"),
     ("tracks", "met1_y_pitch"), ("template", "rail_licons"),
     ("devices", "model_min_width"), ("rules", "licon.8"), ("rules", "poly.2"),
-    ("router", "iterations"), ("gaps", "shared_step"),
+    ("router", "iterations"), ("router", "widened_repairs"), ("gaps", "shared_step"),
 ])
 def test_missing_key_is_named(tmp_path, section, key):
     with pytest.raises(RuleError, match=re.escape(f"{section}.{key}")):
@@ -125,7 +125,9 @@ def test_missing_file_fails(tmp_path):
         load(tmp_path / "nokit.toml")
 
 
+@pytest.mark.parametrize("section, key", [("template", "rail_licons"),
+                                          ("router", "widened_repairs")])
 @pytest.mark.parametrize("value", ["0", "1.5", "true", "-1"])
-def test_rail_licons_must_be_a_positive_whole_number(tmp_path, value):
-    with pytest.raises(RuleError, match=re.escape("template.rail_licons")):
-        load(edited_table(tmp_path, "template", "rail_licons", value))
+def test_counts_must_be_positive_whole_numbers(tmp_path, section, key, value):
+    with pytest.raises(RuleError, match=re.escape(f"{section}.{key}")):
+        load(edited_table(tmp_path, section, key, value))
