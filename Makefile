@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := epsom_hd__cvslnand2_1 epsom_hd__icg_1 epsom_hd__latp_1
+CELLS := epsom_hd__cvslnand2_1 epsom_hd__dilnand2_1 epsom_hd__icg_1 epsom_hd__latp_1
 # The DICE latch has its schematic and sizing bench, but no placement of it routes.
 SIZED := $(CELLS) epsom_hd__dicep_1
 BUILD := build
@@ -8,9 +8,9 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SOURCES := $(wildcard epsom/*.py) rules/sky130_hd.toml
 
-.PHONY: all cells lef views cell width sizing test signoff signoff-gates check clean
+.PHONY: all cells lef area views cell width sizing test signoff signoff-gates check clean
 
-all: cells lef
+all: cells lef area
 	@echo "make: library built ($(words $(CELLS)) cells)"
 
 # SYNTHESIS
@@ -26,10 +26,16 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl
 	@mkdir -p $(BUILD)/lef
 	$(PYTHON) -m epsom lef $< --cell $* --netlist cells/$*.cdl --out $@
 
-# The committed views under lef/ are copies of the built ones; signoff's rebuilt
-# check holds them equal.
-views: lef
+area: $(BUILD)/area.md
+
+$(BUILD)/area.md: $(LEFS) epsom/area.py
+	$(PYTHON) -m epsom.area $(CELLS) --lef $(BUILD)/lef --out $@
+
+# The committed views under lef/ and the area report are copies of the built ones;
+# signoff's rebuilt check holds them equal.
+views: lef area
 	cp $(LEFS) lef/
+	cp $(BUILD)/area.md doc/area.md
 
 cell:
 	@test -n "$(CELL)" || (echo "make cell: give CELL=NAME"; exit 2)

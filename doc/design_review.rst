@@ -35,8 +35,8 @@ The design review of the first plan, held before any design work, found ten faul
    * - 5
      - The DIL NAND2's legal key allowed copies that disagree, under which Y1 floats.
      - medium
-     - The legal key will also require A1 = A2 and B1 = B2.
-     - Not built yet: the DIL NAND2 is still to come (pending row library:cell:epsom_hd__dilnand2_1).
+     - The legal key of epsom_hd__dilnand2_1 in signoff/epsom.toml requires every pair complementary and A1 = A2 and B1 = B2. The sizing bench drives both copies of each input from one source, and prints Y2 for the copies that disagree (A1 = 0, A2 = B1 = B2 = 1) without bounding it.
+     - Not run yet: the logic check that the key serves needs the cell's Verilog model, which the characteriser is to write (pending row epsom:logic). `make sizing` runs the bench at both corners in CI.
    * - 6
      - The installed flow has no DONT_TOUCH variable, so its repair steps may swap our cells for kit cells and the routed check then fails.
      - medium
@@ -55,8 +55,8 @@ The design review of the first plan, held before any design work, found ten faul
    * - 9
      - A 12-pin DIL NAND2 has too few free pin tracks for its width, so every placement fails routing.
      - medium
-     - Replaced by findings 11 to 13. Pins are no longer separate segments on pin tracks, and the free-pin-track term is gone.
-     - See findings 11 to 13.
+     - Replaced by findings 11 to 13, since pins are the nets' own li1 and the router must reach an access point on each. The placer also keeps a floor of one li1 track or half-track for each pin, which binds on no cell drawn so far.
+     - tests/test_place.py (pin tracks of 1 to 4 sites, 7 pins fitting 4 sites and 8 widening to 5, a placement that fits and one that widens) and tests/test_synth.py (the report's widening for pin tracks). epsom_hd__dilnand2_1, with its 12 pins, is synthesised at its compaction in CI and passes signoff's drc, lvs and lef there.
    * - 10
      - The README's two commands would take 24 and 34 minutes on two cores, past the 10-minute limit of a foreground command.
      - medium

@@ -658,6 +658,25 @@ def _sites(width, geometry):
     return max(1, math.ceil(width / geometry.site))
 
 
+def pin_tracks(sites, rules):
+    """The li1 tracks and half-tracks strictly inside a cell of the given sites, where
+    OpenROAD's pin access looks for points first. Those on the cell's sides are shared
+    with the neighbours."""
+    t = rules["tracks"]
+    half_track = nm(t["li1_x_pitch"]) // 2
+    first = nm(t["li1_x_offset"]) % half_track or half_track
+    width = sites * nm(rules["template"]["site_width"])
+    return len(range(first, width, half_track))
+
+
+def pin_sites(pins, rules):
+    """The fewest sites that give every pin an li1 track or half-track of its own."""
+    sites = 1
+    while pin_tracks(sites, rules) < pins:
+        sites += 1
+    return sites
+
+
 def place(trails, name, ports, rules, pin_nets, count=None, sides=None, apart=()):
     """The best placements in order of sites, then of compacted width.
 
@@ -775,9 +794,10 @@ def _placements(trails, found, use, geometry, rules, contact_rows, pin_nets, sid
         if key in seen:
             return
         seen.add(key)
-        sites = _sites(width, geometry)
+        compacted = _sites(width, geometry)
+        sites = max(compacted, pin_sites(len(pin_nets), rules))
         regions = diffusion_regions(columns, strips, use, geometry)
-        placement = Placement(strips, columns, regions, sites * geometry.site, sites, sites,
+        placement = Placement(strips, columns, regions, sites * geometry.site, sites, compacted,
                               contact_rows, npc, dict(geometry.contact_rows[contact_rows]),
                               width, gate_crossings=geometry.gate_crossings,
                               pins=frozenset(pin_nets))

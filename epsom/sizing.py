@@ -124,6 +124,46 @@ def _clock_gate():
     ]
 
 
+def _dil_nand2():
+    """Bounds of the DIL NAND2, whose two copies of each input agree in every legal state."""
+    bounds = []
+    for output, tree, held in (("y1", "A1 and B1", "Y2_N"), ("y2", "A2 and B2", "Y1_N")):
+        bounds.append(Bound(
+            f"{output}_stack_fraction", None, CONTEST,
+            f"{output.upper()} over the supply with {tree} on and {held} held at 0 V, so the "
+            f"pull-up of {output.upper()} stays fully on. It must sit well below the "
+            f"switching point at half the supply."))
+    for output, held in (("y1_n", "Y1"), ("y2_n", "Y2")):
+        copy = output[1]
+        for device in (f"A{copy}_N", f"B{copy}_N"):
+            bounds.append(Bound(
+                f"{output}_by_{device.lower()}_fraction", None, CONTEST,
+                f"{output.upper()} over the supply with {device} alone on and {held} held "
+                f"at 0 V, the same contest for one device of the parallel tree."))
+    for bound in list(bounds):
+        node = bound.figure.removesuffix("_fraction")
+        bounds.append(Bound(f"{node}_v", None, None,
+                            f"the contested level of {node} in volts"))
+    bounds += [
+        Bound("y2_disagree_v", None, None,
+              "Y2 in volts with A1 at 0 and A2, B1 and B2 at 1, outside the legal inputs"),
+        Bound("y2_disagree_fraction", None, None, "the same level over the supply"),
+    ]
+    for output in ("y1", "y1_n", "y2", "y2_n"):
+        bounds.append(Bound(
+            f"{output}_settle_error", None, SETTLE,
+            f"worst distance of {output.upper()} from its rail at the end of each input "
+            f"state, over the supply, across all twelve legal input changes"))
+    for start, end in (("00", "11"), ("11", "01"), ("01", "11"), ("11", "10"), ("10", "11"),
+                       ("11", "00")):
+        for output in ("y1", "y1_n", "y2", "y2_n"):
+            falling = (end == "11") != output.endswith("_n")
+            edge = "fall" if falling else "rise"
+            bounds.append(_delay(f"{output}_{edge}_{start}_{end}_ps", output.upper(), edge,
+                                 start, end))
+    return bounds
+
+
 BOUNDS = {
     "epsom_hd__cvslnand2_1": [
         Bound("y_stack_fraction", None, CONTEST,
@@ -161,6 +201,7 @@ BOUNDS = {
         "D must pass the input inverter and the clocked input stage, and the feedback inverter "
         "must follow, before the keeper closes on m."),
     "epsom_hd__icg_1": _clock_gate(),
+    "epsom_hd__dilnand2_1": _dil_nand2(),
     "epsom_hd__dicep_1": _latch(
         "the storage nodes X1 to X4, so that all four are written and not X2 alone",
         "The transmission gates must overturn all four nodes of the interlocked core before "

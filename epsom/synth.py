@@ -141,6 +141,16 @@ def repair(placement, failure, rules, runs):
     return placement, None, steps
 
 
+def pin_widening(number, placement, pins, rules):
+    """The report's entry for a placement widened to give its pins tracks, or None."""
+    sites = place.pin_sites(len(pins), rules)
+    if sites <= placement.compacted_sites:
+        return None
+    return {"placement": number, "sites": sites,
+            "cause": f"{len(pins)} pins need {sites} sites for an li1 track or half-track "
+                     f"each, against a compaction of {placement.compacted_sites}"}
+
+
 def placements(subcircuit, rules, pins, count=None, sides=None, apart=()):
     """Fold, trails and placement, in that order: the best placements first."""
     folded = fingers(subcircuit, rules)
@@ -191,6 +201,9 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     if chosen is None:
         raise SynthesisError(f"{cell}: no placement could be routed; " +
                              "; ".join(w["cause"] for w in widenings))
+    pinned = pin_widening(number, chosen, pins, rules)
+    if pinned:
+        widenings.insert(0, pinned)
     if chosen.sites > found[number - 1].sites:
         widenings.append({"placement": number, "sites": chosen.sites,
                           "cause": "one more site after no placement of the least width "

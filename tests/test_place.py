@@ -659,3 +659,49 @@ def test_column_of_one_row_never_stands_left_of_the_last(rules, upper_x, expecte
     column = place.Column(strips["lower"][0][0], None)
     compactor.step(state, column)
     assert column.x == expected == max(upper_x, geometry_.edge)
+
+
+# PIN TRACKS
+CHAINS = """.SUBCKT chains D0 D1 D2 D3 G1 G2 G3 P0 P1 P2 P3 H1 H2 H3 VGND VNB VPB VPWR
+MN1 D0 G1 D1 VNB nfet_01v8 w=0.42 l=0.15
+MN2 D1 G2 D2 VNB nfet_01v8 w=0.42 l=0.15
+MN3 D2 G3 D3 VNB nfet_01v8 w=0.42 l=0.15
+MP1 P0 H1 P1 VPB pfet_01v8_hvt w=0.42 l=0.15
+MP2 P1 H2 P2 VPB pfet_01v8_hvt w=0.42 l=0.15
+MP3 P2 H3 P3 VPB pfet_01v8_hvt w=0.42 l=0.15
+.ENDS chains
+"""
+
+
+@pytest.fixture(scope="module")
+def chains(rules, tmp_path_factory):
+    path = tmp_path_factory.mktemp("chains") / "chains.cdl"
+    path.write_text(CHAINS)
+    subcircuit = read(path, "chains", rules)
+    return subcircuit, [port for port in subcircuit.ports if not port.startswith("V")]
+
+
+@pytest.mark.parametrize("sites, tracks", [(1, 1), (2, 3), (3, 5), (4, 7)])
+def test_pin_tracks_are_the_tracks_and_half_tracks_inside_the_cell(rules, sites, tracks):
+    # In 4 sites of 0.46 um the points 0.23, 0.46, ... 1.61 um lie inside, 1.84 on the side.
+    assert place.pin_tracks(sites, rules) == tracks
+
+
+@pytest.mark.parametrize("pins, sites", [(7, 4), (8, 5), (1, 1), (2, 2)])
+def test_pin_sites_at_and_just_past_the_tracks_of_a_width(rules, pins, sites):
+    assert place.pin_sites(pins, rules) == sites
+
+
+def test_pins_that_fit_their_tracks_keep_the_compacted_width(rules, chains):
+    subcircuit, pins = chains
+    found = placements(subcircuit, rules, pins[:7])
+    assert found[0].compacted_sites == 4
+    assert all(p.sites == p.compacted_sites for p in found)
+
+
+def test_pins_that_outnumber_their_tracks_widen_the_placement(rules, chains):
+    subcircuit, pins = chains
+    found = placements(subcircuit, rules, pins[:8])
+    assert found[0].compacted_sites == 4
+    assert {p.sites for p in found if p.compacted_sites == 4} == {5}
+    assert all(p.width == p.sites * nm(rules["template"]["site_width"]) for p in found)

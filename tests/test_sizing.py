@@ -223,3 +223,50 @@ def test_clock_gate_without_its_hold_figure_fails():
     text = "\n".join(line for line in lines if not line.startswith("gclk_hold_error"))
     failed = [v for v in assess(BOUNDS[CLOCK_GATE], text, 0) if not v.passed]
     assert [(v.figure, v.problem) for v in failed] == [("gclk_hold_error", "missing")]
+
+
+# DIL NAND2
+DIL = "epsom_hd__dilnand2_1"
+DIL_LIMITED = [(bound, side) for bound in BOUNDS[DIL] for side in ("low", "high")
+               if getattr(bound, side) is not None]
+
+
+def test_dil_figures_are_printed_by_its_bench():
+    bench = (ROOT / "cells" / "sizing" / f"{DIL}.sp").read_text()
+    for bound in BOUNDS[DIL]:
+        node = bound.figure
+        for suffix in ("_ps", "_fraction", "_v"):
+            node = node.removesuffix(suffix)
+        assert node in bench, bound.figure
+
+
+def test_dil_figures_are_distinct_and_every_contest_settle_and_delay_is_bounded():
+    figures = [bound.figure for bound in BOUNDS[DIL]]
+    assert len(figures) == len(set(figures)) == 42
+    reported = {bound.figure for bound in BOUNDS[DIL] if bound.high is None}
+    assert all(figure.endswith("_v") or figure.startswith("y2_disagree")
+               for figure in reported)
+    assert {b.figure for b in BOUNDS[DIL] if b.figure.endswith("_error")} == {
+        "y1_settle_error", "y1_n_settle_error", "y2_settle_error", "y2_n_settle_error"}
+
+
+def test_dil_inside_passes():
+    assert [v for v in assess(BOUNDS[DIL], latch_output(DIL), 0) if not v.passed] == []
+
+
+@pytest.mark.parametrize("bound, side", DIL_LIMITED,
+                         ids=lambda item: item if isinstance(item, str) else item.figure)
+def test_dil_figure_just_past_its_bound_fails(bound, side):
+    limit = getattr(bound, side)
+    value = math.nextafter(limit, math.inf if side == "high" else -math.inf)
+    failed = [v for v in assess(BOUNDS[DIL], latch_output(DIL, {bound.figure: value}), 0)
+              if not v.passed]
+    word = "above" if side == "high" else "below"
+    assert [(v.figure, v.problem) for v in failed] == [(bound.figure, f"{word} {limit:g}")]
+
+
+def test_dil_without_a_contest_figure_fails():
+    lines = latch_output(DIL).splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("y2_n_by_b2_n_fraction"))
+    failed = [v for v in assess(BOUNDS[DIL], text, 0) if not v.passed]
+    assert [(v.figure, v.problem) for v in failed] == [("y2_n_by_b2_n_fraction", "missing")]

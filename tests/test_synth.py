@@ -1,7 +1,9 @@
+import types
+
 import pytest
 
 from conftest import CVSL
-from epsom.synth import SynthesisError, generator
+from epsom.synth import SynthesisError, generator, pin_widening
 
 
 def write(tmp_path, text):
@@ -77,3 +79,15 @@ def test_report_gives_each_placement_its_busiest_column(synthesised):
     chosen = listed[attempt - 1 if attempt <= len(listed) else 0]
     assert all(isinstance(p["busiest_column"], int) for p in listed)
     assert report["placement"]["busiest_column"] == chosen["busiest_column"] > 0
+
+
+# PIN WIDENING
+@pytest.mark.parametrize("compacted, entry", [
+    (4, None),
+    (3, {"placement": 2, "sites": 4,
+         "cause": "7 pins need 4 sites for an li1 track or half-track each, against a "
+                  "compaction of 3"}),
+], ids=["fits", "widened"])
+def test_report_states_a_widening_for_pin_tracks(rules, compacted, entry):
+    placement = types.SimpleNamespace(compacted_sites=compacted)
+    assert pin_widening(2, placement, [f"P{k}" for k in range(7)], rules) == entry

@@ -7,6 +7,7 @@ The cells are drawn by our own synthesiser, the Python package `epsom`. It takes
 | cell | function | state |
 |---|---|---|
 | epsom_hd__cvslnand2_1 | CVSL NAND2, one differential pair in and out | drawn |
+| epsom_hd__dilnand2_1 | DIL NAND2, two redundant differential pairs in and out with interlocked pull-ups | drawn |
 | epsom_hd__latp_1 | D latch, transparent while GATE is high | drawn |
 | epsom_hd__icg_1 | clock gate, GCLK = CLK and GATE latched while CLK is low | drawn |
 | epsom_hd__dicep_1 | D latch on a DICE core, transparent while GATE is high | schematic and sizing bench; no placement routes, since its nets need more tracks than the template has |
@@ -17,7 +18,7 @@ Two commands do all the work on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the library: synthesis of every cell into build/gds/ and its LEF into build/lef/ |
+| `make` | builds the library: synthesis of every cell into build/gds/, its LEF into build/lef/, and the area report build/area.md |
 | `make check` | runs the unit tests, the schematic sizing benches, the width table's cases with signoff's drc, lvs, abutment and lef on them (signoff/gates.toml), and `signoff run signoff/epsom.toml` on what `make` built |
 
 `.ci/run` installs the Python packages of requirements.txt and then runs `make check`.
@@ -46,7 +47,8 @@ Where a named tool was replaced by the nearest one served:
 |---|---|
 | `make cell CELL=NAME` | synthesises one cell into build/gds/NAME.gds with its report, and writes build/lef/NAME.lef |
 | `make cells`, `make lef` | all cells, all LEF abstracts |
-| `make views` | copies the built LEF files into lef/, where they are committed |
+| `make area` | writes build/area.md, each cell's width beside its kit counterpart, from the built LEF |
+| `make views` | copies the built LEF files into lef/ and the area report to doc/area.md, where they are committed |
 | `make sizing` | the schematic sizing benches of every cell at both corners, the DICE latch's too |
 | `make width` | synthesises the kit's own circuits (read from $PDK_ROOT at run time) and the cases of tests/cases/gates into build/width/, writes doc/width.md and prints each width against its compaction and the kit's; a miss not on signoff/pending fails |
 | `make signoff-gates` | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` on the cases, logged to build/signoff-gates.log |
@@ -69,7 +71,7 @@ The synthesiser and the separation check can also be called directly:
 | cells/ | hand-written schematics (NAME.cdl), generator files (NAME.toml) and sizing benches (sizing/) |
 | lef/ | LEF abstracts, generated and committed |
 | signoff/ | epsom.toml, the specification's epsom.limits.toml, gates.toml for the width table's cases, and pending |
-| doc/ | design notes and the review table |
+| doc/ | design notes, the review table and the generated width and area reports |
 | tests/ | unit tests, our own synthesis cases (cases/gates/), fixtures and the planted faults (faults/) |
 
 GDS, extraction output, waveforms and logs stay in build/, which git ignores.

@@ -93,6 +93,8 @@ A signal pin is its net's own li1: the contacts' li1 of an input, the contact st
 
 The block router reaches a pin through an mcon. Each pin's candidate access points are a terminal of its net, and the router must reach one of them. The candidates follow OpenROAD's pin access in the sky130hd platform: x on an li1 track, an li1 half-track or the centre of a vertical li1 piece (any routing track), and y on a met1 row. A point carries the mcon and the platform's L1M1_PR met1 landing (wide in x), which keeps met1.2 from the rails and half of met1.2 from the cell sides and conflicts with other nets' met1 and mcon and with other pins' landings. The landing is never drawn. Points on an li1 track cost least, then half-tracks, then other tracks, and a side asked in the generator file adds the distance from that side. Only the point reached joins the net, so the others stay free. A pin with no candidate is a routing error that names it.
 
+The placer also keeps a floor on width for the pins. A cell of W sites has 2W - 1 li1 tracks and half-tracks strictly inside it, and a placement is widened until every pin could have one of its own. The report states such a widening as the first, with the pin count. The floor is loose. Pins may share an x on different met1 rows, as A2 and B2 of epsom_hd__dilnand2_1 do at one x, so it is a floor and not the router's rule. It binds on no cell of the library or of the width table, and none of the kit's 437 cells in its LEF has more signal pins than sites.
+
 ## Routing grid
 
 Vertical tracks are the contact columns, the gate columns, the places kept for contacts, the crossing gaps and the platform's li1 tracks and half-tracks. li1 levels stand every `li1_level_pitch` between the rails, clear of their li1, which gives the kit latches' 8 to 13 levels. Where contacts stand off those levels, li1 also runs just clear below and above them (at 0.745 and 1.585 for a contact at 1.16), taken together where they stand within an li1 width of each other. At every track and level there is an li1 node, and li1 runs between neighbouring tracks and levels, over diffusion and gates in both rows.
