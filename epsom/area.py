@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from epsom.rules import load, nm
-from epsom.width import COUNTERPARTS, KIT, kit_files
+from epsom.width import COUNTERPARTS, KIT, kit_files, kit_sites
 
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
@@ -53,10 +53,10 @@ def rows(cells, lef_folder, kit_lef, rules):
                 if not Path(kit_lef).is_file():
                     raise AreaError(f"{kit_lef}: no kit LEF")
                 kit_text = Path(kit_lef).read_text()
-            name = f"{KIT}__{counterpart}"
-            kit_width, _ = macro_size(kit_text, name, kit_lef)
-            row["kit"] = name
-            row["kit_sites"] = sites(kit_width, site, kit_lef)
+            row["kit"] = f"{KIT}__{counterpart}"
+            row["kit_sites"] = kit_sites(kit_text, counterpart, rules["template"]["site_width"])
+            if row["kit_sites"] is None:
+                raise AreaError(f"{kit_lef}: no macro {row['kit']}")
         found.append(row)
     return found
 

@@ -200,15 +200,19 @@ def test_clock_gate_inside_passes():
             if not v.passed] == []
 
 
-@pytest.mark.parametrize("bound, side", [(bound, side) for bound in BOUNDS[CLOCK_GATE]
-                                         for side in ("low", "high")
-                                         if getattr(bound, side) is not None],
+def limited(cell):
+    return [(cell, bound, side) for bound in BOUNDS[cell] for side in ("low", "high")
+            if getattr(bound, side) is not None]
+
+
+@pytest.mark.parametrize("cell, bound, side",
+                         limited(CLOCK_GATE) + limited("epsom_hd__dilnand2_1"),
                          ids=lambda item: item if isinstance(item, str) else item.figure)
-def test_clock_gate_figure_just_past_its_bound_fails(bound, side):
+def test_figure_just_past_its_bound_fails(cell, bound, side):
     limit = getattr(bound, side)
     value = math.nextafter(limit, math.inf if side == "high" else -math.inf)
-    text = latch_output(CLOCK_GATE, {bound.figure: value})
-    failed = [v for v in assess(BOUNDS[CLOCK_GATE], text, 0) if not v.passed]
+    failed = [v for v in assess(BOUNDS[cell], latch_output(cell, {bound.figure: value}), 0)
+              if not v.passed]
     word = "above" if side == "high" else "below"
     assert [(v.figure, v.problem) for v in failed] == [(bound.figure, f"{word} {limit:g}")]
 
@@ -227,8 +231,6 @@ def test_clock_gate_without_its_hold_figure_fails():
 
 # DIL NAND2
 DIL = "epsom_hd__dilnand2_1"
-DIL_LIMITED = [(bound, side) for bound in BOUNDS[DIL] for side in ("low", "high")
-               if getattr(bound, side) is not None]
 
 
 def test_dil_figures_are_printed_by_its_bench():
@@ -252,17 +254,6 @@ def test_dil_figures_are_distinct_and_every_contest_settle_and_delay_is_bounded(
 
 def test_dil_inside_passes():
     assert [v for v in assess(BOUNDS[DIL], latch_output(DIL), 0) if not v.passed] == []
-
-
-@pytest.mark.parametrize("bound, side", DIL_LIMITED,
-                         ids=lambda item: item if isinstance(item, str) else item.figure)
-def test_dil_figure_just_past_its_bound_fails(bound, side):
-    limit = getattr(bound, side)
-    value = math.nextafter(limit, math.inf if side == "high" else -math.inf)
-    failed = [v for v in assess(BOUNDS[DIL], latch_output(DIL, {bound.figure: value}), 0)
-              if not v.passed]
-    word = "above" if side == "high" else "below"
-    assert [(v.figure, v.problem) for v in failed] == [(bound.figure, f"{word} {limit:g}")]
 
 
 def test_dil_without_a_contest_figure_fails():
