@@ -1,3 +1,4 @@
+import bisect
 import itertools
 import math
 from dataclasses import dataclass, field, replace
@@ -204,6 +205,10 @@ class Compactor:
         self.g = geometry
         self.two_rows = two_rows
         self.stagger = stagger and not two_rows and geometry.stagger_width > 0
+        g = geometry
+        self.clearance = g.li_half + g.li_space + g.li_pad_half
+        self.pitch = 2 * g.li_half + g.li_space
+        self.overhang = g.pad_half - g.half_gate
         self.strip_of = {}
         self.ends = set()
         self.reach = {}
@@ -226,13 +231,13 @@ class Compactor:
         if not two_rows and not geometry.gate_crossings:
             self.crossing -= use.gates
 
-    def crossings(self, state, column, x):
+    def crossings(self, state, column, x, gates=None):
         """Crossing nets not yet given a crossing that have a contact column between the
         last gates and this column's, as (net, contact x, how far it moves as x moves by one)."""
         g = self.g
         last, _, crossed, _ = state
         found = []
-        for row, gate in column.gates():
+        for row, gate in gates or column.gates():
             before, before_x = last[row] or (None, None)
             if before is None or self.strip_of[id(before)] != self.strip_of[id(gate)]:
                 found.append((gate.left, x - g.half_gate - g.end_inset, 1))
@@ -241,14 +246,16 @@ class Compactor:
                 found.append((gate.left, left + _on_grid((right - left) // 2, g.grid), 2))
         return [item for item in found if item[0] in self.crossing - crossed]
 
-    def right_ends(self, state, column):
+    def right_ends(self, state, column, gates=None):
         """Crossing nets not yet given a crossing on the right ends of this column's strips."""
         crossed = state[2]
-        return {gate.right for _, gate in column.gates()
+        return {gate.right for _, gate in gates or column.gates()
                 if id(gate) in self.ends and gate.right in self.crossing - crossed}
 
-    def can_cross(self, state, column):
-        return bool(self.crossings(state, column, 0) or self.right_ends(state, column))
+    def can_cross(self, state, column, gates=None):
+        gates = gates or column.gates()
+        return bool(self.crossings(state, column, 0, gates)
+                    or self.right_ends(state, column, gates))
 
     def can_pair(self, lower, upper):
         """Whether two gates may share a column: on one net always, on two nets where the
@@ -338,20 +345,24 @@ class Compactor:
         """
         g = self.g
         last, contacts, crossed, reserved = state
+        gates = column.gates()
         x = 0
-        for row, gate in column.gates():
+        strip_of = self.strip_of
+        for row, gate in gates:
             if last[row] is None:
                 x = max(x, g.edge)
                 continue
             before, before_x = last[row]
-            if self.strip_of[id(before)] != self.strip_of[id(gate)]:
+            if strip_of[id(before)] != strip_of[id(gate)]:
                 gap = g.diffusion_break
             else:
                 gap = g.gap(before, gate, self.use.needs_contact(gate.left))
             x = max(x, before_x + gap)
         # Columns stand left to right. Contacts on two levels leave the rows' gates free
         # of each other, and a column of one row could otherwise stand left of the last.
-        x = max([x] + [last[row][1] for row in ROWS if last[row] is not None])
+        for row in ROWS:
+            if last[row] is not None and last[row][1] > x:
+                x = last[row][1]
         if level == "upper" and not self.can_stagger(column):
             raise PlaceError("a column that cannot stagger its contact was given the "
                              "staggered level")
@@ -370,7 +381,7 @@ class Compactor:
         # of its own contact columns, so the pads on either side keep li.3 from that
         # wire. With one row it crosses through a gap of li.3 + li.1 + li.3 between the
         # pads next to its contact column, reached along the levels above and below.
-        clearance = g.li_half + g.li_space + g.li_pad_half
+        clearance = self.clearance
         crossings, ends = [], set()
         previous_pad = contacts[row][1]
         # A crossing wire runs through both levels of one row, so it passes the last pad
@@ -380,22 +391,22 @@ class Compactor:
                                default=None)
         if cross and self.two_rows:
             for _, other_pad, _ in contacts.values():
-                for _, crossing, slope in self.crossings(state, column, x):
+                for _, crossing, slope in self.crossings(state, column, x, gates):
                     if other_pad is not None and crossing < other_pad + clearance:
                         x += slope * (other_pad + clearance - crossing)
-            crossings = self.crossings(state, column, x)
-            ends = self.right_ends(state, column)
+            crossings = self.crossings(state, column, x, gates)
+            ends = self.right_ends(state, column, gates)
         elif cross:
             # Nets that cross at one column take gaps side by side, a wire and li.3 apart.
-            pitch = 2 * g.li_half + g.li_space
+            pitch = self.pitch
             start = max(self.gap_after(previous_pad), reserved + pitch)
             # A gap right of a pad that the net's own contact column cannot pass would
             # ring that pad in with the net's wire, so none is given there.
-            nets = sorted({net for net, contact, _ in self.crossings(state, column, x)
+            nets = sorted({net for net, contact, _ in self.crossings(state, column, x, gates)
                            if previous_pad is None or contact >= previous_pad + clearance})
             crossings = [(net, start + k * pitch, 0) for k, net in enumerate(nets)]
-            ends = self.right_ends(state, column)
-        overhang = g.pad_half - g.half_gate
+            ends = self.right_ends(state, column, gates)
+        overhang = self.overhang
         least = {}
         for other, (_, _, places) in demands.items():
             if not places:
@@ -425,17 +436,17 @@ class Compactor:
         column.pad_joined = not pads
         column.pads = [(place, other) for other in ROWS for place in pads.get(other, [])]
         if crossings and self.two_rows:
-            crossings = self.crossings(state, column, x)
+            crossings = self.crossings(state, column, x, gates)
         column.crossings = [c for _, c, _ in crossings]
         if ends and self.two_rows:
             column.crossings.append(x + g.half_gate + g.end_inset)
         elif ends:
             ends = {net for net in ends if pad + clearance <= x + g.half_gate + g.end_inset}
-            pitch = 2 * g.li_half + g.li_space
+            pitch = self.pitch
             start = max([self.gap_after(pad)] + [c + pitch for c in [reserved] + column.crossings])
             column.crossings += [start + k * pitch for k in range(len(ends))]
         last = dict(last)
-        for gate_row, gate in column.gates():
+        for gate_row, gate in gates:
             last[gate_row] = (gate, x)
         contacts = dict(contacts)
         for other, (nets, _, _) in demands.items():
@@ -450,8 +461,10 @@ class Compactor:
             if column.split and not self.two_rows and "lower" in pads:
                 right = max(right, pads["lower"][-1] + g.pad_half)
             contacts[other] = (right, contacts[other][1], ())
-        crossed = crossed | {net for net, _, _ in crossings} | ends
-        reserved = max([reserved] + column.crossings)
+        if crossings or ends:
+            crossed = crossed | {net for net, _, _ in crossings} | ends
+        if column.crossings:
+            reserved = max([reserved] + column.crossings)
         return last, contacts, crossed, reserved
 
     def gap_after(self, pad):
@@ -519,11 +532,11 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True
     compactor = Compactor(strips, use, geometry, two_rows, stagger)
     crossings = Crossings(strips, _contacted_by_use(strips, use))
     tracks = geometry.tracks(two_rows)
-    frontier = {(0, 0): [(compactor.start(), (), 0)]}
+    frontier = {(0, 0): [_kept(compactor.start(), (), 0, 0)]}
     for total in range(len(lower) + len(upper)):
         for i in range(max(0, total - len(upper)), min(total, len(lower)) + 1):
             j = total - i
-            for state, chain, busiest in frontier.pop((i, j), []):
+            for state, chain, busiest, _, _, splits, _ in frontier.pop((i, j), []):
                 moves = []
                 if (i < len(lower) and j < len(upper) and compactor.can_pair(lower[i], upper[j])
                         and (split or lower[i].net == upper[j].net)):
@@ -543,12 +556,15 @@ def best_merge(strips, use, geometry, two_rows, beam=6, split=True, bounded=True
                         if bounded and count > free:
                             continue
                         most = max(most, count)
-                    crosses = (False, True) if compactor.can_cross(state, Column(a, b)) else (False,)
-                    levels = (None, "upper") if compactor.can_stagger(Column(a, b)) else (None,)
+                    column = Column(a, b)
+                    crosses = (False, True) if compactor.can_cross(state, column) else (False,)
+                    levels = (None, "upper") if compactor.can_stagger(column) else (None,)
+                    split_here = splits + (1 if a and b and a.net != b.net else 0)
                     for mode, cross, level in itertools.product(("right", "left"), crosses, levels):
                         new = compactor.step(state, Column(a, b), mode, cross, level)
                         _keep(frontier.setdefault((ni, nj), []),
-                              (new, chain + ((a, b, mode, cross, level),), most), beam)
+                              _kept(new, chain + ((a, b, mode, cross, level),), most, split_here),
+                              beam)
     finals = frontier.get((len(lower), len(upper)), [])
     if not finals:
         return None
@@ -592,30 +608,48 @@ def _staggered(chain):
     return sum(1 for *_, level in chain if level)
 
 
+def _kept(state, chain, busiest, splits):
+    """A merge as the search keeps it: (state, chain, busiest cut so far, dominance key,
+    beam order, split columns, sum of the key). The keys are made once here, since a
+    merge is compared with every kept one at its pair of row positions."""
+    key = Compactor.key(state) + (splits,)
+    return (state, chain, busiest, key, (-len(state[2]), max(key[:-1]), splits, busiest),
+            splits, sum(key))
+
+
 def _keep(states, candidate, beam):
-    """Adds a candidate (state, chain, busiest cut so far) unless a kept one beats it in
-    every coordinate and the count of split columns among them, and drops those that it
-    beats. Of two states equal in all of these the one with the smaller busiest cut is
-    kept. The busiest cut is no coordinate of its own, since states that differ only
-    there would crowd narrower ones out of the beam."""
-    def key(item):
-        return Compactor.key(item[0]) + (_splits(item[1]),)
+    """Adds a candidate merge unless a kept one beats it in every coordinate and the
+    count of split columns among them, and drops those that it beats. Of two merges
+    equal in all of these the one with the smaller busiest cut is kept. The busiest cut
+    is no coordinate of its own, since merges that differ only there would crowd
+    narrower ones out of the beam. states stay in beam order.
 
-    def beats(item, other):
-        if not (item[0][2] >= other[0][2] and all(a <= b for a, b in zip(key(item), key(other)))):
-            return False
-        if item[0][2] == other[0][2] and key(item) == key(other):
-            return item[2] <= other[2]
-        return True
-
+    A merge that beats another has crossed at least its nets and has no greater sum of
+    its key, so a merge short of either is not compared."""
+    crossed, key, total = candidate[0][2], candidate[3], candidate[6]
+    size = len(crossed)
     for item in states:
-        if beats(item, candidate):
+        if (item[6] <= total and len(item[0][2]) >= size
+                and _beats(item, crossed, key, candidate[2])):
             return
-    states[:] = [item for item in states if not beats(candidate, item)]
-    states.append(candidate)
-    states.sort(key=lambda item: (-len(item[0][2]), max(Compactor.key(item[0])), _splits(item[1]),
-                                  item[2]))
+    states[:] = [item for item in states
+                 if item[6] < total or len(item[0][2]) > size
+                 or not _beats(candidate, item[0][2], item[3], item[2])]
+    bisect.insort_right(states, candidate, key=lambda item: item[4])
     del states[beam:]
+
+
+def _beats(item, crossed, key, busiest):
+    """Whether a kept merge beats one with the given crossed nets, key and busiest cut."""
+    if not item[0][2] >= crossed:
+        return False
+    mine = item[3]
+    for a, b in zip(mine, key):
+        if a > b:
+            return False
+    if mine == key and item[0][2] == crossed:
+        return item[2] <= busiest
+    return True
 
 
 def diffusion_regions(columns, strips, use, geometry):

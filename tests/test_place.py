@@ -1,10 +1,13 @@
 import copy
 import itertools
+import json
 import math
+from pathlib import Path
 
 import pytest
 
 from conftest import CVSL, CVSL_NETLIST, ROOT, TWO_INVERTERS
+from fixtures import placements as fixture_placements
 from epsom import arrange, euler, geometry, place, route
 from epsom.netlist import Device, fingers, parse, read
 from epsom.rules import Rules, nm
@@ -705,3 +708,13 @@ def test_pins_that_outnumber_their_tracks_widen_the_placement(rules, chains):
     assert found[0].compacted_sites == 4
     assert {p.sites for p in found if p.compacted_sites == 4} == {5}
     assert all(p.width == p.sites * nm(rules["template"]["site_width"]) for p in found)
+
+
+# SPEED OF THE SEARCH
+
+def test_search_returns_the_placements_it_returned_before_it_kept_merges_sorted(rules):
+    """placements.json holds every placement of both cells, in order, from the search
+    that compared each merge with every kept one."""
+    table = json.loads((Path(__file__).parent / "fixtures" / "placements.json").read_text())
+    for cell, expected in table["cells"].items():
+        assert json.loads(json.dumps(fixture_placements.found(cell, rules))) == expected, cell
