@@ -1,5 +1,10 @@
+import re
+
 import klayout.db as db
 
+from epsom.rules import nm
+
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 SUPPLY_USE = {"VGND": "GROUND", "VPWR": "POWER"}
 
 
@@ -121,3 +126,40 @@ def write_lef(gds, name, path, rules, directions):
         lines += _rect_lines(_rects(region.merged()), "        ")
     lines += ["  END", f"END {name}", "END LIBRARY", ""]
     path.write_text("\n".join(lines))
+
+
+# READING
+
+def has_macro(text, cell):
+    return re.search(rf"^MACRO {re.escape(cell)}\s*$", text, re.MULTILINE) is not None
+
+
+def macro_size(text, cell, source):
+    """Width and height in nm of one macro, from the one SIZE between its MACRO line and
+    its own END line."""
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise LefError(f"{source}: no macro {cell}")
+    sizes = SIZE.findall(match.group(1))
+    if len(sizes) != 1:
+        raise LefError(f"{source}: macro {cell} has {len(sizes)} SIZE lines")
+    try:
+        return tuple(nm(float(value)) for value in sizes[0])
+    except ValueError:
+        raise LefError(f"{source}: macro {cell} has an unreadable SIZE {' BY '.join(sizes[0])}")
+
+
+def macro_sites(text, cell, source, rules):
+    """A macro's width in sites, where it is a whole number of sites and the template's
+    height."""
+    width, height = macro_size(text, cell, source)
+    template = rules["template"]
+    site, tall = nm(template["site_width"]), nm(template["height"])
+    if height != tall:
+        raise LefError(f"{source}: macro {cell} is {height / 1000:g} um tall, not the "
+                       f"template's {tall / 1000:g} um")
+    if width <= 0 or width % site:
+        raise LefError(f"{source}: macro {cell} is {width / 1000:g} um wide, no whole number "
+                       f"of {site / 1000:g} um sites")
+    return width // site

@@ -71,6 +71,33 @@ def test_garbled_lef_fails(folders, text, message):
         area.rows([LATCH], lef, kit, load())
 
 
+KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"MACRO {KIT_LATCH}\n  CLASS CORE ;\nEND {KIT_LATCH}\n"
+     + macro("sky130_fd_sc_hd__dlclkp_1", 14), "0 SIZE lines"),
+    (macro(KIT_LATCH, 12, "5.52 BY 2.72 BY 1"), "0 SIZE lines"),
+    (macro(KIT_LATCH, 12, "5.5x BY 2.720"), "unreadable SIZE"),
+    (macro(KIT_LATCH, 12, "5.750 BY 2.720"), "no whole number"),
+    (macro(KIT_LATCH, 12, "5.520 BY 2.725"), "not the template's 2.72 um"),
+    (macro(KIT_LATCH, 12, "5.520 BY 2.715"), "not the template's 2.72 um"),
+])
+def test_garbled_kit_macro_fails(folders, tmp_path, text, message):
+    lef, _ = folders
+    kit = tmp_path / "garbled.lef"
+    kit.write_text(text)
+    with pytest.raises(area.AreaError, match=message):
+        area.rows([LATCH], lef, kit, load())
+
+
+def test_own_macro_of_another_height_fails(folders):
+    lef, kit = folders
+    (lef / f"{LATCH}.lef").write_text(macro(LATCH, 13, "5.980 BY 2.730"))
+    with pytest.raises(area.AreaError, match="2.73 um tall"):
+        area.rows([LATCH], lef, kit, load())
+
+
 def test_counterpart_missing_from_the_kit_fails(folders, tmp_path):
     lef, _ = folders
     kit = tmp_path / "other.lef"

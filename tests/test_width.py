@@ -5,6 +5,7 @@ import pytest
 
 from conftest import ROOT
 from epsom import width
+from epsom.rules import load
 
 GATES = ROOT / "tests" / "cases" / "gates"
 KIT_NAME = "sky130_fd_sc_hd__nand2_1"
@@ -140,9 +141,9 @@ def test_case_that_fails_to_synthesise_is_an_error_row(folder, tmp_path, one_kit
 
 
 def test_kit_width_from_a_lef_macro():
-    lef = "MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.380 BY 2.720 ;\nEND\n"
-    assert width.kit_sites(lef, "nand2_1", 0.46) == 3
-    assert width.kit_sites(lef, "nand3_1", 0.46) is None
+    lef = "MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.380 BY 2.720 ;\nEND sky130_fd_sc_hd__nand2_1\n"
+    assert width.kit_sites(lef, "nand2_1", load()) == 3
+    assert width.kit_sites(lef, "nand3_1", load()) is None
 
 
 # BROKEN INPUTS
@@ -175,29 +176,30 @@ def test_empty_folder_fails(tmp_path):
 
 def counterpart_lef(tmp_path, sites):
     lef = tmp_path / "kit.lef"
-    lef.write_text(f"MACRO sky130_fd_sc_hd__dlxtp_1\n  SIZE {sites * 0.46:.2f} BY 2.72 ;\nEND\n")
+    lef.write_text(f"MACRO sky130_fd_sc_hd__dlxtp_1\n  SIZE {sites * 0.46:.2f} BY 2.72 ;\n"
+                   f"END sky130_fd_sc_hd__dlxtp_1\n")
     return lef
 
 
 @pytest.mark.parametrize("kit, status", [(12, "wider"), (14, "pass")])
 def test_latch_beside_a_wider_and_a_narrower_counterpart(tmp_path, kit, status):
     report(tmp_path / "gds", "epsom_hd__latp_1", 14, 14)
-    (row,) = width.cell_rows(tmp_path / "gds", counterpart_lef(tmp_path, kit), 0.46)
+    (row,) = width.cell_rows(tmp_path / "gds", counterpart_lef(tmp_path, kit), load())
     assert (row["kit_sites"], row["sites"], row["status"]) == (kit, 14, status)
 
 
 def test_cell_without_a_counterpart_has_no_kit_width(tmp_path):
     report(tmp_path / "gds", "epsom_hd__cvslnand2_1", 6, 6)
-    (row,) = width.cell_rows(tmp_path / "gds", tmp_path / "nokit.lef", 0.46)
+    (row,) = width.cell_rows(tmp_path / "gds", tmp_path / "nokit.lef", load())
     assert row["kit_sites"] is None and row["status"] == "pass"
 
 
 def test_counterpart_missing_from_the_kit_lef_fails(tmp_path):
     report(tmp_path / "gds", "epsom_hd__latp_1", 14, 14)
     lef = tmp_path / "kit.lef"
-    lef.write_text("MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.38 BY 2.72 ;\nEND\n")
+    lef.write_text("MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.38 BY 2.72 ;\nEND sky130_fd_sc_hd__nand2_1\n")
     with pytest.raises(ValueError, match="dlxtp_1 is not in"):
-        width.cell_rows(tmp_path / "gds", lef, 0.46)
+        width.cell_rows(tmp_path / "gds", lef, load())
 
 
 @pytest.mark.parametrize("order", ["slow first", "slow last"])
