@@ -233,8 +233,15 @@ def kept_places(placement):
 
 
 def kept_pads(placement, rules):
-    """The li1 of a contact at each place that the compactor kept for one."""
-    return [contact_shapes(x, y, rules)[2] for x, y in kept_places(placement)]
+    """The li1 of a contact at each place that the compactor kept for one.
+
+    Every contacted region of a placement asks for these, on each grid it is routed
+    on, so they are kept on the placement with the rules they were made with."""
+    kept = getattr(placement, "kept_pads", None)
+    if kept is None or kept[0] is not rules:
+        kept = (rules, tuple(contact_shapes(x, y, rules)[2] for x, y in kept_places(placement)))
+        placement.kept_pads = kept
+    return kept[1]
 
 
 def _pads_near(region, placement, rules):

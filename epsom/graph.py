@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+import numpy
+
 from epsom.access import Point, landing
 from epsom.geometry import (Box, Spacing, clear_of, contact_shapes, contact_strip, diffusion_boxes,
                             fixed_shapes, gate_areas, kept_places, met1_rows, npc_clashes,
@@ -16,13 +18,16 @@ class RouteError(Exception):
 class Unroutable(RouteError):
     """A routing that did not close. shared counts the resources still overused in the
     iteration that came closest, places gives the x of each, and grid names the
-    grid that came closest among those tried."""
+    grid that came closest among those tried. sharing gives each of those resources as
+    (kind, x, nets near it), and counts the best count of each grid tried."""
 
-    def __init__(self, message, shared=None, places=(), grid=None):
+    def __init__(self, message, shared=None, places=(), grid=None, sharing=()):
         super().__init__(message)
         self.shared = shared
         self.places = list(places)
         self.grid = grid
+        self.sharing = list(sharing)
+        self.counts = {}
 
 
 @dataclass
@@ -386,59 +391,102 @@ def access_points(resources, placement, xs, fixed, rules):
 # CONFLICTS AND BLOCKAGES
 
 class ConflictIndex:
-    """Boxes by layer and square bin, each in every bin within its layer's spacing, so
-    that the resources near a shape are found without a walk over all of them."""
-
-    # Side of the square bins (nm) in which conflicts and blockages are sought.
-    BIN = 500
+    """Shapes of one layer sorted by their left edges, so that each is tested only
+    against those whose left edge lies before its own right edge plus the layer's
+    spacing, in a few array operations rather than a walk over every pair."""
 
     def __init__(self, rules):
         self.rules = rules
         self.spacing = Spacing(rules).values
 
-    def index(self, items):
-        """(owner, box) pairs by layer and bin."""
-        index = {}
-        for owner, box in items:
+    def pairs(self, items):
+        """Index pairs (i, j), i < j, of (owner, box) items whose boxes on one layer come
+        closer than its spacing, edge to edge (overlapping and touching boxes included)."""
+        by_layer = {}
+        for number, (_, box) in enumerate(items):
             if box.layer in self.spacing:
-                for key in self.bins(box, self.spacing[box.layer]):
-                    index.setdefault(key, []).append((owner, box))
-        return index
-
-    def bins(self, box, margin):
-        size = self.BIN
-        for i in range((box.left - margin) // size, (box.right + margin) // size + 1):
-            for j in range((box.bottom - margin) // size, (box.top + margin) // size + 1):
-                yield box.layer, i, j
-
-    def near(self, index, shapes):
-        """The owners in an index of every box closer to one of shapes than its layer's
-        spacing."""
-        found = set()
-        for box in shapes:
-            if box.layer not in self.spacing:
-                continue
-            for key in self.bins(box, 0):
-                for owner, other in index.get(key, ()):
-                    if owner not in found and box.distance(other) < self.spacing[box.layer]:
-                        found.add(owner)
-        return found
+                by_layer.setdefault(box.layer, []).append(number)
+        found = []
+        for layer, numbers in sorted(by_layer.items()):
+            numbers = numpy.array(numbers, dtype=numpy.int64)
+            edges = _edges(items[n][1] for n in numbers)
+            order = numpy.argsort(edges[:, 0], kind="stable")
+            numbers, edges = numbers[order], edges[order]
+            space = self.spacing[layer]
+            # Every later box whose left edge is short of this one's right edge plus
+            # the spacing is a candidate; an earlier one is a candidate from its side.
+            ends = numpy.searchsorted(edges[:, 0], edges[:, 2] + space, side="left")
+            counts = numpy.maximum(ends - numpy.arange(len(edges)) - 1, 0)
+            first = numpy.repeat(numpy.arange(len(edges)), counts)
+            starts = numpy.repeat(numpy.cumsum(counts) - counts, counts)
+            second = first + 1 + numpy.arange(len(first)) - starts
+            a, b = edges[first], edges[second]
+            dx = numpy.maximum(numpy.maximum(b[:, 0] - a[:, 2], a[:, 0] - b[:, 2]), 0)
+            dy = numpy.maximum(numpy.maximum(b[:, 1] - a[:, 3], a[:, 1] - b[:, 3]), 0)
+            close = dx * dx + dy * dy < space * space
+            found.append(numpy.stack([numbers[first[close]], numbers[second[close]]], axis=1))
+        if not found:
+            return numpy.zeros((0, 2), dtype=numpy.int64)
+        return numpy.concatenate(found)
 
     def conflicts(self, resources, npc, strip):
         """Pairs of resources whose shapes on one layer come closer than its spacing, and
         pairs of contacts whose npc would close into a piece narrower than npc.1."""
-        index = self.index((r.name, box) for r in resources.values() for box in r.shapes)
-        for resource in resources.values():
-            resource.conflicts = sorted(self.near(index, resource.shapes) - {resource.name})
+        names = sorted(resources)
+        number = {name: index for index, name in enumerate(names)}
+        items = [(number[r.name], box) for r in resources.values() for box in r.shapes]
+        owners = numpy.array([owner for owner, _ in items], dtype=numpy.int64)
+        pairs = owners[self.pairs(items)]
+        pairs = pairs[pairs[:, 0] != pairs[:, 1]]
+        # Each pair both ways as one number, first owner major, so that one sort leaves
+        # every resource's conflicts together and in the order of their names.
+        count = len(names)
+        keys = numpy.sort(numpy.concatenate([pairs[:, 0] * count + pairs[:, 1],
+                                             pairs[:, 1] * count + pairs[:, 0]]))
+        keys = keys[numpy.concatenate([[True], keys[1:] != keys[:-1]])]
+        firsts, seconds = keys // count, keys % count
+        objects = numpy.empty(count, dtype=object)
+        for index, name in enumerate(names):
+            objects[index] = name
+        bounds = numpy.searchsorted(firsts, numpy.arange(count + 1)).tolist()
+        for index, name in enumerate(names):
+            resources[name].conflicts = objects[seconds[bounds[index]:bounds[index + 1]]].tolist()
         for a, b in npc_clashes(npc, strip, self.rules):
             resources[a].conflicts.append(b)
             resources[b].conflicts.append(a)
 
     def block(self, resources, fixed):
-        """Each resource's blocked set: the nets whose fixed shapes it comes too close to."""
-        index = self.index((net, box) for net, boxes in fixed.items() for box in boxes)
-        for resource in resources.values():
-            resource.blocked |= self.near(index, resource.shapes)
+        """Each resource's blocked set: the nets whose fixed shapes it comes too close to.
+        There are few fixed shapes, so each layer's resource shapes are tested against
+        all of that layer's fixed shapes at once."""
+        shapes = {}
+        for name, resource in resources.items():
+            for box in resource.shapes:
+                if box.layer in self.spacing:
+                    shapes.setdefault(box.layer, []).append((name, box))
+        for layer, nets in sorted(_by_layer(fixed).items()):
+            if layer not in shapes:
+                continue
+            space = self.spacing[layer]
+            a = _edges(box for _, box in shapes[layer])[:, None, :]
+            b = _edges(box for _, box in nets)[None, :, :]
+            dx = numpy.maximum(numpy.maximum(b[..., 0] - a[..., 2], a[..., 0] - b[..., 2]), 0)
+            dy = numpy.maximum(numpy.maximum(b[..., 1] - a[..., 3], a[..., 1] - b[..., 3]), 0)
+            for i, j in numpy.argwhere(dx * dx + dy * dy < space * space).tolist():
+                resources[shapes[layer][i][0]].blocked.add(nets[j][0])
+
+
+def _by_layer(fixed):
+    found = {}
+    for net, boxes in fixed.items():
+        for box in boxes:
+            found.setdefault(box.layer, []).append((net, box))
+    return found
+
+
+def _edges(boxes):
+    return numpy.array([(b.left, b.bottom, b.right, b.top) for b in boxes],
+                       dtype=numpy.int64).reshape(-1, 4)
 
 
 # TERMINALS

@@ -44,6 +44,7 @@ class Routing:
     met1_grid: str = None
     access: dict = field(default_factory=dict)
     contacts: list = field(default_factory=list)
+    counts: dict = field(default_factory=dict)
 
 
 GRIDS = ((False, "on li1"), ("rows", "with met1 on its rows"),
@@ -56,58 +57,75 @@ def route(placement, rules, runs=None, grids=GRIDS):
     The nets are routed on li1 alone first. Only if that fails within the iteration
     count is met1 offered, so met1 appears only where li1 cannot route: first on the
     platform's met1 rows, then on every li1 level. Each grid tried spends one of runs.
-    A failure carries the sharing of the grid that came closest.
+    A failure carries the sharing of the grid that came closest. Both a routing and a
+    failure carry the best count of shared resources on each grid tried.
     """
-    causes, closest = [], None
+    causes, closest, counts = [], None, {}
     for met1, words in grids:
         if runs is not None:
             runs.spend()
         try:
-            return _negotiate(Grid(placement, rules, met1=met1), rules)
+            routing = _negotiate(Grid(placement, rules, met1=met1), rules)
         except Unroutable as error:
             causes.append(f"{words}: {error}")
+            counts[words] = error.shared
             if error.shared is not None and (closest is None or error.shared < closest.shared):
                 closest = error
                 closest.grid = (met1, words)
+        else:
+            routing.counts = {**counts, words: 0}
+            return routing
     if closest is None:
-        raise Unroutable("; ".join(causes))
-    raise Unroutable("; ".join(causes), closest.shared, closest.places, closest.grid)
+        failure = Unroutable("; ".join(causes))
+    else:
+        failure = Unroutable("; ".join(causes), closest.shared, closest.places, closest.grid,
+                             closest.sharing)
+    failure.counts = counts
+    raise failure
 
 
 def _negotiate(grid, rules):
     router = rules["router"]
-    history = {name: 0.0 for name in grid.resources}
+    numbered = Numbered(grid)
+    history = [0.0] * len(numbered.names)
     present = router["present_factor"]
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n))
     if not nets:
         return _finish(grid, {}, 0)
-    usage = Usage(grid)
+    usage = Usage(grid, numbered)
     paths = {}
     defects = {}
+    known = {}
     closest = None
     for iteration in range(1, router["iterations"] + 1):
         # The order of the nets turns each pass so that no pair settles into taking turns.
         turn = (iteration - 1) % len(nets)
         again = nets[turn:] + nets[:turn]
         for net in again:
-            for name in paths.get(net, ()):
+            # A net's own wiring never prices its search, so its last path stays counted
+            # while it is routed again and only the change is booked.
+            before = paths.get(net, set())
+            paths[net] = _route_net(grid, net, usage, history, present, defects.get(net, ()),
+                                    numbered)
+            for name in before - paths[net]:
                 usage.remove(name, net)
-            paths[net] = _route_net(grid, net, usage, history, present, defects.get(net, ()))
-            for name in paths[net]:
+            for name in paths[net] - before:
                 usage.add(name, net)
-        shared, defects = _overused(grid, paths, usage)
+        shared, defects = _overused(grid, paths, usage, known)
         overused = shared.union(*defects.values())
         if not overused:
             wires = {net: sorted(names) for net, names in paths.items()}
             return _finish(grid, wires, iteration)
         if closest is None or len(overused) < len(closest):
             closest = overused
+            sharing = [(name[0], _centre_x(grid.resources[name]), usage.nets_near(name))
+                       for name in sorted(overused)]
         for name in overused:
-            history[name] += router["history_factor"]
+            history[numbered.number[name]] += router["history_factor"]
         present *= router["present_growth"]
     places = sorted(_centre_x(grid.resources[name]) for name in closest)
-    raise Unroutable(f"{len(overused)} routing resources still shared after "
-                     f"{router['iterations']} iterations", len(closest), places)
+    raise Unroutable(f"{len(closest)} routing resources still shared at the best of "
+                     f"{router['iterations']} iterations", len(closest), places, None, sharing)
 
 
 def _centre_x(resource):
@@ -115,35 +133,101 @@ def _centre_x(resource):
     return (box.left + box.right) // 2
 
 
-class Usage(dict):
-    """The nets on each resource, and for each resource how many resources of each net
-    stand on it or conflict with it, so that a crowd is counted without a walk."""
+class Numbered:
+    """A grid's resources numbered in the order of their names, with their neighbours,
+    costs, conflicts and blockages in lists, so that a search walks numbers. The
+    numbers keep the names' order, which breaks ties between equal costs in the
+    search's queue."""
 
     def __init__(self, grid):
+        self.names = sorted(grid.resources)
+        self.number = {name: index for index, name in enumerate(self.names)}
+        resources = [grid.resources[name] for name in self.names]
+        self.neighbours = [[self.number[other] for other in r.neighbours] for r in resources]
+        self.conflicts = [[self.number[other] for other in r.conflicts] for r in resources]
+        # Each resource with those it conflicts with, as a use of it books them all
+        self.near = [[index] + found for index, found in enumerate(self.conflicts)]
+        self.cost = [r.cost for r in resources]
+        self.blocked = {index: frozenset(r.blocked) for index, r in enumerate(resources)
+                        if r.blocked}
+        # The resources whose neighbours include each blocked one
+        self.holders = {index: set() for index in self.blocked}
+        for index, found in enumerate(self.neighbours):
+            for other in found:
+                if other in self.holders:
+                    self.holders[other].add(index)
+        self._usable = {}
+        self._open = {}
+
+    def usable(self, net):
+        """Whether each resource is free of other nets' fixed shapes, by number."""
+        if net not in self._usable:
+            usable = [True] * len(self.names)
+            for index, blocked in self.blocked.items():
+                usable[index] = blocked <= {net}
+            self._usable[net] = usable
+        return self._usable[net]
+
+    def open_neighbours(self, net):
+        """Each resource's neighbours that the net may use, in the order of neighbours.
+        Only the lists that hold a resource blocked for the net are copied."""
+        if net not in self._open:
+            usable = self.usable(net)
+            found = list(self.neighbours)
+            closed = [index for index in self.blocked if not usable[index]]
+            for index in set().union(*(self.holders[shut] for shut in closed)):
+                found[index] = [other for other in self.neighbours[index] if usable[other]]
+            self._open[net] = found
+        return self._open[net]
+
+
+class Usage(dict):
+    """The nets on each resource, and for each net how many of its resources stand on or
+    conflict with each resource, so that a crowd is counted without a walk. crowd holds
+    the number of nets near each resource, by number."""
+
+    def __init__(self, grid, numbered=None):
         super().__init__()
         self.grid = grid
+        self.numbered = numbered or Numbered(grid)
         self.near = {}
+        self.crowd = [0] * len(self.numbered.names)
 
     def add(self, name, net):
         self.setdefault(name, set()).add(net)
-        for other in [name] + self.grid.resources[name].conflicts:
-            counts = self.near.setdefault(other, {})
-            counts[net] = counts.get(net, 0) + 1
+        counts = self.near.get(net)
+        if counts is None:
+            counts = self.near[net] = [0] * len(self.crowd)
+        crowd = self.crowd
+        for other in self.numbered.near[self.numbered.number[name]]:
+            if not counts[other]:
+                crowd[other] += 1
+            counts[other] += 1
 
     def remove(self, name, net):
         self[name].discard(net)
-        for other in [name] + self.grid.resources[name].conflicts:
-            counts = self.near[other]
-            counts[net] -= 1
-            if not counts[net]:
-                del counts[net]
+        counts, crowd = self.near[net], self.crowd
+        for other in self.numbered.near[self.numbered.number[name]]:
+            counts[other] -= 1
+            if not counts[other]:
+                crowd[other] -= 1
+
+    def nets_near(self, name):
+        """The nets that use a resource or one that conflicts with it."""
+        index = self.numbered.number[name]
+        return sorted(net for net, counts in self.near.items() if counts[index] > 0)
+
+    def others(self, index, net):
+        """How many other nets use a resource, given by number, or one that conflicts
+        with it."""
+        counts = self.near.get(net)
+        return self.crowd[index] - (counts is not None and counts[index] > 0)
 
 
 def _others(grid, name, net, usage):
     """How many other nets use a resource or one that conflicts with it."""
     if isinstance(usage, Usage):
-        counts = usage.near.get(name, {})
-        return len(counts) - (net in counts)
+        return usage.others(usage.numbered.number[name], net)
     nets = set(usage.get(name, ()))
     for other in grid.resources[name].conflicts:
         nets |= usage.get(other, set())
@@ -151,7 +235,7 @@ def _others(grid, name, net, usage):
     return len(nets)
 
 
-def _route_net(grid, net, usage, history, present, defects=()):
+def _route_net(grid, net, usage, history, present, defects=(), numbered=None):
     """The resources that join a net's terminal groups. Searches start from every member
     of a group already joined, but only the resources on a path are used, so a strip's
     other nodes and a pin's other access points stay free.
@@ -159,6 +243,10 @@ def _route_net(grid, net, usage, history, present, defects=()):
     defects are the resources where the net's own wiring left a notch, a neck or a
     clash in the last pass. They cost the net as another net's use would, so that it
     pays more for them as the present factor grows and does not keep them to the end."""
+    numbered = numbered or Numbered(grid)
+    # Nothing that prices a step changes while one net is routed, so its searches
+    # share the prices.
+    prices = [None] * len(numbered.names)
     # A pin's access points are never the start, since only the one reached joins.
     groups = sorted(grid.terminals[net], key=lambda group: not group[1])
     sources = set(groups[0][0])
@@ -170,7 +258,7 @@ def _route_net(grid, net, usage, history, present, defects=()):
             for name in members:
                 targets.setdefault(name, index)
         reached, path = _search(grid, net, sources, targets, usage, history, present, defects,
-                                used)
+                                used, numbered, prices)
         if reached is None:
             raise Unroutable(f"{net} cannot reach all its terminals")
         used |= path
@@ -181,56 +269,91 @@ def _route_net(grid, net, usage, history, present, defects=()):
     return used
 
 
-def _search(grid, net, sources, targets, usage, history, present, defects=(), used=()):
+def _search(grid, net, sources, targets, usage, history, present, defects=(), used=(),
+            numbered=None, prices=None):
     """The cheapest path from sources to a target, as (target reached, resources).
+
+    Nodes leave the queue in the order of cost, then of name. history is a list by
+    number or, in a test, a dict by name. prices, a list by number, keeps each step's
+    price for later searches of the same net.
 
     A source that the net does not use yet pays for itself as any step does, since a
     terminal node that another net needs would otherwise never cost the net anything
     and the two would share it to the end."""
-    distance = {}
+    numbered = numbered or Numbered(grid)
+    names, number = numbered.names, numbered.number
+    size = len(names)
+    if isinstance(history, dict):
+        history = [history[name] for name in names]
+    if prices is None:
+        prices = [None] * size
+    usable = numbered.usable(net)
+    base = numbered.cost
+    faulty = {number[name] for name in defects}
+    if isinstance(usage, Usage):
+        crowd = usage.crowd
+        mine = usage.near.get(net) or [0] * size
+    else:
+        crowd = [_others(grid, name, net, usage) for name in names]
+        mine = [0] * size
+
+    def step(index):
+        near = crowd[index] - (mine[index] > 0) + (index in faulty)
+        price = prices[index] = base[index] * (1 + history[index]) * (1 + present * near)
+        return price
+
+    inf = float("inf")
+    distance = [inf] * size
     previous = {}
     queue = []
-
-    def step(name):
-        resource = grid.resources[name]
-        crowd = _others(grid, name, net, usage) + (name in defects)
-        return resource.cost * (1 + history[name]) * (1 + present * crowd)
-
-    for name in sorted(sources):
-        if grid.usable(name, net):
-            distance[name] = 0.0 if name in used else step(name)
-            heapq.heappush(queue, (distance[name], name))
+    goals = {number[name] for name in targets}
+    for index in sorted(number[name] for name in sources):
+        if usable[index]:
+            distance[index] = 0.0 if names[index] in used else step(index)
+            heapq.heappush(queue, (distance[index], index))
+    neighbours = numbered.open_neighbours(net)
+    pop, push = heapq.heappop, heapq.heappush
     while queue:
-        cost, name = heapq.heappop(queue)
-        if cost > distance.get(name, float("inf")):
+        cost, index = pop(queue)
+        if cost > distance[index]:
             continue
-        if name in targets:
-            reached, path = name, set()
-            while name in previous:
-                path.add(name)
-                name = previous[name]
-            path.add(name)
-            return reached, path
-        for other in grid.resources[name].neighbours:
-            if not grid.usable(other, net):
-                continue
-            total = cost + step(other)
-            if total < distance.get(other, float("inf")):
+        if index in goals:
+            path = set()
+            at = index
+            while at in previous:
+                path.add(names[at])
+                at = previous[at]
+            path.add(names[at])
+            return names[index], path
+        for other in neighbours[index]:
+            price = prices[other]
+            # step, written out, since a call for every neighbour is most of the search's time
+            if price is None:
+                near = crowd[other] - (mine[other] > 0) + (other in faulty)
+                price = prices[other] = (base[other] * (1 + history[other])
+                                         * (1 + present * near))
+            total = cost + price
+            if total < distance[other]:
                 distance[other] = total
-                previous[other] = name
-                heapq.heappush(queue, (total, other))
+                previous[other] = index
+                push(queue, (total, other))
     return None, None
 
 
-def _overused(grid, paths, usage):
+def _overused(grid, paths, usage, known=None):
     """Resources shared with another net, and by net those where the net's own wiring
-    would leave a notch, a neck or two vias too close."""
+    would leave a notch, a neck or two vias too close. known keeps the defects of each
+    net's wiring found so far, since most nets keep their wiring from pass to pass."""
     shared, defects = set(), {}
+    known = {} if known is None else known
     for net, names in paths.items():
         for name in names:
             if _others(grid, name, net, usage):
                 shared.add(name)
-        found = _defects(grid, net, names)
+        wiring = (net, frozenset(names))
+        if wiring not in known:
+            known[wiring] = _defects(grid, net, names)
+        found = known[wiring]
         if found:
             defects[net] = found
     return shared, defects

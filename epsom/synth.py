@@ -125,6 +125,9 @@ def repair(placement, failure, rules, runs):
     index, left = sharing_column(placement, failure.places)
     steps = []
     for cut in (index, index + 1) if left else (index + 1, index):
+        # Room after the last column leaves the layout as it failed.
+        if cut == len(placement.columns):
+            continue
         spread = place.with_room(placement, cut, room, rules)
         step = {"column": index + 1, "x_um": placement.columns[index].x / 1000,
                 "side": "left" if cut == index else "right", "room_um": room / 1000,
@@ -133,6 +136,9 @@ def repair(placement, failure, rules, runs):
             routing = route.route(spread, rules, runs, grids=[failure.grid])
         except route.Unroutable as error:
             step["result"] = f"not routed: {error}"
+            step["shared"] = error.shared
+            step["failure"] = error
+            step["layout"] = spread
             steps.append(step)
             continue
         step["result"] = "routed"
@@ -159,18 +165,58 @@ def placements(subcircuit, rules, pins, count=None, sides=None, apart=()):
                        sides=sides, apart=apart)
 
 
+def where_shared(placement, sharing):
+    """Where the sharing of a failed routing stayed: resources by kind and nearest
+    column, each with how many there are and the nets near them, most first."""
+    xs = [column.x for column in placement.columns]
+    groups = {}
+    for kind, x, nets in sharing:
+        index = min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k)) if xs else None
+        group = groups.setdefault((kind, index), {"resources": 0, "nets": set()})
+        group["resources"] += 1
+        group["nets"] |= set(nets)
+    found = [{"kind": kind, "column": None if index is None else index + 1,
+              "x_um": None if index is None else xs[index] / 1000,
+              "resources": group["resources"], "nets": sorted(group["nets"])}
+             for (kind, index), group in groups.items()]
+    return sorted(found, key=lambda g: (-g["resources"], g["column"] or 0, g["kind"]))
+
+
+def _placements_report(found):
+    return [{"number": number, "sites": p.sites, "compacted_um": p.used_width / 1000,
+             "busiest_column": p.busiest,
+             "split_columns": [c.x / 1000 for c in p.split_columns()]}
+            for number, p in enumerate(found, 1)]
+
+
+def _repairs_report(repairs):
+    return [{key: value for key, value in step.items() if key not in ("failure", "layout")}
+            for step in repairs]
+
+
 def synthesise(netlist, cell, out, generator_path=None, rules=None):
+    """Synthesis of one cell: its GDS and NAME.json under out. A cell that ends without
+    a routed placement still writes NAME.json, with where its sharing stayed, and
+    raises a SynthesisError that gives the best count of shared resources."""
     rules = rules or load()
     subcircuit = read(netlist, cell, rules)
     generator_path = generator_path or Path(netlist).with_suffix(".toml")
     options = generator(generator_path, subcircuit)
     pins = options["pins"]
+    out = Path(out)
 
     found = placements(subcircuit, rules, pins, sides=options["sides"], apart=options["apart"])
     runs = route.Runs(rules)
-    widenings, repairs, failures = [], [], {}
+    widenings, repairs, failures, tried_grids = [], [], {}, []
     routing = chosen = None
+    closest = None
     tried = 0
+
+    def note(number, layout, failure):
+        nonlocal closest
+        if failure.shared is not None and (closest is None or failure.shared < closest[2].shared):
+            closest = (number, layout, failure)
+
     try:
         for number, candidate, earlier in attempts(found, rules, failures):
             tried += 1
@@ -184,23 +230,32 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                     routing = route.route(candidate, rules, runs, grids)
                 except route.Unroutable as error:
                     failure = error
+                    note(number, candidate, error)
+                    tried_grids.append({"placement": number, "sites": candidate.sites,
+                                        "shared": error.counts})
                     widenings.append({"placement": number, "sites": candidate.sites,
                                       "cause": f"not routed: {error}"})
                     if candidate.sites == found[number - 1].sites:
                         failures[number] = error
                 else:
+                    tried_grids.append({"placement": number, "sites": candidate.sites,
+                                        "shared": routing.counts})
                     chosen = candidate
                     break
             candidate, routing, steps = repair(candidate, failure, rules, runs)
+            for step in steps:
+                if "failure" in step:
+                    note(number, step["layout"], step["failure"])
             repairs += [{"placement": number, "sites": candidate.sites, **step} for step in steps]
             if routing is not None:
                 chosen = candidate
                 break
     except route.RunLimit as limit:
-        raise SynthesisError(f"{cell}: {limit}; " + "; ".join(w["cause"] for w in widenings))
+        raise _failed(cell, out, f"{limit}", found, widenings, repairs, tried_grids, closest,
+                      tried, runs)
     if chosen is None:
-        raise SynthesisError(f"{cell}: no placement could be routed; " +
-                             "; ".join(w["cause"] for w in widenings))
+        raise _failed(cell, out, "no placement could be routed", found, widenings, repairs,
+                      tried_grids, closest, tried, runs)
     pinned = pin_widening(number, chosen, pins, rules)
     if pinned:
         widenings.insert(0, pinned)
@@ -209,25 +264,23 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                           "cause": "one more site after no placement of the least width "
                                    "could be routed"})
 
-    out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{cell}.gds"
     draw.draw(cell, chosen, routing, rules, gds)
     report = {
         "cell": cell,
+        "routed": True,
         "width_sites": chosen.sites,
         "width_um": round(chosen.width / 1000, 3),
         "compacted_sites": found[0].compacted_sites,
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
-        "repairs": repairs,
+        "repairs": _repairs_report(repairs),
         "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
-        "placements": [{"number": number, "sites": p.sites, "compacted_um": p.used_width / 1000,
-                        "busiest_column": p.busiest,
-                        "split_columns": [c.x / 1000 for c in p.split_columns()]}
-                       for number, p in enumerate(found, 1)],
+        "placements": _placements_report(found),
+        "attempts": tried_grids,
         "access": {pin: {"x_um": p.x / 1000, "y_um": p.y / 1000, "kind": p.kind}
                    for pin, p in sorted(routing.access.items())},
         "poly_contacts": [{"net": net, "x_um": x / 1000, "y_um": y / 1000, "wide": wide}
@@ -243,3 +296,35 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     (out / f"{cell}.json").write_text(json.dumps(report, indent=2) + "\n")
     return report, gds
 
+
+def _failed(cell, out, reason, found, widenings, repairs, tried_grids, closest, tried, runs):
+    """The report of a synthesis that routed no placement, written as NAME.json, and the
+    error to raise, which gives the best count of shared resources."""
+    report = {
+        "cell": cell,
+        "routed": False,
+        "error": reason,
+        "compacted_sites": found[0].compacted_sites,
+        "widenings": widenings,
+        "repairs": _repairs_report(repairs),
+        "placements": _placements_report(found),
+        "attempts": tried_grids,
+        "closest": None,
+        "search": {**found[0].search, "placements": len(found), "routing_attempts": tried,
+                   "routing_runs": runs.used},
+    }
+    best = ""
+    if closest is not None:
+        number, layout, failure = closest
+        report["closest"] = {"placement": number, "sites": layout.sites,
+                             "grid": failure.grid[1], "shared": failure.shared,
+                             "sharing": where_shared(layout, failure.sharing)}
+        best = (f"; the closest, placement {number} at {layout.sites} sites {failure.grid[1]}, "
+                f"left {failure.shared} routing resources shared at its best iteration")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{cell}.json"
+    path.write_text(json.dumps(report, indent=2) + "\n")
+    error = SynthesisError(f"{cell}: {reason}{best}; report in {path}; " +
+                           "; ".join(w["cause"] for w in widenings))
+    error.report = report
+    return error

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from epsom.synth import placements
 from epsom.__main__ import ERRORS, directions
-from epsom.lef import write_lef
+from epsom.lef import LefError, has_macro, macro_sites, write_lef
 from epsom.netlist import read
 from epsom.rules import load
 from epsom.synth import SUPPLIES, synthesise
@@ -58,18 +58,20 @@ def kit_subcircuit(text, cell):
     return match.group(0) if match else None
 
 
-def kit_sites(text, cell, site):
-    """The kit cell's width in sites from its LEF macro, or None."""
-    match = re.search(rf"^MACRO {re.escape(KIT)}__{re.escape(cell)}\s.*?^\s*SIZE\s+([0-9.]+)\s+BY",
-                      text, re.MULTILINE | re.DOTALL)
-    return round(float(match.group(1)) / site) if match else None
+def kit_sites(text, cell, rules, source="the kit's LEF"):
+    """The kit cell's width in sites from its LEF macro, or None where the LEF has no
+    such macro. A macro without one readable SIZE, or not a whole number of sites of the
+    template's height, is a LefError."""
+    name = f"{KIT}__{cell}"
+    if not has_macro(text, name):
+        return None
+    return macro_sites(text, name, source, rules)
 
 
 def kit_cases(kit_cdl, kit_lef, out, rules):
     """Netlists and generator files of the kit's circuits under out, named kit_CELL.
 
     Returns (case name, netlist or None, kit width or None, error or None) for each."""
-    site = rules["template"]["site_width"]
     try:
         cdl = Path(kit_cdl).read_text()
     except OSError:
@@ -91,7 +93,11 @@ def kit_cases(kit_cdl, kit_lef, out, rules):
         if body is None:
             found.append((name, None, None, f"{KIT}__{cell} is not in the kit's CDL"))
             continue
-        sites = kit_sites(lef, cell, site)
+        try:
+            sites = kit_sites(lef, cell, rules, kit_lef)
+        except LefError as error:
+            found.append((name, None, None, str(error)))
+            continue
         if sites is None:
             found.append((name, None, None, f"{KIT}__{cell} is not in the kit's LEF"))
             continue
@@ -127,7 +133,10 @@ def run_case(job):
         write_lef(gds, cell, out / "lef" / f"{cell}.lef", rules, directions(netlist, cell, rules))
     except ERRORS as error:
         row.update(status="error", cause=str(error))
-        if subcircuit is not None:
+        report = getattr(error, "report", None)
+        if report is not None:
+            row["compacted_sites"] = report["compacted_sites"]
+        elif subcircuit is not None:
             pins = [p for p in subcircuit.ports if p not in SUPPLIES]
             try:
                 row["compacted_sites"] = placements(subcircuit, rules, pins)[0].compacted_sites
@@ -158,7 +167,7 @@ def judged(report, kind, seconds, kit=None):
     return row
 
 
-def cell_rows(folder, kit_lef, site):
+def cell_rows(folder, kit_lef, rules):
     """Rows for the library's cells from the reports that their synthesis wrote, each
     beside the width of its kit counterpart."""
     reports = sorted(folder.glob("*.json"))
@@ -171,7 +180,7 @@ def cell_rows(folder, kit_lef, site):
         kit = None
         if counterpart:
             lef = lef or Path(kit_lef).read_text()
-            kit = kit_sites(lef, counterpart, site)
+            kit = kit_sites(lef, counterpart, rules, kit_lef)
             if kit is None:
                 raise ValueError(f"{KIT}__{counterpart} is not in {kit_lef}")
         rows.append(judged(report, "cell", None, kit))
@@ -305,9 +314,8 @@ def main(argv=None):
     rows.sort(key=lambda r: (r["kind"] != "kit", order.get(r["case"], 0), r["case"]))
     if arguments.reports:
         try:
-            rows += cell_rows(Path(arguments.reports), arguments.kit_lef,
-                              rules["template"]["site_width"])
-        except (OSError, ValueError, KeyError) as error:
+            rows += cell_rows(Path(arguments.reports), arguments.kit_lef, rules)
+        except (OSError, ValueError, KeyError, LefError) as error:
             print(f"error: {arguments.reports}: {error}", file=sys.stderr)
             return 1
     (out / "width.json").write_text(json.dumps(rows, indent=2) + "\n")

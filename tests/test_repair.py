@@ -1,4 +1,5 @@
 import copy
+import json
 from types import SimpleNamespace
 
 import pytest
@@ -41,16 +42,23 @@ def test_room_at_the_first_column_moves_every_region(spacious, rules):
 
 
 def test_room_lengthens_the_region_across_the_cut(spacious, rules):
+    """The first cut between columns that a contacted region crosses."""
     room = place.spare_room(spacious)
-    index = len(spacious.columns) // 2
-    cut = (spacious.columns[index - 1].x + spacious.columns[index].x) // 2
+    columns = spacious.columns
+    cuts = [(index, (columns[index - 1].x + columns[index].x) // 2)
+            for index in range(1, len(columns))]
+    index, cut = next((index, cut) for index, cut in cuts
+                      if any(r.contacted and r.left < cut < r.right for r in spacious.regions))
     moved = place.with_room(spacious, index, room, rules)
+    lengthened = 0
     for before, after in zip(spacious.regions, moved.regions):
         if before.left < cut < before.right:
-            assert after.right - after.left == before.right - before.left + room
+            lengthened += 1
+            assert (after.left, after.right) == (before.left, before.right + room)
             assert after.left < after.contact_x < after.right if after.contacted else True
         else:
             assert after.right - after.left == before.right - before.left
+    assert lengthened >= 1
 
 
 def test_each_column_in_turn_is_one_layout(spacious, rules):
@@ -110,6 +118,28 @@ def test_sharing_cured_by_the_spare_room_routes_after_the_repair(spacious, rules
     assert [step["result"] for step in steps] == ["routed"]
     assert steps[0]["column"] == 3 and steps[0]["side"] == "left"
     assert place.spare_room(placement) == 0
+
+
+def test_no_routing_run_on_room_after_the_last_column(spacious, rules, monkeypatch):
+    """Sharing right of the last column: the room goes before it, and room after it
+    would leave the layout as it failed, so it is not routed."""
+    routed = []
+
+    def never(placement, rules, runs=None, grids=route.GRIDS):
+        routed.append(placement)
+        runs.spend()
+        raise route.Unroutable("3 routing resources still shared", 3, [0], grids[0])
+
+    monkeypatch.setattr(synth.route, "route", never)
+    last = spacious.columns[-1].x
+    failure = route.Unroutable("3 routing resources still shared", 3, [last + 20] * 3,
+                               (False, "on li1"))
+    runs = route.Runs(rules)
+    placement, routing, steps = synth.repair(spacious, failure, rules, runs)
+    assert routing is None and placement is spacious
+    assert [step["side"] for step in steps] == ["left"]
+    assert runs.used == len(routed) == 1
+    assert routed[0].columns[-1].x == last + place.spare_room(spacious)
 
 
 @pytest.mark.parametrize("short, repaired", [(5, False), (0, True)])
@@ -204,7 +234,10 @@ def test_cell_that_reaches_the_count_is_a_miss_that_names_it(monkeypatch, tmp_pa
     with pytest.raises(synth.SynthesisError, match="reached the count of 4 routing runs"):
         synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR,
                          with_router(rules, routing_runs=4))
-    assert list(tmp_path.iterdir()) == []
+    assert [path.name for path in tmp_path.iterdir()] == [f"{CVSL}.json"]
+    report = json.loads((tmp_path / f"{CVSL}.json").read_text())
+    assert not report["routed"] and "count of 4 routing runs" in report["error"]
+    assert report["closest"]["shared"] == 5
 
 
 # OWN-NET DEFECTS

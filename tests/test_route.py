@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
-from epsom import route, synth
+from epsom import graph as graph_module, route, synth
 from epsom.geometry import Box, Spacing, contact_shapes
 from epsom.netlist import read
 from epsom.rules import Rules
@@ -62,6 +62,145 @@ def test_no_two_nets_use_conflicting_resources(routed):
                 assert owners.get(other, set()) <= {net}, (name, other)
 
 
+# CONFLICT INDEX
+
+INVERTER = """.SUBCKT inv A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15
+MP0 Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
+.ENDS inv
+"""
+
+
+def pairwise(resources, rules):
+    """Conflicts by a test of every pair of shapes, as the index replaced."""
+    spacing = Spacing(rules)
+    found = {name: set() for name in resources}
+    for a, b in itertools.combinations(resources.values(), 2):
+        if any(spacing.conflict(first, second) for first in a.shapes for second in b.shapes):
+            found[a.name].add(b.name)
+            found[b.name].add(a.name)
+    return {name: sorted(names) for name, names in found.items()}
+
+
+def test_conflict_index_agrees_with_pairwise_tests(tmp_path, rules):
+    """An inverter's grid with met1 on every level, and two poly nodes beside one of its
+    poly nodes: one just inside poly.2, the largest spacing, and one just past it."""
+    netlist = tmp_path / "inv.cdl"
+    netlist.write_text(INVERTER)
+    placement = placements(read(netlist, "inv", rules), rules, ["A", "Y"])[0]
+    grid = route.Grid(placement, rules, met1="levels")
+    space = rules.rule_nm("poly.2")
+    assert space == max(Spacing(rules).values.values())
+    resources = copy.deepcopy(grid.resources)
+    node = next(r for r in resources.values() if r.name[0] == "poly")
+    box = node.shapes[0]
+    added = []
+    for gap in (space - 1, space):
+        shape = Box("poly", box.right + gap, box.bottom + 3, box.right + gap + 170, box.top + 3)
+        added.append(("poly", box.right + gap + 85, box.bottom + 88))
+        resources[added[-1]] = route.Resource(added[-1], [shape], 0.1)
+    graph_module.ConflictIndex(rules).conflicts(resources, {}, placement.npc)
+    expected = pairwise(resources, rules)
+    assert {name: r.conflicts for name, r in resources.items()} == expected
+    inside, past = added
+    assert node.name in expected[inside] and node.name not in expected[past]
+
+
+def test_blockages_agree_with_pairwise_tests(routed, rules):
+    placement, _, grid = routed
+    spacing = Spacing(rules)
+    for name, resource in grid.resources.items():
+        near = {net for net, boxes in grid.fixed.items() for box in boxes
+                if any(spacing.conflict(shape, box) for shape in resource.shapes)}
+        assert resource.blocked == near, name
+
+
+# PATH SEARCH
+
+def search_by_names(grid, net, sources, targets, usage, history, present, defects=(), used=()):
+    """The path search as it stood before it walked numbers: a queue of (cost, name)."""
+    import heapq
+    distance, previous, queue = {}, {}, []
+
+    def step(name):
+        crowd = route._others(grid, name, net, usage) + (name in defects)
+        return grid.resources[name].cost * (1 + history[name]) * (1 + present * crowd)
+
+    for name in sorted(sources):
+        if grid.usable(name, net):
+            distance[name] = 0.0 if name in used else step(name)
+            heapq.heappush(queue, (distance[name], name))
+    while queue:
+        cost, name = heapq.heappop(queue)
+        if cost > distance.get(name, float("inf")):
+            continue
+        if name in targets:
+            reached, path = name, set()
+            while name in previous:
+                path.add(name)
+                name = previous[name]
+            path.add(name)
+            return reached, path
+        for other in grid.resources[name].neighbours:
+            if not grid.usable(other, net):
+                continue
+            total = cost + step(other)
+            if total < distance.get(other, float("inf")):
+                distance[other] = total
+                previous[other] = name
+                heapq.heappush(queue, (total, other))
+    return None, None
+
+
+def graph(costs, links):
+    resources = {name: route.Resource(name, [], cost) for name, cost in costs.items()}
+    for a, b in links:
+        resources[a].neighbours.append(b)
+        resources[b].neighbours.append(a)
+    return SimpleNamespace(resources=resources,
+                           usable=lambda name, net: resources[name].blocked <= {net})
+
+
+def both_searches(grid, sources, targets, usage=None, defects=()):
+    history = {name: 0.0 for name in grid.resources}
+    usage = usage or {}
+    arguments = (grid, "A", set(sources), {name: 0 for name in targets}, usage, history, 1.0,
+                 set(defects))
+    return route._search(*arguments), search_by_names(*arguments)
+
+
+@pytest.mark.parametrize("upper, lower", [(1.0, 2.0), (2.0, 1.0)], ids=["upper", "lower"])
+def test_search_takes_the_cheaper_of_two_paths_as_before(upper, lower):
+    grid = graph({"s": 0.1, "up": upper, "down": lower, "t": 0.1},
+                 [("s", "up"), ("up", "t"), ("s", "down"), ("down", "t")])
+    new, old = both_searches(grid, ["s"], ["t"])
+    assert new == old
+    assert new[1] == {"s", "t", "up" if upper < lower else "down"}
+
+
+def test_search_breaks_a_tie_by_name_as_before():
+    for first, second in (("a", "b"), ("b", "a")):
+        grid = graph({"s": 0.1, first: 1.0, second: 1.0, "t": 0.1},
+                     [("s", first), (first, "t"), ("s", second), (second, "t")])
+        new, old = both_searches(grid, ["s"], ["t"])
+        assert new == old == ("t", {"s", "a", "t"})
+
+
+def test_search_over_a_lattice_of_equal_steps_as_before():
+    """A 5 x 5 lattice of unit steps, many paths of equal cost, one node blocked for
+    the net, one used by another net and one a defect of its own."""
+    names = {(i, j): f"n{i}{j}" for i in range(5) for j in range(5)}
+    links = [(names[i, j], names[i + di, j + dj]) for i in range(5) for j in range(5)
+             for di, dj in ((1, 0), (0, 1)) if i + di < 5 and j + dj < 5]
+    grid = graph({name: 1.0 for name in names.values()}, links)
+    grid.resources["n22"].blocked = {"B"}
+    for sources, targets in ((["n00"], ["n44"]), (["n04", "n40"], ["n22", "n44"]),
+                             (["n13"], ["n31", "n30"])):
+        for usage, defects in (({}, ()), ({"n11": {"B"}}, ("n33",))):
+            new, old = both_searches(grid, sources, targets, usage, defects)
+            assert new == old, (sources, targets, usage)
+
+
 # UNROUTABLE CASES
 
 def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):
@@ -89,7 +228,7 @@ def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path
     widened = min(len(narrowest), rules["router"]["widened_repairs"])
     assert next_width and wider
     assert tried == narrowest + next_width + [least + 1] * widened + wider
-    assert list(tmp_path.iterdir()) == []
+    assert [path.name for path in tmp_path.iterdir()] == [f"{CVSL}.json"]
 
 
 def test_placements_wider_than_the_least_are_offered_met1_at_once(monkeypatch, tmp_path,

@@ -1,9 +1,11 @@
+import json
 import types
 
 import pytest
 
-from conftest import CVSL
-from epsom.synth import SynthesisError, generator, pin_widening
+from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
+from epsom import route
+from epsom.synth import SynthesisError, generator, pin_widening, synthesise
 
 
 def write(tmp_path, text):
@@ -75,8 +77,7 @@ def test_report_gives_each_placement_with_its_split_columns(synthesised):
 def test_report_gives_each_placement_its_busiest_column(synthesised):
     report = synthesised.report
     listed = report["placements"]
-    attempt = report["search"]["routing_attempts"]
-    chosen = listed[attempt - 1 if attempt <= len(listed) else 0]
+    chosen = listed[report["search"]["chosen_placement"] - 1]
     assert all(isinstance(p["busiest_column"], int) for p in listed)
     assert report["placement"]["busiest_column"] == chosen["busiest_column"] > 0
 
@@ -91,3 +92,43 @@ def test_report_gives_each_placement_its_busiest_column(synthesised):
 def test_report_states_a_widening_for_pin_tracks(rules, compacted, entry):
     placement = types.SimpleNamespace(compacted_sites=compacted)
     assert pin_widening(2, placement, [f"P{k}" for k in range(7)], rules) == entry
+
+
+# FAILED SYNTHESIS
+
+def test_failed_routing_gives_its_best_iteration_not_its_last(cvsl_placements, rules, monkeypatch):
+    counts = []
+    overused = route._overused
+
+    def recorded(*arguments):
+        shared, defects = overused(*arguments)
+        counts.append(len(shared.union(*defects.values())))
+        return shared, defects
+
+    monkeypatch.setattr(route, "_overused", recorded)
+    with pytest.raises(route.Unroutable) as failure:
+        route.route(cvsl_placements[0], rules, grids=route.GRIDS[:1])
+    assert counts[-1] != min(counts)
+    assert failure.value.shared == min(counts)
+    assert f"{min(counts)} routing resources still shared at the best" in str(failure.value)
+    assert failure.value.counts == {"on li1": min(counts)}
+
+
+def test_failed_synthesis_writes_its_report_and_names_the_best_count(tmp_path, monkeypatch):
+    """The CVSL NAND2 offered li1 alone, too few tracks for it at any width."""
+    monkeypatch.setattr(route, "GRIDS", route.GRIDS[:1])
+    with pytest.raises(SynthesisError) as failure:
+        synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+    assert [path.name for path in tmp_path.iterdir()] == [f"{CVSL}.json"]
+    report = json.loads((tmp_path / f"{CVSL}.json").read_text())
+    assert not report["routed"] and report["error"] == "no placement could be routed"
+    best = min([count for attempt in report["attempts"] for count in attempt["shared"].values()]
+               + [step["shared"] for step in report["repairs"] if "shared" in step])
+    closest = report["closest"]
+    assert closest["shared"] == best and closest["grid"] == "on li1"
+    assert f"left {best} routing resources shared at its best iteration" in str(failure.value)
+    assert f"placement {closest['placement']} at {closest['sites']} sites" in str(failure.value)
+    assert sum(group["resources"] for group in closest["sharing"]) == best
+    assert all(group["nets"] and group["column"] >= 1 for group in closest["sharing"])
+    assert [p["number"] for p in report["placements"]] == list(range(1, 13))
+    assert all("busiest_column" in p for p in report["placements"])
