@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, the review of the contact and column change findings 15 to 19, and the review of the contact room and DICE change findings 20 to 23. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
+The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, the review of the contact and column change findings 15 to 19, the review of the contact room and DICE change findings 20 to 23, and the review of the negotiation, widening and speed change findings 24 to 28, of which only 28 is taken up so far. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The design review of the first plan, held before any design work, found ten faul
      - medium
      - `place.room_layouts` gives the placement with its spare room at each column in turn, the one set of layouts from which the synthesiser's repair chooses. The exhaustive search is to route every member.
      - tests/test_repair.py (one layout for each column and the last one unchanged). The exhaustive search is not built yet (pending row library:study:optimality).
+   * - 28
+     - A* returns a path of equal cost but breaks ties differently, and near the iteration limit one changed path changes PathFinder's outcome. Landed with a schedule change, a changed row of the width table could not be named with its cause.
+     - medium
+     - The speed-up lands alone. The path search keeps its order of expansion (cost, then name) over numbered resources and lists built once per grid, the conflict index and the merge's kept states change only how fast they are found, and A* is not used.
+     - tests/test_route.py (the path search against the search by names on two paths of unequal cost in both orders, two of equal cost, and a lattice of equal steps with a blocked node, another net's node and a defect; the conflict index and the blockages against a test of every pair of shapes, with a poly node just inside and one just past poly.2); tests/test_place.py (every placement of the latch case and the CVSL NAND2, in order, equal to tests/fixtures/placements.json from commit f64407e); the width table of doc/width.md, equal to the one at f64407e in every width and met1 area.
    * - C1
      - The clock gate's setup and hold bisection accepts a runt pulse on GCLK: with GATE falling 50 ps before CLK rises, GCLK starts to rise and falls again, yet reaches its final 0 within the stated time.
      - high

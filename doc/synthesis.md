@@ -111,9 +111,23 @@ The synthesiser routes every placement of the least width first, in rank order, 
 
 When PathFinder leaves sharing, the routing reports how many resources the closest of its iterations left overused, where they stand in x, and which grid came closest. The repair takes the placement's spare room, its sites' width less its compacted width, to the column nearest most of that sharing, in one step. Every column from the cut on moves right by the room, and a diffusion region across the cut grows by it. The cell is then routed again on the grid that came closest, with the room on the side of the column where most of the sharing lies and then on the other side. A widened placement goes straight to this repair with the sharing it met at the least width. A placement whose spare room is under the li1 pitch (li.1 and li.3) gets no repair, since no more li1 fits there, and the report says so.
 
+Room after the last column would leave the layout as it failed, so where the sharing lies right of the last column the repair routes only the layout with the room before it, and spends no run on the other.
+
 `place.room_layouts` gives the placement with all its spare room at each column in turn. The repair chooses one or two of these layouts, and an exhaustive search is to route every one. The report lists each repair with its placement, sites, column, side, room, grid and result.
 
 Every PathFinder run on one grid, in a first routing or in a repair, spends one of the cell's `routing_runs` in the rule table. A cell that reaches the count stops with an error that names it, which the width table lists as a miss, so that no cell can hold the CI budget.
+
+A PathFinder run that does not close reports the count of its best iteration, the one with the fewest resources shared, and not its last. The repair ranks by the same count. A synthesis that routes no placement, or reaches the count of routing runs, still writes NAME.json with `routed` false and no GDS. It holds the placements with their busiest columns, each attempt's best count on every grid it tried (`attempts`), the repairs with their counts, and under `closest` the attempt that came closest, with where its sharing stayed: the kind of resource, the nearest column and the nets on or beside those resources. Its error names that attempt and its count. A routed cell's report has the same `attempts`.
+
+## Speed
+
+Synthesis time is processor time in a single process, and the width table spends most of CI on it. Three parts carry nearly all of it, and each was made faster without changing what it returns.
+
+- The merge keeps at most `beam` states at each pair of row positions. Each kept state carries its dominance key, its place in the beam order and the sum of its key, made once when the state is made. A candidate is compared only with states that have crossed at least as many nets and have no greater sum, since only those can beat it, and the beam stays sorted, so a candidate is inserted rather than the beam sorted again.
+- Conflicts between resources are found layer by layer on shapes sorted by their left edges. Each shape is tested only against the later shapes whose left edge is short of its right edge plus the layer's spacing, with array operations (numpy), in place of a Python distance test of every shape in a bin. Blockages by fixed shapes take each layer's few fixed shapes against all resource shapes at once.
+- The path search numbers the resources in the order of their names and keeps neighbours, costs, blockages and conflicts in lists built once per grid. Its queue holds (cost, number), so nodes leave it in the order of cost and then name, as before, and every path is the one found before. A node's price does not change while one net is routed, so the searches of one net share the prices. A net's last path stays booked while it is routed again, since its own use never prices its search, and only the resources that its path gains or loses are booked again. The defects of a net's wiring are kept by wiring, since most nets keep theirs from one pass to the next.
+
+A* would break ties between paths of equal cost differently, and near the iteration limit one changed path changes the outcome, so the search keeps its order of expansion. tests/fixtures/placements.json holds every placement of the latch case and the CVSL NAND2 as the search returned them at commit f64407e, before this change, and a test holds today's search to it. Tests also hold the conflict index to a test of every pair of shapes, and the path search to the search by names on small graphs with unequal and equal costs.
 
 ## Busiest column
 
@@ -137,7 +151,7 @@ The bound acts in three places.
 
 When no placement keeps within the bound, the placer fails with an error that gives the best placement's count and the free tracks at its cut furthest over. Only then are the merges over the bound made, for that message. The report gives every placement's count as `busiest_column`.
 
-On the plain latch every placement carries 4 nets across its busiest column, where 8 or 9 tracks are free. The DICE latch's narrowest placements carry 8 across a cut where 8 are free.
+The twelve placements of the latch case in tests/cases/gates carry 3 or 4 nets across their busiest column (tests/fixtures/placements.json, written at commit f64407e).
 
 ## Separation constraint
 
