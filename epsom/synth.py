@@ -103,10 +103,15 @@ def sharing_column(placement, places):
         raise SynthesisError("no column or no place of sharing to locate the repair at")
     near = {}
     for x in places:
-        index = min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k))
+        index = _nearest(xs, x)
         near.setdefault(index, []).append(x - xs[index])
     index = max(sorted(near), key=lambda k: len(near[k]))
     return index, sum(near[index]) < 0
+
+
+def _nearest(xs, x):
+    """The index of the column x nearest to x, the first of two equally near."""
+    return min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k))
 
 
 def repair(placement, failure, rules, runs):
@@ -171,7 +176,7 @@ def where_shared(placement, sharing):
     xs = [column.x for column in placement.columns]
     groups = {}
     for kind, x, nets in sharing:
-        index = min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k)) if xs else None
+        index = _nearest(xs, x) if xs else None
         group = groups.setdefault((kind, index), {"resources": 0, "nets": set()})
         group["resources"] += 1
         group["nets"] |= set(nets)
@@ -251,7 +256,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                 chosen = candidate
                 break
     except route.RunLimit as limit:
-        raise _failed(cell, out, f"{limit}", found, widenings, repairs, tried_grids, closest,
+        raise _failed(cell, out, str(limit), found, widenings, repairs, tried_grids, closest,
                       tried, runs)
     if chosen is None:
         raise _failed(cell, out, "no placement could be routed", found, widenings, repairs,

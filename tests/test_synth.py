@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
 from epsom import route
-from epsom.synth import SynthesisError, generator, pin_widening, synthesise
+from epsom.synth import SynthesisError, generator, pin_widening, synthesise, where_shared
 
 
 def write(tmp_path, text):
@@ -132,3 +132,13 @@ def test_failed_synthesis_writes_its_report_and_names_the_best_count(tmp_path, m
     assert all(group["nets"] and group["column"] >= 1 for group in closest["sharing"])
     assert [p["number"] for p in report["placements"]] == list(range(1, 13))
     assert all("busiest_column" in p for p in report["placements"])
+
+
+def test_sharing_is_grouped_by_kind_and_nearest_column_most_first_in_both_orders():
+    placement = types.SimpleNamespace(columns=[types.SimpleNamespace(x=x) for x in (500, 1500)])
+    few = [("contact", 1480, ["B"])]
+    many = [("li1", 520, ["A", "C"]), ("li1", 990, ["A"]), ("li1", 400, ["D"])]
+    for sharing in (few + many, many + few):
+        assert where_shared(placement, sharing) == [
+            {"kind": "li1", "column": 1, "x_um": 0.5, "resources": 3, "nets": ["A", "C", "D"]},
+            {"kind": "contact", "column": 2, "x_um": 1.5, "resources": 1, "nets": ["B"]}]

@@ -4,19 +4,21 @@ CI must finish `.ci/run` within 60 minutes on two cores. We keep here the time e
 
 ## Measured
 
-We ran the whole `.ci/run` on a clean clone at commit 5bbf000, with an empty HOME and under `taskset -c 0,1`, while the other six cores stood idle. It passed in 1887 s. The library held epsom_hd__cvslnand2_1, epsom_hd__dilnand2_1, epsom_hd__icg_1 and epsom_hd__latp_1. The width table held the kit's 32 circuits and the nine cases of tests/cases/gates, and signoff/gates.toml the 38 of them that synthesise. The log has no time stamp for each step, so the steps below are the times that the tools report.
+We ran the whole `.ci/run` on a clean clone at commit 6ea9bad, with an empty HOME and under `taskset -c 0,1`. It passed in 875 s. The library held epsom_hd__cvslnand2_1, epsom_hd__dilnand2_1, epsom_hd__icg_1 and epsom_hd__latp_1. The width table held the kit's 32 circuits and the nine cases of tests/cases/gates, and signoff/gates.toml the 38 of them that synthesise. The log has no time stamp for each step, so the steps below are the times that the tools report, and `make width` was timed again alone in the same clone once the run had ended.
 
 | step | command | time on 2 cores |
 |---|---|---|
-| whole CI | `.ci/run` | 1887 s |
-| unit tests | `pytest -q tests` | 119 s, as pytest reported it |
-| width table | `make width` after `make all` | not timed alone; its cases took 2276 s of processor time on two workers, so at least 1138 s |
-| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` | drc 7 s, lvs 14 s, abutment 16 s, lef 1 s as signoff reported them |
-| sign-off of the library | `signoff run signoff/epsom.toml` | faults 100 s, the other checks 6 s or less each as signoff reported them |
+| whole CI | `.ci/run` | 875 s |
+| unit tests | `pytest -q tests` | 147 s, as pytest reported it |
+| width table | `make width` after `make all` | 422 s when timed alone; its cases took 801 s of processor time in the CI run and 836 s in the run alone |
+| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` | drc 10 s, lvs 19 s, abutment 25 s, lef 2 s as signoff reported them |
+| sign-off of the library | `signoff run signoff/epsom.toml` | faults 35 s, the other checks 10 s or less each as signoff reported them |
 
-The width table's row in the budget is 10 minutes with its sign-off, and it takes at least 19 minutes. Of its 2276 s of processor time, the kit's dlclkp_1, sdlclkp_1 and dlrtp_1 circuits took 1204 s, and the first two route at no width. The width table, Synthesised width, comes from this run.
+The width table and its sign-off take about 8 minutes, within their row of 10. The slowest case, the kit's dlclkp_1 circuit, which routes at no width, took 133 s of processor time in the CI run.
 
-The run before, at commit 4c8a272 with three cells, took 2623 s while synthesis runs of ours took the other six cores, and its width table 3186 s of processor time. We did not measure how much of the difference is the load on the other cores.
+The same run at commit ed2f73f, the synthesis code unchanged, took 741 s for `make check`, and the width table's cases 728 s of processor time. That run failed signoff's rebuilt check on doc/area.md, whose text we had changed without making it again, and passed every other check. The width table, Synthesised width, comes from that run. The three measurements of the same cases on two cores (728, 801 and 836 s) show how much the machine's speed varies from run to run.
+
+At commit f64407e, before the synthesis was made faster, the whole `.ci/run` took 2534 s on two cores and the width table's cases 3000 s of processor time.
 
 ## Not yet measured
 
