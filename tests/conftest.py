@@ -24,6 +24,13 @@ MP1 Y2 B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 .ENDS pair
 """
 
+# One inverter at the drive of the kit's inv_1, small enough to derive its grid by hand.
+INVERTER = """.SUBCKT inv A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15
+MP0 Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
+.ENDS inv
+"""
+
 
 @dataclass
 class Synthesis:
@@ -60,6 +67,13 @@ def cvsl_pins():
 @pytest.fixture(scope="session")
 def cvsl_placements(cvsl, rules, cvsl_pins):
     return placements(cvsl, rules, cvsl_pins)
+
+
+@pytest.fixture(scope="session")
+def inverter_placement(rules, tmp_path_factory):
+    netlist = tmp_path_factory.mktemp("inverter") / "inv.cdl"
+    netlist.write_text(INVERTER)
+    return placements(read(netlist, "inv", rules), rules, ["A", "Y"])[0]
 
 
 # The synthesis takes seconds, so the session runs it once and keeps the placement,

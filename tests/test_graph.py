@@ -1,7 +1,5 @@
 from epsom.geometry import kept_places, poly_contacts
 from epsom.graph import Grid
-from epsom.netlist import read
-from epsom.synth import placements
 
 
 def test_router_offers_the_contacts_that_fit_where_their_li1_meets_a_level(routed_grid, rules):
@@ -23,14 +21,7 @@ def test_router_offers_the_contacts_that_fit_where_their_li1_meets_a_level(route
     assert grid.npc == fitting
 
 
-INVERTER = """.SUBCKT inv A VGND VNB VPB VPWR Y
-MN0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15
-MP0 Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
-.ENDS inv
-"""
-
-
-def test_inverter_contacts_derived_by_hand(tmp_path, rules):
+def test_inverter_contacts_derived_by_hand(inverter_placement, rules):
     """An inverter of 3 sites: its gate at x 0.47 um and the place kept for its contact
     at 0.24 um, the nfet's diffusion from 0.235 to 0.885 um and the pfet's from 1.485 to
     2.485 um, both reaching under each column's licon.
@@ -42,9 +33,7 @@ def test_inverter_contacts_derived_by_hand(tmp_path, rules):
     contacts, so only 1.16 um is offered, and its li1 reaches the level at 1.19 um
     within li.5. A wide contact meets li1 only on a level, and none lies in the
     stretch; at 0.24 um its pad would also cross poly_to_edge (0.24 - 0.165 < 0.105)."""
-    netlist = tmp_path / "inv.cdl"
-    netlist.write_text(INVERTER)
-    placement = placements(read(netlist, "inv", rules), rules, ["A", "Y"])[0]
+    placement = inverter_placement
     assert (placement.sites, [c.x for c in placement.columns]) == (3, [470])
     assert placement.columns[0].pads == [(240, "lower")]
     grid = Grid(placement, rules, met1=False)

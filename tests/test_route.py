@@ -1,4 +1,5 @@
 import copy
+import heapq
 import itertools
 from types import SimpleNamespace
 
@@ -64,13 +65,6 @@ def test_no_two_nets_use_conflicting_resources(routed):
 
 # CONFLICT INDEX
 
-INVERTER = """.SUBCKT inv A VGND VNB VPB VPWR Y
-MN0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15
-MP0 Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
-.ENDS inv
-"""
-
-
 def pairwise(resources, rules):
     """Conflicts by a test of every pair of shapes, as the index replaced."""
     spacing = Spacing(rules)
@@ -82,12 +76,10 @@ def pairwise(resources, rules):
     return {name: sorted(names) for name, names in found.items()}
 
 
-def test_conflict_index_agrees_with_pairwise_tests(tmp_path, rules):
+def test_conflict_index_agrees_with_pairwise_tests(inverter_placement, rules):
     """An inverter's grid with met1 on every level, and two poly nodes beside one of its
     poly nodes: one just inside poly.2, the largest spacing, and one just past it."""
-    netlist = tmp_path / "inv.cdl"
-    netlist.write_text(INVERTER)
-    placement = placements(read(netlist, "inv", rules), rules, ["A", "Y"])[0]
+    placement = inverter_placement
     grid = route.Grid(placement, rules, met1="levels")
     space = rules.rule_nm("poly.2")
     assert space == max(Spacing(rules).values.values())
@@ -119,7 +111,6 @@ def test_blockages_agree_with_pairwise_tests(routed, rules):
 
 def search_by_names(grid, net, sources, targets, usage, history, present, defects=(), used=()):
     """The path search as it stood before it walked numbers: a queue of (cost, name)."""
-    import heapq
     distance, previous, queue = {}, {}, []
 
     def step(name):
