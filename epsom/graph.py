@@ -420,10 +420,7 @@ class ConflictIndex:
             first = numpy.repeat(numpy.arange(len(edges)), counts)
             starts = numpy.repeat(numpy.cumsum(counts) - counts, counts)
             second = first + 1 + numpy.arange(len(first)) - starts
-            a, b = edges[first], edges[second]
-            dx = numpy.maximum(numpy.maximum(b[:, 0] - a[:, 2], a[:, 0] - b[:, 2]), 0)
-            dy = numpy.maximum(numpy.maximum(b[:, 1] - a[:, 3], a[:, 1] - b[:, 3]), 0)
-            close = dx * dx + dy * dy < space * space
+            close = _closer(edges[first], edges[second], space)
             found.append(numpy.stack([numbers[first[close]], numbers[second[close]]], axis=1))
         if not found:
             return numpy.zeros((0, 2), dtype=numpy.int64)
@@ -468,11 +465,9 @@ class ConflictIndex:
             if layer not in shapes:
                 continue
             space = self.spacing[layer]
-            a = _edges(box for _, box in shapes[layer])[:, None, :]
-            b = _edges(box for _, box in nets)[None, :, :]
-            dx = numpy.maximum(numpy.maximum(b[..., 0] - a[..., 2], a[..., 0] - b[..., 2]), 0)
-            dy = numpy.maximum(numpy.maximum(b[..., 1] - a[..., 3], a[..., 1] - b[..., 3]), 0)
-            for i, j in numpy.argwhere(dx * dx + dy * dy < space * space).tolist():
+            close = _closer(_edges(box for _, box in shapes[layer])[:, None, :],
+                            _edges(box for _, box in nets)[None, :, :], space)
+            for i, j in numpy.argwhere(close).tolist():
                 resources[shapes[layer][i][0]].blocked.add(nets[j][0])
 
 
@@ -482,6 +477,14 @@ def _by_layer(fixed):
         for box in boxes:
             found.setdefault(box.layer, []).append((net, box))
     return found
+
+
+def _closer(a, b, space):
+    """Whether boxes a and b, arrays of (left, bottom, right, top), come closer than space
+    edge to edge, as Box.distance measures it. Overlapping and touching boxes do."""
+    dx = numpy.maximum(numpy.maximum(b[..., 0] - a[..., 2], a[..., 0] - b[..., 2]), 0)
+    dy = numpy.maximum(numpy.maximum(b[..., 1] - a[..., 3], a[..., 1] - b[..., 3]), 0)
+    return dx * dx + dy * dy < space * space
 
 
 def _edges(boxes):

@@ -188,7 +188,6 @@ class Usage(dict):
 
     def __init__(self, grid, numbered=None):
         super().__init__()
-        self.grid = grid
         self.numbered = numbered or Numbered(grid)
         self.near = {}
         self.crowd = [0] * len(self.numbered.names)

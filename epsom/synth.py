@@ -117,18 +117,19 @@ def _nearest(xs, x):
 def repair(placement, failure, rules, runs):
     """The placement's spare room moved to the column where sharing stayed, on the side
     where most of it lies and then on the other, each routed again on the grid that
-    came closest. Returns (placement, routing or None, steps for the report)."""
+    came closest. Returns (placement, routing or None, steps for the report, and each
+    layout routed in vain with its failure)."""
     room = place.spare_room(placement)
     least = rules.rule_nm("li.1") + rules.rule_nm("li.3")
     if room < least:
         return placement, None, [{"room_um": room / 1000,
                                   "result": f"no repair: the spare room is under the li1 "
-                                            f"pitch of {least / 1000:g} um"}]
+                                            f"pitch of {least / 1000:g} um"}], []
     if failure.shared is None or not failure.places:
         return placement, None, [{"room_um": room / 1000,
-                                  "result": f"no repair: no sharing to locate ({failure})"}]
+                                  "result": f"no repair: no sharing to locate ({failure})"}], []
     index, left = sharing_column(placement, failure.places)
-    steps = []
+    steps, failed = [], []
     for cut in (index, index + 1) if left else (index + 1, index):
         # Room after the last column leaves the layout as it failed.
         if cut == len(placement.columns):
@@ -142,14 +143,13 @@ def repair(placement, failure, rules, runs):
         except route.Unroutable as error:
             step["result"] = f"not routed: {error}"
             step["shared"] = error.shared
-            step["failure"] = error
-            step["layout"] = spread
             steps.append(step)
+            failed.append((spread, error))
             continue
         step["result"] = "routed"
         steps.append(step)
-        return spread, routing, steps
-    return placement, None, steps
+        return spread, routing, steps, failed
+    return placement, None, steps, failed
 
 
 def pin_widening(number, placement, pins, rules):
@@ -192,11 +192,6 @@ def _placements_report(found):
              "busiest_column": p.busiest,
              "split_columns": [c.x / 1000 for c in p.split_columns()]}
             for number, p in enumerate(found, 1)]
-
-
-def _repairs_report(repairs):
-    return [{key: value for key, value in step.items() if key not in ("failure", "layout")}
-            for step in repairs]
 
 
 def synthesise(netlist, cell, out, generator_path=None, rules=None):
@@ -247,10 +242,9 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
                                         "shared": routing.counts})
                     chosen = candidate
                     break
-            candidate, routing, steps = repair(candidate, failure, rules, runs)
-            for step in steps:
-                if "failure" in step:
-                    note(number, step["layout"], step["failure"])
+            candidate, routing, steps, failed = repair(candidate, failure, rules, runs)
+            for layout, error in failed:
+                note(number, layout, error)
             repairs += [{"placement": number, "sites": candidate.sites, **step} for step in steps]
             if routing is not None:
                 chosen = candidate
@@ -280,7 +274,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "compacted_sites": found[0].compacted_sites,
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
-        "repairs": _repairs_report(repairs),
+        "repairs": repairs,
         "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
@@ -311,7 +305,7 @@ def _failed(cell, out, reason, found, widenings, repairs, tried_grids, closest, 
         "error": reason,
         "compacted_sites": found[0].compacted_sites,
         "widenings": widenings,
-        "repairs": _repairs_report(repairs),
+        "repairs": repairs,
         "placements": _placements_report(found),
         "attempts": tried_grids,
         "closest": None,

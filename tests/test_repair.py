@@ -113,7 +113,7 @@ def test_sharing_cured_by_the_spare_room_routes_after_the_repair(spacious, rules
     monkeypatch.setattr(synth.route, "route", cured_by_room(spacious, 2, rules))
     with pytest.raises(route.Unroutable) as failure:
         synth.route.route(spacious, rules)
-    placement, routing, steps = synth.repair(spacious, failure.value, rules, route.Runs(rules))
+    placement, routing, steps, _ = synth.repair(spacious, failure.value, rules, route.Runs(rules))
     assert routing is not None and routing.name == "routed"
     assert [step["result"] for step in steps] == ["routed"]
     assert steps[0]["column"] == 3 and steps[0]["side"] == "left"
@@ -135,7 +135,7 @@ def test_no_routing_run_on_room_after_the_last_column(spacious, rules, monkeypat
     failure = route.Unroutable("3 routing resources still shared", 3, [last + 20] * 3,
                                (False, "on li1"))
     runs = route.Runs(rules)
-    placement, routing, steps = synth.repair(spacious, failure, rules, runs)
+    placement, routing, steps, _ = synth.repair(spacious, failure, rules, runs)
     assert routing is None and placement is spacious
     assert [step["side"] for step in steps] == ["left"]
     assert runs.used == len(routed) == 1
@@ -150,7 +150,7 @@ def test_repair_needs_spare_room_of_the_li1_pitch(spacious, rules, monkeypatch, 
     monkeypatch.setattr(synth.route, "route", cured_by_room(left, 2, rules))
     failure = route.Unroutable("3 routing resources still shared", 3,
                                [left.columns[2].x - 10], (False, "on li1"))
-    _, _, steps = synth.repair(left, failure, rules, route.Runs(rules))
+    _, _, steps, _ = synth.repair(left, failure, rules, route.Runs(rules))
     assert ("column" in steps[0]) is repaired
     assert steps[0]["result"].startswith("no repair") is not repaired
 
