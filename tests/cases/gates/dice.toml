@@ -1,0 +1,2 @@
+cell = "dice"
+pins = ["D", "GATE", "Q"]
