@@ -41,8 +41,7 @@ def main(argv=None):
                                      arguments.generator, rules)
             print(f"{arguments.cell}: {report['width_sites']} sites, {gds}")
             for widening in report["widenings"]:
-                print(f"  widened: placement {widening['placement']} at {widening['sites']} "
-                      f"sites: {widening['cause']}")
+                print(f"  widened to {widening['sites']} sites: {widening['cause']}")
         else:
             write_lef(arguments.gds, arguments.cell, Path(arguments.out), rules,
                       directions(arguments.netlist, arguments.cell, rules))

@@ -19,7 +19,8 @@ class Unroutable(RouteError):
     """A routing that did not close. shared counts the resources still overused in the
     iteration that came closest, places gives the x of each, and grid names the
     grid that came closest among those tried. sharing gives each of those resources as
-    (kind, x, nets near it), and counts the best count of each grid tried."""
+    (kind, x, nets near it), counts the best count of each grid tried, iterations the
+    PathFinder iterations spent and spent those of each grid tried."""
 
     def __init__(self, message, shared=None, places=(), grid=None, sharing=()):
         super().__init__(message)
@@ -28,6 +29,8 @@ class Unroutable(RouteError):
         self.grid = grid
         self.sharing = list(sharing)
         self.counts = {}
+        self.iterations = 0
+        self.spent = {}
 
 
 @dataclass

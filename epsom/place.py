@@ -1152,39 +1152,87 @@ def with_room(placement, index, room, rules):
                          f"{spare_room(placement)} nm")
     if index == len(columns) or room == 0:
         return placement
-    cut = 0 if index == 0 else (columns[index - 1].x + columns[index].x) // 2
+    rooms = [0] * len(columns)
+    rooms[index] = room
+    return _shifted(placement, rooms, rules)
+
+
+def _shifted(placement, rooms, rules):
+    """The placement with rooms[k] added before column k. Cuts lie midway between
+    columns, the first at the left edge, and a diffusion region across a cut grows."""
+    columns = placement.columns
+    cuts = [0] + [(a.x + b.x) // 2 for a, b in zip(columns, columns[1:])]
+
+    def shift(x, inclusive=True):
+        return sum(room for cut, room in zip(cuts, rooms) if cut < x or inclusive and cut == x)
+
     moved = []
-    for number, column in enumerate(columns):
-        shift = room if number >= index else 0
-        moved.append(replace(column, x=column.x + shift, pad_x=column.pad_x + shift,
-                             pads=[(x + shift, row) for x, row in column.pads],
-                             crossings=[x + shift for x in column.crossings]))
+    total = 0
+    for column, room in zip(columns, rooms):
+        total += room
+        moved.append(replace(column, x=column.x + total, pad_x=column.pad_x + total,
+                             pads=[(x + total, row) for x, row in column.pads],
+                             crossings=[x + total for x in column.crossings]))
     grid = rules.grid_nm
     regions = []
     for region in placement.regions:
-        if region.left >= cut:
-            regions.append(replace(region, left=region.left + room, right=region.right + room,
-                                   contact_x=None if region.contact_x is None
-                                   else region.contact_x + room))
-        elif region.right <= cut:
-            regions.append(replace(region))
+        left, right = shift(region.left), shift(region.right, inclusive=False)
+        if left == right:
+            contact = None if region.contact_x is None else region.contact_x + left
         else:
-            right = region.right + room
-            middle = None if region.contact_x is None else region.left + _on_grid(
-                (right - region.left) // 2, grid)
-            regions.append(replace(region, right=right, contact_x=middle))
+            width = region.right + right - region.left - left
+            contact = None if region.contact_x is None else (
+                region.left + left + _on_grid(width // 2, grid))
+        regions.append(replace(region, left=region.left + left, right=region.right + right,
+                               contact_x=contact))
     spread = replace(placement, columns=moved, regions=regions,
-                     used_width=placement.used_width + room)
+                     used_width=placement.used_width + sum(rooms))
     spread.separations = [(a, b, separation(spread, rules, a, b), least)
                           for a, b, _, least in placement.separations]
     spread.wire_estimate = wire_estimate(spread)
     return spread
 
 
+def widened(placement, sites, rules):
+    """The same placement in a cell wider by the given number of sites."""
+    site = nm(rules["template"]["site_width"])
+    return replace(placement, regions=[replace(r) for r in placement.regions],
+                   width=placement.width + sites * site, sites=placement.sites + sites)
+
+
+def spread_at(placement, sites, index, rules):
+    """The placement laid out at a width of sites. The sites added are spread evenly
+    over every gap between columns, in steps of the grid, and what is left of them
+    with the spare room goes before the column of this index, or stays at the right
+    edge for the last index."""
+    columns = placement.columns
+    if sites < placement.sites:
+        raise PlaceError(f"a placement of {placement.sites} sites cannot be laid out at {sites}")
+    if not 0 <= index <= len(columns):
+        raise PlaceError(f"no column {index} in a placement of {len(columns)}")
+    wider = widened(placement, sites - placement.sites, rules)
+    grid = rules.grid_nm
+    added = (sites - placement.sites) * nm(rules["template"]["site_width"])
+    gaps = len(columns) - 1
+    even = (added // gaps) // grid * grid if gaps > 0 else 0
+    rooms = [0] + [even] * gaps
+    if index < len(columns):
+        rooms[index] += spare_room(wider) - even * gaps
+    if not any(rooms):
+        return placement if sites == placement.sites else wider
+    return _shifted(wider, rooms, rules)
+
+
+def layouts_at(placement, sites, rules):
+    """The layouts of a placement at a width of sites, as (index, placement): the
+    added sites spread evenly and the rest of the room at each column in turn. The
+    synthesiser's widening and the exhaustive search take their layouts from here."""
+    for index in range(len(placement.columns) + 1):
+        yield index, spread_at(placement, sites, index, rules)
+
+
 def room_layouts(placement, rules):
     """The placement with all its spare room at each column in turn, as (index,
     placement); the synthesiser's repair chooses among them and an exhaustive search
     routes every one."""
-    room = spare_room(placement)
-    for index in range(len(placement.columns) + 1):
-        yield index, with_room(placement, index, room, rules)
+    yield from layouts_at(placement, placement.sites, rules)

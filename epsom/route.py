@@ -19,16 +19,16 @@ class RunLimit(RouteError):
 
 
 class Runs:
-    """The routing runs spent on one cell, PathFinder runs and repair steps alike,
-    against the rule table's count."""
+    """The PathFinder iterations spent on one cell, over its grids, repairs and
+    widenings, against the rule table's count."""
 
     def __init__(self, rules):
-        self.limit = rules["router"]["routing_runs"]
+        self.limit = rules["router"]["cell_iterations"]
         self.used = 0
 
     def spend(self):
         if self.used >= self.limit:
-            raise RunLimit(f"reached the count of {self.limit} routing runs")
+            raise RunLimit(f"reached the count of {self.limit} PathFinder iterations")
         self.used += 1
 
 
@@ -45,6 +45,7 @@ class Routing:
     access: dict = field(default_factory=dict)
     contacts: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
+    spent: dict = field(default_factory=dict)
 
 
 GRIDS = ((False, "on li1"), ("rows", "with met1 on its rows"),
@@ -58,22 +59,23 @@ def route(placement, rules, runs=None, grids=GRIDS):
     count is met1 offered, so met1 appears only where li1 cannot route: first on the
     platform's met1 rows, then on every li1 level. Each grid tried spends one of runs.
     A failure carries the sharing of the grid that came closest. Both a routing and a
-    failure carry the best count of shared resources on each grid tried.
+    failure carry the best count of shared resources on each grid tried, and the
+    iterations spent on each.
     """
-    causes, closest, counts = [], None, {}
+    causes, closest, counts, spent = [], None, {}, {}
     for met1, words in grids:
-        if runs is not None:
-            runs.spend()
         try:
-            routing = _negotiate(Grid(placement, rules, met1=met1), rules)
+            routing = _negotiate(Grid(placement, rules, met1=met1), rules, runs)
         except Unroutable as error:
             causes.append(f"{words}: {error}")
             counts[words] = error.shared
+            spent[words] = error.iterations
             if error.shared is not None and (closest is None or error.shared < closest.shared):
                 closest = error
                 closest.grid = (met1, words)
         else:
             routing.counts = {**counts, words: 0}
+            routing.spent = {**spent, words: routing.iterations}
             return routing
     if closest is None:
         failure = Unroutable("; ".join(causes))
@@ -81,10 +83,15 @@ def route(placement, rules, runs=None, grids=GRIDS):
         failure = Unroutable("; ".join(causes), closest.shared, closest.places, closest.grid,
                              closest.sharing)
     failure.counts = counts
+    failure.spent = spent
+    failure.iterations = sum(spent.values())
     raise failure
 
 
-def _negotiate(grid, rules):
+def _negotiate(grid, rules, runs=None):
+    """PathFinder on one grid. Each iteration spends one of runs. The run ends when
+    nothing is shared, after the rule table's stall count of iterations without a new
+    best, or at its iteration count. A failure gives the best iteration's sharing."""
     router = rules["router"]
     numbered = Numbered(grid)
     history = [0.0] * len(numbered.names)
@@ -97,7 +104,11 @@ def _negotiate(grid, rules):
     defects = {}
     known = {}
     closest = None
-    for iteration in range(1, router["iterations"] + 1):
+    best = stalled = iteration = 0
+    while iteration < router["iterations"] and stalled < router["stall_iterations"]:
+        if runs is not None:
+            runs.spend()
+        iteration += 1
         # The order of the nets turns each pass so that no pair settles into taking turns.
         turn = (iteration - 1) % len(nets)
         again = nets[turn:] + nets[:turn]
@@ -105,8 +116,12 @@ def _negotiate(grid, rules):
             # A net's own wiring never prices its search, so its last path stays counted
             # while it is routed again and only the change is booked.
             before = paths.get(net, set())
-            paths[net] = _route_net(grid, net, usage, history, present, defects.get(net, ()),
-                                    numbered)
+            try:
+                paths[net] = _route_net(grid, net, usage, history, present,
+                                        defects.get(net, ()), numbered)
+            except Unroutable as error:
+                error.iterations = iteration
+                raise
             for name in before - paths[net]:
                 usage.remove(name, net)
             for name in paths[net] - before:
@@ -117,15 +132,19 @@ def _negotiate(grid, rules):
             wires = {net: sorted(names) for net, names in paths.items()}
             return _finish(grid, wires, iteration)
         if closest is None or len(overused) < len(closest):
-            closest = overused
+            closest, best, stalled = overused, iteration, 0
             sharing = [(name[0], _centre_x(grid.resources[name]), usage.nets_near(name))
                        for name in sorted(overused)]
+        else:
+            stalled += 1
         for name in overused:
             history[numbered.number[name]] += router["history_factor"]
         present *= router["present_growth"]
     places = sorted(_centre_x(grid.resources[name]) for name in closest)
-    raise Unroutable(f"{len(closest)} routing resources still shared at the best of "
-                     f"{router['iterations']} iterations", len(closest), places, None, sharing)
+    failure = Unroutable(f"{len(closest)} routing resources still shared at the best "
+                         f"iteration ({best}) of {iteration}", len(closest), places, None, sharing)
+    failure.iterations = iteration
+    raise failure
 
 
 def _centre_x(resource):

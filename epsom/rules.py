@@ -24,8 +24,8 @@ REQUIRED = {
               "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4",
               "met1.5", "met1.6", "nsd.psd.5"],
     "router": ["iterations", "present_factor", "present_growth", "history_factor",
-               "via_cost", "met1_cost", "poly_cost", "contact_cost", "placements",
-               "routing_runs", "widened_repairs"],
+               "stall_iterations", "via_cost", "met1_cost", "poly_cost", "contact_cost",
+               "placements", "cell_iterations"],
     "search": ["arrangements", "row_choices", "matches", "separation_arrangements"],
     "gaps": ["shared_uncontacted", "shared_contacted", "shared_step", "diffusion_break",
              "edge"],
@@ -33,8 +33,8 @@ REQUIRED = {
 
 TEXT_KEYS = {("template", "site"), ("devices", "lower"), ("devices", "narrow_lower"), ("devices", "narrow_upper"),
              ("devices", "upper")}
-INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("router", "routing_runs"),
-                ("router", "widened_repairs"), ("template", "rail_licons")}
+INTEGER_KEYS = {("router", "iterations"), ("router", "placements"), ("router", "stall_iterations"),
+                ("router", "cell_iterations"), ("template", "rail_licons")}
 INTEGER_KEYS |= {("search", key) for key in REQUIRED["search"]}
 
 
@@ -106,6 +106,20 @@ def _derived_gaps(table):
     }
 
 
+def _check_schedule(path, router):
+    """PathFinder's schedule: a present cost that grows, costs that count, and one run
+    that fits in the cell's count of iterations."""
+    if router["present_growth"] <= 1:
+        raise RuleError(f"{path}: router.present_growth = {router['present_growth']} must be "
+                        f"over 1, or the present cost never rises")
+    for key in ("present_factor", "history_factor"):
+        if router[key] <= 0:
+            raise RuleError(f"{path}: router.{key} = {router[key]} must be positive")
+    if router["iterations"] > router["cell_iterations"]:
+        raise RuleError(f"{path}: router.iterations = {router['iterations']} is over the "
+                        f"cell's count, router.cell_iterations = {router['cell_iterations']}")
+
+
 def load(path=DEFAULT_PATH):
     path = Path(path)
     try:
@@ -124,6 +138,8 @@ def load(path=DEFAULT_PATH):
             if key not in table[section]:
                 raise RuleError(f"{path}: {section}.{key} is missing")
             _check_value(section, key, table[section][key])
+
+    _check_schedule(path, table["router"])
 
     grid = nm(table["grid"])
     for section in ("template", "devices", "rules", "gaps"):

@@ -59,36 +59,35 @@ def generator(path, subcircuit):
     return {"pins": pins, "sides": sides, "apart": apart}
 
 
-def widened(placement, sites, rules):
-    """The same placement in a cell wider by the given number of sites."""
-    site = nm(rules["template"]["site_width"])
-    regions = [replace(r) for r in placement.regions]
-    return replace(placement, regions=regions, width=placement.width + sites * site,
-                   sites=placement.sites + sites)
+def attempts(found, failures):
+    """The layouts in the order they are routed, by width, as (number, sites, earlier).
 
-
-def attempts(found, rules, failures):
-    """The placements in the order they are routed, as (number, placement, failure).
-
-    Every placement of the least width comes first, then those compacted to one site
-    more. The least-width placements that came closest to routing follow widened by a
-    site, as many as the rule table's widened_repairs, each with the failure it met at
-    the least width, so that its room goes straight to where that sharing stayed. The
-    wider placements follow in their own order. failures maps a placement number to
-    its failure and fills as attempts are made.
+    At each width from the least upward, the placements of that width come first in
+    rank order, with earlier None. Every narrower placement that left sharing follows,
+    spread to the width, the one whose latest layout came closest first, with earlier
+    its (layout, failure). failures maps a placement number to its latest (layout,
+    failure) and fills as attempts are made. Past the widest placement the widths go
+    on while a placement is left to spread, so the cell's count of iterations ends them.
     """
-    least = found[0].sites
     numbered = list(enumerate(found, 1))
-    for number, placement in numbered:
-        if placement.sites in (least, least + 1):
-            yield number, placement, None
-    narrowest = [item for item in numbered if item[1].sites == least]
-    narrowest.sort(key=lambda item: (_shared(failures.get(item[0])), item[0]))
-    for number, placement in narrowest[:rules["router"]["widened_repairs"]]:
-        yield number, widened(placement, 1, rules), failures.get(number)
-    for number, placement in numbered:
-        if placement.sites > least + 1:
-            yield number, placement, None
+    widest = max(p.sites for p in found)
+    width = found[0].sites
+    while True:
+        for number, placement in numbered:
+            if placement.sites == width:
+                yield number, width, None
+        narrower = [number for number, placement in numbered
+                    if placement.sites < width and _spreadable(failures, number)]
+        narrower.sort(key=lambda number: (failures[number][1].shared, number))
+        for number in narrower:
+            yield number, width, failures[number]
+        if width >= widest and not any(_spreadable(failures, number) for number, _ in numbered):
+            return
+        width += 1
+
+
+def _spreadable(failures, number):
+    return number in failures and failures[number][1].shared is not None
 
 
 def _shared(failure):
@@ -114,6 +113,32 @@ def _nearest(xs, x):
     return min(range(len(xs)), key=lambda k: (abs(xs[k] - x), k))
 
 
+def room_cuts(layout, failure):
+    """The columns before which room goes for a failure on this layout: at the column
+    where its sharing stayed, on the side where most of it lies first."""
+    index, left = sharing_column(layout, failure.places)
+    return (index, index + 1) if left else (index + 1, index)
+
+
+def spread(placement, sites, earlier, rules, runs):
+    """A placement laid out at a width of sites, with the rest of its room at the
+    column where its latest layout's sharing stayed, routed on the grid that came
+    closest there. Returns (layout, routing or None, the report's entry, failure)."""
+    layout, failure = earlier
+    cut = room_cuts(layout, failure)[0]
+    wider = place.spread_at(placement, sites, cut, rules)
+    entry = {"sites": sites, "from_sites": placement.sites, "column": cut + 1,
+             "grid": failure.grid[1]}
+    try:
+        routing = route.route(wider, rules, runs, grids=[failure.grid])
+    except route.Unroutable as error:
+        entry.update(result=f"not routed: {error}", shared=error.shared,
+                     iterations=error.iterations)
+        return wider, None, entry, error
+    entry.update(result="routed", iterations=routing.iterations)
+    return wider, routing, entry, None
+
+
 def repair(placement, failure, rules, runs):
     """The placement's spare room moved to the column where sharing stayed, on the side
     where most of it lies and then on the other, each routed again on the grid that
@@ -128,9 +153,9 @@ def repair(placement, failure, rules, runs):
     if failure.shared is None or not failure.places:
         return placement, None, [{"room_um": room / 1000,
                                   "result": f"no repair: no sharing to locate ({failure})"}], []
-    index, left = sharing_column(placement, failure.places)
+    index, _ = sharing_column(placement, failure.places)
     steps, failed = [], []
-    for cut in (index, index + 1) if left else (index + 1, index):
+    for cut in room_cuts(placement, failure):
         # Room after the last column leaves the layout as it failed.
         if cut == len(placement.columns):
             continue
@@ -141,12 +166,12 @@ def repair(placement, failure, rules, runs):
         try:
             routing = route.route(spread, rules, runs, grids=[failure.grid])
         except route.Unroutable as error:
-            step["result"] = f"not routed: {error}"
-            step["shared"] = error.shared
+            step.update(result=f"not routed: {error}", shared=error.shared,
+                        iterations=error.iterations)
             steps.append(step)
             failed.append((spread, error))
             continue
-        step["result"] = "routed"
+        step.update(result="routed", iterations=routing.iterations)
         steps.append(step)
         return spread, routing, steps, failed
     return placement, None, steps, failed
@@ -206,62 +231,68 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     out = Path(out)
 
     found = placements(subcircuit, rules, pins, sides=options["sides"], apart=options["apart"])
+    least = found[0].sites
     runs = route.Runs(rules)
-    widenings, repairs, failures, tried_grids = [], [], {}, []
+    widenings, repairs, spreads, failures, tried_grids = [], [], [], {}, []
     routing = chosen = None
     closest = None
     tried = 0
 
     def note(number, layout, failure):
         nonlocal closest
-        if failure.shared is not None and (closest is None or failure.shared < closest[2].shared):
+        if failure.shared is None:
+            return
+        failures[number] = (layout, failure)
+        if closest is None or failure.shared < closest[2].shared:
             closest = (number, layout, failure)
 
     try:
-        for number, candidate, earlier in attempts(found, rules, failures):
+        for number, sites, earlier in attempts(found, failures):
             tried += 1
-            if earlier is not None and earlier.shared is not None:
-                failure = earlier
-            else:
-                # Every placement of the least width has failed on li1 alone before a
-                # wider one is routed, so the wider ones go straight to met1.
-                grids = route.GRIDS if candidate.sites == found[0].sites else route.GRIDS[1:]
-                try:
-                    routing = route.route(candidate, rules, runs, grids)
-                except route.Unroutable as error:
-                    failure = error
-                    note(number, candidate, error)
-                    tried_grids.append({"placement": number, "sites": candidate.sites,
-                                        "shared": error.counts})
-                    widenings.append({"placement": number, "sites": candidate.sites,
-                                      "cause": f"not routed: {error}"})
-                    if candidate.sites == found[number - 1].sites:
-                        failures[number] = error
-                else:
-                    tried_grids.append({"placement": number, "sites": candidate.sites,
-                                        "shared": routing.counts})
-                    chosen = candidate
+            if sites > least and not any(w["sites"] == sites for w in widenings):
+                widenings.append({"sites": sites, "cause": _no_layout(sites - 1, closest)})
+            candidate = found[number - 1]
+            if earlier is not None:
+                layout, routing, entry, error = spread(candidate, sites, earlier, rules, runs)
+                spreads.append({"placement": number, **entry})
+                if routing is not None:
+                    chosen = layout
                     break
+                note(number, layout, error)
+                continue
+            # Every placement of the least width has failed on li1 alone before a wider
+            # one is routed, so the wider ones go straight to met1.
+            grids = route.GRIDS if sites == least else route.GRIDS[1:]
+            try:
+                routing = route.route(candidate, rules, runs, grids)
+            except route.Unroutable as error:
+                failure = error
+                note(number, candidate, error)
+                tried_grids.append({"placement": number, "sites": sites,
+                                    "shared": error.counts, "iterations": error.spent,
+                                    "result": f"not routed: {error}"})
+            else:
+                tried_grids.append({"placement": number, "sites": sites,
+                                    "shared": routing.counts, "iterations": routing.spent,
+                                    "result": "routed"})
+                chosen = candidate
+                break
             candidate, routing, steps, failed = repair(candidate, failure, rules, runs)
             for layout, error in failed:
                 note(number, layout, error)
-            repairs += [{"placement": number, "sites": candidate.sites, **step} for step in steps]
+            repairs += [{"placement": number, "sites": sites, **step} for step in steps]
             if routing is not None:
                 chosen = candidate
                 break
     except route.RunLimit as limit:
-        raise _failed(cell, out, str(limit), found, widenings, repairs, tried_grids, closest,
-                      tried, runs)
+        raise _failed(cell, out, str(limit), found, widenings, repairs, spreads, tried_grids,
+                      closest, tried, runs)
     if chosen is None:
         raise _failed(cell, out, "no placement could be routed", found, widenings, repairs,
-                      tried_grids, closest, tried, runs)
+                      spreads, tried_grids, closest, tried, runs)
     pinned = pin_widening(number, chosen, pins, rules)
     if pinned:
         widenings.insert(0, pinned)
-    if chosen.sites > found[number - 1].sites:
-        widenings.append({"placement": number, "sites": chosen.sites,
-                          "cause": "one more site after no placement of the least width "
-                                   "could be routed"})
 
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{cell}.gds"
@@ -275,6 +306,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "chosen_compacted_sites": chosen.compacted_sites,
         "widenings": widenings,
         "repairs": repairs,
+        "spreads": spreads,
         "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": round(found / 1000, 3)}
                         for a, b, found, least in chosen.separations],
         "placement": chosen.summary(),
@@ -285,7 +317,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
         "poly_contacts": [{"net": net, "x_um": x / 1000, "y_um": y / 1000, "wide": wide}
                           for net, x, y, wide in routing.contacts],
         "search": {**chosen.search, "placements": len(found), "routing_attempts": tried,
-                   "routing_runs": runs.used, "chosen_placement": number},
+                   "iterations": runs.used, "chosen_placement": number},
         "router": {"iterations": routing.iterations, "met1_offered": routing.met1_offered,
                    "met1_grid": routing.met1_grid,
                    "met1_segments": routing.met1_segments,
@@ -296,7 +328,18 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     return report, gds
 
 
-def _failed(cell, out, reason, found, widenings, repairs, tried_grids, closest, tried, runs):
+def _no_layout(sites, closest):
+    """Why the synthesis went past a width: no layout of it routed."""
+    cause = f"no layout of {sites} sites routed"
+    if closest is not None:
+        number, layout, failure = closest
+        cause += (f"; the closest so far, placement {number} at {layout.sites} sites "
+                  f"{failure.grid[1]}, left {failure.shared} resources shared")
+    return cause
+
+
+def _failed(cell, out, reason, found, widenings, repairs, spreads, tried_grids, closest, tried,
+            runs):
     """The report of a synthesis that routed no placement, written as NAME.json, and the
     error to raise, which gives the best count of shared resources."""
     report = {
@@ -306,11 +349,12 @@ def _failed(cell, out, reason, found, widenings, repairs, tried_grids, closest, 
         "compacted_sites": found[0].compacted_sites,
         "widenings": widenings,
         "repairs": repairs,
+        "spreads": spreads,
         "placements": _placements_report(found),
         "attempts": tried_grids,
         "closest": None,
         "search": {**found[0].search, "placements": len(found), "routing_attempts": tried,
-                   "routing_runs": runs.used},
+                   "iterations": runs.used},
     }
     best = ""
     if closest is not None:
@@ -320,6 +364,9 @@ def _failed(cell, out, reason, found, widenings, repairs, tried_grids, closest, 
                              "sharing": where_shared(layout, failure.sharing)}
         best = (f"; the closest, placement {number} at {layout.sites} sites {failure.grid[1]}, "
                 f"left {failure.shared} routing resources shared at its best iteration")
+    elif tried_grids:
+        first = tried_grids[0]
+        best = f"; placement {first['placement']} at {first['sites']} sites {first['result']}"
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell}.json"
     path.write_text(json.dumps(report, indent=2) + "\n")

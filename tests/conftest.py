@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CVSL = "epsom_hd__cvslnand2_1"
 CVSL_NETLIST = ROOT / "cells" / f"{CVSL}.cdl"
 CVSL_GENERATOR = ROOT / "cells" / f"{CVSL}.toml"
+CASES = ROOT / "tests" / "cases" / "gates"
 
 # Two inverters whose outputs a separation pair can keep apart.
 TWO_INVERTERS = """.SUBCKT pair A B VGND VNB VPB VPWR Y1 Y2
@@ -67,6 +68,15 @@ def cvsl_pins():
 @pytest.fixture(scope="session")
 def cvsl_placements(cvsl, rules, cvsl_pins):
     return placements(cvsl, rules, cvsl_pins)
+
+
+@pytest.fixture(scope="session")
+def pair_placement(rules, tmp_path_factory):
+    """The narrowest placement of the two inverters with Y1 kept 1.0 um from Y2."""
+    netlist = tmp_path_factory.mktemp("pair") / "pair.cdl"
+    netlist.write_text(TWO_INVERTERS)
+    return placements(read(netlist, "pair", rules), rules, ["A", "B", "Y1", "Y2"],
+                      apart=[("Y1", "Y2", 1000)])[0]
 
 
 @pytest.fixture(scope="session")

@@ -1,10 +1,11 @@
 import copy
+import itertools
 import json
 from types import SimpleNamespace
 
 import pytest
 
-from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
+from conftest import CASES, CVSL, CVSL_GENERATOR, CVSL_NETLIST
 from epsom import place, route, synth
 from epsom.rules import Rules
 
@@ -18,7 +19,7 @@ def with_router(rules, **values):
 @pytest.fixture
 def spacious(cvsl_placements, rules):
     """The best CVSL placement with one more site, so that it has room to move."""
-    return synth.widened(cvsl_placements[0], 1, rules)
+    return place.widened(cvsl_placements[0], 1, rules)
 
 
 # SPARE ROOM
@@ -102,7 +103,7 @@ def cured_by_room(placement, column, rules):
     def fake(placement, rules, runs=None, grids=route.GRIDS):
         columns = placement.columns
         if columns[column].x - columns[column - 1].x >= gap + growth:
-            return SimpleNamespace(name="routed")
+            return SimpleNamespace(name="routed", iterations=1)
         raise route.Unroutable("3 routing resources still shared", 3,
                                [columns[column].x - 5] * 3, (False, "on li1"))
 
@@ -155,37 +156,133 @@ def test_repair_needs_spare_room_of_the_li1_pitch(spacious, rules, monkeypatch, 
     assert steps[0]["result"].startswith("no repair") is not repaired
 
 
-@pytest.mark.parametrize("first, second, order", [(5, 3, [2, 1]), (3, 5, [1, 2]),
-                                                  (None, 3, [2, 1]), (3, None, [1, 2])])
-def test_widened_placements_follow_the_least_sharing_first(cvsl_placements, rules, first,
-                                                           second, order):
+# WIDENING BY WIDTH
+
+def failed(shared, layout=None):
+    return layout, route.Unroutable("shared", shared, [0], (False, "on li1"))
+
+
+def first(made, count):
+    return [(number, sites) for number, sites, _ in itertools.islice(made, count)]
+
+
+@pytest.mark.parametrize("shares, order", [((5, 3), [2, 1]), ((3, 5), [1, 2])])
+def test_spread_placements_follow_the_least_sharing_first(cvsl_placements, shares, order):
     found = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
     assert len(found) == 2
-    failures = {number: route.Unroutable("shared", shared, [0], (False, "on li1"))
-                for number, shared in ((1, first), (2, second)) if shared is not None}
-    made = list(synth.attempts(found, rules, failures))
-    assert [number for number, _, _ in made] == [1, 2] + order
-    assert [p.sites for _, p, _ in made[2:]] == [found[0].sites + 1] * 2
+    least = found[0].sites
+    failures = {number: failed(shared) for number, shared in zip((1, 2), shares)}
+    made = first(synth.attempts(found, failures), 6)
+    assert made == [(1, least), (2, least)] + [(number, least + 1) for number in order] + \
+        [(number, least + 2) for number in order]
 
 
-def test_placements_of_one_site_more_come_before_the_widened_ones(cvsl_placements, rules):
-    narrowest = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
-    found = narrowest + [synth.widened(narrowest[0], 1, rules),
-                         synth.widened(narrowest[0], 2, rules)]
-    made = list(synth.attempts(found, rules, {}))
-    assert [number for number, _, _ in made] == [1, 2, 3, 1, 2, 4]
-    assert [p.sites - found[0].sites for _, p, _ in made] == [0, 0, 1, 1, 1, 2]
-
-
-@pytest.mark.parametrize("first, second, kept", [(5, 3, 2), (3, 5, 1)])
-def test_only_the_closest_placements_are_widened_and_repaired(cvsl_placements, rules, first,
-                                                                second, kept):
+def test_placement_without_sharing_is_not_spread(cvsl_placements):
     found = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
-    failures = {1: route.Unroutable("shared", first, [0], (False, "on li1")),
-                2: route.Unroutable("shared", second, [0], (False, "on li1"))}
-    made = list(synth.attempts(found, with_router(rules, widened_repairs=1), failures))
-    assert [number for number, _, _ in made] == [1, 2, kept]
-    assert made[-1][2] is failures[kept]
+    least = found[0].sites
+    made = first(synth.attempts(found, {2: failed(None), 1: failed(4)}), 4)
+    assert made == [(1, least), (2, least), (1, least + 1), (1, least + 2)]
+
+
+def test_narrower_placement_spread_comes_before_a_wider_one(cvsl_placements, rules):
+    narrowest = [p for p in cvsl_placements if p.sites == cvsl_placements[0].sites][:2]
+    found = narrowest + [place.widened(narrowest[0], 1, rules),
+                         place.widened(narrowest[0], 2, rules)]
+    least = found[0].sites
+    failures = {1: failed(7), 2: failed(4), 3: failed(2)}
+    made = first(synth.attempts(found, failures), 10)
+    assert made == [(1, least), (2, least),
+                    (3, least + 1), (2, least + 1), (1, least + 1),
+                    (4, least + 2), (3, least + 2), (2, least + 2), (1, least + 2),
+                    (3, least + 3)]
+
+
+def test_widening_ends_past_the_widest_placement_when_nothing_is_left_to_spread(
+        cvsl_placements):
+    least = cvsl_placements[0].sites
+    made = first(synth.attempts(cvsl_placements, {}), 100)
+    assert made == [(number, p.sites) for number, p in enumerate(cvsl_placements, 1)]
+    assert made[-1][1] > least
+
+
+def routes_only(found, chosen, sites, tried):
+    """A router that routes only placement chosen laid out at sites, and leaves
+    sharing at the first column of every other layout."""
+
+    def fake(layout, rules, runs=None, grids=route.GRIDS):
+        runs.spend()
+        number = next(n for n, p in enumerate(found, 1) if p.strips == layout.strips)
+        tried.append((number, layout.sites))
+        if (number, layout.sites) == (chosen, sites):
+            return route.Routing({}, 1, 0, 0, {})
+        raise route.Unroutable("2 routing resources still shared", 2 + number,
+                               [layout.columns[0].x], grids[0])
+
+    return fake
+
+
+@pytest.mark.parametrize("chosen", [1, 2])
+def test_layout_that_routes_is_kept_whichever_comes_first(monkeypatch, tmp_path,
+                                                          cvsl_placements, chosen):
+    least = cvsl_placements[0].sites
+    narrowest = [n for n, p in enumerate(cvsl_placements, 1) if p.sites == least]
+    assert len(narrowest) >= 2
+    tried = []
+    monkeypatch.setattr(synth.route, "route",
+                        routes_only(cvsl_placements, chosen, least + 1, tried))
+    monkeypatch.setattr(synth.draw, "draw", lambda *arguments: None)
+    monkeypatch.setattr(synth.place, "spare_room", lambda placement: 0)
+    report, _ = synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+    assert report["width_sites"] == least + 1
+    assert report["search"]["chosen_placement"] == chosen
+    assert tried[-1] == (chosen, least + 1)
+    assert [w["sites"] for w in report["widenings"]] == [least + 1]
+    assert report["widenings"][0]["cause"].startswith(f"no layout of {least} sites routed")
+
+
+# LAYOUTS AT A WIDTH
+
+@pytest.mark.parametrize("more", [0, 1, 3])
+def test_layouts_at_a_width_fill_it_and_number_one_more_than_the_columns(
+        cvsl_placements, rules, more):
+    placement = cvsl_placements[0]
+    sites = placement.sites + more
+    layouts = list(place.layouts_at(placement, sites, rules))
+    assert [index for index, _ in layouts] == list(range(len(placement.columns) + 1))
+    for index, layout in layouts:
+        assert layout.sites == sites and layout.width == placement.width + more * 460
+        assert layout.used_width <= layout.width
+        assert index == len(placement.columns) or place.spare_room(layout) == 0
+        gaps = [b.x - a.x for a, b in zip(layout.columns, layout.columns[1:])]
+        before = [b.x - a.x for a, b in zip(placement.columns, placement.columns[1:])]
+        assert all(after >= was for after, was in zip(gaps, before))
+
+
+def test_sites_added_are_spread_evenly_over_every_gap(cvsl_placements, rules):
+    placement = cvsl_placements[0]
+    last = len(placement.columns)
+    layout = place.spread_at(placement, placement.sites + 2, last, rules)
+    growth = {(b.x - a.x) - (d.x - c.x) for a, b, c, d in
+              zip(layout.columns, layout.columns[1:], placement.columns, placement.columns[1:])}
+    assert len(growth) == 1 and growth.pop() >= 920 // (last - 1) - rules.grid_nm
+
+
+def test_layouts_at_a_width_only_lengthen_separations(pair_placement, rules):
+    placement = pair_placement
+    assert placement.separations and len(placement.columns) >= 2
+    for sites in (placement.sites, placement.sites + 1, placement.sites + 3):
+        for _, layout in place.layouts_at(placement, sites, rules):
+            for (_, _, was, least), (_, _, found, _) in zip(placement.separations,
+                                                             layout.separations):
+                assert found >= was >= least
+
+
+@pytest.mark.parametrize("sites, index", [(-1, 0), (0, -1), (0, 99)])
+def test_layout_narrower_than_its_placement_or_off_its_columns_is_an_error(
+        cvsl_placements, rules, sites, index):
+    placement = cvsl_placements[0]
+    with pytest.raises(place.PlaceError):
+        place.spread_at(placement, placement.sites + sites, index, rules)
 
 
 def test_no_spare_room_goes_on_to_the_next_placement_of_the_same_width(
@@ -214,13 +311,13 @@ def test_no_spare_room_goes_on_to_the_next_placement_of_the_same_width(
     assert all(r["result"].startswith("no repair: the spare room is under") for r in refused)
 
 
-# COUNT OF ROUTING RUNS
+# COUNT OF ITERATIONS
 
 def test_runs_refuse_one_past_the_count(rules):
-    runs = route.Runs(with_router(rules, routing_runs=2))
+    runs = route.Runs(with_router(rules, cell_iterations=2))
     runs.spend()
     runs.spend()
-    with pytest.raises(route.RunLimit, match="count of 2 routing runs"):
+    with pytest.raises(route.RunLimit, match="count of 2 PathFinder iterations"):
         runs.spend()
 
 
@@ -231,13 +328,34 @@ def test_cell_that_reaches_the_count_is_a_miss_that_names_it(monkeypatch, tmp_pa
         raise route.Unroutable("5 routing resources still shared", 5, [0], grids[-1])
 
     monkeypatch.setattr(synth.route, "route", never)
-    with pytest.raises(synth.SynthesisError, match="reached the count of 4 routing runs"):
+    with pytest.raises(synth.SynthesisError, match="reached the count of 4 PathFinder"):
         synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR,
-                         with_router(rules, routing_runs=4))
+                         with_router(rules, cell_iterations=4))
     assert [path.name for path in tmp_path.iterdir()] == [f"{CVSL}.json"]
     report = json.loads((tmp_path / f"{CVSL}.json").read_text())
-    assert not report["routed"] and "count of 4 routing runs" in report["error"]
-    assert report["closest"]["shared"] == 5
+    assert not report["routed"] and "count of 4 PathFinder iterations" in report["error"]
+    assert report["closest"]["shared"] == 5 and report["search"]["iterations"] == 4
+
+
+@pytest.fixture(scope="module")
+def aoi21_used(tmp_path_factory, rules):
+    report, _ = synth.synthesise(CASES / "aoi21.cdl", "aoi21", tmp_path_factory.mktemp("aoi21"),
+                                 rules=rules)
+    return report["search"]["iterations"]
+
+
+def test_cell_just_under_its_count_routes(tmp_path, rules, aoi21_used):
+    report, _ = synth.synthesise(CASES / "aoi21.cdl", "aoi21", tmp_path,
+                                 rules=with_router(rules, cell_iterations=aoi21_used))
+    assert report["routed"] and report["search"]["iterations"] == aoi21_used
+
+
+def test_cell_one_past_its_count_is_a_miss(tmp_path, rules, aoi21_used):
+    with pytest.raises(synth.SynthesisError,
+                       match=f"reached the count of {aoi21_used - 1} PathFinder iterations"):
+        synth.synthesise(CASES / "aoi21.cdl", "aoi21", tmp_path,
+                         rules=with_router(rules, cell_iterations=aoi21_used - 1))
+    assert not json.loads((tmp_path / "aoi21.json").read_text())["routed"]
 
 
 # OWN-NET DEFECTS

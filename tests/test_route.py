@@ -212,13 +212,9 @@ def test_synthesis_that_routes_nothing_fails_without_a_gds(monkeypatch, tmp_path
     monkeypatch.setattr(synth.route, "route", unroutable)
     with pytest.raises(synth.SynthesisError, match="no free track"):
         synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
-    least = cvsl_placements[0].sites
-    narrowest = [p.sites for p in cvsl_placements if p.sites == least]
-    next_width = [p.sites for p in cvsl_placements if p.sites == least + 1]
-    wider = [p.sites for p in cvsl_placements if p.sites > least + 1]
-    widened = min(len(narrowest), rules["router"]["widened_repairs"])
-    assert next_width and wider
-    assert tried == narrowest + next_width + [least + 1] * widened + wider
+    # A failure without sharing leaves nothing to spread, so each placement is routed
+    # once, at its own width.
+    assert tried == [p.sites for p in cvsl_placements]
     assert [path.name for path in tmp_path.iterdir()] == [f"{CVSL}.json"]
 
 
@@ -254,8 +250,8 @@ def test_placement_that_does_not_route_is_reported(monkeypatch, tmp_path, cvsl_p
     report, _ = synth.synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
     assert len(tried) == 2
     assert report["width_sites"] == tried[1].sites
-    assert {"placement": 1, "sites": tried[0].sites,
-            "cause": "not routed: no free track"} in report["widenings"]
+    assert report["attempts"][0]["placement"] == 1
+    assert report["search"]["chosen_placement"] == 2
 
 
 # OWN CHECK

@@ -54,7 +54,8 @@ def test_unchanged_copy_loads(tmp_path):
     ("layers", "areaid_sc"), ("template", "height"), ("template", "nwell"), ("tracks", "li1_level_pitch"),
     ("tracks", "met1_y_pitch"), ("template", "rail_licons"),
     ("devices", "model_min_width"), ("rules", "licon.8"), ("rules", "poly.2"),
-    ("router", "iterations"), ("router", "widened_repairs"), ("gaps", "shared_step"),
+    ("router", "iterations"), ("router", "stall_iterations"), ("router", "cell_iterations"),
+    ("router", "present_growth"), ("gaps", "shared_step"),
 ])
 def test_missing_key_is_named(tmp_path, section, key):
     with pytest.raises(RuleError, match=re.escape(f"{section}.{key}")):
@@ -126,8 +127,34 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("section, key", [("template", "rail_licons"),
-                                          ("router", "widened_repairs")])
+                                          ("router", "stall_iterations"),
+                                          ("router", "cell_iterations")])
 @pytest.mark.parametrize("value", ["0", "1.5", "true", "-1"])
 def test_counts_must_be_positive_whole_numbers(tmp_path, section, key, value):
     with pytest.raises(RuleError, match=re.escape(f"{section}.{key}")):
         load(edited_table(tmp_path, section, key, value))
+
+
+# PATHFINDER SCHEDULE
+
+@pytest.mark.parametrize("key, value, message", [
+    ("present_growth", "1.0", "never rises"),
+    ("present_growth", "0.9", "never rises"),
+    ("present_factor", "0.0", "must be positive"),
+    ("history_factor", "-0.1", "must be positive"),
+])
+def test_schedule_past_its_limit_fails(tmp_path, key, value, message):
+    with pytest.raises(RuleError, match=re.escape(f"router.{key}") + ".*" + message):
+        load(edited_table(tmp_path, "router", key, value))
+
+
+def test_schedule_just_inside_its_limits_loads(tmp_path):
+    path = edited_table(tmp_path, "router", "present_growth", "1.01")
+    assert load(path)["router"]["present_growth"] == 1.01
+
+
+def test_run_over_the_cell_count_fails(tmp_path):
+    count = load()["router"]["cell_iterations"]
+    with pytest.raises(RuleError, match="router.iterations.*cell_iterations"):
+        load(edited_table(tmp_path, "router", "iterations", str(count + 1)))
+    assert load(edited_table(tmp_path, "router", "iterations", str(count)))

@@ -1,3 +1,4 @@
+import copy
 import json
 import types
 
@@ -5,7 +6,14 @@ import pytest
 
 from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
 from epsom import route
+from epsom.rules import Rules, load
 from epsom.synth import SynthesisError, generator, pin_widening, synthesise, where_shared
+
+
+def with_router(rules, **values):
+    table = copy.deepcopy(rules.table)
+    table["router"].update(values)
+    return Rules(rules.path, table)
 
 
 def write(tmp_path, text):
@@ -62,7 +70,14 @@ def test_report_gives_the_search_counts_reached(synthesised, rules):
     search = synthesised.report["search"]
     assert 0 < search["arrangements"]["lower"] <= rules["search"]["arrangements"]
     assert 1 <= search["routing_attempts"] <= 2 * search["placements"]
-    assert 1 <= search["routing_runs"] <= rules["router"]["routing_runs"]
+    assert 1 <= search["iterations"] <= rules["router"]["cell_iterations"]
+
+
+def test_report_iterations_are_the_sum_over_its_attempts(synthesised):
+    report = synthesised.report
+    spent = sum(count for attempt in report["attempts"] for count in attempt["iterations"].values())
+    spent += sum(step.get("iterations", 0) for step in report["repairs"] + report["spreads"])
+    assert spent == report["search"]["iterations"]
 
 
 def test_report_gives_each_placement_with_its_split_columns(synthesised):
@@ -114,16 +129,39 @@ def test_failed_routing_gives_its_best_iteration_not_its_last(cvsl_placements, r
     assert failure.value.counts == {"on li1": min(counts)}
 
 
+def test_stalled_run_stops_there_and_gives_its_best_iteration(cvsl_placements, rules,
+                                                              monkeypatch):
+    """Scripted counts of shared resources: the best, 4, at iteration 2, then three
+    without a new best, so the run stops at 5 before the 2 that would follow."""
+    script = iter([6, 4, 5, 7, 5, 2, 1])
+    made = []
+
+    def scripted(grid, paths, usage, known):
+        made.append(next(script))
+        return set(sorted(grid.resources)[:made[-1]]), {}
+
+    monkeypatch.setattr(route, "_overused", scripted)
+    with pytest.raises(route.Unroutable) as failure:
+        route.route(cvsl_placements[0], with_router(rules, stall_iterations=3),
+                    grids=route.GRIDS[:1])
+    assert made == [6, 4, 5, 7, 5]
+    assert failure.value.shared == 4 and failure.value.iterations == 5
+    assert "still shared at the best iteration (2) of 5" in str(failure.value)
+
+
 def test_failed_synthesis_writes_its_report_and_names_the_best_count(tmp_path, monkeypatch):
-    """The CVSL NAND2 offered li1 alone, too few tracks for it at any width."""
+    """The CVSL NAND2 offered li1 alone, which it needs more sites for than a count
+    of 150 iterations reaches."""
     monkeypatch.setattr(route, "GRIDS", route.GRIDS[:1])
     with pytest.raises(SynthesisError) as failure:
-        synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR)
+        synthesise(CVSL_NETLIST, CVSL, tmp_path, CVSL_GENERATOR,
+                   with_router(load(), cell_iterations=150))
     assert [path.name for path in tmp_path.iterdir()] == [f"{CVSL}.json"]
     report = json.loads((tmp_path / f"{CVSL}.json").read_text())
-    assert not report["routed"] and report["error"] == "no placement could be routed"
+    assert not report["routed"] and "count of 150 PathFinder iterations" in report["error"]
     best = min([count for attempt in report["attempts"] for count in attempt["shared"].values()]
-               + [step["shared"] for step in report["repairs"] if "shared" in step])
+               + [step["shared"] for step in report["repairs"] + report["spreads"]
+                  if "shared" in step])
     closest = report["closest"]
     assert closest["shared"] == best and closest["grid"] == "on li1"
     assert f"left {best} routing resources shared at its best iteration" in str(failure.value)

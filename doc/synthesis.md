@@ -13,7 +13,7 @@ This note describes what `epsom` does today, where it follows the architecture a
 5. **Route.** `epsom.route` routes every signal net with negotiated congestion (PathFinder) on poly in the middle band and li1 first, and with met1 only if that fails, first on the platform's met1 rows and then on every routing level. The router places the poly contacts and picks each pin's access point. It checks its own wires against the rule table and fails with an error rather than write a wrong cell. We build the routing graph that it negotiates on in `epsom.graph`, and `epsom.geometry.poly_contacts` gives the places where a poly contact fits at a column, from the diffusion, gates, diffusion licons and npc strip alone, so that the placer can ask the same question without a graph.
 6. **Draw.** `epsom.draw` places our PCells (library EPSOM: TransistorStack, DiffContact, PolyContact, ViaStack) with the template, the npc strip, the routed poly, contacts and wires, flattens the result and writes one top cell to GDS. `epsom.lef` writes the LEF abstract from that GDS.
 
-Placements are ranked by width in sites, then by the nets across their busiest column, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. The order in which placements are routed, the repair of sharing and the count of routing runs are described below under Routing order and repair. The report lists every placement with its busiest column and its split columns, every widening and every repair with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
+Placements are ranked by width in sites, then by the nets across their busiest column, then by the number of split columns (below), then by an estimate of wire length, the sum over signal nets of the x extent of their contacts and gates. Half of the placements passed to the router have no split column, so that a cell whose split placements all fail still has placements of one-net columns to fall back on. The order in which placements are routed, the repair of sharing and the count of iterations are described below under Widening by width. The report lists every placement with its busiest column and its split columns, every widening and every repair with its cause, the compacted width of the narrowest placement, and the area of in-cell met1.
 
 ## Columns and room for contacts
 
@@ -105,19 +105,25 @@ Rather than list which tracks clash, the router gives every node and wire its sh
 
 Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells whose least-width placements poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. A start that the net does not use yet pays for itself as any step does. A strip's node that reaches past the strip, where another net's contact needs the room, once cost its own net nothing, so the two shared it to the end, as the output Q of the kit's dlxtp_1 circuit did with the contact of the first column. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. They also cost the net itself in the next pass as another net's use of them would, so that a net pays more for its own notch as the present factor grows instead of keeping it to the end. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
 
-## Routing order and repair
+## Negotiation
 
-The synthesiser routes every placement of the least width first, in rank order, and then those compacted to one site more. Only then does it widen placements: the least-width placements whose routing came closest, as many as `widened_repairs` in the rule table, are widened by one site and routed again, the closest first. The placements that are wider of their own follow in rank order. A repair never adds a site. A placement wider than the least is offered met1 at once, since every placement of the least width has by then failed on li1 alone, and a latch's placements leave hundreds of resources shared there. We route the placements of one site more before the widened ones because each of them was compacted for that width, and because a cell with many placements of the least width would otherwise spend its count of routing runs on widened ones.
+PathFinder prices a resource at its base cost times one plus its history, times one plus the present factor for each other net on or beside it. After each iteration every overused resource gains `history_factor` of history and the present factor grows by `present_growth`. A run ends as soon as nothing is shared, after `stall_iterations` iterations without a new best, or at `iterations`. A run that does not close returns the count of its best iteration, the one with the fewest resources shared, and not its last, and the synthesiser ranks by that count.
 
-When PathFinder leaves sharing, the routing reports how many resources the closest of its iterations left overused, where they stand in x, and which grid came closest. The repair takes the placement's spare room, its sites' width less its compacted width, to the column nearest most of that sharing, in one step. Every column from the cut on moves right by the room, and a diffusion region across the cut grows by it. The cell is then routed again on the grid that came closest, with the room on the side of the column where most of the sharing lies and then on the other side. A widened placement goes straight to this repair with the sharing it met at the least width. A placement whose spare room is under the li1 pitch (li.1 and li.3) gets no repair, since no more li1 fits there, and the report says so.
+The schedule stands in the rule table. A steep growth freezes the routing before history has moved the nets, so the present factor grows gently and history does most of the work. The rule table refuses a growth of 1 or less, a factor of 0 or less, and a run longer than the cell's count.
 
-Room after the last column would leave the layout as it failed, so where the sharing lies right of the last column the repair routes only the layout with the room before it, and spends no run on the other.
+## Widening by width
 
-`place.room_layouts` gives the placement with all its spare room at each column in turn. The repair chooses one or two of these layouts, and an exhaustive search is to route every one. The report lists each repair with its placement, sites, column, side, room, grid and result.
+The synthesiser goes by width. At each width from the least upward it routes the placements of that width in rank order, then every narrower placement that left sharing, laid out at that width. The narrower ones go in the order of their latest best count, the closest first. So the first layout that routes has the least width that any layout reached, and a narrower placement spread to W is routed before a placement of W + 1. Routability near the limit is not monotone in width, so widths are tried in order. Past the widest placement the widths go on while any placement is left to spread, and the cell's count of iterations ends them.
 
-Every PathFinder run on one grid, in a first routing or in a repair, spends one of the cell's `routing_runs` in the rule table. A cell that reaches the count stops with an error that names it, which the width table lists as a miss, so that no cell can hold the CI budget.
+`place.layouts_at` gives the layouts of a placement at W sites. The sites added to reach W are spread evenly over every gap between columns, in grid steps, and the rest of the room, with the placement's own spare room, stands before one column in turn or at the right edge. At the placement's own width these are the layouts of `place.room_layouts`. Columns only move apart, so every separation only lengthens. The synthesiser and the exhaustive search of the optimality study take their layouts from the same function.
 
-A PathFinder run that does not close reports the count of its best iteration, the one with the fewest resources shared, and not its last. The repair ranks by the same count. A synthesis that routes no placement, or reaches the count of routing runs, still writes NAME.json with `routed` false and no GDS. It holds the placements with their busiest columns, each attempt's best count on every grid it tried (`attempts`), the repairs with their counts, and under `closest` the attempt that came closest, with where its sharing stayed: the kind of resource, the nearest column and the nets on or beside those resources. Its error names that attempt and its count. A routed cell's report has the same `attempts`.
+A placement at its own width is routed on every grid, li1 alone first at the least width and met1 at once when wider, since every placement of the least width has by then failed on li1 alone. A spread layout is routed on the grid that came closest for its placement, with its rest of room before the column where that placement's latest sharing stayed.
+
+When PathFinder leaves sharing at a placement's own width, the repair takes the spare room to the column nearest most of that sharing, in one step, on the side where most of it lies and then on the other. Every column from the cut on moves right by the room, and a diffusion region across the cut grows by it. A placement whose spare room is under the li1 pitch (li.1 and li.3) gets no repair, and the report says so. Room after the last column would leave the layout as it failed, so it is not routed. A repair never adds a site.
+
+Each PathFinder iteration, on any grid, in a first routing, a repair or a spread, spends one of the cell's `cell_iterations`. A cell that reaches the count stops with an error that names it, which the width table lists as a miss, so that no cell can hold the CI budget.
+
+A synthesis that routes no layout still writes NAME.json with `routed` false and no GDS. It holds the placements with their busiest columns, each attempt's best count and iterations on every grid it tried (`attempts`), the repairs and spreads with their counts and iterations, each width it went past with its cause (`widenings`), and under `closest` the layout that came closest, with where its sharing stayed: the kind of resource, the nearest column and the nets on or beside those resources. Its error names that layout and its count. A routed cell's report has the same entries, and `search.iterations` is their sum.
 
 ## Speed
 
