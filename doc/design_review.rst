@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, the review of the contact and column change findings 15 to 19, the review of the contact room and DICE change findings 20 to 23, and the review of the negotiation, widening and speed change findings 24 to 28, of which only 28 is taken up so far. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
+The design review of the first plan, held before any design work, found ten faults. A second review, of the change to pins on the net's own li1, found findings 11 to 13 and replaced finding 9. A third reading of the plan and the specification gave two cases, C1 and C2, at the end of the table. The review of the plan's measure of width gave finding 14, the review of the contact and column change findings 15 to 19, the review of the contact room and DICE change findings 20 to 23, and the review of the negotiation, widening and speed change findings 24 to 28. The table below is our own record of each: what fails, how severe it is, what we changed, and which test or run now covers it. A finding whose part is not built yet says so, and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The design review of the first plan, held before any design work, found ten faul
    * - 20
      - A repair that widened one grid step at a time spent the whole spare room of the kit's dlxtp_1 circuit (5 nm in 12 sites) in one step and then added a site, while five other 12-site placements were never routed.
      - high
-     - The synthesiser routes every placement of the least width before it adds a site, and a repair never adds one. The repair moves all the spare room in one step to the column where sharing stayed, and a placement with less spare room than the li1 pitch gets none. Placements compacted to one site more are routed before the least-width ones are widened, and only the `widened_repairs` closest of those are widened.
-     - tests/test_repair.py (sharing cured by moving the room routes after the repair; with no spare room every placement of the same width is routed before one is widened, and the report says so; placements of one site more come before the widened ones; only the closest are widened, in both orders of their sharing; room moved from each cut, a region across the cut lengthened, room beyond the spare room refused; the larger cluster of sharing chosen in both orders); the `make width` run behind the width table, where epsom_hd__latp_1 and the kit's dlrtp_1 circuit route through the repair. The clocked inverter that a repair once routed one site wider now routes at its 3-site compaction without one, so no unit test routes a real circuit through the repair.
+     - The synthesiser routes every placement of the least width before it adds a site, and a repair never adds one. The repair moves all the spare room in one step to the column where sharing stayed, and a placement with less spare room than the li1 pitch gets none. Which placements are widened, and in what order, finding 24 now decides.
+     - tests/test_repair.py (sharing cured by moving the room routes after the repair; with no spare room every placement of the same width is routed before one is widened, and the report says so; room moved from each cut, a region across the cut lengthened, room beyond the spare room refused; the larger cluster of sharing chosen in both orders). The clocked inverter that a repair once routed one site wider now routes at its 3-site compaction without one, so no unit test routes a real circuit through the repair.
    * - 21
      - Ranking by the busiest column after width only reorders placements already chosen for width, so the planned DICE netlist's twelve narrowest placements all carry 8 or 9 nets across one column, against about 7 free tracks.
      - high
@@ -120,8 +120,8 @@ The design review of the first plan, held before any design work, found ten faul
    * - 22
      - The width table had no budget row and took 3068 s of processor time, and a repair that routes again multiplies the failing cases.
      - high
-     - Each cell's routing runs, PathFinder runs on every grid and repair steps together, are bounded by `routing_runs` in the rule table. A cell that reaches the count stops with an error that names it and is a listed miss. Cases over two minutes of processor time are listed below the width table.
-     - tests/test_repair.py (runs refused one past the count; a cell that reaches the count fails with the count named and writes no GDS); doc/budget.md, with the width table measured on two cores.
+     - Each cell's routing is bounded by a count in the rule table, since finding 25 a count of PathFinder iterations. A cell that reaches the count stops with an error that names it and is a listed miss. Cases over two minutes of processor time are listed below the width table.
+     - As for finding 25.
    * - 23
      - With the spare room fixed at one place, a search that proves the 4-site AOI21 unroutable would not cover a layout that the synthesiser routes after moving its room, and could report an optimum wider than the synthesiser's.
      - medium

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 
@@ -145,8 +146,36 @@ def run_case(job):
         row["seconds"] = round(time.process_time() - start, 1)
         return row
     row.update(judged(report, kind, round(time.process_time() - start, 1), kit))
+    row["separations"] = report["separations"]
     row["devices"] = len(subcircuit.devices)
     return row
+
+
+def separations(rows, folder):
+    """Lines for the table's notes: each separation pair of a case, its least distance
+    and the distance achieved, or that the case did not route."""
+    lines = []
+    for row in rows:
+        if row["kind"] != "case":
+            continue
+        try:
+            pairs = generator_pairs(folder / f"{row['case']}.toml")
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"{row['case']}: {error}")
+        if not pairs:
+            continue
+        achieved = {tuple(p["nets"]): p["achieved_um"] for p in row.get("separations", [])}
+        for nets, least in pairs:
+            found = achieved.get(nets)
+            lines.append(f"- {row['case']}: {nets[0]} to {nets[1]}, at least {least:g} um, "
+                         + (f"achieved {found:g} um" if found is not None else "not routed"))
+    return lines
+
+
+def generator_pairs(path):
+    """The separation pairs of a generator file, as ((net, net), least um)."""
+    table = tomllib.loads(Path(path).read_text())
+    return [(tuple(pair["nets"]), pair["min_um"]) for pair in table.get("separation", [])]
 
 
 def judged(report, kind, seconds, kit=None):
@@ -193,7 +222,7 @@ def _cell(value):
     return "-" if value is None else str(value)
 
 
-def table(rows, run):
+def table(rows, run, apart=()):
     kit = [row for row in rows if row["kind"] == "kit"]
     ours = [row for row in rows if row["kind"] != "kit"]
     compact = sum(1 for r in kit if r["compacted_sites"] is not None
@@ -236,6 +265,10 @@ def table(rows, run):
                      f"{_cell(r['compacted_sites'])} | "
                      f"{_cell(r['sites'])} | {_cell(r['met1_area_um2'])} | {_cell(r['seconds'])} | "
                      f"{r['status']} |")
+    if apart:
+        lines += ["", "## Separations", "",
+                  "The least distance between the diffusion of each pair that a case keeps apart, "
+                  "as its synthesis report gives it.", ""] + list(apart)
     misses = [r for r in rows if r["status"] != "pass"]
     lines += ["", "## Wider cases and errors", ""]
     lines += [f"- {r['case']}: {r['cause']}" for r in misses] or ["None."]
@@ -320,7 +353,12 @@ def main(argv=None):
             return 1
     (out / "width.json").write_text(json.dumps(rows, indent=2) + "\n")
     if arguments.table:
-        Path(arguments.table).write_text(table(rows, _run_note()))
+        try:
+            apart = separations(rows, folder)
+        except ValueError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        Path(arguments.table).write_text(table(rows, _run_note(), apart))
 
     print(f"{'case':<22} {'kit':>4} {'compacted':>9} {'sites':>5} {'met1 um2':>8} {'cpu s':>6}  status")
     unlisted, stale = [], []
