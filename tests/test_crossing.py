@@ -56,7 +56,8 @@ def gates(placement, net):
 
 
 def straight(placement):
-    """Z's contacts on one column, between A's outer gates; that column or None."""
+    """The column of Z's contacts where both rows have them there, between A's outer
+    gates, and None otherwise."""
     columns = set(strap_columns(placement).values())
     if len(columns) != 1:
         return None
@@ -139,11 +140,9 @@ def test_a_net_passes_a_strap_beside_a_poly_contact(crossings, rules):
         x = straight(placement)
         low, high = band(placement, rules)
         over = passing(routing, "A", x, ("met1h", "polyh"))
-        under = [name for name in routing.wires["Z"] if name[0] == "met1v"
-                 and name[2] <= low and name[3] >= high]
         across = [name for name in routing.wires["Z"] if name[0] == "met1v"
                   and name[2] < high and name[3] > low]
-        assert over or (under or across), x
+        assert over or across, x
 
 
 def test_a_strap_across_a_gate_routes_on_the_gentle_schedule(crossings, rules):
