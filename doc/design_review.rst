@@ -127,6 +127,26 @@ The design review of the first plan, held before any design work, found ten faul
      - medium
      - `place.room_layouts` gives the placement with its spare room at each column in turn, the one set of layouts from which the synthesiser's repair chooses. The exhaustive search is to route every member.
      - tests/test_repair.py (one layout for each column and the last one unchanged). The exhaustive search is not built yet (pending row library:study:optimality).
+   * - 24
+     - Widening the least-width placements that came closest by one to three sites reaches 18 sites on the DICE latch, whose least is 15, while its one measured routing is an 18-site placement spread to 20.
+     - high
+     - Widening goes by width. At each width W from the least, the placements of W sites come first and then every narrower placement that left sharing, spread to W and routed on its closest grid, the closest first. Past the widest placement the widths go on while any placement is left to spread, and the cell's count ends them.
+     - tests/test_repair.py (a narrower placement spread to W comes before a placement of W + 1; spread placements ranked by their latest count in both orders; a placement whose failure left no sharing is not spread; widening ends past the widest placement when nothing is left to spread; of two layouts at one width the one that routes is kept, whether it comes first or second, and the report names the width it went past). The DICE cases of the width table reach the count without routing (pending rows synthesis:case:dice and synthesis:case:dice_pairs).
+   * - 25
+     - A count of 40 routing runs was set for runs of 40 iterations, and a gentler schedule reaches the same freeze near iteration 190, so the latch circuits that route at no width would take several times as long.
+     - high
+     - Each cell is bounded by `cell_iterations`, PathFinder iterations summed over its grids, repairs and spreads. One run is capped by `iterations` and ends after `stall_iterations` without a new best, and it returns its best iteration. The rule table refuses a growth of 1 or less, a factor of 0 or less and a run longer than the count.
+     - tests/test_rules.py (a growth of 1.0 and 0.9, a factor of 0 and below, a stall count of 0, a run one over the count and every missing key refused; a growth of 1.01 and a run equal to the count loaded); tests/test_synth.py (a scripted run that stalls returns its best iteration's count and stops at the stall count; the report's iterations are the sum over its attempts); tests/test_repair.py (one past the count refused; the AOI21 case routes with a count equal to what it uses and is a listed miss that names the count one under it); doc/budget.md.
+   * - 26
+     - The exhaustive search would take its layouts with the spare room at one column in turn, so a case that routes only with sites spread over every gap would come out wider from the search than from the synthesiser.
+     - high
+     - `place.layouts_at` yields the layouts of a placement at W sites, the added sites spread evenly over every gap and the rest of the room at each column in turn. The synthesiser's spreads and repairs and `place.room_layouts` take their layouts from it, and the exhaustive search is to do the same.
+     - tests/test_repair.py (every layout at W is W sites wide, one more than the columns in number, and only moves columns apart; the added sites spread evenly; a width under the placement's or a column off it refused; every separation of a placement kept apart only lengthens). The exhaustive search is not built yet (pending row library:study:optimality).
+   * - 27
+     - The measured routing of the DICE latch was without its separation pairs, which leave ten times as much sharing, so the dropped-separation fault could re-synthesise a pairless cell that is caught only as a build failure.
+     - high
+     - The width table holds the DICE form as two cases, with and without its pairs, and the table's notes give each separation achieved. The gate the finding asks for, the DICE case with its pairs routed within the count, is not met.
+     - tests/cases/gates/dice.cdl and dice_pairs.cdl in the width table, both listed misses (pending rows synthesis:case:dice and synthesis:case:dice_pairs); tests/test_width.py (each pair given as achieved or not routed; a garbled or missing generator file fails).
    * - 28
      - A* returns a path of equal cost but breaks ties differently, and near the iteration limit one changed path changes PathFinder's outcome. Landed with a schedule change, a changed row of the width table could not be named with its cause.
      - medium
