@@ -1,7 +1,5 @@
 import json
-import math
 import tomllib
-from dataclasses import replace
 from pathlib import Path
 
 from epsom import arrange, draw, place, route
@@ -90,10 +88,6 @@ def _spreadable(failures, number):
     return number in failures and failures[number][1].shared is not None
 
 
-def _shared(failure):
-    return math.inf if failure is None or failure.shared is None else failure.shared
-
-
 def sharing_column(placement, places):
     """The index of the column nearest most of the places where sharing stayed, and
     whether most of them lie left of it."""
@@ -127,16 +121,23 @@ def spread(placement, sites, earlier, rules, runs):
     layout, failure = earlier
     cut = room_cuts(layout, failure)[0]
     wider = place.spread_at(placement, sites, cut, rules)
-    entry = {"sites": sites, "from_sites": placement.sites, "column": cut + 1,
-             "grid": failure.grid[1]}
+    entry = {"sites": sites, "from_sites": placement.sites, "column": cut + 1}
+    routing, error = _route_on_closest(wider, failure, rules, runs, entry)
+    return wider, routing, entry, error
+
+
+def _route_on_closest(layout, failure, rules, runs, entry):
+    """The layout routed on the grid that came closest for the failure, as (routing,
+    None) or (None, error), with the grid, result and iterations noted in entry."""
+    entry["grid"] = failure.grid[1]
     try:
-        routing = route.route(wider, rules, runs, grids=[failure.grid])
+        routing = route.route(layout, rules, runs, grids=[failure.grid])
     except route.Unroutable as error:
         entry.update(result=f"not routed: {error}", shared=error.shared,
                      iterations=error.iterations)
-        return wider, None, entry, error
+        return None, error
     entry.update(result="routed", iterations=routing.iterations)
-    return wider, routing, entry, None
+    return routing, None
 
 
 def repair(placement, failure, rules, runs):
@@ -161,19 +162,12 @@ def repair(placement, failure, rules, runs):
             continue
         spread = place.with_room(placement, cut, room, rules)
         step = {"column": index + 1, "x_um": placement.columns[index].x / 1000,
-                "side": "left" if cut == index else "right", "room_um": room / 1000,
-                "grid": failure.grid[1]}
-        try:
-            routing = route.route(spread, rules, runs, grids=[failure.grid])
-        except route.Unroutable as error:
-            step.update(result=f"not routed: {error}", shared=error.shared,
-                        iterations=error.iterations)
-            steps.append(step)
-            failed.append((spread, error))
-            continue
-        step.update(result="routed", iterations=routing.iterations)
+                "side": "left" if cut == index else "right", "room_um": room / 1000}
+        routing, error = _route_on_closest(spread, failure, rules, runs, step)
         steps.append(step)
-        return spread, routing, steps, failed
+        if routing is not None:
+            return spread, routing, steps, failed
+        failed.append((spread, error))
     return placement, None, steps, failed
 
 

@@ -111,6 +111,19 @@ PathFinder prices a resource at its base cost times one plus its history, times 
 
 The schedule stands in the rule table. A steep growth freezes the routing before history has moved the nets, so the present factor grows gently and history does most of the work. The rule table refuses a growth of 1 or less, a factor of 0 or less, and a run longer than the cell's count.
 
+We set the schedule from scratch runs at commits d2f6049 and 477c03e, each with the rule table's router values overridden and the scripts not kept. They routed the latch circuits of the width table and the library's cells under each schedule below, with the present factor at 0.5.
+
+| growth | history | iterations | stall | count | outcome |
+|---|---|---|---|---|---|
+| 1.1 | 1.0 | 80 | 20 | 600 | the kit's dlxtp_1, dlclkp_2 and dlclkp_4 circuits reach the count at their least widths |
+| 1.1 | 1.0 | 60 | 10 | 1000 | the clocked inverter of the repair tests, which needs 58 iterations at 3 sites, routes only at 4 |
+| 1.1 | 1.0 | 60 | 20 | 1000 | epsom_hd__dilnand2_1 reaches the count at 10 sites |
+| 1.3 | 0.5 | 60 | 20 | 1000 | epsom_hd__latp_1 and the kit's dlclkp_2 circuit reach the count |
+| 1.6 | 0.3 | 40 | 40 | 1000 | the same two reach the count |
+| 1.1 | 1.0 | 60 | 20 | 1500 | every library cell routes, and the kit's dlclkp_1 circuit at 15 sites |
+
+We keep the last. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. The crossing cases of tests/test_crossing.py route in 74 to 150 iterations without a stall count, and three of them stop short of it at the rule table's schedule (a listed miss there).
+
 ## Widening by width
 
 The synthesiser goes by width. At each width from the least upward it routes the placements of that width in rank order, then every narrower placement that left sharing, laid out at that width. The narrower ones go in the order of their latest best count, the closest first. So the first layout that routes has the least width that any layout reached, and a narrower placement spread to W is routed before a placement of W + 1. Routability near the limit is not monotone in width, so widths are tried in order. Past the widest placement the widths go on while any placement is left to spread, and the cell's count of iterations ends them.
