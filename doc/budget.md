@@ -4,19 +4,21 @@ CI must finish `.ci/run` within 60 minutes on two cores. We keep here the time e
 
 ## Measured
 
-We ran the whole `.ci/run` on a clean clone at commit 6ea9bad, with an empty HOME and under `taskset -c 0,1`. It passed in 875 s. The library held epsom_hd__cvslnand2_1, epsom_hd__dilnand2_1, epsom_hd__icg_1 and epsom_hd__latp_1. The width table held the kit's 32 circuits and the nine cases of tests/cases/gates, and signoff/gates.toml the 38 of them that synthesise. The log has no time stamp for each step, so the steps below are the times that the tools report, and `make width` was timed again alone in the same clone once the run had ended.
+We ran the whole `.ci/run` on a clean clone at commit 4b98c65, with an empty HOME and under `taskset -c 0,1`. It passed in 1712 s. The library held epsom_hd__cvslnand2_1, epsom_hd__dilnand2_1, epsom_hd__icg_1 and epsom_hd__latp_1. The width table held the kit's 32 circuits and the eleven cases of tests/cases/gates, two of them the DICE latch, and signoff/gates.toml the 38 that synthesise. The log has no time stamp for each step, so the steps below come from the times that the tools report and from the times at which each step wrote its last file.
 
 | step | command | time on 2 cores |
 |---|---|---|
-| whole CI | `.ci/run` | 875 s |
-| unit tests | `pytest -q tests` | 147 s, as pytest reported it |
-| width table | `make width` after `make all` | 422 s when timed alone; its cases took 801 s of processor time in the CI run and 836 s in the run alone |
-| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` | drc 10 s, lvs 19 s, abutment 25 s, lef 2 s as signoff reported them |
-| sign-off of the library | `signoff run signoff/epsom.toml` | faults 35 s, the other checks 10 s or less each as signoff reported them |
+| whole CI | `.ci/run` | 1712 s |
+| unit tests | `pytest -q tests` | 194 s, as pytest reported it |
+| sizing benches | `make sizing` | about 70 s |
+| library | `make all` | about 410 s, 110 s of it epsom_hd__dilnand2_1 and 145 s epsom_hd__latp_1 |
+| width table | `make width` after `make all` | about 960 s; its cases took 1853 s of processor time |
+| sign-off of the width table's cases | `signoff run signoff/gates.toml --only drc,lvs,abutment,lef` | drc 12 s, lvs 20 s, abutment 25 s, lef 2 s as signoff reported them |
+| sign-off of the library | `signoff run signoff/epsom.toml` | faults 44 s, the other checks 10 s or less each as signoff reported them |
 
-The width table and its sign-off take about 8 minutes, within their row of 10. The slowest case, the kit's dlclkp_1 circuit, which routes at no width, took 133 s of processor time in the CI run.
+The width table does not hold its row of 10 minutes. The count of 1500 PathFinder iterations a cell is what epsom_hd__dilnand2_1 (1196) and epsom_hd__latp_1 (1401) need to route, and the cases that reach it or come near it are the slowest: dice_pairs 446 s of processor time, dice 250 s, the kit's sdlclkp_1 circuit 243 s, dlclkp_1 180 s and dlclkp_4 180 s. The placement search of dice_pairs alone took 236 s of processor time in a scratch run at commit 16baa18. The run that made the width table, at commit 623aef7 with `make width` alone on two cores, took 1146 s and 2140 s of processor time. The row stays open on signoff/pending as budget:width_table.
 
-The same run at commit ed2f73f, the synthesis code unchanged, took 741 s for `make check`, and the width table's cases 728 s of processor time. That run failed signoff's rebuilt check on doc/area.md, whose text we had changed without making it again, and passed every other check. The width table, Synthesised width, comes from that run. The three measurements of the same cases on two cores (728, 801 and 836 s) show how much the machine's speed varies from run to run.
+At commit 6ea9bad, before the stall count and the count of iterations, the whole `.ci/run` took 875 s on two cores and the width table's cases 801 s of processor time. The same cases measured 728, 801 and 836 s on two cores in three runs, which shows how much the machine's speed varies from run to run.
 
 At commit f64407e, before the synthesis was made faster, the whole `.ci/run` took 2534 s on two cores and the width table's cases 3000 s of processor time.
 
