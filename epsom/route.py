@@ -57,7 +57,7 @@ def route(placement, rules, runs=None, grids=GRIDS):
 
     The nets are routed on li1 alone first. Only if that fails within the iteration
     count is met1 offered, so met1 appears only where li1 cannot route: first on the
-    platform's met1 rows, then on every li1 level. Each grid tried spends one of runs.
+    platform's met1 rows, then on every li1 level. Each iteration spends one of runs.
     A failure carries the sharing of the grid that came closest. Both a routing and a
     failure carry the best count of shared resources on each grid tried, and the
     iterations spent on each.
