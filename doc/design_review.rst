@@ -146,7 +146,7 @@ The design review of the first plan, held before any design work, found ten faul
      - The measured routing of the DICE latch was without its separation pairs, which leave ten times as much sharing, so the dropped-separation fault could re-synthesise a pairless cell that is caught only as a build failure.
      - high
      - The width table holds the DICE form as two cases, with and without its pairs, and the table's notes give each separation achieved. The gate the finding asks for, the DICE case with its pairs routed within the count, is not met.
-     - tests/cases/gates/dice.cdl and dice_pairs.cdl in the width table, both listed misses (pending rows synthesis:case:dice and synthesis:case:dice_pairs); tests/test_width.py (each pair given as achieved or not routed; a garbled or missing generator file fails).
+     - tests/cases/gates/dice.cdl and dice_pairs.cdl in the width table, both listed misses (pending rows synthesis:case:dice and synthesis:case:dice_pairs); tests/test_width.py (each pair given as achieved or not routed; a garbled separation entry of a report fails); tests/test_synth.py (a failed synthesis gives its pairs as not achieved).
    * - 28
      - A* returns a path of equal cost but breaks ties differently, and near the iteration limit one changed path changes PathFinder's outcome. Landed with a schedule change, a changed row of the width table could not be named with its cause.
      - medium

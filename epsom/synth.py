@@ -154,9 +154,10 @@ def repair(placement, failure, rules, runs):
     if failure.shared is None or not failure.places:
         return placement, None, [{"room_um": room / 1000,
                                   "result": f"no repair: no sharing to locate ({failure})"}], []
-    index, _ = sharing_column(placement, failure.places)
+    cuts = room_cuts(placement, failure)
+    index = min(cuts)
     steps, failed = [], []
-    for cut in room_cuts(placement, failure):
+    for cut in cuts:
         # Room after the last column leaves the layout as it failed.
         if cut == len(placement.columns):
             continue
@@ -231,6 +232,7 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     routing = chosen = None
     closest = None
     tried = 0
+    reached = least
 
     def note(number, layout, failure):
         nonlocal closest
@@ -243,8 +245,9 @@ def synthesise(netlist, cell, out, generator_path=None, rules=None):
     try:
         for number, sites, earlier in attempts(found, failures):
             tried += 1
-            if sites > least and not any(w["sites"] == sites for w in widenings):
-                widenings.append({"sites": sites, "cause": _no_layout(sites - 1, closest)})
+            if sites > reached:
+                widenings.append({"sites": sites, "cause": _no_layout(reached, closest)})
+                reached = sites
             candidate = found[number - 1]
             if earlier is not None:
                 layout, routing, entry, error = spread(candidate, sites, earlier, rules, runs)
@@ -346,6 +349,8 @@ def _failed(cell, out, reason, found, widenings, repairs, spreads, tried_grids, 
         "spreads": spreads,
         "placements": _placements_report(found),
         "attempts": tried_grids,
+        "separations": [{"nets": [a, b], "min_um": least / 1000, "achieved_um": None}
+                        for a, b, _, least in found[0].separations],
         "closest": None,
         "search": {**found[0].search, "placements": len(found), "routing_attempts": tried,
                    "iterations": runs.used},

@@ -5,7 +5,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 
@@ -137,6 +136,7 @@ def run_case(job):
         report = getattr(error, "report", None)
         if report is not None:
             row["compacted_sites"] = report["compacted_sites"]
+            row["separations"] = report["separations"]
         elif subcircuit is not None:
             pins = [p for p in subcircuit.ports if p not in SUPPLIES]
             try:
@@ -151,31 +151,19 @@ def run_case(job):
     return row
 
 
-def separations(rows, folder):
+def separations(rows):
     """Lines for the table's notes: each separation pair of a case, its least distance
     and the distance achieved, or that the case did not route."""
     lines = []
     for row in rows:
-        if row["kind"] != "case":
-            continue
-        try:
-            pairs = generator_pairs(folder / f"{row['case']}.toml")
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise ValueError(f"{row['case']}: {error}")
-        if not pairs:
-            continue
-        achieved = {tuple(p["nets"]): p["achieved_um"] for p in row.get("separations", [])}
-        for nets, least in pairs:
-            found = achieved.get(nets)
-            lines.append(f"- {row['case']}: {nets[0]} to {nets[1]}, at least {least:g} um, "
+        for pair in row.get("separations", []):
+            try:
+                (first, second), least, found = pair["nets"], pair["min_um"], pair["achieved_um"]
+            except (KeyError, TypeError, ValueError) as error:
+                raise ValueError(f"{row['case']}: separation {pair!r} does not read ({error})")
+            lines.append(f"- {row['case']}: {first} to {second}, at least {least:g} um, "
                          + (f"achieved {found:g} um" if found is not None else "not routed"))
     return lines
-
-
-def generator_pairs(path):
-    """The separation pairs of a generator file, as ((net, net), least um)."""
-    table = tomllib.loads(Path(path).read_text())
-    return [(tuple(pair["nets"]), pair["min_um"]) for pair in table.get("separation", [])]
 
 
 def judged(report, kind, seconds, kit=None):
@@ -354,7 +342,7 @@ def main(argv=None):
     (out / "width.json").write_text(json.dumps(rows, indent=2) + "\n")
     if arguments.table:
         try:
-            apart = separations(rows, folder)
+            apart = separations(rows)
         except ValueError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

@@ -1,3 +1,4 @@
+import copy
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 
 from epsom import route
 from epsom.netlist import read
-from epsom.rules import load
+from epsom.rules import Rules, load
 from epsom.synth import placements, synthesise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +32,13 @@ MN0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15
 MP0 Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
 .ENDS inv
 """
+
+
+def with_router(rules, **values):
+    """A copy of the rule table with some router values changed."""
+    table = copy.deepcopy(rules.table)
+    table["router"].update(values)
+    return Rules(rules.path, table)
 
 
 @dataclass

@@ -1,11 +1,9 @@
-import copy
-
 import pytest
 
+from conftest import with_router
 from epsom import route
 from epsom.geometry import row_extent
 from epsom.netlist import read
-from epsom.rules import Rules
 from epsom.synth import placements
 
 # Z, the output of an inverter on B, stands between the two gates of A, so every
@@ -30,9 +28,7 @@ def crossings(rules, tmp_path_factory):
 
 def gentle(rules):
     """Long runs without a stall count, at the rule table's growth and history."""
-    table = copy.deepcopy(rules.table)
-    table["router"].update(iterations=200, stall_iterations=200)
-    return Rules(rules.path, table)
+    return with_router(rules, iterations=200, stall_iterations=200)
 
 
 def li1_pitch(rules):

@@ -1,19 +1,11 @@
-import copy
 import itertools
 import json
 from types import SimpleNamespace
 
 import pytest
 
-from conftest import CASES, CVSL, CVSL_GENERATOR, CVSL_NETLIST
+from conftest import CASES, CVSL, CVSL_GENERATOR, CVSL_NETLIST, with_router
 from epsom import place, route, synth
-from epsom.rules import Rules
-
-
-def with_router(rules, **values):
-    table = copy.deepcopy(rules.table)
-    table["router"].update(values)
-    return Rules(rules.path, table)
 
 
 @pytest.fixture

@@ -6,18 +6,11 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT
+from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, ROOT, with_router
 from epsom import graph as graph_module, route, synth
 from epsom.geometry import Box, Spacing, contact_shapes
 from epsom.netlist import read
-from epsom.rules import Rules
 from epsom.synth import placements
-
-
-def with_router(rules, **values):
-    table = copy.deepcopy(rules.table)
-    table["router"].update(values)
-    return Rules(rules.path, table)
 
 
 def li1_pitch(rules):

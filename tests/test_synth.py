@@ -1,19 +1,12 @@
-import copy
 import json
 import types
 
 import pytest
 
-from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST
+from conftest import CVSL, CVSL_GENERATOR, CVSL_NETLIST, TWO_INVERTERS, with_router
 from epsom import route
-from epsom.rules import Rules, load
+from epsom.rules import load
 from epsom.synth import SynthesisError, generator, pin_widening, synthesise, where_shared
-
-
-def with_router(rules, **values):
-    table = copy.deepcopy(rules.table)
-    table["router"].update(values)
-    return Rules(rules.path, table)
 
 
 def write(tmp_path, text):
@@ -180,3 +173,19 @@ def test_sharing_is_grouped_by_kind_and_nearest_column_most_first_in_both_orders
         assert where_shared(placement, sharing) == [
             {"kind": "li1", "column": 1, "x_um": 0.5, "resources": 3, "nets": ["A", "C", "D"]},
             {"kind": "contact", "column": 2, "x_um": 1.5, "resources": 1, "nets": ["B"]}]
+
+
+def test_failed_synthesis_gives_its_separation_pairs_as_not_achieved(tmp_path, monkeypatch):
+    netlist = tmp_path / "pair.cdl"
+    netlist.write_text(TWO_INVERTERS)
+    (tmp_path / "pair.toml").write_text('cell = "pair"\npins = ["A", "B", "Y1", "Y2"]\n'
+                                        '[[separation]]\nnets = ["Y1", "Y2"]\nmin_um = 1.0\n')
+
+    def unroutable(placement, rules, runs=None, grids=route.GRIDS):
+        raise route.Unroutable("no free track")
+
+    monkeypatch.setattr(route, "route", unroutable)
+    with pytest.raises(SynthesisError) as failure:
+        synthesise(netlist, "pair", tmp_path / "out")
+    assert failure.value.report["separations"] == [
+        {"nets": ["Y1", "Y2"], "min_um": 1.0, "achieved_um": None}]

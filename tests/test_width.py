@@ -215,24 +215,21 @@ def test_cases_over_the_benchmark_are_listed_slowest_first(order):
 
 # SEPARATIONS
 
-def test_separations_give_each_pair_achieved_or_not_routed(tmp_path):
-    pairs = '[[separation]]\nnets = ["X1", "X3"]\nmin_um = 1.5\n'
-    (tmp_path / "kept.toml").write_text('cell = "kept"\n' + pairs)
-    (tmp_path / "open.toml").write_text('cell = "open"\n' + pairs)
-    (tmp_path / "plain.toml").write_text('cell = "plain"\n')
+def test_separations_give_each_pair_achieved_or_not_routed():
     rows = [{"case": "kept", "kind": "case",
              "separations": [{"nets": ["X1", "X3"], "min_um": 1.5, "achieved_um": 1.93}]},
-            {"case": "open", "kind": "case"}, {"case": "plain", "kind": "case"},
+            {"case": "open", "kind": "case",
+             "separations": [{"nets": ["X1", "X3"], "min_um": 1.5, "achieved_um": None}]},
+            {"case": "plain", "kind": "case", "separations": []},
             {"case": "kit_nand2_1", "kind": "kit"}]
-    assert width.separations(rows, tmp_path) == [
+    assert width.separations(rows) == [
         "- kept: X1 to X3, at least 1.5 um, achieved 1.93 um",
         "- open: X1 to X3, at least 1.5 um, not routed"]
 
 
-@pytest.mark.parametrize("text", ['cell = "kept"\n[[separation]]\nmin_um = 1.5\n',
-                                  'cell = "kept"\n[[separation]\n', None])
-def test_garbled_or_missing_generator_of_a_separation_fails(tmp_path, text):
-    if text is not None:
-        (tmp_path / "kept.toml").write_text(text)
+@pytest.mark.parametrize("pair", [{"nets": ["X1", "X3"], "min_um": 1.5},
+                                  {"nets": ["X1"], "min_um": 1.5, "achieved_um": None},
+                                  "X1 X3"])
+def test_garbled_separation_of_a_report_fails(pair):
     with pytest.raises(ValueError, match="kept"):
-        width.separations([{"case": "kept", "kind": "case"}], tmp_path)
+        width.separations([{"case": "kept", "kind": "case", "separations": [pair]}])
