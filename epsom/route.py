@@ -3,11 +3,13 @@ import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
+import numpy
 
 # POWER_NETS, Resource, met1_rows and npc_drawn stand here for the modules and tests
 # that import them from the router.
 from epsom.geometry import Box, contact_shapes, npc_clashes, npc_drawn
 from epsom.graph import POWER_NETS, Grid, Resource, RouteError, Unroutable, met1_rows
+from epsom.shortest import book, cheapest
 
 # Width, spacing and area rules of each routing layer.
 LIMITS = {"poly": ("poly.1a", "poly.2", None), "li1": ("li.1", "li.3", "li.6"),
@@ -94,7 +96,7 @@ def _negotiate(grid, rules, runs=None):
     best, or at its iteration count. A failure gives the best iteration's sharing."""
     router = rules["router"]
     numbered = Numbered(grid)
-    history = [0.0] * len(numbered.names)
+    history = numpy.zeros(len(numbered.names))
     present = router["present_factor"]
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n))
     if not nets:
@@ -169,35 +171,28 @@ class Numbered:
         self.cost = [r.cost for r in resources]
         self.blocked = {index: frozenset(r.blocked) for index, r in enumerate(resources)
                         if r.blocked}
-        # The resources whose neighbours include each blocked one
-        self.holders = {index: set() for index in self.blocked}
-        for index, found in enumerate(self.neighbours):
-            for other in found:
-                if other in self.holders:
-                    self.holders[other].add(index)
+        self.links = _packed(self.neighbours)
+        self.reach = _packed(self.near)
+        self.base = numpy.array(self.cost, dtype=numpy.float64)
         self._usable = {}
-        self._open = {}
 
     def usable(self, net):
         """Whether each resource is free of other nets' fixed shapes, by number."""
         if net not in self._usable:
-            usable = [True] * len(self.names)
+            usable = numpy.ones(len(self.names), dtype=numpy.bool_)
             for index, blocked in self.blocked.items():
                 usable[index] = blocked <= {net}
             self._usable[net] = usable
         return self._usable[net]
 
-    def open_neighbours(self, net):
-        """Each resource's neighbours that the net may use, in the order of neighbours.
-        Only the lists that hold a resource blocked for the net are copied."""
-        if net not in self._open:
-            usable = self.usable(net)
-            found = list(self.neighbours)
-            closed = [index for index in self.blocked if not usable[index]]
-            for index in set().union(*(self.holders[shut] for shut in closed)):
-                found[index] = [other for other in self.neighbours[index] if usable[other]]
-            self._open[net] = found
-        return self._open[net]
+
+def _packed(lists):
+    """Lists of numbers by number as (starts, numbers), the compressed rows of a sparse
+    matrix, for the compiled search."""
+    starts = numpy.zeros(len(lists) + 1, dtype=numpy.int64)
+    starts[1:] = numpy.cumsum([len(found) for found in lists])
+    numbers = numpy.array(list(itertools.chain.from_iterable(lists)), dtype=numpy.int64)
+    return starts, numbers
 
 
 class Usage(dict):
@@ -209,26 +204,18 @@ class Usage(dict):
         super().__init__()
         self.numbered = numbered or Numbered(grid)
         self.near = {}
-        self.crowd = [0] * len(self.numbered.names)
+        self.crowd = numpy.zeros(len(self.numbered.names), dtype=numpy.int64)
 
     def add(self, name, net):
         self.setdefault(name, set()).add(net)
         counts = self.near.get(net)
         if counts is None:
-            counts = self.near[net] = [0] * len(self.crowd)
-        crowd = self.crowd
-        for other in self.numbered.near[self.numbered.number[name]]:
-            if not counts[other]:
-                crowd[other] += 1
-            counts[other] += 1
+            counts = self.near[net] = numpy.zeros(len(self.crowd), dtype=numpy.int64)
+        book(*self.numbered.reach, self.numbered.number[name], counts, self.crowd, 1)
 
     def remove(self, name, net):
         self[name].discard(net)
-        counts, crowd = self.near[net], self.crowd
-        for other in self.numbered.near[self.numbered.number[name]]:
-            counts[other] -= 1
-            if not counts[other]:
-                crowd[other] -= 1
+        book(*self.numbered.reach, self.numbered.number[name], self.near[net], self.crowd, -1)
 
     def nets_near(self, name):
         """The nets that use a resource or one that conflicts with it."""
@@ -239,7 +226,7 @@ class Usage(dict):
         """How many other nets use a resource, given by number, or one that conflicts
         with it."""
         counts = self.near.get(net)
-        return self.crowd[index] - (counts is not None and counts[index] > 0)
+        return int(self.crowd[index]) - int(counts is not None and counts[index] > 0)
 
 
 def _others(grid, name, net, usage):
@@ -262,9 +249,6 @@ def _route_net(grid, net, usage, history, present, defects=(), numbered=None):
     clash in the last pass. They cost the net as another net's use would, so that it
     pays more for them as the present factor grows and does not keep them to the end."""
     numbered = numbered or Numbered(grid)
-    # Nothing that prices a step changes while one net is routed, so its searches
-    # share the prices.
-    prices = [None] * len(numbered.names)
     # A pin's access points are never the start, since only the one reached joins.
     groups = sorted(grid.terminals[net], key=lambda group: not group[1])
     sources = set(groups[0][0])
@@ -276,7 +260,7 @@ def _route_net(grid, net, usage, history, present, defects=(), numbered=None):
             for name in members:
                 targets.setdefault(name, index)
         reached, path = _search(grid, net, sources, targets, usage, history, present, defects,
-                                used, numbered, prices)
+                                used, numbered)
         if reached is None:
             raise Unroutable(f"{net} cannot reach all its terminals")
         used |= path
@@ -288,12 +272,11 @@ def _route_net(grid, net, usage, history, present, defects=(), numbered=None):
 
 
 def _search(grid, net, sources, targets, usage, history, present, defects=(), used=(),
-            numbered=None, prices=None):
+            numbered=None):
     """The cheapest path from sources to a target, as (target reached, resources).
 
-    Nodes leave the queue in the order of cost, then of name. history is a list by
-    number or, in a test, a dict by name. prices, a list by number, keeps each step's
-    price for later searches of the same net.
+    Nodes leave the queue in the order of cost, then of name. history is an array by
+    number or, in a test, a dict by name.
 
     A source that the net does not use yet pays for itself as any step does, since a
     terminal node that another net needs would otherwise never cost the net anything
@@ -303,59 +286,36 @@ def _search(grid, net, sources, targets, usage, history, present, defects=(), us
     size = len(names)
     if isinstance(history, dict):
         history = [history[name] for name in names]
-    if prices is None:
-        prices = [None] * size
-    usable = numbered.usable(net)
-    base = numbered.cost
-    faulty = {number[name] for name in defects}
+    history = numpy.asarray(history, dtype=numpy.float64)
+    faulty = numpy.zeros(size, dtype=numpy.int64)
+    for name in defects:
+        faulty[number[name]] = 1
     if isinstance(usage, Usage):
         crowd = usage.crowd
-        mine = usage.near.get(net) or [0] * size
+        mine = usage.near.get(net)
+        if mine is None:
+            mine = numpy.zeros(size, dtype=numpy.int64)
     else:
-        crowd = [_others(grid, name, net, usage) for name in names]
-        mine = [0] * size
-
-    def step(index):
-        near = crowd[index] - (mine[index] > 0) + (index in faulty)
-        price = prices[index] = base[index] * (1 + history[index]) * (1 + present * near)
-        return price
-
-    inf = float("inf")
-    distance = [inf] * size
-    previous = {}
-    queue = []
-    goals = {number[name] for name in targets}
-    for index in sorted(number[name] for name in sources):
-        if usable[index]:
-            distance[index] = 0.0 if names[index] in used else step(index)
-            heapq.heappush(queue, (distance[index], index))
-    neighbours = numbered.open_neighbours(net)
-    pop, push = heapq.heappop, heapq.heappush
-    while queue:
-        cost, index = pop(queue)
-        if cost > distance[index]:
-            continue
-        if index in goals:
-            path = set()
-            at = index
-            while at in previous:
-                path.add(names[at])
-                at = previous[at]
-            path.add(names[at])
-            return names[index], path
-        for other in neighbours[index]:
-            price = prices[other]
-            # step, written out, since a call for every neighbour is most of the search's time
-            if price is None:
-                near = crowd[other] - (mine[other] > 0) + (other in faulty)
-                price = prices[other] = (base[other] * (1 + history[other])
-                                         * (1 + present * near))
-            total = cost + price
-            if total < distance[other]:
-                distance[other] = total
-                previous[other] = index
-                push(queue, (total, other))
-    return None, None
+        crowd = numpy.array([_others(grid, name, net, usage) for name in names],
+                            dtype=numpy.int64)
+        mine = numpy.zeros(size, dtype=numpy.int64)
+    starts = numpy.array(sorted(number[name] for name in sources), dtype=numpy.int64)
+    free = numpy.array([names[index] in used for index in starts], dtype=numpy.bool_)
+    goals = numpy.zeros(size, dtype=numpy.bool_)
+    for name in targets:
+        goals[number[name]] = True
+    previous = numpy.empty(size, dtype=numpy.int64)
+    reached = cheapest(*numbered.links, numbered.usable(net), numbered.base, history, crowd,
+                       mine, faulty, float(present), starts, free, goals, previous)
+    if reached < 0:
+        return None, None
+    path = set()
+    at = reached
+    while previous[at] >= 0:
+        path.add(names[at])
+        at = previous[at]
+    path.add(names[at])
+    return names[reached], path
 
 
 def _overused(grid, paths, usage, known=None):
@@ -365,9 +325,14 @@ def _overused(grid, paths, usage, known=None):
     shared, defects = set(), {}
     known = {} if known is None else known
     for net, names in paths.items():
-        for name in names:
-            if _others(grid, name, net, usage):
-                shared.add(name)
+        if isinstance(usage, Usage) and names:
+            ordered = sorted(names)
+            numbers = numpy.array([usage.numbered.number[name] for name in ordered])
+            counts = usage.near[net][numbers]
+            crowded = usage.crowd[numbers] - (counts > 0) > 0
+            shared.update(name for name, crowd in zip(ordered, crowded) if crowd)
+        else:
+            shared.update(name for name in names if _others(grid, name, net, usage))
         wiring = (net, frozenset(names))
         if wiring not in known:
             known[wiring] = _defects(grid, net, names)

@@ -185,6 +185,48 @@ def test_search_over_a_lattice_of_equal_steps_as_before():
             assert new == old, (sources, targets, usage)
 
 
+def by_names(usage):
+    """Nets on each resource, by name, as the search by names reads them."""
+    return {name: set(nets) for name, nets in usage.items()}
+
+
+def test_search_on_a_real_grid_agrees_with_the_search_by_names(routed):
+    """The CVSL NAND2's routing booked on its grid, history on every third resource and a
+    defect on each net, searched from each net's first terminal to its second."""
+    _, routing, grid = routed
+    numbered = route.Numbered(grid)
+    usage = route.Usage(grid, numbered)
+    for net, names in sorted(routing.wires.items()):
+        for name in names:
+            usage.add(name, net)
+    history = {name: (index % 3) * 0.5 for index, name in enumerate(numbered.names)}
+    for net, groups in sorted(grid.terminals.items()):
+        sources = set(groups[0][0])
+        targets = {name: 0 for name in groups[1][0]}
+        defects = {sorted(routing.wires[net])[0]}
+        new = route._search(grid, net, sources, targets, usage, history, 2.0, defects,
+                            numbered=numbered)
+        old = search_by_names(grid, net, sources, targets, by_names(usage), history, 2.0,
+                              defects)
+        assert new == old, net
+        assert new[0] is not None
+
+
+def test_usage_counts_agree_with_a_count_by_names_as_nets_come_and_go(routed):
+    _, routing, grid = routed
+    usage = route.Usage(grid)
+    booked = sorted((net, name) for net, names in routing.wires.items() for name in names)
+    for net, name in booked:
+        usage.add(name, net)
+    for net, name in booked[::2]:
+        usage.remove(name, net)
+    counted = by_names(usage)
+    for name in sorted(grid.resources):
+        for net in sorted(routing.wires):
+            assert (usage.others(usage.numbered.number[name], net)
+                    == route._others(grid, name, net, counted)), (name, net)
+
+
 # UNROUTABLE CASES
 
 def test_too_few_iterations_is_an_error(routed, rules, cvsl_pins):

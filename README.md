@@ -28,7 +28,7 @@ Two commands do all the work on a fresh machine, from the repository's root:
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command; its checks are not ours to write or change |
-| Python 3.11 with klayout, networkx, numpy and pytest | the synthesiser and its tests (requirements.txt) |
+| Python 3.11 with klayout, networkx, numpy, numba and pytest | the synthesiser and its tests (requirements.txt); numba compiles the router's path search on first use and keeps it under epsom/__pycache__ |
 | ngspice 45 | sizing benches, with the kit's libs.tech/combined models |
 | Magic, Netgen, KLayout | called by `signoff` for DRC, extraction and LVS |
 | the sky130A kit under $PDK_ROOT | rules, models and the cells we compare with |

@@ -144,9 +144,9 @@ Synthesis time is processor time in a single process, and the width table spends
 
 - The merge keeps at most `beam` states at each pair of row positions. Each kept state carries its dominance key, its place in the beam order and the sum of its key, made once when the state is made. A candidate is compared only with states that have crossed at least as many nets and have no greater sum, since only those can beat it, and the beam stays sorted, so a candidate is inserted rather than the beam sorted again.
 - Conflicts between resources are found layer by layer on shapes sorted by their left edges. Each shape is tested only against the later shapes whose left edge is short of its right edge plus the layer's spacing, with array operations (numpy), in place of a Python distance test of every shape in a bin. Blockages by fixed shapes take each layer's few fixed shapes against all resource shapes at once.
-- The path search numbers the resources in the order of their names and keeps neighbours, costs, blockages and conflicts in lists built once per grid. Its queue holds (cost, number), so nodes leave it in the order of cost and then name, as before, and every path is the one found before. A node's price does not change while one net is routed, so the searches of one net share the prices. A net's last path stays booked while it is routed again, since its own use never prices its search, and only the resources that its path gains or loses are booked again. The defects of a net's wiring are kept by wiring, since most nets keep theirs from one pass to the next.
+- The path search numbers the resources in the order of their names and keeps neighbours, conflicts and costs in arrays built once per grid. The search itself, Dijkstra's with a binary heap of (cost, number), is compiled by numba (`epsom.shortest`), and so is the booking of a net's use on a resource and on those that conflict with it. Nodes leave the heap in the order of cost and then number, which is the order of names, so every path is the one that the search in Python found. A net's last path stays booked while it is routed again, since its own use never prices its search, and only the resources that its path gains or loses are booked again. The defects of a net's wiring are kept by wiring, since most nets keep theirs from one pass to the next.
 
-A* would break ties between paths of equal cost differently, and near the iteration limit one changed path changes the outcome, so the search keeps its order of expansion. tests/fixtures/placements.json holds every placement of the latch case and the CVSL NAND2 as the search returned them at commit f64407e, before this change, and a test holds today's search to it. Tests also hold the conflict index to a test of every pair of shapes, and the path search to the search by names on small graphs with unequal and equal costs.
+A* would break ties between paths of equal cost differently, and near the iteration limit one changed path changes the outcome, so the search keeps its order of expansion. The cost of the steps left is also a weak bound here, since every node adds a fixed cost and congestion multiplies the rest. In a scratch trial at commit e81a176 (script not kept), 140 iterations on the pairless DICE case's placement 10 spread to 20 sites took 2.96 million nodes from the queue with A* against 3.35 million without. tests/fixtures/placements.json holds every placement of the latch case and the CVSL NAND2 as the search returned them at commit f64407e, before the merge was made faster, and a test holds today's search to it. Tests also hold the conflict index to a test of every pair of shapes, the compiled search to the search by names on small graphs and on the CVSL NAND2's grid with its routing booked, and the compiled usage counts to a count by names.
 
 ## Busiest column
 
