@@ -106,6 +106,7 @@ def _negotiate(grid, rules, runs=None):
     defects = {}
     known = {}
     closest = None
+    involved = set(nets)
     best = stalled = iteration = 0
     while iteration < router["iterations"] and stalled < router["stall_iterations"]:
         if runs is not None:
@@ -114,6 +115,9 @@ def _negotiate(grid, rules, runs=None):
         # The order of the nets turns each pass so that no pair settles into taking turns.
         turn = (iteration - 1) % len(nets)
         again = nets[turn:] + nets[:turn]
+        # After the first pass only the nets on a shared resource or with a defect are
+        # routed again. A net that another one bids for becomes shared and moves then.
+        again = [net for net in again if net in involved]
         for net in again:
             # A net's own wiring never prices its search, so its last path stays counted
             # while it is routed again and only the change is booked.
@@ -130,6 +134,7 @@ def _negotiate(grid, rules, runs=None):
                 usage.add(name, net)
         shared, defects = _overused(grid, paths, usage, known)
         overused = shared.union(*defects.values())
+        involved = {net for net, names in paths.items() if names & shared} | set(defects)
         if not overused:
             wires = {net: sorted(names) for net, names in paths.items()}
             return _finish(grid, wires, iteration)

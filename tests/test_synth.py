@@ -142,6 +142,39 @@ def test_stalled_run_stops_there_and_gives_its_best_iteration(cvsl_placements, r
     assert "still shared at the best iteration (2) of 5" in str(failure.value)
 
 
+def test_after_the_first_pass_only_nets_on_shared_resources_or_with_defects_route_again(
+        cvsl_placements, rules, monkeypatch):
+    """Scripted passes: the first leaves one resource of the first net's wiring shared,
+    the second gives the last net a defect and shares nothing, the third shares one
+    resource again."""
+    passes, expected = [[]], [None]
+    route_net = route._route_net
+
+    def recorded(grid, net, *arguments):
+        passes[-1].append(net)
+        return route_net(grid, net, *arguments)
+
+    def scripted(grid, paths, usage, known):
+        nets = sorted(paths)
+        passes.append([])
+        if len(passes) == 2:
+            shared = {sorted(paths[nets[0]])[0]}
+            expected.append({net for net, names in paths.items() if names & shared})
+            return shared, {}
+        expected.append({nets[-1]})
+        return ({sorted(paths[nets[0]])[0]} if len(passes) == 4 else set(),
+                {nets[-1]: {sorted(paths[nets[-1]])[0]}})
+
+    monkeypatch.setattr(route, "_route_net", recorded)
+    monkeypatch.setattr(route, "_overused", scripted)
+    with pytest.raises(route.Unroutable):
+        route.route(cvsl_placements[0], with_router(rules, iterations=3), grids=route.GRIDS[:1])
+    first, second, third = passes[:3]
+    assert sorted(first) == sorted(route.Grid(cvsl_placements[0], rules, met1=False).terminals)
+    assert set(second) == expected[1] and len(second) < len(first)
+    assert set(third) == expected[2]
+
+
 def test_failed_synthesis_writes_its_report_and_names_the_best_count(tmp_path, monkeypatch):
     """The CVSL NAND2 offered li1 alone, which it needs more sites for than a count
     of 150 iterations reaches."""

@@ -107,7 +107,7 @@ Every net is routed on poly and li1 first. Only if that fails within the iterati
 
 ## Negotiation
 
-PathFinder prices a resource at its base cost times one plus its history, times one plus the present factor for each other net on or beside it. After each iteration every overused resource gains `history_factor` of history and the present factor grows by `present_growth`. A run ends as soon as nothing is shared, after `stall_iterations` iterations without a new best, or at `iterations`. A run that does not close returns the count of its best iteration, the one with the fewest resources shared, and not its last, and the synthesiser ranks by that count.
+PathFinder prices a resource at its base cost times one plus its history, times one plus the present factor for each other net on or beside it. After each iteration every overused resource gains `history_factor` of history and the present factor grows by `present_growth`. Every net is routed in the first pass. After it, only the nets with a shared resource on their wiring or a defect of their own are ripped up and routed again, as VPR's router does. A net that nobody contests keeps its wiring, and one that another net bids for is shared by the next count and moves then. A run ends as soon as nothing is shared, after `stall_iterations` iterations without a new best, or at `iterations`. A run that does not close returns the count of its best iteration, the one with the fewest resources shared, and not its last, and the synthesiser ranks by that count.
 
 The schedule stands in the rule table. A steep growth freezes the routing before history has moved the nets, so the present factor grows gently and history does most of the work. The rule table refuses a growth of 1 or less, a factor of 0 or less, and a run longer than the cell's count.
 
@@ -122,7 +122,15 @@ We set the schedule from scratch runs at commits d2f6049 and 477c03e, each with 
 | 1.6 | 0.3 | 40 | 40 | 1000 | the same two reach the count |
 | 1.1 | 1.0 | 60 | 20 | 1500 | every library cell routes, and the kit's dlclkp_1 circuit at 15 sites |
 
-We keep the last. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. The crossing cases of tests/test_crossing.py route in 74 to 150 iterations without a stall count, and three of them stop short of it at the rule table's schedule (a listed miss there).
+Three more scratch runs, made the same way, took the DICE cases and the kit's clock-gate circuits further. The first two ran at commit e81a176 and the third on the compiled search of commit 93bc567. A longer run or a longer stall spends the count on layouts that stay far from routing, and the count is what the DICE cases lack.
+
+| growth | history | iterations | stall | count | outcome |
+|---|---|---|---|---|---|
+| 1.1 | 1.0 | 200 | 20 | 1500 | as with runs of 60: dice reaches the count at 18 sites, dice_pairs at 21, sdlclkp_1 at 17 |
+| 1.1 | 1.0 | 200 | 40 | 3000 | dice reaches the count at 18 sites, dice_pairs at 21, sdlclkp_1 at 17, and the kit's dlclkp_1 circuit at 15, which routes there with a stall of 20 |
+| 1.1 | 1.0 | 60 | 20 | 4000 | dice routes at 20 sites after 2606 iterations and sdlclkp_1 at 21 after 3517; dice_pairs reaches the count at 24 |
+
+With only contested nets routed again (Negotiation, above), a count of 8000 routes every case of the width table, dice_pairs at 29 sites after 5858 iterations, in the run that made doc/width.md. We keep runs of 60 iterations and a stall of 20, and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. The crossing cases of tests/test_crossing.py route in 74 to 150 iterations without a stall count, and three of them stop short of it at the rule table's schedule (a listed miss there).
 
 ## Widening by width
 
