@@ -131,12 +131,12 @@ The design review of the first plan, held before any design work, found ten faul
      - Widening the least-width placements that came closest by one to three sites reaches 18 sites on the DICE latch, whose least is 15, while its one measured routing is an 18-site placement spread to 20.
      - high
      - Widening goes by width. At each width W from the least, the placements of W sites come first and then every narrower placement that left sharing, spread to W and routed on its closest grid, the closest first. Past the widest placement the widths go on while any placement is left to spread, and the cell's count ends them.
-     - tests/test_repair.py (a narrower placement spread to W comes before a placement of W + 1; spread placements ranked by their latest count in both orders; a placement whose failure left no sharing is not spread; widening ends past the widest placement when nothing is left to spread; of two layouts at one width the one that routes is kept, whether it comes first or second, and the report names the width it went past). The DICE cases of the width table reach the count without routing (pending rows synthesis:case:dice and synthesis:case:dice_pairs).
+     - tests/test_repair.py (a narrower placement spread to W comes before a placement of W + 1; spread placements ranked by their latest count in both orders; a placement whose failure left no sharing is not spread; widening ends past the widest placement when nothing is left to spread; of two layouts at one width the one that routes is kept, whether it comes first or second, and the report names the width it went past). In the width table of doc/width.md the pairless DICE case routes at 20 sites, its placement 11 of 18 sites spread to 20, and the case with its pairs at 29 sites, its placement 7 of 21 sites spread to 29; both are listed as wider than their compaction (pending rows synthesis:case:dice and synthesis:case:dice_pairs).
    * - 25
      - A count of 40 routing runs was set for runs of 40 iterations, and a gentler schedule reaches the same freeze near iteration 190, so the latch circuits that route at no width would take several times as long.
      - high
-     - Each cell is bounded by `cell_iterations`, PathFinder iterations summed over its grids, repairs and spreads. One run is capped by `iterations` and ends after `stall_iterations` without a new best, and it returns its best iteration. The rule table refuses a growth of 1 or less, a factor of 0 or less and a run longer than the count.
-     - tests/test_rules.py (a growth of 1.0 and 0.9, a factor of 0 and below, a stall count of 0, a run one over the count and every missing key refused; a growth of 1.01 and a run equal to the count loaded); tests/test_synth.py (a scripted run that stalls returns its best iteration's count and stops at the stall count; the report's iterations are the sum over its attempts); tests/test_repair.py (one past the count refused; the AOI21 case routes with a count equal to what it uses and is a listed miss that names the count one under it); doc/budget.md.
+     - Each cell is bounded by `cell_iterations`, PathFinder iterations summed over its grids, repairs and spreads. One run is capped by `iterations` and ends after `stall_iterations` without a new best, and it returns its best iteration. The rule table refuses a growth of 1 or less, a factor of 0 or less and a run longer than the count. After the first pass only the nets on shared resources or with defects are routed again, and with the compiled search a count of 8000 routes every case of the width table.
+     - tests/test_rules.py (a growth of 1.0 and 0.9, a factor of 0 and below, a stall count of 0, a run one over the count and every missing key refused; a growth of 1.01 and a run equal to the count loaded); tests/test_synth.py (a scripted run that stalls returns its best iteration's count and stops at the stall count; after the first pass only the nets on a shared resource or with a defect are routed again; the report's iterations are the sum over its attempts); tests/test_repair.py (one past the count refused; the AOI21 case routes with a count equal to what it uses and is a listed miss that names the count one under it); doc/budget.md.
    * - 26
      - The exhaustive search would take its layouts with the spare room at one column in turn, so a case that routes only with sites spread over every gap would come out wider from the search than from the synthesiser.
      - high
@@ -145,13 +145,13 @@ The design review of the first plan, held before any design work, found ten faul
    * - 27
      - The measured routing of the DICE latch was without its separation pairs, which leave ten times as much sharing, so the dropped-separation fault could re-synthesise a pairless cell that is caught only as a build failure.
      - high
-     - The width table holds the DICE form as two cases, with and without its pairs, and the table's notes give each separation achieved. The gate the finding asks for, the DICE case with its pairs routed within the count, is not met.
-     - tests/cases/gates/dice.cdl and dice_pairs.cdl in the width table, both listed misses (pending rows synthesis:case:dice and synthesis:case:dice_pairs); tests/test_width.py (each pair given as achieved or not routed; a garbled separation entry of a report fails); tests/test_synth.py (a failed synthesis gives its pairs as not achieved).
+     - The width table holds the DICE form as two cases, with and without its pairs, and the table's notes give each separation achieved. With its pairs the case routes within the count at 29 sites, against the goal of 18.
+     - tests/cases/gates/dice.cdl and dice_pairs.cdl in the width table, both wider than their compaction and listed (pending rows synthesis:case:dice and synthesis:case:dice_pairs), and both through signoff's drc, lvs, abutment and lef in signoff/gates.toml; tests/test_width.py (each pair given as achieved or not routed; a garbled separation entry of a report fails); tests/test_synth.py (a failed synthesis gives its pairs as not achieved).
    * - 28
      - A* returns a path of equal cost but breaks ties differently, and near the iteration limit one changed path changes PathFinder's outcome. Landed with a schedule change, a changed row of the width table could not be named with its cause.
      - medium
-     - The speed-up lands alone. The path search keeps its order of expansion (cost, then name) over numbered resources and lists built once per grid, the conflict index and the merge's kept states change only how fast they are found, and A* is not used.
-     - tests/test_route.py (the path search against the search by names on two paths of unequal cost in both orders, two of equal cost, and a lattice of equal steps with a blocked node, another net's node and a defect; the conflict index and the blockages against a test of every pair of shapes, with a poly node just inside and one just past poly.2); tests/test_place.py (every placement of the latch case and the CVSL NAND2, in order, equal to tests/fixtures/placements.json from commit f64407e); the width table of doc/width.md, equal to the one at f64407e in every width and met1 area.
+     - The speed-up lands alone. The path search keeps its order of expansion (cost, then name) over numbered resources and lists built once per grid, the conflict index and the merge's kept states change only how fast they are found, and A* is not used. The compiled search of commit 93bc567 landed alone too, before the negotiation routed only contested nets again.
+     - tests/test_route.py (the path search against the search by names on two paths of unequal cost in both orders, two of equal cost, and a lattice of equal steps with a blocked node, another net's node and a defect; the conflict index and the blockages against a test of every pair of shapes, with a poly node just inside and one just past poly.2); tests/test_place.py (every placement of the latch case and the CVSL NAND2, in order, equal to tests/fixtures/placements.json from commit f64407e); the width table of doc/width.md, equal to the one at f64407e in every width and met1 area; tests/test_route.py (the compiled search against the search by names on the CVSL NAND2's grid with its routing booked, and the compiled usage counts against a count by names); a scratch run of the width table at commit 93bc567 on six cores, without the library's rows, equal to the one at 623aef7 in the width, met1 area and status of all 43 cases.
    * - C1
      - The clock gate's setup and hold bisection accepts a runt pulse on GCLK: with GATE falling 50 ps before CLK rises, GCLK starts to rise and falls again, yet reaches its final 0 within the stated time.
      - high

@@ -10,7 +10,7 @@ The cells are drawn by our own synthesiser, the Python package `epsom`. It takes
 | epsom_hd__dilnand2_1 | DIL NAND2, two redundant differential pairs in and out with interlocked pull-ups | drawn |
 | epsom_hd__latp_1 | D latch, transparent while GATE is high | drawn |
 | epsom_hd__icg_1 | clock gate, GCLK = CLK and GATE latched while CLK is low | drawn |
-| epsom_hd__dicep_1 | D latch on a DICE core, transparent while GATE is high | schematic and sizing bench; no placement routes, since its nets need more tracks than the template has |
+| epsom_hd__dicep_1 | D latch on a DICE core, transparent while GATE is high | schematic and sizing bench; the specification's 20-device form with its separation pairs routes at 29 sites as a case of the width table (doc/width.md), but is not the library's cell yet |
 
 ## Setting up
 

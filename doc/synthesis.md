@@ -130,7 +130,7 @@ Three more scratch runs, made the same way, took the DICE cases and the kit's cl
 | 1.1 | 1.0 | 200 | 40 | 3000 | dice reaches the count at 18 sites, dice_pairs at 21, sdlclkp_1 at 17, and the kit's dlclkp_1 circuit at 15, which routes there with a stall of 20 |
 | 1.1 | 1.0 | 60 | 20 | 4000 | dice routes at 20 sites after 2606 iterations and sdlclkp_1 at 21 after 3517; dice_pairs reaches the count at 24 |
 
-With only contested nets routed again (Negotiation, above), a count of 8000 routes every case of the width table, dice_pairs at 29 sites after 5858 iterations, in the run that made doc/width.md. We keep runs of 60 iterations and a stall of 20, and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. The crossing cases of tests/test_crossing.py route in 74 to 150 iterations without a stall count, and three of them stop short of it at the rule table's schedule (a listed miss there).
+With only contested nets routed again (Negotiation, above), a count of 8000 routes every case of the width table, dice_pairs at 29 sites after 5858 iterations, in the run that made doc/width.md. We keep runs of 60 iterations and a stall of 20, and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. Of the crossing cases of tests/test_crossing.py whose strap runs across a gate, two stop at the rule table's schedule with 3 and 6 resources shared on their closest grid (a listed miss there). Without a stall count they route in 66 and 46 iterations on their last grid, in a scratch run at commit f2bbc7c.
 
 ## Widening by width
 
