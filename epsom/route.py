@@ -161,9 +161,9 @@ def _centre_x(resource):
 
 class Numbered:
     """A grid's resources numbered in the order of their names, with their neighbours,
-    costs, conflicts and blockages in lists, so that a search walks numbers. The
-    numbers keep the names' order, which breaks ties between equal costs in the
-    search's queue."""
+    costs, conflicts and blockages by number, and the neighbours, conflicts and costs
+    again as arrays for the compiled search. The numbers keep the names' order, which
+    breaks ties between equal costs in the search's queue."""
 
     def __init__(self, grid):
         self.names = sorted(grid.resources)
@@ -358,12 +358,13 @@ def _defects(grid, net, names):
         markers += [(layer, pair.bbox()) for pair in narrow.each()]
         markers += [(layer, pair.bbox()) for pair in close.each()]
     # Two contacts of one net closer than licon.2, or overlapping, are a defect too, and
-    # so are two whose npc would close into a narrow piece.
+    # so are two whose npc would close into a narrow piece. Two vias of one net closer
+    # than ct.2 are one as well, since overlapping or touching mcons merge into one
+    # longer than ct.1, which no spacing check of the merged shapes sees.
     contacts = [name for name in names if name[0] == "contact"]
-    space = rules.rule_nm("licon.2")
-    close = {name for a, b in itertools.combinations(contacts, 2)
-             if grid.resources[a].shapes[0].distance(grid.resources[b].shapes[0]) < space
-             for name in (a, b)}
+    close = _closer_than(grid, contacts, rules.rule_nm("licon.2"))
+    close |= _closer_than(grid, [name for name in names if name[0] == "via"],
+                          rules.rule_nm("ct.2"))
     pairs = npc_clashes({c: grid.npc[c] for c in contacts}, grid.placement.npc, rules)
     close |= {name for pair in pairs for name in pair}
     if not markers:
@@ -376,6 +377,13 @@ def _defects(grid, net, names):
                 if shape.layer == layer and shape.distance(box) <= 0:
                     found.add(name)
     return found | close
+
+
+def _closer_than(grid, names, space):
+    """Those of the named resources whose first shapes come closer than space to another's."""
+    return {name for a, b in itertools.combinations(names, 2)
+            if grid.resources[a].shapes[0].distance(grid.resources[b].shapes[0]) < space
+            for name in (a, b)}
 
 
 # FINISHING
@@ -483,6 +491,16 @@ def measure(routing, rules):
                 if not touching.is_empty() or not per_net[a].interacting(per_net[b]).is_empty():
                     errors.append(f"short on {layer} between {a} and {b} near "
                                   f"{per_net[a].interacting(per_net[b]).bbox().center()}")
+    # An mcon is one ct.1 square, so a merged piece of any other shape is two that met.
+    size = rules.rule_nm("ct.1")
+    mcons = db.Region()
+    for layers in routing.layers.values():
+        mcons += layers.get("mcon", db.Region())
+    for piece in mcons.merged().each():
+        box = piece.bbox()
+        if not piece.is_box() or box.width() != size or box.height() != size:
+            errors.append(f"ct.1: mcon of {box.width() / 1000} x {box.height() / 1000} um at "
+                          f"{box.center()}")
     licons = [(net, contact_shapes(x, y, rules)[0]) for net, x, y, _ in routing.contacts]
     for (a, first), (b, second) in itertools.combinations(licons, 2):
         if first.distance(second) < rules.rule_nm("licon.2"):

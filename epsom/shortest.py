@@ -49,6 +49,12 @@ def _pop(costs, nodes, size):
 # SEARCH
 
 @numba.njit(cache=True)
+def _price(base, history, crowd, mine, faulty, present, node):
+    near = crowd[node] - (mine[node] > 0) + faulty[node]
+    return base[node] * (1 + history[node]) * (1 + present * near)
+
+
+@numba.njit(cache=True)
 def cheapest(indptr, indices, usable, base, history, crowd, mine, faulty, present, starts,
              free, goals, previous):
     """The goal reached first from the starts, or -1, with previous[node] the node before
@@ -67,8 +73,7 @@ def cheapest(indptr, indices, usable, base, history, crowd, mine, faulty, presen
         if free[k]:
             distance[node] = 0.0
         else:
-            near = crowd[node] - (mine[node] > 0) + faulty[node]
-            distance[node] = base[node] * (1 + history[node]) * (1 + present * near)
+            distance[node] = _price(base, history, crowd, mine, faulty, present, node)
         queued = _push(costs, nodes, queued, distance[node], node)
     while queued > 0:
         cost, node, queued = _pop(costs, nodes, queued)
@@ -80,8 +85,7 @@ def cheapest(indptr, indices, usable, base, history, crowd, mine, faulty, presen
             other = indices[edge]
             if not usable[other]:
                 continue
-            near = crowd[other] - (mine[other] > 0) + faulty[other]
-            total = cost + base[other] * (1 + history[other]) * (1 + present * near)
+            total = cost + _price(base, history, crowd, mine, faulty, present, other)
             if total < distance[other]:
                 distance[other] = total
                 previous[other] = node

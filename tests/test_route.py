@@ -347,6 +347,17 @@ def test_check_fails_met1_under_the_spacing(rules):
         route.measure(close, rules)
 
 
+@pytest.mark.parametrize("shift", [0, 1, 17], ids=["touching", "overlapping", "half over"])
+def test_check_fails_two_mcons_of_one_net_that_meet(rules, shift):
+    size, grid = rules.rule_nm("ct.1"), rules.grid_nm
+    second = size - shift * grid
+    pads = [("li1", -200, -200, 2 * size + 200, size + 200),
+            ("met1", -200, -200, 2 * size + 200, size + 200),
+            ("mcon", 0, 0, size, size), ("mcon", second, 0, second + size, size)]
+    with pytest.raises(route.RouteError, match=r"ct\.1: mcon of"):
+        route.measure(wiring(A=pads), rules)
+
+
 def test_check_fails_li1_under_the_width(rules):
     narrow = wiring(A=[("li1", 0, 0, rules.rule_nm("li.1") - rules.grid_nm, 1000)])
     with pytest.raises(route.RouteError, match=r"li\.1"):
@@ -571,6 +582,22 @@ def test_own_contacts_closer_than_licon_2_are_a_defect(rules):
         grid.npc[name] = contact_shapes(3000, name[2], rules)[3]
     found = route._defects(grid, "A", names)
     assert found == set(names[:2])
+
+
+@pytest.mark.parametrize("apart, defective", [(0, False), (-1, True), (1, False)],
+                         ids=["at ct.2", "a grid step under", "a grid step over"])
+def test_own_vias_closer_than_ct_2_are_a_defect(rules, apart, defective):
+    """Three mcons of one net on one level: the first two overlap, the third stands
+    ct.2, a grid step less or a grid step more from the second."""
+    size, space, step = rules.rule_nm("ct.1"), rules.rule_nm("ct.2"), rules.grid_nm
+    grid = Wiring(rules, (0, 0, 170, 1000))
+    xs = [3000, 3000 + size - 55, 3000 + 2 * size - 55 + space + apart * step]
+    names = [("via", x, 2210) for x in xs]
+    for name in names:
+        mcon = Box.around("mcon", name[1], name[2], size // 2, size // 2)
+        grid.resources[name] = route.Resource(name, [mcon], 0.6)
+    found = route._defects(grid, "A", names)
+    assert found == (set(names) if defective else set(names[:2]))
 
 
 def test_every_poly_jog_of_the_grid_is_drawn_clean(routed, rules):
