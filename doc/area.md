@@ -9,8 +9,8 @@ We give each drawn cell's width beside the kit cell that does the same job, as t
 | epsom_hd__cvslnand2_1 | 5 | 6.26 | - | - | - | no counterpart |
 | epsom_hd__dilnand2_1 | 11 | 13.76 | - | - | - | no counterpart |
 | epsom_hd__icg_1 | 12 | 15.01 | sky130_fd_sc_hd__dlclkp_1 | 14 | 0.86 | narrower |
-| epsom_hd__latp_1 | 14 | 17.52 | sky130_fd_sc_hd__dlxtp_1 | 12 | 1.17 | wider |
+| epsom_hd__latp_1 | 13 | 16.27 | sky130_fd_sc_hd__dlxtp_1 | 12 | 1.08 | wider |
 
 ## Cells wider than their counterpart
 
-- epsom_hd__latp_1: 14 sites against 12 of sky130_fd_sc_hd__dlxtp_1
+- epsom_hd__latp_1: 13 sites against 12 of sky130_fd_sc_hd__dlxtp_1

@@ -103,7 +103,7 @@ met1 is offered in two grids, tried in this order. In the first, met1 nodes, via
 
 Rather than list which tracks clash, the router gives every node and wire its shapes and marks two of them as conflicting when those shapes come closer than the layer's spacing. Two tracks closer than the li1 pitch are therefore never used by two nets at the same height. Shapes fixed by the placement (rails, contact strips, gate poly) block every other net.
 
-Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells whose least-width placements poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. A start that the net does not use yet pays for itself as any step does. A strip's node that reaches past the strip, where another net's contact needs the room, once cost its own net nothing, so the two shared it to the end, as the output Q of the kit's dlxtp_1 circuit did with the contact of the first column. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. They also cost the net itself in the next pass as another net's use of them would, so that a net pays more for its own notch as the present factor grows instead of keeping it to the end. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1 and refuses the routing on any error.
+Every net is routed on poly and li1 first. Only if that fails within the iteration count does the router build the grid again with met1 and route once more, and then once more on the second met1 grid, so met1 appears only in cells whose least-width placements poly and li1 cannot route. A search starts from every member of the groups a net has joined, but only the resources on its paths are used. A start that the net does not use yet pays for itself as any step does. A strip's node that reaches past the strip, where another net's contact needs the room, once cost its own net nothing, so the two shared it to the end, as the output Q of the kit's dlxtp_1 circuit did with the contact of the first column. In each iteration a net's own wiring is measured against poly.1a, poly.2, li.1, li.3, met1.1, met1.2 and ct.2 as well. Two of its vias closer than ct.2 count too. Overlapping or touching mcons merge into one piece longer than ct.1, which no spacing check of the merged shapes sees, and signoff's drc found such a pair in epsom_hd__dilnand2_1 at commit f341d9d. Where two of its pieces would leave a notch or a neck, those pieces count as overused, as a resource shared by two nets does, so a routing that the router accepts has no such shape. They also cost the net itself in the next pass as another net's use of them would, so that a net pays more for its own notch as the present factor grows instead of keeping it to the end. met1 pieces under met1.6 are lengthened after routing, and the router then measures width, spacing, area and shorts of everything on poly, li1, mcon and met1, and that every mcon is one ct.1 square, and refuses the routing on any error.
 
 ## Negotiation
 
@@ -130,7 +130,7 @@ Three more scratch runs, made the same way, took the DICE cases and the kit's cl
 | 1.1 | 1.0 | 200 | 40 | 3000 | dice reaches the count at 18 sites, dice_pairs at 21, sdlclkp_1 at 17, and the kit's dlclkp_1 circuit at 15, which routes there with a stall of 20 |
 | 1.1 | 1.0 | 60 | 20 | 4000 | dice routes at 20 sites after 2606 iterations and sdlclkp_1 at 21 after 3517; dice_pairs reaches the count at 24 |
 
-With only contested nets routed again (Negotiation, above), a count of 8000 routes every case of the width table, dice_pairs at 29 sites after 5858 iterations, in the run that made doc/width.md. We keep runs of 60 iterations and a stall of 20, and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. Of the crossing cases of tests/test_crossing.py whose strap runs across a gate, two stop at the rule table's schedule with 3 and 6 resources shared on their closest grid (a listed miss there). Without a stall count they route in 66 and 46 iterations on their last grid, in a scratch run at commit f2bbc7c.
+With only contested nets routed again (Negotiation, above), a count of 8000 routes every case of the width table, dice_pairs at 29 sites after 5858 iterations, in the run that made doc/width.md. We keep runs of 60 iterations and a stall of 20, and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. Of the crossing cases of tests/test_crossing.py whose strap runs across a gate, three stop at the rule table's schedule with 3 to 6 resources shared on their closest grid (a listed miss there). Without a stall count they route in 46 to 81 iterations on their last grid, in a scratch run at commit 5a23489.
 
 ## Widening by width
 
