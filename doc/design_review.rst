@@ -135,7 +135,7 @@ The design review of the first plan, held before any design work, found ten faul
    * - 25
      - A count of 40 routing runs was set for runs of 40 iterations, and a gentler schedule reaches the same freeze near iteration 190, so the latch circuits that route at no width would take several times as long.
      - high
-     - Each cell is bounded by `cell_iterations`, PathFinder iterations summed over its grids, repairs and spreads. One run is capped by `iterations` and ends after `stall_iterations` without a new best, and it returns its best iteration. The rule table refuses a growth of 1 or less, a factor of 0 or less and a run longer than the count. After the first pass only the nets on shared resources or with defects are routed again, and with the compiled search a count of 8000 routes every case of the width table.
+     - Each cell is bounded by `cell_iterations`, PathFinder iterations summed over its grids, repairs and spreads. One run is capped by `iterations` and ends after `stall_iterations` without a new best, and it returns its best iteration. The rule table refuses a growth of 1 or less, a factor of 0 or less and a run longer than the count. After the first pass only the nets on shared resources or with defects are routed again. With the compiled search, a cap of 200 iterations a run, which leaves the stall count to end nearly every run, and a count of 8000, every case of the width table routes.
      - tests/test_rules.py (a growth of 1.0 and 0.9, a factor of 0 and below, a stall count of 0, a run one over the count and every missing key refused; a growth of 1.01 and a run equal to the count loaded); tests/test_synth.py (a scripted run that stalls returns its best iteration's count and stops at the stall count; after the first pass only the nets on a shared resource or with a defect are routed again; the report's iterations are the sum over its attempts); tests/test_repair.py (one past the count refused; the AOI21 case routes with a count equal to what it uses and is a listed miss that names the count one under it); doc/budget.md.
    * - 26
      - The exhaustive search would take its layouts with the spare room at one column in turn, so a case that routes only with sites spread over every gap would come out wider from the search than from the synthesiser.

@@ -154,10 +154,10 @@ def test_a_strap_across_a_gate_routes_on_the_gentle_schedule(crossings, rules):
 
 
 @pytest.mark.xfail(strict=True, raises=route.Unroutable,
-                   reason="at the rule table's schedule (60 iterations, a stall count of "
-                          "20) three such placements stop with 3 to 6 resources still shared "
-                          "on their closest grid; without a stall count they route in 46 "
-                          "to 81 iterations on their last grid")
+                   reason="at the rule table's schedule (200 iterations, a stall count of "
+                          "20) two such placements stop with 6 resources still shared on "
+                          "their closest grid; without a stall count they route in 81 and 46 "
+                          "iterations on their last grid")
 def test_a_strap_across_a_gate_routes_on_the_rule_table_schedule(crossings, rules):
     for placement in [p for p in crossings if diagonal(p)]:
         route.route(placement, rules)

@@ -130,7 +130,7 @@ Three more scratch runs, made the same way, took the DICE cases and the kit's cl
 | 1.1 | 1.0 | 200 | 40 | 3000 | dice reaches the count at 18 sites, dice_pairs at 21, sdlclkp_1 at 17, and the kit's dlclkp_1 circuit at 15, which routes there with a stall of 20 |
 | 1.1 | 1.0 | 60 | 20 | 4000 | dice routes at 20 sites after 2606 iterations and sdlclkp_1 at 21 after 3517; dice_pairs reaches the count at 24 |
 
-With only contested nets routed again (Negotiation, above), a count of 8000 routes every case of the width table, dice_pairs at 29 sites after 5858 iterations, in the run that made doc/width.md. We keep runs of 60 iterations and a stall of 20, and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. Of the crossing cases of tests/test_crossing.py whose strap runs across a gate, three stop at the rule table's schedule with 3 to 6 resources shared on their closest grid (a listed miss there). Without a stall count they route in 46 to 81 iterations on their last grid, in a scratch run at commit 5a23489.
+With only contested nets routed again (Negotiation, above), a count of 8000 routed every case of the width table at commit f2bbc7c, dice at 20 sites and dice_pairs at 29. Once two vias of one net closer than ct.2 counted as a defect (commit 5a23489), dice came out at 21 sites. Its placement 11 spread to 20 stopped at the cap of 60 iterations with 15 resources shared while it still found new bests. We now cap a run at 200 iterations, so that the stall count ends nearly every run. In the run that made doc/width.md that layout routes at its 62nd iteration, and dice_pairs routes at 29 sites after 6102 iterations. We keep runs of up to 200 iterations, a stall of 20 and a count of 8000. Near the limit the outcome is not monotone in any of these values, and a stall count under 20 ends runs that would still route. Of the crossing cases of tests/test_crossing.py whose strap runs across a gate, two stop at the rule table's schedule with 6 resources shared on their closest grid (a listed miss there). Without a stall count they route in 81 and 46 iterations on their last grid, in a scratch run at commit ed724d5.
 
 ## Widening by width
 
