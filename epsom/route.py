@@ -1,4 +1,3 @@
-import heapq
 import itertools
 from dataclasses import dataclass, field
 
@@ -161,24 +160,22 @@ def _centre_x(resource):
 
 class Numbered:
     """A grid's resources numbered in the order of their names, with their neighbours,
-    costs, conflicts and blockages by number, and the neighbours, conflicts and costs
-    again as arrays for the compiled search. The numbers keep the names' order, which
-    breaks ties between equal costs in the search's queue."""
+    their conflicts and costs as arrays for the compiled search and their blockages by
+    number. The numbers keep the names' order, which breaks ties between equal costs in
+    the search's queue."""
 
     def __init__(self, grid):
         self.names = sorted(grid.resources)
         self.number = {name: index for index, name in enumerate(self.names)}
         resources = [grid.resources[name] for name in self.names]
-        self.neighbours = [[self.number[other] for other in r.neighbours] for r in resources]
-        self.conflicts = [[self.number[other] for other in r.conflicts] for r in resources]
+        self.links = _packed([[self.number[other] for other in r.neighbours]
+                              for r in resources])
         # Each resource with those it conflicts with, as a use of it books them all
-        self.near = [[index] + found for index, found in enumerate(self.conflicts)]
-        self.cost = [r.cost for r in resources]
+        self.reach = _packed([[index] + [self.number[other] for other in r.conflicts]
+                              for index, r in enumerate(resources)])
+        self.base = numpy.array([r.cost for r in resources], dtype=numpy.float64)
         self.blocked = {index: frozenset(r.blocked) for index, r in enumerate(resources)
                         if r.blocked}
-        self.links = _packed(self.neighbours)
-        self.reach = _packed(self.near)
-        self.base = numpy.array(self.cost, dtype=numpy.float64)
         self._usable = {}
 
     def usable(self, net):
@@ -330,14 +327,7 @@ def _overused(grid, paths, usage, known=None):
     shared, defects = set(), {}
     known = {} if known is None else known
     for net, names in paths.items():
-        if isinstance(usage, Usage) and names:
-            ordered = sorted(names)
-            numbers = numpy.array([usage.numbered.number[name] for name in ordered])
-            counts = usage.near[net][numbers]
-            crowded = usage.crowd[numbers] - (counts > 0) > 0
-            shared.update(name for name, crowd in zip(ordered, crowded) if crowd)
-        else:
-            shared.update(name for name in names if _others(grid, name, net, usage))
+        shared.update(name for name in names if _others(grid, name, net, usage))
         wiring = (net, frozenset(names))
         if wiring not in known:
             known[wiring] = _defects(grid, net, names)

@@ -7,11 +7,16 @@ import numpy
 # along a path of the heap and the new one is written once, at its place.
 
 @numba.njit(cache=True)
+def _before(cost, node, other_cost, other_node):
+    return cost < other_cost or (cost == other_cost and node < other_node)
+
+
+@numba.njit(cache=True)
 def _push(costs, nodes, size, cost, node):
     at = size
     while at > 0:
         parent = (at - 1) >> 1
-        if costs[parent] < cost or (costs[parent] == cost and nodes[parent] < node):
+        if _before(costs[parent], nodes[parent], cost, node):
             break
         costs[at] = costs[parent]
         nodes[at] = nodes[parent]
@@ -32,11 +37,9 @@ def _pop(costs, nodes, size):
         if child >= size:
             break
         other = child + 1
-        if other < size and (costs[other] < costs[child]
-                             or (costs[other] == costs[child] and nodes[other] < nodes[child])):
+        if other < size and _before(costs[other], nodes[other], costs[child], nodes[child]):
             child = other
-        if not (costs[child] < last_cost
-                or (costs[child] == last_cost and nodes[child] < last_node)):
+        if not _before(costs[child], nodes[child], last_cost, last_node):
             break
         costs[at] = costs[child]
         nodes[at] = nodes[child]

@@ -358,6 +358,19 @@ def test_check_fails_two_mcons_of_one_net_that_meet(rules, shift):
         route.measure(wiring(A=pads), rules)
 
 
+@pytest.mark.parametrize("longer, fails", [(0, False), (1, True)])
+def test_check_of_one_mcon_against_ct_1(rules, longer, fails):
+    size, grid = rules.rule_nm("ct.1"), rules.grid_nm
+    pads = [("li1", -200, -200, size + 200, size + 200),
+            ("met1", -200, -200, size + 200, size + 200),
+            ("mcon", 0, 0, size + longer * grid, size)]
+    if fails:
+        with pytest.raises(route.RouteError, match=r"ct\.1: mcon of"):
+            route.measure(wiring(A=pads), rules)
+    else:
+        route.measure(wiring(A=pads), rules)
+
+
 def test_check_fails_li1_under_the_width(rules):
     narrow = wiring(A=[("li1", 0, 0, rules.rule_nm("li.1") - rules.grid_nm, 1000)])
     with pytest.raises(route.RouteError, match=r"li\.1"):
