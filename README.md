@@ -1,6 +1,6 @@
 # epsom_hd
 
-epsom_hd is a small SKY130 library of clocking and single-event-hardened standard cells on the sky130_fd_sc_hd row template. Its cells abut the kit's cells, use the kit's tap cells and route in an ordinary OpenROAD block.
+epsom_hd is a small SKY130 library of clocking and single-event-hardened standard cells on the sky130_fd_sc_hd row template. Its cells abut the kit's cells and use the kit's tap cells. OpenROAD's pin access in the sky130hd platform finds no access point on Y and Y_N of epsom_hd__cvslnand2_1, on A2_N, B2, Y1, Y2 and Y2_N of epsom_hd__dilnand2_1 and on CLK and GATE of epsom_hd__icg_1, so of the drawn cells only epsom_hd__latp_1 can be routed in a block yet.
 
 The cells are drawn by our own synthesiser, the Python package `epsom`. It takes a transistor netlist and a generator file and writes a DRC- and LVS-clean layout of least width, a JSON report and a LEF abstract.
 

@@ -91,7 +91,7 @@ Every cell draws the full-width npc strip of `npc`, which merges with an abutted
 
 A signal pin is its net's own li1: the contacts' li1 of an input, the contact strips of an output, and whatever li1 the router adds. The LEF pin is all of it.
 
-The block router reaches a pin through an mcon. Each pin's candidate access points are a terminal of its net, and the router must reach one of them. The candidates follow OpenROAD's pin access in the sky130hd platform: x on an li1 track, an li1 half-track or the centre of a vertical li1 piece (any routing track), and y on a met1 row. A point carries the mcon and the platform's L1M1_PR met1 landing (wide in x), which keeps met1.2 from the rails and half of met1.2 from the cell sides and conflicts with other nets' met1 and mcon and with other pins' landings. The landing is never drawn. Points on an li1 track cost least, then half-tracks, then other tracks, and a side asked in the generator file adds the distance from that side. Only the point reached joins the net, so the others stay free. A pin with no candidate is a routing error that names it.
+The block router reaches a pin through an mcon. Each pin's candidate access points are a terminal of its net, and the router must reach one of them. The candidates take OpenROAD's x and y in the sky130hd platform, but OpenROAD's own pin access finds none on some pins that the router reached (signoff/pending library:case:dilnand2_pin_tracks). Their x is on an li1 track, an li1 half-track or the centre of a vertical li1 piece (any routing track), and their y on a met1 row. A point carries the mcon and the platform's L1M1_PR met1 landing (wide in x), which keeps met1.2 from the rails and half of met1.2 from the cell sides and conflicts with other nets' met1 and mcon and with other pins' landings. The landing is never drawn. Points on an li1 track cost least, then half-tracks, then other tracks, and a side asked in the generator file adds the distance from that side. Only the point reached joins the net, so the others stay free. A pin with no candidate is a routing error that names it.
 
 The placer also keeps a floor on width for the pins. A cell of W sites has 2W - 1 li1 tracks and half-tracks strictly inside it, and a placement is widened until every pin could have one of its own. The report states such a widening as the first, with the pin count. The floor is loose. Pins may share an x on different met1 rows, as A2 and B2 of epsom_hd__dilnand2_1 do at one x, so it is a floor and not the router's rule. It binds on no cell of the library or of the width table, and none of the kit's 437 cells in its LEF has more signal pins than sites.
 
